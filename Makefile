@@ -1,0 +1,36 @@
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: all build column test pytest signoff stimulus gmid clean
+
+all: build
+
+build: rtl stimulus
+
+include $(wildcard mk/*.mk)
+
+stimulus:
+	$(PYTHON) -m lynrow.stimulus
+
+gmid:
+	$(PYTHON) -m lynrow.gmid --corner tt
+
+column: build
+	signoff sim signoff/lynrow.toml column --corner tt
+	$(PYTHON) -m lynrow.column_post --dir build/signoff/lynrow.sim.column/spec/column/tt --vdd 1.8 --table
+
+pytest: build
+	$(PYTHON) -m pytest -q tests
+
+signoff: build
+	@for config in $(SIGNOFF_CONFIGS); do \
+		echo "signoff run $$config"; \
+		signoff run $$config || exit 1; \
+	done
+	@echo "pending:"; cat signoff/pending
+
+test: pytest signoff
+
+clean:
+	rm -rf build

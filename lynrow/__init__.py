@@ -1,0 +1,1 @@
+"""Lynrow column readout: measurement and model code."""

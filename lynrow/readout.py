@@ -1,0 +1,69 @@
+"""Codes read back from a column transient written by ngspice's wrdata."""
+
+import pathlib
+
+import numpy as np
+
+
+class ReadoutError(RuntimeError):
+    pass
+
+
+def load_wrdata(path, names):
+    """Read a wrdata table of len(names) vectors against time."""
+    path = pathlib.Path(path)
+    if not path.exists():
+        raise ReadoutError(f"{path}: no such file")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise ReadoutError(f"{path}: unreadable table ({error})") from error
+    if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
+        raise ReadoutError(f"{path}: expected {2 * len(names)} columns of data, got shape {data.shape}")
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        raise ReadoutError(f"{path}: time runs backwards")
+    return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}
+
+
+def rising_edges(time, signal, threshold):
+    """Times where a signal crosses threshold upwards, interpolated."""
+    above = signal > threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    fraction = (threshold - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def sample(time, signal, at):
+    return np.interp(at, time, signal)
+
+
+def codes(time, vectors, vdd, delay=2e-9):
+    """(time, bin) of every valid strobe, bin read just after valid rises."""
+    half = vdd / 2
+    strobes = rising_edges(time, vectors["valid"], half)
+    result = []
+    for strobe in strobes:
+        bits = [sample(time, vectors[f"bin{bit}"], strobe + delay) > half for bit in range(3)]
+        result.append((float(strobe), int(bits[0]) + 2 * int(bits[1]) + 4 * int(bits[2])))
+    return result
+
+
+def split_bursts(code_list, wake_times):
+    """Codes of each burst: those after its wake and before the next one."""
+    bursts = []
+    limits = list(wake_times) + [np.inf]
+    for start, end in zip(limits[:-1], limits[1:]):
+        bursts.append([code for time, code in code_list if start <= time < end])
+    return bursts
+
+
+def bin_errors(measured_bursts, expected_bursts):
+    """Wrong or missing codes, and codes beyond the expected rows, over all bursts."""
+    errors = 0
+    for measured, expected in zip(measured_bursts, expected_bursts, strict=True):
+        for index, wanted in enumerate(expected):
+            if index >= len(measured) or measured[index] != wanted:
+                errors += 1
+        errors += max(0, len(measured) - len(expected))
+    return errors

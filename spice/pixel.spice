@@ -1,0 +1,12 @@
+* 3t pixel with flushed reset
+.subckt pixel VDD VSS RST VRD SEL PIX COL
+
+* reset, kit minimum source junction to keep leakage and node share low
+xreset PIX RST VRD VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* follower, wide and short near weak inversion for headroom at ss_cold
+xfollower VDD PIX MID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.29 pd=4.58 ps=2.29
+
+* select, 4 um keeps its drop small at ff_hot with the column near 1.1 V
+xselect MID SEL COL VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=0.58 as=1.16 pd=2.58 ps=8.58
+.ends
