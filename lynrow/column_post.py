@@ -6,8 +6,10 @@ import pathlib
 import sys
 
 from lynrow import readout, stimulus
+from lynrow.design import THRESHOLDS_E
 
 NAMES = ["valid", "bin0", "bin1", "bin2"]
+ANALOG = ["clkc", "out", "t1"]
 
 
 def report(path, vdd, table=False):
@@ -28,6 +30,24 @@ def report(path, vdd, table=False):
     return errors
 
 
+def out_minus_t1(path, vdd, rows, after=3e-9, before=1e-9):
+    """OUT minus the T1 tap just before and just after each decision of the last burst, in mV."""
+    time, vectors = readout.load_wrdata(path, ANALOG)
+    edges = readout.rising_edges(time, vectors["clkc"], vdd / 2)
+    edges = edges[edges > stimulus.WAKE_US[-1] * 1e-6]
+    if len(edges) < stimulus.ROWS:
+        raise readout.ReadoutError(f"{path}: {len(edges)} decisions in the last burst, expected {stimulus.ROWS}")
+    difference = vectors["out"] - vectors["t1"]
+    result = {}
+    for name, row in rows.items():
+        result[name] = tuple(1e3 * readout.sample(time, difference, edges[row] + offset) for offset in (-before, after))
+    return result
+
+
+def rows_with(charge_e, burst=-1):
+    return [row for row, charge in enumerate(stimulus.bursts()[burst]) if abs(charge - charge_e) < 1e-6]
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
@@ -36,6 +56,10 @@ def main():
     args = parser.parse_args()
     try:
         report(pathlib.Path(args.dir) / "codes.txt", args.vdd, args.table)
+        rows = {"zero": rows_with(0.0)[0], "t1_075": rows_with(0.75 * THRESHOLDS_E[0])[0]}
+        for name, (settled, decided) in out_minus_t1(pathlib.Path(args.dir) / "analog.txt", args.vdd, rows).items():
+            print(f"out_minus_t1_{name}_mv = {settled:.2f}")
+            print(f"kickback_{name}_mv = {decided - settled:.3f}")
     except readout.ReadoutError as error:
         print(f"column_post: {error}", file=sys.stderr)
         return 1

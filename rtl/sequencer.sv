@@ -41,7 +41,7 @@ module sequencer (
     case (phase)
       SETTLE: begin
         pending_next = pending | wake;
-        if (step == 10'd255) begin
+        if (step == 10'd256) begin
           phase_next = FLUSH;
           step_next  = 10'd0;
         end

@@ -87,7 +87,7 @@ module tb_logic;
 
   // power-on, up to the last flush slot
   task automatic check_power_on(input int wake_at);
-    for (int n = 1; n <= 511; n++) begin
+    for (int n = 1; n <= 512; n++) begin
       next_edge();
       if (n == wake_at)
         fork
@@ -96,12 +96,13 @@ module tb_logic;
             #20 wake = 1'b0;
           end
         join_none
-      if (n < 256)
+      if (n <= 256)
         check_levels($sformatf("settle edge %0d", n), 64'd0, 0, 1, 1, 0, 1, 0, 1, 1, 0);
       else begin
-        int slot;
-        slot = (n - 256) % 4;
-        check_levels($sformatf("flush row %0d slot %0d", (n - 256) / 4, slot), 64'd1 << ((n - 256) / 4),
+        int row, slot;
+        row = (n - 257) / 4;
+        slot = (n - 257) % 4;
+        check_levels($sformatf("flush row %0d slot %0d", row, slot), 64'd1 << row,
                      slot != 3, slot != 0, 1, 0, 1, 0, 1, 1, 0);
       end
     end
@@ -146,18 +147,8 @@ module tb_logic;
           q = codes[row];
       end
 
-    next_edge();
-    check_levels({where, " end edge 0"}, 64'd0, 0, 1, 1, 1, 1, 0, 1, 1, 1);
+    check_end(where, 1, 1);
     check(bin === reference_code(codes[63]), $sformatf("%s row 63: bin %0d for q %b", where, bin, codes[63]));
-    #1 q = JUNK;
-    next_edge();
-    check_levels({where, " end edge 1"}, 64'd0, 0, 1, 1, 1, 1, 0, 0, 1, 0);
-    check(bin === reference_code(codes[63]), {where, " bin held after valid"});
-    next_edge();
-    check_levels({where, " end edge 2"}, 64'd0, 0, 1, 0, 0, 0, 1, 0, 1, 0);
-    next_edge();
-    check_levels({where, " end edge 3"}, 64'd0, 0, 1, 0, 0, 0, 1, 0, 0, 0);
-    expect_stopped(where);
   endtask
 
   // the chip drops wake once it sees busy rise

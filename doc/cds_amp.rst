@@ -1,0 +1,361 @@
+CDS amplifier and bias mirror
+=============================
+
+The CDS amplifier ``cds_amp`` samples the column of the selected pixel at its signal level and
+again after the pixel reset, and moves ``OUT`` down from ``VREF`` by three times the rise of the
+column between the two. It contains the switched-capacitor stage with its OTA, the column current
+sink, the held gates of its bias and the inverters for its control inputs. The bias mirror
+``bias`` derives the four bias gate voltages from a 1 uA reference current. Both cells are
+hand-written SPICE for SKY130 (``spice/cds_amp.spice`` and ``spice/bias.spice``).
+
+Switched-capacitor stage
+------------------------
+
+The sampling capacitor Cs (0.9 pF) runs from the inner node of the input switch to the virtual
+ground X, which is the inverting input of the OTA. The feedback capacitor Cf (0.3 pF) runs from X
+to ``OUT``. Cs is built from three units equal to Cf, and all four are separate
+``cap_mim_m3_1`` instances, so the gain of 3 rests on their matching.
+
+While ``AZ`` is high the auto-zero switch shorts X to ``OUT``. The OTA then settles in unity
+feedback at ``VREF`` plus its offset, and Cs holds the signal level of the column. The input
+switch opens while the pixel is flushed and reset and closes again for the reset level. The rise
+of the column then moves ``OUT`` down by Cs/Cf times that rise. The offset of the OTA reaches
+``OUT`` with a gain of one.
+
+The auto-zero switch is a ``pfet_01v8_lvt`` of 6/0.35 um, because a regular device does not
+conduct at 1.1 V from a 1.62 V supply at -40 C. A dummy of the same type, 2.85 um wide, sits on X
+and is driven by a second inverter, so it turns on only after the switch is off. It is slightly
+narrower than half the switch, which gives the least spread of the residue over the corners. The
+``nfet_01v8_lvt`` input switch is driven through two inverters so that it always opens after the
+auto-zero switch. Its own charge then lands on Cs while X is isolated, and it is taken back when
+the switch closes again.
+
+OTA
+---
+
+The OTA is a folded cascode with an ``nfet_01v8_lvt`` input pair and a wide-swing nfet mirror at
+the output. Every current source has its gate on a held bias node. The devices at the typical
+corner are listed below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Type
+     - W/L (um)
+     - Current
+     - Gate
+   * - input pair ``xin1``, ``xin2``
+     - ``nfet_01v8_lvt``
+     - 64/1
+     - 18 uA each
+     - X, ``VREF``
+   * - tail ``xtail``
+     - ``nfet_01v8``
+     - 36 units of 1/2
+     - 36 uA
+     - held ``VBN``
+   * - folding sources ``xsa``, ``xsb``
+     - ``pfet_01v8``
+     - 29 units of 1/3
+     - 28 uA each
+     - held ``VBP``
+   * - pfet cascodes ``xca``, ``xcb``
+     - ``pfet_01v8_lvt``
+     - 12/0.5
+     - 10 uA each
+     - held ``VCP``
+   * - nfet cascodes ``xna``, ``xnb``
+     - ``nfet_01v8``
+     - 3/0.5
+     - 10 uA each
+     - held ``VCN``
+   * - output mirror ``xma``, ``xmb``
+     - ``nfet_01v8``
+     - 8/2
+     - 10 uA each
+     - drain of ``xna``
+
+The input pair runs at a gm/ID of about 22 and sets most of the offset. The folding sources run
+at a gm/ID of about 6 and the mirror at about 12, so that their own mismatch counts for less at
+the input. The offset sigma is 1.1 mV at the typical corner (30 mismatch samples of the stability
+bench). At 1.62 V and -40 C the tail keeps 0.47 V with 0.11 V of saturation voltage, and the
+folding sources keep 0.28 V with 0.23 V. ``OUT`` can swing from ``VREF`` down to 0.46 V with
+both nfet devices of the output branch saturated.
+
+Power-down and column sink
+--------------------------
+
+A series power switch sits at the drain of the tail, of each folding source and of the column
+sink. All of them open when ``PD`` is high. They sit on the drain side, so their drop does not
+change the mirrored currents. The held gates keep their voltage, so current flows as soon as
+``PD`` falls.
+
+The column sink is 8 units of the bias diode with its gate on the held ``VBN``, which gives
+8 uA at the typical corner.
+
+Held bias
+---------
+
+``HOLD`` high closes the four hold switches, and each held node follows its mirror output. With
+``HOLD`` low the nodes keep their voltage on 1 pF of ``cap_mim_m3_1`` each, referred to the rail
+of the devices they bias. The bias mirror pulls each output to the rail that turns its hold switch
+hard off during power-down. The exception is ``VBN``, which goes to ground and leaves its switch
+at a gate-source voltage of zero, so that switch is longer.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Switch (W/L um)
+     - Dummy (W/L um)
+     - Capacitor to
+     - Mirror output in power-down
+   * - ``VBN``
+     - ``nfet_01v8`` 0.42/0.3
+     - ``nfet_01v8`` 0.42/0.15
+     - ``VSS``
+     - ``VSS``
+   * - ``VBP``
+     - ``nfet_01v8`` 0.42/0.15
+     - none
+     - ``VDD``
+     - ``VDD``
+   * - ``VCN``
+     - ``pfet_01v8_lvt`` 0.42/1
+     - ``pfet_01v8_lvt`` 0.42/0.35
+     - ``VSS``
+     - ``VSS``
+   * - ``VCP``
+     - ``nfet_01v8`` 0.42/0.35 and ``pfet_01v8_lvt`` 0.42/0.35
+     - none
+     - ``VDD``
+     - ``VSS``
+
+``VCN`` sits near 1 V, where a regular device barely conducts at 1.62 V, hence the low-VT pfet.
+``VCP`` moves from 0.54 V (ss_cold) to 1.18 V (ff_hot), so it needs both switch types.
+
+Bias mirror
+-----------
+
+The reference current enters ``IREF`` through an input switch and flows into a diode-connected
+``nfet_01v8`` of 1/2 um, which gives ``VBN``. Every nfet current source of both cells is a copy of
+this unit. Two units feed 2 uA into two ``pfet_01v8`` units of 1/3 um to give ``VBP``. Two pfet
+units feed 2 uA into a long nfet diode (0.84/8 um) whose gate voltage is the cascode VGS plus
+about 0.2 V, which gives ``VCN``. One nfet unit draws 1 uA through a long ``pfet_01v8_lvt`` diode
+(0.42/2.5 um), sized so that the fold nodes sit about 0.3 V below ``VDD``, which gives ``VCP``. The mirror draws 6 uA in all, the reference included.
+
+``PD`` high opens the input switch and a switch in every branch, so no current flows, and the
+reference source collapses. The mirror is not self-biased. After ``PD`` falls it settles in
+about 65 ns while ``HOLD`` is low, as at the start of a burst. With ``HOLD`` high, as at
+power-on, it must also charge the held gates and the gates of the OTA, which takes up to 3.5 us.
+
+Ports
+-----
+
+.. list-table:: ``cds_amp``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``VDD``, ``VSS``
+     - supply
+     - 1.62 V to 1.98 V
+   * - ``COL``
+     - inout
+     - column line, input of the CDS and drain of the 8 uA sink
+   * - ``OUT``
+     - output
+     - CDS output to the comparators, ``VREF`` during auto-zero
+   * - ``VREF``
+     - input
+     - 1.10 V reference, non-inverting input of the OTA
+   * - ``AZ``
+     - input
+     - high shorts X to ``OUT``
+   * - ``CIN``
+     - input
+     - high closes the input switch from ``COL`` to Cs
+   * - ``PD``
+     - input
+     - high opens every current branch
+   * - ``HOLD``
+     - input
+     - high connects the held gates to the mirror outputs
+   * - ``VBN``, ``VBP``, ``VCN``, ``VCP``
+     - input
+     - mirror outputs from ``bias``
+
+.. list-table:: ``bias``
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``VDD``, ``VSS``
+     - supply
+     - 1.62 V to 1.98 V
+   * - ``IREF``
+     - input
+     - 1 uA reference current flowing into the pin
+   * - ``PD``
+     - input
+     - high opens the input and every branch
+   * - ``VBN``
+     - output
+     - gate of the nfet current sources (OTA tail, column sink)
+   * - ``VBP``
+     - output
+     - gate of the pfet folding sources
+   * - ``VCN``
+     - output
+     - gate of the nfet cascodes
+   * - ``VCP``
+     - output
+     - gate of the pfet cascodes
+
+Measured figures
+----------------
+
+All figures come from the schematics at the three corners (tt at 1.8 V and 27 C, ss_cold at
+1.62 V and -40 C, ff_hot at 1.98 V and 85 C).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Bench
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``gain``
+     - ``cds_amp``
+     - 2.976
+     - 2.966
+     - 2.978
+   * - ``settle_error_pct``
+     - ``cds_amp``
+     - 0.68
+     - 1.06
+     - 0.64
+   * - ``col_settle_error_pct``
+     - ``cds_amp``
+     - 0.30
+     - 0.59
+     - 0.27
+   * - ``az_residue_mv``
+     - ``cds_amp``
+     - -0.14
+     - -0.18
+     - -0.14
+   * - ``ota_current_ua``
+     - ``cds_amp``
+     - 56.2
+     - 52.2
+     - 58.0
+   * - ``sink_current_ua``
+     - ``cds_amp``
+     - 7.91
+     - 7.27
+     - 8.20
+   * - ``col_step_v``
+     - ``cds_amp``
+     - 0.210
+     - 0.165
+     - 0.210
+   * - ``phase_margin_deg``
+     - ``stability``
+     - 71.1
+     - 74.8
+     - 66.2
+   * - ``pm_az_deg``
+     - ``stability``
+     - 71.1
+     - 74.8
+     - 66.2
+   * - ``pm_amp_deg``
+     - ``stability``
+     - 95.3
+     - 97.2
+     - 93.4
+   * - ``ugf_mhz``
+     - ``stability``
+     - 19.5
+     - 19.4
+     - 18.8
+   * - ``ugf_az_mhz``
+     - ``stability``
+     - 42.4
+     - 41.6
+     - 42.1
+   * - ``offset_mv``
+     - ``stability``
+     - -0.40
+     - -0.51
+     - -0.36
+   * - ``total_current_ua``
+     - ``bias``
+     - 5.95
+     - 5.63
+     - 6.09
+   * - ``settle_ns``
+     - ``bias``
+     - 62
+     - 65
+     - 59
+   * - ``settle_loaded_ns``
+     - ``bias``
+     - 2791
+     - 3460
+     - 2456
+   * - ``hold_step_mv``
+     - ``bias``
+     - 0.17
+     - 0.28
+     - 0.18
+   * - ``droop_mv``
+     - ``bias``
+     - 0.01
+     - 0.00
+     - 0.86
+   * - ``sleep_current_na``
+     - ``bias``
+     - 1.8
+     - 0.0
+     - 298.4
+
+The settling error is taken at the end of the amplify window for a column step of 0.21 V and
+includes the column itself. When the input switch closes, Cs takes charge from the column, and
+the pixel follower at 8 uA restores it with a time constant of about 20 ns. The column alone is
+still off by ``col_settle_error_pct`` when the comparators sample. At ss_cold the column resets to
+0.2 V, so its signal level falls to about 30 mV and the step is clipped to 0.165 V.
+
+Benches
+-------
+
+Each bench runs at one corner with ``signoff sim signoff/lynrow.toml BENCH --corner tt``.
+
+``benches/cds_amp.sp`` drives two pixels at the far end of 3.2 mm of column wire (2 kOhm and
+0.6 pF in eight sections) and loads ``OUT`` with the seven comparators and the ladder of the
+column. All controls come from kit buffers at row timing. In the first row the pixel is not
+reset, so the column holds still and ``OUT`` minus ``VREF`` at the end of the row is the
+auto-zero residue, corrected for any drift of the column. The second pixel collects a charge that
+gives a column step of about 0.21 V. Its row gives ``gain`` and ``settle_error_pct``, against the
+value of ``OUT`` 1.5 us later.
+
+``benches/bias.sp`` runs the mirror with the held gates of ``cds_amp`` as its load. ``HOLD`` falls
+at 0.5 us (``hold_step_mv``), the column sleeps from 1 us to 101 us, and ``HOLD`` rises again
+4.125 us after the wake as the sequencer does. ``settle_ns`` is the last exit of any mirror
+output from a 1 mV band around its value just before that refresh. ``droop_mv`` compares the held
+nodes before the sleep with 1 us after the wake. ``sleep_current_na`` is the current of both
+cells from ``VDD`` at the end of the sleep. A second sleep of 3 us with ``HOLD`` high follows,
+and ``settle_loaded_ns`` is the settling time after that wake.
+
+``benches/stability.sp`` finds the loop gain with Middlebrook's double injection, a voltage and
+a current source at the gate of the input device on X. The loop closes inside ``cds_amp``, so the
+bench writes a copy of its own deck (``run.sp`` and ``cells.spice`` of the run folder) in which
+that gate has its own net, and analyses the copy. The amplify phase is analysed with ``OUT`` at
+``VREF`` and at 0.46 V, and ``pm_amp_deg`` is the lower of the two. A 1e9 H inductor from ``OUT``
+to X sets the operating point of the amplify phase and is open at the analysed frequencies.
+``offset_mv`` is ``OUT`` minus ``VREF`` in unity feedback.

@@ -1,0 +1,344 @@
+Column logic
+============
+
+The column logic contains the row sequencer and the code encoder of the Lynrow column. It is
+written in synthesisable SystemVerilog (``rtl/sequencer.sv``, ``rtl/encoder.sv``) under the top
+module ``lynrow_logic`` (``rtl/lynrow_logic.sv``). In the transient benches the same code runs
+inside ngspice through the XSPICE ``d_cosim`` model with Icarus Verilog, wrapped in the
+subcircuit ``logic`` (``spice/logic.spice``).
+
+The logic runs from the chip clock at 64 MHz (one cycle is 15.625 ns). The chip gates this clock
+with ``wake`` or ``busy``, so the clock stops while the column sleeps. Every output is registered
+on the rising edge except ``clkc``, which is set on a falling edge. All flops are reset
+asynchronously by ``rst_n``.
+
+Signals
+-------
+
+The top module has one input vector ``din`` and one output vector ``dout``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Signal
+     - Bits
+     - Reset
+     - Function
+   * - ``clk``
+     - ``din[0]``
+     - input
+     - chip clock, gated by ``wake`` or ``busy``
+   * - ``rst_n``
+     - ``din[1]``
+     - input
+     - asynchronous reset, active low
+   * - ``wake``
+     - ``din[2]``
+     - input
+     - burst request from the chip
+   * - ``q[7:1]``
+     - ``din[9:3]``
+     - input
+     - comparator decisions, ``q1`` belongs to the lowest threshold T1
+   * - ``sel[63:0]``
+     - ``dout[63:0]``
+     - 0
+     - row select, one-hot
+   * - ``rst``
+     - ``dout[64]``
+     - 0
+     - pixel reset gate (gated with ``sel`` in the column)
+   * - ``vrd``
+     - ``dout[65]``
+     - 1
+     - level of the VRD row line, low for a flush (gated with ``sel`` in the column)
+   * - ``az``
+     - ``dout[66]``
+     - 1
+     - amplifier auto-zero
+   * - ``cin``
+     - ``dout[67]``
+     - 0
+     - CDS input switch closed
+   * - ``trk``
+     - ``dout[68]``
+     - 1
+     - comparator track switches closed
+   * - ``clkc``
+     - ``dout[69]``
+     - 0
+     - comparator latch clock
+   * - ``pd``
+     - ``dout[70]``
+     - 0
+     - bias, amplifier and ladder powered down
+   * - ``hold``
+     - ``dout[71]``
+     - 1
+     - bias hold switches closed (refresh), low while the gates are held
+   * - ``busy``
+     - ``dout[72]``
+     - 1
+     - column active, keeps the chip clock running
+   * - ``valid``
+     - ``dout[73]``
+     - 0
+     - ``bin`` holds a new code
+   * - ``bin[2:0]``
+     - ``dout[76:74]``
+     - 0
+     - code of the last row
+
+Burst
+-----
+
+The chip raises ``wake`` and holds it until it sees ``busy`` rise. The first rising edge that sees
+``wake`` is the release edge, at which ``busy`` rises and ``pd`` falls. During the 8 cycles that
+follow, ``az`` and ``cin`` are high and no row is selected. Row 0 then starts, and the 64 rows
+follow one another without a gap. Each row takes 16 cycles (c0 to c15, 250 ns) as given below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cycle
+     - ``sel[i]``
+     - ``az``
+     - ``cin``
+     - ``rst``
+     - ``vrd``
+     - ``trk``
+   * - c0 to c5
+     - 1
+     - 1
+     - 1
+     - 0
+     - 1
+     - 1
+   * - c6
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - 1
+   * - c7, c8
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+   * - c9 to c14
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 1
+   * - c15
+     - 1
+     - 0
+     - 1
+     - 0
+     - 1
+     - 0
+
+``clkc`` rises on the falling clock edge in the middle of c15 and falls at the rising edge that
+ends c15. At that same edge ``q[7:1]`` is sampled and encoded into ``bin``, and ``valid`` is
+high for exactly the next cycle. ``bin`` holds its value until the next code.
+
+``hold`` rises at the start of row 16, 264 cycles (4.125 us) after the release edge, once the
+bias mirror has settled. It stays high to the end of the burst.
+
+The release edge and row 0 c0 are 8 cycles apart, so the code of row ``r`` is taken at edge
+``24 + 16 r`` after the release edge.
+
+End of burst
+------------
+
+The edge that takes the code of row 63 deselects every row and leaves ``az``, ``cin`` and ``trk``
+high. The end sequence then takes three more edges.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Edge after the last code
+     - Change
+   * - 1
+     - ``valid`` and ``hold`` fall
+   * - 2
+     - ``pd`` rises, ``az``, ``cin`` and ``trk`` fall (``sel`` and ``clkc`` are already low)
+   * - 3
+     - ``busy`` falls
+
+No further edge arrives until the next ``wake``. A burst therefore lasts 1035 cycles (16.17 us)
+from the release edge to the fall of ``busy``. ``wake`` is not looked at from the release edge to
+the fall of ``busy``. A request that is still high when ``busy`` falls keeps the clock running,
+so the next edge becomes a release edge.
+
+Power-on
+--------
+
+While ``rst_n`` is low every output takes its reset value from the signal table, so ``busy`` is
+high, the bias is powered with ``hold`` high and the chip clock runs. After ``rst_n`` rises the
+bias settles for 256 cycles (4 us), counted from the first rising edge. Every row is then reset
+once in a flush of 64 slots of 4 cycles each, with the pulse lengths of a burst row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Slot cycle
+     - ``sel[i]``
+     - ``rst``
+     - ``vrd``
+   * - s0
+     - 1
+     - 1
+     - 0
+   * - s1, s2
+     - 1
+     - 1
+     - 1
+   * - s3
+     - 1
+     - 0
+     - 1
+
+Row ``i`` is flushed from edge ``257 + 4 i`` after the release of ``rst_n``. ``az`` stays high,
+``cin`` low and ``trk`` high during the whole power-on, and ``valid`` stays low. The edge after
+the last slot (edge 513) deselects the row, and the end sequence follows as after a burst, so
+``busy`` falls at edge 516.
+
+A ``wake`` seen at any edge of the settle time or the flush is remembered. The burst then starts
+at edge 513 in place of the end sequence, with edge 513 taken as its release edge. ``hold``
+stays high through such a burst because the bias has just settled.
+
+``wake`` is sampled without a synchronizer. From sleep the clock gate gives it half a cycle of
+setup, but during power-on the clock runs freely, so a request must then be held for at least
+two cycles.
+
+Encoder
+-------
+
+``q_k`` is high when the charge exceeds threshold ``k``. The encoder first removes single bubbles
+by taking the majority of each decision and its two neighbours, with ``q_0 = 1`` and ``q_8 = 0``
+at the ends of the ladder.
+
+``q'_k = maj(q_(k-1), q_k, q_(k+1))``
+
+``bin`` is the index of the highest ``q'_k`` that is high, or 0 when none is.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``q[7:1]``
+     - ``bin``
+     - Case
+   * - ``0000000`` to ``1111111``
+     - 0 to 7
+     - clean thermometer code
+   * - ``0001011``
+     - 3
+     - ``q3`` missing
+   * - ``0000110``
+     - 3
+     - ``q1`` missing
+   * - ``0010111``
+     - 4
+     - ``q4`` missing
+   * - ``1000000``
+     - 0
+     - lone ``q7``
+   * - ``0100011``
+     - 2
+     - lone ``q6`` above a code of 2
+
+Cosimulation
+------------
+
+``make rtl`` compiles the logic into ``build/rtl/lynrow_logic.vvp``, which ``d_cosim`` loads.
+The ngspice Icarus shim holds each port in a single 32-bit word and maps a wider port wrongly.
+The build therefore uses the root ``lynrow_logic_cosim`` (compiled with ``LYNROW_COSIM``), which
+splits ``dout`` into ``dout[76:64]``, ``dout[63:32]`` and ``dout[31:0]``. ``d_cosim`` takes the
+bits of each vector from the highest down, so its first input is ``din[9]`` and its first output
+is ``dout[76]``.
+
+The subcircuit ``logic`` has the ports below, in this order.
+
+``VDD VSS CLK RSTN WAKE Q1 ... Q7 SEL0 ... SEL63 RST VRD AZ CIN TRK CLKC PD HOLD BUSY VALID BIN0 BIN1 BIN2``
+
+Its inputs switch at ``vdd/2`` above ``VSS``, and its outputs swing from ``VSS`` to ``VSS + vdd``,
+where ``vdd`` is the deck parameter. ``VDD`` is not used inside. Note that the operating point sees
+every output low, and the reset values appear 150 ps into the transient. The delays are set as
+follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Element
+     - Delay
+   * - input bridges
+     - 10 ps
+   * - ``d_cosim`` outputs
+     - 100 ps
+   * - output bridges, rise and fall
+     - 100 ps
+
+The path of the ``.vvp`` file is the subcircuit parameter ``vvp``, whose default is
+``$ROOT/build/rtl/lynrow_logic.vvp``. signoff expands ``$ROOT`` to the project root in every deck
+and included file, so a signoff bench needs nothing more and works from any run folder. A deck
+that is run by hand gives the absolute path on the instance instead.
+
+.. code-block:: none
+
+   xlogic vdd 0 clk rstn wake ... bin0 bin1 bin2 logic vvp="/path/to/build/rtl/lynrow_logic.vvp"
+
+ngspice lowers the case of this path, and a path that Icarus cannot open makes ngspice hang rather
+than stop. The checkout path must therefore be in lower case, and ``make rtl`` must have been run
+before a bench.
+
+``benches/include/chip_clock.spice`` contains the chip clock gate ``chip_clock`` with the ports
+``FREE WAKE BUSY CLK``. ``CLK`` follows ``FREE`` while ``WAKE`` or ``BUSY`` is high. The enable
+is taken by a latch that is open while ``FREE`` is low, so ``CLK`` has no short pulse. It is
+built from XSPICE gates with 10 ps delays and the same bridges as ``logic``.
+
+Verification
+------------
+
+``make rtl-test`` runs the Icarus testbench ``rtl/test/tb_logic.sv``. It checks every output at
+every edge of a power-on, of two bursts from sleep and of bursts that follow a wake during the
+settle time and during the flush. It also checks ``clkc`` at every falling edge, the code of each
+row and the encoder on all 128 inputs. It prints the number of passed and failed checks last, and
+exits with a non-zero status on a failure.
+
+``make cosim-smoke`` runs ``rtl/test/cosim_smoke.sp`` in ngspice through ``logic`` and
+``chip_clock``, with ``q1``, ``q2`` and ``q4`` tied high. The target expands ``$ROOT`` in the deck
+as signoff does, and the run takes about 15 s.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Meaning
+   * - ``flush_start_us``
+     - 4.001
+     - ``rst_n`` rise to the first flush of row 0
+   * - ``power_on_us``
+     - 8.048
+     - ``rst_n`` rise to the fall of ``busy``
+   * - ``release_ns``
+     - 7.6
+     - ``wake`` rise to the rise of ``busy``
+   * - ``first_valid_ns``
+     - 382.6
+     - ``wake`` rise to the first ``valid``
+   * - ``row_ns``
+     - 250
+     - row 0 to row 1 select
+   * - ``clkc_ns``
+     - 7.82
+     - width of the ``clkc`` pulse
+   * - ``code``
+     - 3
+     - code with ``q3`` as a bubble

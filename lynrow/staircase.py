@@ -1,0 +1,181 @@
+"""Threshold search by charge staircases on the whole column.
+
+Each run powers the column on, reads one burst, sleeps a frame and judges
+the next burst, so every judged pixel was reset in an earlier burst. The
+coarse staircase spans all seven thresholds; the fine one puts nine rows
+across each coarse bracket.
+"""
+
+import argparse
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from lynrow import readout, stimulus
+from lynrow.design import THRESHOLDS_E
+
+ROWS = stimulus.ROWS
+COMPARATORS = 7
+FINE_ROWS = 9
+WAKE_US = (15.0, 115.0)
+INJECT_US = (12.0, 70.0)
+STOP_US = 132.0
+LOW = 0.6 * THRESHOLDS_E[0]
+HIGH = 1.5 * THRESHOLDS_E[-1]
+
+
+def coarse_charges():
+    return list(np.geomspace(LOW, HIGH, ROWS))
+
+
+def coarse_ratio():
+    return (HIGH / LOW) ** (1.0 / (ROWS - 1))
+
+
+def fine_charges(estimates, ratio):
+    """Nine rows across each bracket, thresholds in order, padded with zero charge."""
+    charges = []
+    for estimate in estimates:
+        charges += list(np.geomspace(estimate / ratio, estimate * ratio, FINE_ROWS))
+    return charges + [0.0] * (ROWS - len(charges))
+
+
+def transition(charges, decisions):
+    """Charge where a comparator first reads high along a rising run of charges.
+
+    Returns the geometric mean of the last low and first high charge, or None
+    when the run never crosses (all low or all high).
+    """
+    charges = list(charges)
+    decisions = [bool(value) for value in decisions]
+    if len(charges) != len(decisions) or len(charges) < 2:
+        raise ValueError("charges and decisions must be equal runs of two or more")
+    if any(later <= earlier for earlier, later in zip(charges, charges[1:])):
+        raise ValueError("charges must rise")
+    for index in range(1, len(charges)):
+        if decisions[index] and not decisions[index - 1]:
+            return math.sqrt(charges[index - 1] * charges[index])
+    return None
+
+
+def worst_error_pct(measured, targets=THRESHOLDS_E):
+    """Largest deviation from target in percent; a missing threshold counts as 100%."""
+    errors = []
+    for value, target in zip(measured, targets, strict=True):
+        errors.append(100.0 if value is None else abs(value / target - 1.0) * 100.0)
+    return max(errors)
+
+
+def decisions_at_strobes(time, vectors, vdd, strobes, before=1e-9):
+    half = vdd / 2
+    rows = []
+    for strobe in strobes:
+        rows.append([readout.sample(time, vectors[f"q{k}"], strobe - before) > half
+                     for k in range(1, COMPARATORS + 1)])
+    return rows
+
+
+def burst_decisions(path, vdd, wake_s):
+    names = ["valid"] + [f"q{k}" for k in range(1, COMPARATORS + 1)]
+    time, vectors = readout.load_wrdata(path, names)
+    strobes = readout.rising_edges(time, vectors["valid"], vdd / 2)
+    strobes = strobes[strobes >= wake_s]
+    if len(strobes) < ROWS:
+        raise readout.ReadoutError(f"{path}: {len(strobes)} rows read after the judged wake, expected {ROWS}")
+    return decisions_at_strobes(time, vectors, vdd, strobes[:ROWS])
+
+
+def deck(root, header, netlist, stimulus_file):
+    saves = " ".join(["v(valid)"] + [f"v(xcol.q{k})" for k in range(1, COMPARATORS + 1)])
+    return f"""lynrow threshold staircase
+.include {header}
+.include {netlist}
+.include {root}/benches/include/column_bench.spice
+.include {stimulus_file}
+.control
+set num_threads=1
+set xtrtol=7
+save {saves}
+tran 1n {STOP_US}u 0 100n
+wrdata codes.txt {saves}
+.endc
+.end
+"""
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+set ngbehavior=hsa
+"""
+
+
+def run_staircase(folder, charges, root, header, netlist, minutes=20):
+    folder.mkdir(parents=True, exist_ok=True)
+    stimulus_file = folder / "stimulus.spice"
+    stimulus_file.write_text(stimulus.stimulus_text([charges, charges], INJECT_US, WAKE_US))
+    text = deck(root, header, netlist, stimulus_file).replace("$ROOT", str(root))
+    (folder / "run.sp").write_text(text)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    environment = dict(os.environ, ROOT=str(root))
+    result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
+                            text=True, timeout=minutes * 60, env=environment)
+    (folder / "run.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice failed in {folder}, see run.log")
+    return folder / "codes.txt"
+
+
+def thresholds_from_rows(charges, rows, groups):
+    """groups: for each comparator, the slice of rows that carries its rising run."""
+    found = []
+    for k, rows_of_k in enumerate(groups):
+        picked = [charges[index] for index in rows_of_k]
+        decided = [rows[index][k] for index in rows_of_k]
+        found.append(transition(picked, decided))
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/staircase"))
+    args = parser.parse_args()
+    root = pathlib.Path.cwd()
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    folder = pathlib.Path(args.dir)
+    judged_wake = WAKE_US[1] * 1e-6
+
+    coarse = coarse_charges()
+    codes = run_staircase(folder / "coarse", coarse, root, header, netlist)
+    rows = burst_decisions(codes, vdd, judged_wake)
+    everything = [range(ROWS)] * COMPARATORS
+    estimates = thresholds_from_rows(coarse, rows, everything)
+    for k, estimate in enumerate(estimates, start=1):
+        print(f"coarse_t{k}_e = {estimate if estimate is not None else float('nan'):.1f}")
+    if any(estimate is None for estimate in estimates):
+        print("thresholds: a threshold lies outside the coarse staircase", file=sys.stderr)
+        print(f"worst_error_pct = {worst_error_pct(estimates):.2f}")
+        return 1
+
+    fine = fine_charges(estimates, coarse_ratio())
+    codes = run_staircase(folder / "fine", fine, root, header, netlist)
+    rows = burst_decisions(codes, vdd, judged_wake)
+    groups = [range(k * FINE_ROWS, (k + 1) * FINE_ROWS) for k in range(COMPARATORS)]
+    found = thresholds_from_rows(fine, rows, groups)
+    final = [fine_value if fine_value is not None else coarse_value
+             for fine_value, coarse_value in zip(found, estimates)]
+    for k, value in enumerate(final, start=1):
+        print(f"t{k}_e = {value:.1f}")
+    print(f"worst_error_pct = {worst_error_pct(final):.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,28 @@
+ROOT ?= $(CURDIR)
+
+RTL_SOURCES := rtl/sequencer.sv rtl/encoder.sv rtl/row_driver.sv rtl/lynrow_logic.sv
+RTL_BUILD := build/rtl
+
+.PHONY: rtl rtl-test cosim-smoke
+
+rtl: $(RTL_BUILD)/lynrow_logic.vvp
+
+# d_cosim loads the split-port root, lynrow_logic_cosim
+$(RTL_BUILD)/lynrow_logic.vvp: $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -DLYNROW_COSIM -s lynrow_logic_cosim -o $@ $(RTL_SOURCES)
+
+$(RTL_BUILD)/tb_logic.vvp: $(RTL_SOURCES) rtl/test/tb_logic.sv
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -s tb_logic -o $@ $^
+
+rtl-test: $(RTL_BUILD)/tb_logic.vvp
+	vvp -n $<
+
+# $ROOT is expanded here as signoff does for its decks. ngspice hangs when Icarus cannot
+# open the .vvp file, hence the time limit.
+cosim-smoke: $(RTL_BUILD)/lynrow_logic.vvp spice/logic.spice benches/include/chip_clock.spice
+	@mkdir -p $(RTL_BUILD)/smoke
+	sed 's|\$$ROOT|$(ROOT)|g' rtl/test/cosim_smoke.sp > $(RTL_BUILD)/smoke/cosim_smoke.sp
+	cd $(RTL_BUILD)/smoke && timeout 300 ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1 || { tail -n 20 cosim_smoke.log; exit 1; }
+	@grep -E '^[a-z_]+ = ' $(RTL_BUILD)/smoke/cosim_smoke.log
