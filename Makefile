@@ -6,7 +6,7 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build
 
-build: rtl stimulus
+build: rtl
 
 include $(wildcard mk/*.mk)
 

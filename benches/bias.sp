@@ -47,7 +47,7 @@ xcinbuf actl 0 0 vdd vdd cin sky130_fd_sc_hd__buf_2
 vbiassupply vdd vddb 0
 vampsupply vdd vdda 0
 xbias vddb 0 iref pd vbn vbp vcn vcp bias
-xa vdda 0 col out vref az cin pd hold vbn vbp vcn vcp cds_amp
+xa vdda 0 col out vref az cin pd hold 0 vbn vbp vcn vcp cds_amp
 
 * amplifier surroundings: reference, a selected pixel and the comparator sampling caps
 vref refsrc 0 {1.1 + 0}

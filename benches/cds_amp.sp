@@ -94,7 +94,7 @@ cw8 col 0 75f
 vamp vdd vdda 0
 vcolpin col cola 0
 xbias vdd 0 iref pd vbn vbp vcn vcp bias
-xa vdda 0 cola out vref az cin pd hold vbn vbp vcn vcp cds_amp
+xa vdda 0 cola out vref az cin pd hold 0 vbn vbp vcn vcp cds_amp
 
 * comparator load, n type on the upper taps, p type on the lower, as in the column
 xladder vdd vref 0 pd t1 t2 t3 t4 t5 t6 t7 ladder

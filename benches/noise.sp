@@ -14,7 +14,7 @@ xrefdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd
 xrefout iref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * selected pixel held at its reset level, the frame's slow path through 1 tohm
-vpix pixsrc 0 1.23
+vpix pixsrc 0 dc 1.23 ac 1
 rpix pixsrc pix 1e12
 cdiode pix 0 {cdiode}
 xpixel vdd 0 0 vdd vdd pix colfar pixel
@@ -30,7 +30,7 @@ vcin cin 0 {vdd}
 vpd pd 0 0
 vhold hold 0 {vdd}
 xbias vdd 0 iref pd vbn vbp vcn vcp bias
-xamp vdd 0 col out vref az cin pd hold vbn vbp vcn vcp cds_amp
+xamp vdd 0 col out vref az cin pd hold 0 vbn vbp vcn vcp cds_amp
 
 * comparator load on out
 xc1 vdd 0 0 vdd t1 out q1 strongarm_n
@@ -63,13 +63,13 @@ set column = "$&column"
 
 * sampled terms at out: 13 x ota (az sample 9, decision 4 at a quarter of the band),
 * 18 x column (two samples through cs/cf = 3), two comparator sampling capacitors
-let out_var = 13*$ota_az^2 + 18*$column^2 + 2*$kt/50e-15
+let out_var = 13*$ota_az^2 + 18*$column^2 + 2*$kt/64e-15
 let per_electron = 2.58*1.602e-19/12e-15
 let read_noise_e = sqrt(out_var)/per_electron
 let ota_e = sqrt(13)*$ota_az/per_electron
 let column_e = sqrt(18)*$column/per_electron
-let sampling_e = sqrt(2*$kt/50e-15)/per_electron
-echo "estimate: .noise from 100 khz to 10 ghz and kt/c, no comparator latch noise"
+let sampling_e = sqrt(2*$kt/64e-15)/per_electron
+echo "estimate: .noise from 100 khz to 10 ghz and sampled kt/c, latch noise of the comparator not included"
 echo "ota_e = $&ota_e"
 echo "column_e = $&column_e"
 echo "sampling_e = $&sampling_e"

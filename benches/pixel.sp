@@ -29,9 +29,12 @@ xsink3 colg bn 0 0 sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=1
 
 .control
 set num_threads=1
-tran 0.1n 200n
+tran 0.1n 100.2u 0 100n
 meas tran reset_v find v(pix) at=150n
 meas tran column_reset_v find v(col) at=150n
+meas tran frame_v find v(pix) at=100.15u
+let frame_pedestal_e = (reset_v - frame_v)*12e-15/1.602e-19
+echo "frame_pedestal_e = $&frame_pedestal_e"
 let bottom = reset_v - 1172*1.602e-19/12e-15
 set top = "$&reset_v"
 set bottom = "$&bottom"

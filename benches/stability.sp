@@ -43,7 +43,7 @@ rw8 w7 col 250
 cw8 col 0 75f
 
 xbias vdd 0 iref pd vbn vbp vcn vcp bias
-xa vdd 0 col out vref az cin pd hold vbn vbp vcn vcp cds_amp
+xa vdd 0 col out vref az cin pd hold 0 vbn vbp vcn vcp cds_amp
 
 * comparators tracking, as in the column
 xladder vdd vref 0 pd t1 t2 t3 t4 t5 t6 t7 ladder

@@ -94,6 +94,13 @@ change the mirrored currents. The held gates keep their voltage, so current flow
 The column sink is 8 units of the bias diode with its gate on the held ``VBN``, which gives
 8 uA at the typical corner.
 
+While ``FLUSH`` is high (the flush cycle of a row, c6) a 2/0.15 um clamp pulls the column to
+ground. Every soft reset then starts with the column at the same level. Without the clamp the
+column started the soft reset from a level that follows the signal of the row, and its rise
+coupled into the pixel node while the reset device was in weak inversion. In the column bench
+at tt this left each pixel with a lag of about -0.6% of the charge it read in the previous
+frame (-200 e- after 37,500 e-), which put a 0.75 T2 charge into bin 0.
+
 Held bias
 ---------
 
@@ -183,6 +190,9 @@ Ports
    * - ``HOLD``
      - input
      - high connects the held gates to the mirror outputs
+   * - ``FLUSH``
+     - input
+     - high clamps the column to ground (flush cycle)
    * - ``VBN``, ``VBP``, ``VCN``, ``VCP``
      - input
      - mirror outputs from ``bias``

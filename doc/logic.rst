@@ -253,24 +253,34 @@ at the ends of the ladder.
      - 2
      - lone ``q6`` above a code of 2
 
+Row driver
+----------
+
+``rtl/row_driver.sv`` gates ``rst`` and ``vrd`` with the row select and gives three active-low
+lines a row: ``sel_n[i] = ~sel[i]``, ``rst_n[i] = ~(rst & sel[i])`` and
+``vrd_n[i] = ~(vrd | ~sel[i])``. In the array each line is restored by one
+``sky130_fd_sc_hd__inv_1``, so a deselected row keeps RST low and VRD high. The row driver is
+part of the co-simulation root only, and the signal table above is unchanged.
+
 Cosimulation
 ------------
 
 ``make rtl`` compiles the logic into ``build/rtl/lynrow_logic.vvp``, which ``d_cosim`` loads.
 The ngspice Icarus shim holds each port in a single 32-bit word and maps a wider port wrongly.
-The build therefore uses the root ``lynrow_logic_cosim`` (compiled with ``LYNROW_COSIM``), which
-splits ``dout`` into ``dout[76:64]``, ``dout[63:32]`` and ``dout[31:0]``. ``d_cosim`` takes the
-bits of each vector from the highest down, so its first input is ``din[9]`` and its first output
-is ``dout[76]``.
+The build therefore uses the root ``lynrow_logic_cosim`` (compiled with ``LYNROW_COSIM``), whose
+outputs are ``vrd_n``, ``rst_n`` and ``sel_n`` in halves of 32 bits and then ``dout[76:64]``.
+``d_cosim`` takes the bits of each vector from the highest down, so its first input is
+``din[9]`` and its first output is ``vrd_n[63]``.
 
 The subcircuit ``logic`` has the ports below, in this order.
 
-``VDD VSS CLK RSTN WAKE Q1 ... Q7 SEL0 ... SEL63 RST VRD AZ CIN TRK CLKC PD HOLD BUSY VALID BIN0 BIN1 BIN2``
+``VDD VSS CLK RSTN WAKE Q1 ... Q7 SELN0 ... SELN63 RSTN0 ... RSTN63 VRDN0 ... VRDN63 RST VRD AZ CIN TRK CLKC PD HOLD BUSY VALID BIN0 BIN1 BIN2``
 
-Its inputs switch at ``vdd/2`` above ``VSS``, and its outputs swing from ``VSS`` to ``VSS + vdd``,
-where ``vdd`` is the deck parameter. ``VDD`` is not used inside. Note that the operating point sees
-every output low, and the reset values appear 150 ps into the transient. The delays are set as
-follows.
+``CLK`` is an event node, because the clock never reaches an analog block. The other inputs
+switch at ``vdd/2`` above ``VSS``, and the outputs swing from ``VSS`` to ``VSS + vdd``, where
+``vdd`` is the deck parameter. ``VDD`` is not used inside. Each group of outputs has its own
+``dac_bridge``, because ngspice crashes on one bridge of 205 ports. The operating point sees
+every output low, and the reset values appear 1 ns into the transient.
 
 .. list-table::
    :header-rows: 1
@@ -280,14 +290,15 @@ follows.
    * - input bridges
      - 10 ps
    * - ``d_cosim`` outputs
-     - 100 ps
+     - 1 ns
    * - output bridges, rise and fall
      - 100 ps
 
 The path of the ``.vvp`` file is the subcircuit parameter ``vvp``, whose default is
 ``$ROOT/build/rtl/lynrow_logic.vvp``. signoff expands ``$ROOT`` to the project root in every deck
-and included file, so a signoff bench needs nothing more and works from any run folder. A deck
-that is run by hand gives the absolute path on the instance instead.
+and included file, so a signoff bench needs nothing more and works from any run folder. The
+command bench ``thresholds`` pastes the project includes into its decks with ``$ROOT`` expanded.
+A deck that is run by hand gives the absolute path on the instance instead.
 
 .. code-block:: none
 
@@ -297,10 +308,13 @@ ngspice lowers the case of this path, and a path that Icarus cannot open makes n
 than stop. The checkout path must therefore be in lower case, and ``make rtl`` must have been run
 before a bench.
 
-``benches/include/chip_clock.spice`` contains the chip clock gate ``chip_clock`` with the ports
-``FREE WAKE BUSY CLK``. ``CLK`` follows ``FREE`` while ``WAKE`` or ``BUSY`` is high. The enable
-is taken by a latch that is open while ``FREE`` is low, so ``CLK`` has no short pulse. It is
-built from XSPICE gates with 10 ps delays and the same bridges as ``logic``.
+``benches/include/chip_clock.spice`` contains the chip clock and its gate, ``chip_clock``, with
+the ports ``WAKE BUSY CLK``. A ``d_osc`` gives the free-running 64 MHz clock, and ``CLK`` follows
+it while ``WAKE`` or ``BUSY`` is high. The enable is taken by a latch that is open while the free
+clock is low, so ``CLK`` has no short pulse. A ``dac_bridge`` on ``CLK``, loaded by 1 Mohm, puts an
+analog breakpoint on every clock edge. The co-simulation cannot step back, and without the
+breakpoints a rejected analog step after a clock edge left Icarus ahead of ngspice (``time
+reversal``). While the clock is stopped the breakpoints cost nothing.
 
 Verification
 ------------
@@ -313,7 +327,8 @@ exits with a non-zero status on a failure.
 
 ``make cosim-smoke`` runs ``rtl/test/cosim_smoke.sp`` in ngspice through ``logic`` and
 ``chip_clock``, with ``q1``, ``q2`` and ``q4`` tied high. The target expands ``$ROOT`` in the deck
-as signoff does, and the run takes about 15 s.
+as signoff does, and the run takes about 15 s. The figures below are from that run with the
+row driver and the 1 ns output delay.
 
 .. list-table::
    :header-rows: 1
@@ -322,22 +337,22 @@ as signoff does, and the run takes about 15 s.
      - Value
      - Meaning
    * - ``flush_start_us``
-     - 4.001
+     - 4.010
      - ``rst_n`` rise to the first flush of row 0
    * - ``power_on_us``
-     - 8.048
+     - 8.057
      - ``rst_n`` rise to the fall of ``busy``
    * - ``release_ns``
-     - 7.6
+     - 16.2
      - ``wake`` rise to the rise of ``busy``
    * - ``first_valid_ns``
-     - 382.6
+     - 391.2
      - ``wake`` rise to the first ``valid``
    * - ``row_ns``
      - 250
      - row 0 to row 1 select
    * - ``clkc_ns``
-     - 7.82
+     - 7.81
      - width of the ``clkc`` pulse
    * - ``code``
      - 3

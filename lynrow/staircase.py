@@ -21,9 +21,9 @@ from lynrow.design import THRESHOLDS_E
 ROWS = stimulus.ROWS
 COMPARATORS = 7
 FINE_ROWS = 9
-WAKE_US = (15.0, 115.0)
-INJECT_US = (12.0, 70.0)
-STOP_US = 132.0
+BURST_US = 16.4
+COARSE = {"wake": (12.0,), "inject": (11.0,), "stop": 12.0 + BURST_US}
+FINE = {"wake": (12.0, 112.0), "inject": (11.0, 70.0), "stop": 112.0 + BURST_US}
 LOW = 0.6 * THRESHOLDS_E[0]
 HIGH = 1.5 * THRESHOLDS_E[-1]
 
@@ -89,18 +89,30 @@ def burst_decisions(path, vdd, wake_s):
     return decisions_at_strobes(time, vectors, vdd, strobes[:ROWS])
 
 
-def deck(root, header, netlist, stimulus_file):
+def inline(path, root):
+    """Text of a project include with $ROOT includes pasted in, as signoff does for its decks."""
+    lines = []
+    for line in pathlib.Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) == 2 and words[0].lower() == ".include" and words[1].startswith("$ROOT/"):
+            lines.append(inline(pathlib.Path(root) / words[1][len("$ROOT/"):], root))
+        else:
+            lines.append(line.replace("$ROOT", str(root)))
+    return "\n".join(lines)
+
+
+def deck(root, header, netlist, stimulus_file, stop_us):
     saves = " ".join(["v(valid)"] + [f"v(xcol.q{k})" for k in range(1, COMPARATORS + 1)])
     return f"""lynrow threshold staircase
 .include {header}
 .include {netlist}
-.include {root}/benches/include/column_bench.spice
+{inline(pathlib.Path(root) / "benches/include/column_bench.spice", root)}
 .include {stimulus_file}
 .control
 set num_threads=1
 set xtrtol=7
 save {saves}
-tran 1n {STOP_US}u 0 100n
+tran 1n {stop_us}u 0 100n
 wrdata codes.txt {saves}
 .endc
 .end
@@ -115,11 +127,12 @@ set ngbehavior=hsa
 """
 
 
-def run_staircase(folder, charges, root, header, netlist, minutes=20):
+def run_staircase(folder, charges, schedule, root, header, netlist, minutes=30):
     folder.mkdir(parents=True, exist_ok=True)
     stimulus_file = folder / "stimulus.spice"
-    stimulus_file.write_text(stimulus.stimulus_text([charges, charges], INJECT_US, WAKE_US))
-    text = deck(root, header, netlist, stimulus_file).replace("$ROOT", str(root))
+    bursts = [charges] * len(schedule["wake"])
+    stimulus_file.write_text(stimulus.stimulus_text(bursts, schedule["inject"], schedule["wake"]))
+    text = deck(root, header, netlist, stimulus_file, schedule["stop"])
     (folder / "run.sp").write_text(text)
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, ROOT=str(root))
@@ -150,11 +163,9 @@ def main():
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
     folder = pathlib.Path(args.dir)
-    judged_wake = WAKE_US[1] * 1e-6
-
     coarse = coarse_charges()
-    codes = run_staircase(folder / "coarse", coarse, root, header, netlist)
-    rows = burst_decisions(codes, vdd, judged_wake)
+    codes = run_staircase(folder / "coarse", coarse, COARSE, root, header, netlist)
+    rows = burst_decisions(codes, vdd, COARSE["wake"][-1] * 1e-6)
     everything = [range(ROWS)] * COMPARATORS
     estimates = thresholds_from_rows(coarse, rows, everything)
     for k, estimate in enumerate(estimates, start=1):
@@ -165,8 +176,8 @@ def main():
         return 1
 
     fine = fine_charges(estimates, coarse_ratio())
-    codes = run_staircase(folder / "fine", fine, root, header, netlist)
-    rows = burst_decisions(codes, vdd, judged_wake)
+    codes = run_staircase(folder / "fine", fine, FINE, root, header, netlist)
+    rows = burst_decisions(codes, vdd, FINE["wake"][-1] * 1e-6)
     groups = [range(k * FINE_ROWS, (k + 1) * FINE_ROWS) for k in range(COMPARATORS)]
     found = thresholds_from_rows(fine, rows, groups)
     final = [fine_value if fine_value is not None else coarse_value

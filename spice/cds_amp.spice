@@ -1,5 +1,5 @@
 * cds_amp
-.subckt cds_amp VDD VSS COL OUT VREF AZ CIN PD HOLD VBN VBP VCN VCP
+.subckt cds_amp VDD VSS COL OUT VREF AZ CIN PD HOLD FLUSH VBN VBP VCN VCP
 
 * control inverters
 * small, drives the az switch gate
@@ -114,4 +114,10 @@ xazd x azd x VDD sky130_fd_pr__pfet_01v8_lvt w=2.85 l=0.35 ad=0.827 as=0.827 pd=
 xsink sk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * power switch, about 10 mv at 8 ua
 xssw COL pdb sk VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* column clamp, about 400 ohm, so every soft reset starts from a column at ground
+* the column otherwise starts the soft reset from a level that follows the signal, and its rise
+* couples into the pixel node while the reset device is in weak inversion, a lag of -0.6% of the
+* previous frame's charge
+xclamp COL FLUSH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

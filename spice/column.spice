@@ -103,12 +103,13 @@ xazbuf AZL VSS VSS VDD VDD AZ sky130_fd_sc_hd__buf_2
 xcinbuf CINL VSS VSS VDD VDD CIN sky130_fd_sc_hd__buf_2
 xpdbuf PDL VSS VSS VDD VDD PD sky130_fd_sc_hd__buf_2
 xholdbuf HOLDL VSS VSS VDD VDD HOLD sky130_fd_sc_hd__buf_2
+xflushinv VRD VSS VSS VDD VDD FLUSH sky130_fd_sc_hd__inv_2
 xtrkbuf TRKL VSS VSS VDD VDD TRK sky130_fd_sc_hd__buf_4
 xclkcbuf CLKCL VSS VSS VDD VDD CLKC sky130_fd_sc_hd__buf_4
 
 * analog chain
 xbias VDD VSS IREF PD VBN VBP VCN VCP bias
-xamp VDD VSS COL OUT VREFA AZ CIN PD HOLD VBN VBP VCN VCP cds_amp
+xamp VDD VSS COL OUT VREFA AZ CIN PD HOLD FLUSH VBN VBP VCN VCP cds_amp
 xladder VDD VREFL VSS PD T1 T2 T3 T4 T5 T6 T7 ladder
 
 * comparators, n type on T1 to T5, p type on T6 and T7

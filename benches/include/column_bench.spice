@@ -2,7 +2,7 @@
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/include/chip_clock.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.options gmin=1e-15 method=gear klu bypass=1
+.options gmin=1e-15 method=gear klu
 .param cdiode=10.82f
 
 * supplies, ramped at power-on

@@ -1,0 +1,78 @@
+Design notes
+============
+
+Each entry is a failure met while the column was built, with its cause and the fix that was
+made. Figures are from the schematic unless stated otherwise.
+
+Column level at reset, slow and cold corner
+-------------------------------------------
+
+The pixel bench at ss_cold puts the pixel at 0.93 V after a flush and a 31 ns soft reset, and
+the column at 0.19 V with the 8 uA sink. The plan assumed 0.33 V. Both the reset device and
+the follower are ``nfet_01v8_lvt`` on the substrate, so each loses about 0.7 V to its threshold
+and body effect at 1.62 V and -40 C. The sink then leaves saturation for charges above about
+T5, and the step of a T7 charge is clipped to 0.165 V in the ``cds_amp`` bench.
+
+Not fixed yet. It does not touch the typical corner (column at 0.57 V). The candidates are a
+longer soft reset, a wider follower with a lower sink current during the amplify phase, and a
+sink with a lower saturation voltage. The corner rows that depend on it stay on the pending
+list.
+
+Co-simulation port width
+------------------------
+
+The Icarus shim of ``d_cosim`` keeps each Verilog port in one 32-bit word. A 40-bit output
+came out scrambled and a 77-bit one never changed. The co-simulation root
+``lynrow_logic_cosim`` therefore splits its outputs into ports of at most 32 bits, declared
+from the top bit down so that the pin order is the one of a single vector.
+
+Output bridge of 205 ports
+--------------------------
+
+ngspice crashed in its parser (a null string compare) on one ``dac_bridge`` instance of 205
+ports. The logic wrapper now has one bridge for each group of outputs (VRD rows, RST rows,
+SEL rows, column controls).
+
+CPU time of the column transient
+--------------------------------
+
+The first whole-column run took 9.5 minutes for 3 us of power-on. Three causes were found
+with ``rusage``:
+
+- Each row had a ``buf_2``, an ``and2_1`` and a ``nand2b_1`` as row drivers, 1,150 of the
+  1,650 transistors, and every device is evaluated at every Newton iteration.
+- The clock was an analog pulse with 0.1 ns edges, so every edge was a breakpoint followed by
+  a restart from a small step (36 timepoints a clock cycle with nothing else moving).
+- XSPICE lowers ``trtol`` from 7 to 1 whenever an ``A`` device is present.
+
+The row gating moved into the logic (``rtl/row_driver.sv``), which drives active-low row lines
+restored by one ``inv_1`` a line. The free clock and its gate are event nodes. The decks set
+``xtrtol`` back to 7 and use KLU with device bypass. The power-on phase then ran at about 13
+timepoints a cycle.
+
+Co-simulation time reversal
+---------------------------
+
+With the clock in the event domain the analog solver stepped across clock edges. When it then
+rejected such a step, the Icarus simulation had already been advanced past the edge and could
+not step back, and the shim reported ``time reversal`` about once a row. A ``dac_bridge`` on the
+gated clock, loaded by 1 Mohm, now places a breakpoint on every clock edge while the clock
+runs, so the edge is taken at the end of an accepted step in a quiet stretch of the waveform.
+The reversals went from 38 to none in the same 14 us run. The clock is stopped in sleep, so
+the breakpoints cost nothing there.
+
+Comparator output latch on the latch nodes
+------------------------------------------
+
+The first StrongARM netlists hung the set-reset latch directly on the latch outputs. Its load
+differed with the state it held, and a 1 mV decision followed the previous one. An inverter on
+each latch output now isolates the set-reset latch and keeps the two loads equal.
+
+Auto-zero residue over corners
+------------------------------
+
+The input switch and the auto-zero switch of ``cds_amp`` were driven from the same edge. At
+some corners the input switch opened first and its charge reached X while the auto-zero switch
+was still on, and the residue at ``OUT`` spread by 1.2 mV over the three corners. The input
+switch is now driven through two inverters, so it always opens after the auto-zero switch, and
+the spread is 0.04 mV (``cds_amp`` bench).

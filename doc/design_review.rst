@@ -1,0 +1,136 @@
+Design review
+=============
+
+The plan of the column was reviewed before design work by working concrete cases through it:
+headroom, range, stability and start-up at the worst corner with real loads, the sequences of
+the logic and the CPU time of the longest runs. Each fault below was shown with its failing
+case, and the plan was fixed before the blocks were drawn up. A second set of cases was taken
+from a later reading of the plan and the specification (entries L1 and L2). The right-hand
+column names the bench, row or test that covers each fault and the figure it gave. All figures
+are from the schematic at the corner named, in the runs listed under `Runs`_.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 40
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage and figure
+   * - 1
+     - tt, zero charge. Five latches on an unbuffered OUT pull about 11 fC each when CLKC rises,
+       and OUT drops up to 170 mV against the T1 tap, so zero charge decodes as bin 2 to 4.
+     - serious
+     - Each comparator tracks OUT and its own tap on matched sampling capacitors that open
+       before the latch fires.
+     - ``column`` at tt prints OUT minus the T1 tap 1 ns before each decision of the last burst
+       and its change 3 ns after, with all seven comparators on OUT: OUTM1ZERO mV and
+       KICKZERO mV at zero charge, OUTM1QUARTER mV and KICKQUARTER mV at 0.75 T1. The
+       ``strongarm`` bench gives the kickback of one cell on its sampled nodes, 0.28 mV (n)
+       and 0.24 mV (p) at tt.
+   * - 2
+     - ff, 1.98 V, 85 C. A narrow ``nfet_01v8`` select has about 0.2 V of overdrive with the
+       column near 1.08 V, and cuts the pixel gain to about 0.73.
+     - serious
+     - Select 4 um wide.
+     - ``pixel`` prints the gain over 0 to T2 with the 8 uA sink: 0.865 at tt, 0.841 at ss_cold,
+       0.841 at ff_hot. The spread is 2.7%, above the 2% of the plan, and is carried by the
+       threshold rows at the corners.
+   * - 3
+     - A minimum auto-zero switch puts 0.4 to 0.6 fC on the virtual ground, 18 to 29% of T1 at
+       OUT, and it moves by a factor of two over the corners.
+     - serious
+     - Cf of 0.3 pF, Cs of 0.9 pF, a dummy driven in antiphase, and the input switch opening
+       after the auto-zero switch.
+     - ``cds_amp`` prints OUT minus VREF after auto-zero (``az_residue_mv``): -0.14 mV at tt,
+       -0.18 mV at ss_cold, -0.14 mV at ff_hot, a spread of 0.04 mV.
+   * - 4
+     - ss, zero charge, flush. With the input connected the column falls by about 0.17 V, OUT
+       asks for 1.6 V and the amplifier starts the amplify phase from the rail.
+     - moderate
+     - CIN opens from the flush to the end of the soft reset.
+     - The logic bench checks CIN in every cycle of every row (``make rtl-test``). ``column``
+       at tt reads every row of two bursts, each row through a flush with CIN open.
+   * - 5
+     - ss, a charge near T7. An amplify phase of 78 ns leaves 2 to 3% of the step at the
+       decision.
+     - moderate
+     - Six amplify cycles (94 ns) and an OTA of 56 uA.
+     - ``cds_amp`` prints ``settle_error_pct`` for a 0.21 V column step with the comparator
+       load: 0.68% at tt, 1.06% at ss_cold, 0.64% at ff_hot, above the 0.5% of the plan. The
+       column itself accounts for 0.30, 0.59 and 0.27% of it (the follower recharging Cs).
+       Listed as open in the design notes of ``cds_amp``.
+   * - 6
+     - First row after 100 us at 85 C. gmin at 1e-12 S adds 800 e- a frame at the pixel node,
+       and the kit's junction model still leaks 135 e- a frame from a minimum reset source.
+     - serious
+     - gmin of 1e-15 in every deck, the reset source at the kit minimum, every bench that reads
+       charge integrates a frame, taps centred between the cold and hot corners.
+     - ``pixel`` prints the drift of a reset pixel over a 100 us frame: FRAMEPED e- at tt.
+       ``wake`` reads a first row at 0.75 T1 after 100 us of sleep at each corner. The taps
+       are not yet centred between the corners, and the corner rows stay pending.
+   * - 7
+     - After the supply ramps every pixel node sits near 0 V, and every row of the first burst
+       reads bin 7. A wake during the refresh was dropped.
+     - serious
+     - After ``rst_n`` the sequencer holds ``hold`` high for 4 us, then flush-resets all 64
+       rows, keeps ``valid`` low and keeps a wake that arrives meanwhile.
+     - ``column`` starts from a 1 us supply ramp and judges the first burst after power-on at
+       every corner. The logic bench covers a wake during the settle time and during the
+       flush. The reset mid-burst case is left to the full logic bench, which is pending.
+   * - 8
+     - Wake at tt. The ladder's 10 uA starts at release, and VREF still moves 1.4 mV between the
+       first auto-zero and the first decision, 19% of T1 at OUT.
+     - moderate
+     - VREF from 10 ohm with 100 pF, separate wires to the OTA and the ladder, ladder on at
+       release.
+     - Every column bench feeds VREF this way. ``wake`` judges the first row at 0.75 and 1.25
+       of T1 and T7 after 100 us of sleep.
+   * - 9
+     - The kit's junction capacitance moves about 16% between ff and ss, so a 12 fF node made of
+       kit junctions moves every threshold by 15 to 19%.
+     - serious
+     - The collection diode is a fixed bench capacitance that brings the node to 12 fF at tt.
+       The pixel's own share stays under 2 fF.
+     - ``pixel`` prints the pixel's own share of the node by .ac: 1.18 fF at tt, 1.27 fF at
+       ss_cold, 1.16 fF at ff_hot, so the bench capacitance is 10.82 fF and the conversion
+       gain moves by 0.9%.
+   * - 10
+     - A bisection costs eight transients a sample, and 100 us of sleep with the clock running
+       costs five decode runs.
+     - serious
+     - Staircase bursts in place of bisection, a 32-row bench for the mismatch samples, the
+       clock stopped in sleep, each bench timed once.
+     - CPU times of one run of each bench are in the README. The column transient needed three
+       further fixes to get there (design notes).
+   * - L1
+     - The column sleeps with ``busy`` low and the chip has stopped the clock. A clocked
+       sequencer needs an edge to see ``wake``, and the chip waits for ``busy``, so no burst
+       starts. At the end of a burst ``busy`` falls on the edge that takes row 63, and no edge
+       is left to clear ``valid``, open ``hold`` and assert ``pd``.
+     - serious
+     - The chip runs the clock while ``wake`` or ``busy`` is high and holds ``wake`` until
+       ``busy`` rises. After the last code, ``valid`` falls and ``hold`` opens on the first
+       edge, ``pd`` rises on the second and ``busy`` falls on the third.
+     - The benches gate the clock with ``wake`` or ``busy`` through a latch-based gate
+       (``chip_clock``), so every column bench depends on the handshake. The logic bench checks
+       the three end edges after every burst.
+   * - L2
+     - Every judged charge was read from a power-on reset, while in use every burst but the
+       first reads pixels reset in an earlier burst. A power-on reset 1.5 mV low would move T1
+       by 17% from the second burst on, and the entry into sleep was never run.
+     - serious
+     - The column bench judges the first burst after power-on and the burst after it and a
+       full sleep. The fine staircase of ``thresholds`` is judged in the burst after a burst
+       and a sleep, and each wake case follows a burst and 100 us of sleep. Power-on resets
+       use the pulse lengths of a burst row and start after 4 us of settled bias.
+     - ``column`` at tt: the first burst and the second agree (BURSTMATCH). The run also showed
+       a real history effect, a lag of -0.6% of the previous frame's charge through the soft
+       reset, which is fixed by a column clamp during the flush (design notes).
+
+Runs
+----
+
+The figures above come from single runs with ``signoff sim signoff/lynrow.toml BENCH --corner
+CORNER`` on the schematic. The CPU time of each run is in the README.

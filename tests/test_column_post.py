@@ -1,0 +1,46 @@
+import numpy as np
+import pytest
+
+from lynrow import column_post, readout, stimulus
+
+VDD = 1.8
+
+
+def column_table(path, flip=None):
+    """Codes of both bursts as the logic gives them, optionally one row wrong."""
+    step = 2e-9
+    time = np.arange(0, stimulus.STOP_US * 1e-6, step)
+    valid = np.zeros_like(time)
+    bits = np.zeros((3, len(time)))
+    for burst, (wake_us, codes) in enumerate(zip(stimulus.WAKE_US, stimulus.expected_bins())):
+        for row, code in enumerate(codes):
+            if flip == (burst, row):
+                code ^= 1
+            strobe = wake_us * 1e-6 + 390e-9 + row * 250e-9
+            valid[(time >= strobe) & (time < strobe + 15e-9)] = VDD
+            for bit in range(3):
+                bits[bit, (time >= strobe - 4e-9) & (time < strobe + 240e-9)] = VDD * ((code >> bit) & 1)
+    columns = []
+    for vector in (valid, *bits):
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e")
+
+
+def test_clean_codes_give_no_error(tmp_path):
+    column_table(tmp_path / "codes.txt")
+    assert column_post.report(tmp_path / "codes.txt", VDD) == 0
+
+
+def test_one_wrong_row_is_counted(tmp_path):
+    column_table(tmp_path / "codes.txt", flip=(1, 35))
+    assert column_post.report(tmp_path / "codes.txt", VDD) == 1
+
+
+def test_rows_with_finds_the_quarter_points():
+    zero = column_post.rows_with(0.0)
+    assert zero and all(stimulus.bursts()[-1][row] == 0.0 for row in zero)
+
+
+def test_missing_codes_fail(tmp_path):
+    with pytest.raises(readout.ReadoutError):
+        column_post.report(tmp_path / "codes.txt", VDD)

@@ -1,0 +1,75 @@
+# Lynrow
+
+Lynrow is a duty-cycled pixel column readout for SKY130. It sorts the charge of each hit in a
+monolithic dosimeter into eight energy bins, with thresholds from 673 to 18,754 electrons, and
+it wakes from sleep to a correct first row within 1 us. A 3T pixel drives the column line, a
+switched-capacitor CDS amplifier with a gain of 3 takes the correlated double sample, and seven
+StrongARM comparators compare its output with the taps of a `res_high_po` ladder. The column
+reads a burst of 64 rows at 4 M rows/s every 100 us. Its bias voltages are held on capacitors
+through sleep, so the first row after a wake is biased before the bias mirror has settled.
+
+```
+            VRD RST SEL          AZ CIN PD HOLD FLUSH           TRK CLKC
+              |   |   |           |   |  |   |    |               |   |
+ charge -> [pixel 3T] --COL--> [cds_amp: sink, clamp, OTA, Cs/Cf, hold caps] --OUT--> [7 x StrongARM] --Q1..Q7--> [encoder] --> bin[2:0]
+                                   ^ VREF                                          ^ T1..T7
+ IREF -> [bias mirror, PD] --VBN VBP VCN VCP--> (held in cds_amp)         [ladder, res_high_po, PD] <- VREF
+                 [sequencer and row driver: power-on, wake, row phases], every control through kit cells
+```
+
+## Results
+
+Every figure below is from the schematic (transistor level, kit models, no layout) at the
+typical corner (tt, 1.8 V, 27 C), from one run of the bench named with
+`signoff sim signoff/lynrow.toml BENCH --corner tt`. The corners and the mismatch samples are
+run by `signoff run` in CI, and what they miss is listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Use
+
+Two commands from the project root set up and check a fresh machine, once the tools in the
+next section are installed.
+
+| Command | What it does |
+|---|---|
+| `make column` | The main job: builds the logic, runs the whole column at tt through power-on, a frame and two bursts of the charge staircase, and prints each row's charge and bin |
+| `make test` | Builds the logic, runs the pytest suite, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
+
+`.ci/run` installs the Python packages and runs `make test` on a clean clone.
+
+## Tools
+
+The project needs these tools on the path: `signoff`, ngspice 45 with XSPICE and its Icarus
+co-simulation (`ivlng`), Icarus Verilog, Yosys, make, Python 3 with numpy, scipy and pytest, and
+the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
+is on the pending list `signoff/pending`.
+
+## Layout of the project
+
+| Path | Contents |
+|---|---|
+| `spice/` | One block a file: `pixel`, `cds_amp`, `bias`, `ladder`, `strongarm_n`, `strongarm_p`, and `column.spice` (64 rows and the column, not a sign-off cell) and `logic.spice` (the co-simulated logic) |
+| `rtl/` | Sequencer, encoder and row driver in SystemVerilog, with an Icarus testbench in `rtl/test/` |
+| `benches/` | ngspice decks, one a bench, and their includes |
+| `lynrow/` | Measurement code (readout of codes, staircase search, stimulus generator, gm/ID tables, ladder sizing) |
+| `tests/` | pytest tests, with self-made inputs in `tests/cases/` |
+| `signoff/` | `lynrow.toml` (kind models), the locked limits and the pending list |
+| `doc/` | Design review, design notes and the manual pages of the blocks |
+
+The gm/ID tables used for sizing are made by `make gmid` (`python3 -m lynrow.gmid`) into
+`build/gmid/` and are not committed. The stimulus includes under `benches/include/` are made by
+`python3 -m lynrow.stimulus`, which is committed with them, and a test checks that they agree.
+
+## CPU time
+
+One run of each bench at tt, on one core of this machine, with its simulated span.
+
+CPU_TABLE
+
+## Documents
+
+- `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
+- `doc/design_notes.rst`: each design failure met on the way, with cause and fix.
+- `doc/cds_amp.rst`, `doc/strongarm.rst`, `doc/logic.rst`: manual pages of the blocks.
