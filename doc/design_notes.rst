@@ -47,8 +47,29 @@ with ``rusage``:
 
 The row gating moved into the logic (``rtl/row_driver.sv``), which drives active-low row lines
 restored by one ``inv_1`` a line. The free clock and its gate are event nodes. The decks set
-``xtrtol`` back to 7 and use KLU with device bypass. The power-on phase then ran at about 13
-timepoints a cycle.
+``xtrtol`` back to 7 and use KLU. The power-on phase then ran at about 13 timepoints a cycle,
+and one column run (power-on, a frame and two bursts) takes about 20 minutes.
+
+Device bypass and the pixel node
+--------------------------------
+
+With ``.options bypass=1`` the first decoding run read 36 of 128 rows wrong, every one of them
+low. OUT sat 17 mV above VREF at zero charge, and the pixel node of a deselected row rose by
+6 mV between its reset and its next read. Bypass skips the evaluation of a device whose
+voltages barely move, and on the floating pixel node the skipped charge accumulates. Without
+bypass the same node moved by -0.3 mV and OUT sat within 0.6 mV of VREF. Bypass is not used.
+
+Soft-reset lag
+--------------
+
+The next run read one row wrong, a 0.75 T2 charge in bin 0. The error of every row followed the
+charge that its pixel had read one frame earlier, about -0.6% of it (-200 e- after 37,500 e-).
+In the flush cycle the column fell from the signal level of the row, so the column rose by a
+signal-dependent amount during the soft reset, and the rise coupled into the pixel node while
+the reset device was in weak inversion. A 2/0.15 um clamp in ``cds_amp`` now pulls the column
+to ground during the flush (``FLUSH``, the inverse of the sequencer's ``vrd``), so every soft
+reset starts from the same column. The lag is gone, and the error of charges below 3,000 e-
+has a spread of 35 to 39 e- (``column`` at tt).
 
 Co-simulation time reversal
 ---------------------------

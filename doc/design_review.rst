@@ -25,10 +25,10 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
      - Each comparator tracks OUT and its own tap on matched sampling capacitors that open
        before the latch fires.
      - ``column`` at tt prints OUT minus the T1 tap 1 ns before each decision of the last burst
-       and its change 3 ns after, with all seven comparators on OUT: OUTM1ZERO mV and
-       KICKZERO mV at zero charge, OUTM1QUARTER mV and KICKQUARTER mV at 0.75 T1. The
-       ``strongarm`` bench gives the kickback of one cell on its sampled nodes, 0.28 mV (n)
-       and 0.24 mV (p) at tt.
+       and its change up to 3 ns after, with all seven comparators on OUT: 18.86 mV and
+       1.15 mV at zero charge, 8.82 mV and 1.27 mV at 0.75 T1. The change includes the last of
+       the amplifier's settling, so it bounds the kickback from above. The ``strongarm`` bench
+       gives the kickback of one cell on its own sampled nodes, 0.28 mV (n) and 0.24 mV (p).
    * - 2
      - ff, 1.98 V, 85 C. A narrow ``nfet_01v8`` select has about 0.2 V of overdrive with the
        column near 1.08 V, and cuts the pixel gain to about 0.73.
@@ -67,7 +67,7 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
      - serious
      - gmin of 1e-15 in every deck, the reset source at the kit minimum, every bench that reads
        charge integrates a frame, taps centred between the cold and hot corners.
-     - ``pixel`` prints the drift of a reset pixel over a 100 us frame: FRAMEPED e- at tt.
+     - ``pixel`` prints the drift of a reset pixel over a 100 us frame: -1.1 e- at tt.
        ``wake`` reads a first row at 0.75 T1 after 100 us of sleep at each corner. The taps
        are not yet centred between the corners, and the corner rows stay pending.
    * - 7
@@ -125,9 +125,11 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
        full sleep. The fine staircase of ``thresholds`` is judged in the burst after a burst
        and a sleep, and each wake case follows a burst and 100 us of sleep. Power-on resets
        use the pulse lengths of a burst row and start after 4 us of settled bias.
-     - ``column`` at tt: the first burst and the second agree (BURSTMATCH). The run also showed
-       a real history effect, a lag of -0.6% of the previous frame's charge through the soft
-       reset, which is fixed by a column clamp during the flush (design notes).
+     - ``column`` at tt reads both bursts without an error. The error of the charges below
+       3,000 e-, taken from OUT at each decision, is 24 e- on average with a spread of 39 e- in
+       the first burst and 31 e- with 35 e- in the second. An earlier run showed a real
+       history effect, a lag of -0.6% of the previous frame's charge through the soft reset,
+       which the column clamp during the flush removed (design notes).
 
 Runs
 ----

@@ -24,7 +24,20 @@ typical corner (tt, 1.8 V, 27 C), from one run of the bench named with
 `signoff sim signoff/lynrow.toml BENCH --corner tt`. The corners and the mismatch samples are
 run by `signoff run` in CI, and what they miss is listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Figure at tt | Bench |
+|---|---|---|---|
+| Staircase decoded to its bins (decode_typical) | 0 wrong | 0 of 128 rows wrong | `column` |
+| Active power per column | 260 uW | 146.8 uW | `column` |
+| Worst threshold error | 15% | 2.69% (run before the column clamp was added) | `thresholds` |
+| Lowest threshold, nominal | | 672.9 e- (target 673) | `threshold1` |
+| Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 34.8 e- (29.2 at ss_cold, 38.1 at ff_hot) | `noise` |
+| OTA phase margin, worse of both phases | 60 deg | 71.1 deg (74.7 at ss_cold, 66.2 at ff_hot) | `stability` |
+| Gain of the CDS amplifier | 3 | 2.976 | `cds_amp` |
+| Pixel gain over 0 to T2 | | 0.865 | `pixel` |
+
+The read-noise estimate leaves out the latch noise of the comparators. The T1 mismatch sigma,
+the wake-up time, the sleep current and every corner figure come from `signoff run` and are
+listed, where missed, in `signoff/pending`.
 
 ## Use
 
@@ -50,7 +63,7 @@ is on the pending list `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `spice/` | One block a file: `pixel`, `cds_amp`, `bias`, `ladder`, `strongarm_n`, `strongarm_p`, and `column.spice` (64 rows and the column, not a sign-off cell) and `logic.spice` (the co-simulated logic) |
+| `spice/` | One block a file (`pixel`, `cds_amp`, `bias`, `ladder`, `strongarm_n`, `strongarm_p`), the column of 64 rows (`column.spice`, not a sign-off cell) and the co-simulated logic (`logic.spice`) |
 | `rtl/` | Sequencer, encoder and row driver in SystemVerilog, with an Icarus testbench in `rtl/test/` |
 | `benches/` | ngspice decks, one a bench, and their includes |
 | `lynrow/` | Measurement code (readout of codes, staircase search, stimulus generator, gm/ID tables, ladder sizing) |
@@ -66,7 +79,22 @@ The gm/ID tables used for sizing are made by `make gmid` (`python3 -m lynrow.gmi
 
 One run of each bench at tt, on one core of this machine, with its simulated span.
 
-CPU_TABLE
+| Bench | Simulated | CPU time |
+|---|---|---|
+| `pixel` | 100 us, .op and .ac | 2 s |
+| `ladder` | 1.1 us | 2 s |
+| `bias` | 120 us | 4 s |
+| `noise` | .noise, two outputs | 5 s |
+| `stability` | .ac, three loops | 12 s |
+| `strongarm` | 14 decisions of each type and two offset searches | 52 s |
+| `cds_amp` | three rows | 86 s |
+| `threshold1` | power-on and 32 rows, 20.4 us | 8.3 min |
+| `column` | power-on, a frame and two bursts, 227 us | 19.7 min |
+| `thresholds` | two runs, 28.4 us and 128.4 us | 30.3 min |
+
+The rows of `threshold1` are taken 30 times with mismatch, so it dominates the time of a
+`signoff run` together with `wake`. A whole run therefore takes over an hour on 8 cores,
+more than the 30 minutes aimed at.
 
 ## Documents
 
