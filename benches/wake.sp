@@ -5,9 +5,9 @@ lynrow wake after 100 us of sleep, four first-row cases
 .control
 set num_threads=1
 set xtrtol=7
-save v(clk) v(valid) v(bin0) v(bin1) v(bin2) v(vdd) i(vdd) i(vref) i(viref)
+save v(busy) v(valid) v(bin0) v(bin1) v(bin2) v(vdd) i(vdd) i(vref) i(viref)
 tran 1n 477.5u 0 100n
-wrdata codes.txt v(clk) v(valid) v(bin0) v(bin1) v(bin2)
+wrdata codes.txt v(busy) v(valid) v(bin0) v(bin1) v(bin2)
 
 * sleep current over the last sleep, every supply and reference
 meas tran isupply avg i(vdd) from=400u to=470u

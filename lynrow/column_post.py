@@ -1,8 +1,5 @@
 """Bin errors of the column bench, from the codes it wrote."""
 
-import argparse
-import os
-import pathlib
 import sys
 
 from lynrow import readout, stimulus
@@ -49,15 +46,11 @@ def rows_with(charge_e, burst=-1):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    parser.add_argument("--table", action="store_true")
-    args = parser.parse_args()
+    args = readout.post_arguments(__doc__, ["--table"])
     try:
-        report(pathlib.Path(args.dir) / "codes.txt", args.vdd, args.table)
+        report(args.dir / "codes.txt", args.vdd, args.table)
         rows = {"zero": rows_with(0.0)[0], "t1_075": rows_with(0.75 * THRESHOLDS_E[0])[0]}
-        for name, (settled, decided) in out_minus_t1(pathlib.Path(args.dir) / "analog.txt", args.vdd, rows).items():
+        for name, (settled, decided) in out_minus_t1(args.dir / "analog.txt", args.vdd, rows).items():
             print(f"out_minus_t1_{name}_mv = {settled:.2f}")
             print(f"kickback_{name}_mv = {decided - settled:.3f}")
     except readout.ReadoutError as error:

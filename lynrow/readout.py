@@ -1,5 +1,7 @@
 """Codes read back from a column transient written by ngspice's wrdata."""
 
+import argparse
+import os
 import pathlib
 
 import numpy as np
@@ -67,3 +69,15 @@ def bin_errors(measured_bursts, expected_bursts):
                 errors += 1
         errors += max(0, len(measured) - len(expected))
     return errors
+
+
+def post_arguments(description, extra=()):
+    """Arguments of a bench's post script: its run folder and supply, from signoff's environment."""
+    parser = argparse.ArgumentParser(description=description)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    for flag in extra:
+        parser.add_argument(flag, action="store_true")
+    args = parser.parse_args()
+    args.dir = pathlib.Path(args.dir)
+    return args

@@ -1,8 +1,5 @@
 """Lowest threshold from the 32-row staircase of the threshold1 bench."""
 
-import argparse
-import os
-import pathlib
 import sys
 
 from lynrow import readout, staircase, stimulus
@@ -23,12 +20,9 @@ def measure(path, vdd):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    args = parser.parse_args()
+    args = readout.post_arguments(__doc__)
     try:
-        value = measure(pathlib.Path(args.dir) / "codes.txt", args.vdd)
+        value = measure(args.dir / "codes.txt", args.vdd)
     except readout.ReadoutError as error:
         print(f"threshold1: {error}", file=sys.stderr)
         return 1

@@ -100,18 +100,18 @@ def test_wake_known_answer(tmp_path):
     vdd = 1.8
     wakes = stimulus.wake_schedule()
     time = np.arange(0, wakes[-1] * 1e-6 + 1e-6, 2e-9)
-    clk = np.zeros_like(time)
+    busy = np.zeros_like(time)
     valid = np.zeros_like(time)
     bits = np.zeros((3, len(time)))
     expected = [0, 1, 6, 7]
     for wake_us, code in zip(wakes[1:], expected):
         release = wake_us * 1e-6 + 10e-9
-        clk[(time >= release) & (time < release + 8e-9)] = vdd
+        busy[(time >= release) & (time < release + 16e-6)] = vdd
         strobe = release + 385e-9
         valid[(time >= strobe) & (time < strobe + 15e-9)] = vdd
         for bit in range(3):
             bits[bit, (time >= strobe - 5e-9) & (time < strobe + 200e-9)] = vdd * ((code >> bit) & 1)
-    write_table(tmp_path / "codes.txt", [time, clk, valid, bits[0], bits[1], bits[2]])
+    write_table(tmp_path / "codes.txt", [time, busy, valid, bits[0], bits[1], bits[2]])
     cases = wake_post.first_rows(tmp_path / "codes.txt", vdd)
     assert [wanted for _, _, wanted in cases] == expected
     assert [got for _, got, _ in cases] == expected
@@ -122,5 +122,5 @@ def test_wake_missing_code_fails(tmp_path):
     time = np.arange(0, 2e-6, 1e-9)
     zeros = np.zeros_like(time)
     write_table(tmp_path / "codes.txt", [time, zeros, zeros, zeros, zeros, zeros])
-    with pytest.raises(readout.ReadoutError, match="no clock or no code"):
+    with pytest.raises(readout.ReadoutError, match="no release or no code"):
         wake_post.first_rows(tmp_path / "codes.txt", 1.8)
