@@ -97,3 +97,16 @@ some corners the input switch opened first and its charge reached X while the au
 was still on, and the residue at ``OUT`` spread by 1.2 mV over the three corners. The input
 switch is now driven through two inverters, so it always opens after the auto-zero switch, and
 the spread is 0.04 mV (``cds_amp`` bench).
+
+Threshold of the first burst after power-on
+-------------------------------------------
+
+The coarse staircase of ``thresholds`` is read in the first burst after power-on and the fine
+one in a burst that follows a burst and a sleep. At tt the coarse run put T1 at 716 e-, and the
+fine run, whose rows spanned one coarse step on each side, read every row of T1 high, so T1 lay
+below 669 e- there. The bench then fell back to the coarse value and reported 716 e-. T1 is
+about 60 e- (8%) lower in a burst than in the first burst after power-on, so a power-on reset
+still differs from a burst reset. The fine rows now span two coarse steps on each side, and a
+threshold that the fine run misses is reported as missing (100% error) rather than taken from
+the coarse run. The fine run then gave T1 at 658 e- and a worst error of 2.2% at tt. The
+difference between the power-on reset and the burst reset is not yet traced.

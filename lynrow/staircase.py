@@ -37,10 +37,14 @@ def coarse_ratio():
 
 
 def fine_charges(estimates, ratio):
-    """Nine rows across each bracket, thresholds in order, padded with zero charge."""
+    """Nine rows across two coarse steps each side, thresholds in order, padded with zero charge.
+
+    The coarse staircase is read in the first burst after power-on and the fine one after a
+    burst and a sleep, so a threshold can move by more than one coarse step between them.
+    """
     charges = []
     for estimate in estimates:
-        charges += list(np.geomspace(estimate / ratio, estimate * ratio, FINE_ROWS))
+        charges += list(np.geomspace(estimate / ratio**2, estimate * ratio**2, FINE_ROWS))
     return charges + [0.0] * (ROWS - len(charges))
 
 
@@ -180,11 +184,12 @@ def main():
     rows = burst_decisions(codes, vdd, FINE["wake"][-1] * 1e-6)
     groups = [range(k * FINE_ROWS, (k + 1) * FINE_ROWS) for k in range(COMPARATORS)]
     found = thresholds_from_rows(fine, rows, groups)
-    final = [fine_value if fine_value is not None else coarse_value
-             for fine_value, coarse_value in zip(found, estimates)]
-    for k, value in enumerate(final, start=1):
-        print(f"t{k}_e = {value:.1f}")
-    print(f"worst_error_pct = {worst_error_pct(final):.2f}")
+    for k, value in enumerate(found, start=1):
+        print(f"t{k}_e = {value if value is not None else float('nan'):.1f}")
+    print(f"worst_error_pct = {worst_error_pct(found):.2f}")
+    if any(value is None for value in found):
+        print("thresholds: a threshold lies outside its fine staircase", file=sys.stderr)
+        return 1
     return 0
 
 

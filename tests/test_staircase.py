@@ -52,8 +52,8 @@ def test_fine_rows_span_each_estimate():
     assert len(fine) == stimulus.ROWS
     for k, threshold in enumerate(THRESHOLDS_E):
         group = fine[k * staircase.FINE_ROWS:(k + 1) * staircase.FINE_ROWS]
-        assert group[0] == pytest.approx(threshold / ratio)
-        assert group[-1] == pytest.approx(threshold * ratio)
+        assert group[0] == pytest.approx(threshold / ratio**2)
+        assert group[-1] == pytest.approx(threshold * ratio**2)
 
 
 def write_table(path, columns):

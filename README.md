@@ -28,16 +28,17 @@ run by `signoff run` in CI, and what they miss is listed in `signoff/pending`.
 |---|---|---|---|
 | Staircase decoded to its bins (decode_typical) | 0 wrong | 0 of 128 rows wrong | `column` |
 | Active power per column | 260 uW | 146.8 uW | `column` |
-| Worst threshold error | 15% | 2.69% (run before the column clamp was added) | `thresholds` |
+| Worst threshold error | 15% | 2.22% (T1 at 658.1 e-, T7 at 19,097 e-) | `thresholds` |
 | Lowest threshold, nominal | | 672.9 e- (target 673) | `threshold1` |
+| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 68.9 e- (mean 673.7 e-), from `signoff run` | `threshold1` |
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 34.8 e- (29.2 at ss_cold, 38.1 at ff_hot) | `noise` |
 | OTA phase margin, worse of both phases | 60 deg | 71.1 deg (74.7 at ss_cold, 66.2 at ff_hot) | `stability` |
 | Gain of the CDS amplifier | 3 | 2.976 | `cds_amp` |
 | Pixel gain over 0 to T2 | | 0.865 | `pixel` |
 
-The read-noise estimate leaves out the latch noise of the comparators. The T1 mismatch sigma,
-the wake-up time, the sleep current and every corner figure come from `signoff run` and are
-listed, where missed, in `signoff/pending`.
+The read-noise estimate leaves out the latch noise of the comparators. The wake-up time, the
+sleep current and every corner figure come from `signoff run` and are listed, where missed, in
+`signoff/pending`.
 
 ## Use
 
@@ -90,7 +91,7 @@ One run of each bench at tt, on one core of this machine, with its simulated spa
 | `cds_amp` | three rows | 86 s |
 | `threshold1` | power-on and 32 rows, 20.4 us | 8.3 min |
 | `column` | power-on, a frame and two bursts, 227 us | 19.7 min |
-| `thresholds` | two runs, 28.4 us and 128.4 us | 30.3 min |
+| `thresholds` | two runs, 28.4 us and 128.4 us | 35 min |
 
 The rows of `threshold1` are taken 30 times with mismatch, so it dominates the time of a
 `signoff run` together with `wake`. A whole run therefore takes over an hour on 8 cores,
