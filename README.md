@@ -32,13 +32,16 @@ run by `signoff run` in CI, and what they miss is listed in `signoff/pending`.
 | Lowest threshold, nominal | | 672.9 e- (target 673) | `threshold1` |
 | Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 68.9 e- (mean 673.7 e-), from `signoff run` | `threshold1` |
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 34.8 e- (29.2 at ss_cold, 38.1 at ff_hot) | `noise` |
+| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 375 ns after the release, all four cases | `wake` |
+| Sleep current at ff_hot (1.98 V, 85 C), every supply and reference | 2 uA | 1.16 uA, logic leakage not included | `wake` |
 | OTA phase margin, worse of both phases | 60 deg | 71.1 deg (74.7 at ss_cold, 66.2 at ff_hot) | `stability` |
 | Gain of the CDS amplifier | 3 | 2.976 | `cds_amp` |
 | Pixel gain over 0 to T2 | | 0.865 | `pixel` |
 
-The read-noise estimate leaves out the latch noise of the comparators. The wake-up time, the
-sleep current and every corner figure come from `signoff run` and are listed, where missed, in
-`signoff/pending`.
+The read-noise estimate leaves out the latch noise of the comparators. The mismatch sigma, the
+wake figures and the sleep current are from the `signoff run` of CI on the schematic. The
+corner rows missed there (decode, threshold error and wake at ss_cold, and at ff_hot for decode
+and wake) are listed with their figures in `signoff/pending`.
 
 ## Use
 
@@ -93,9 +96,11 @@ One run of each bench at tt, on one core of this machine, with its simulated spa
 | `column` | power-on, a frame and two bursts, 227 us | 19.7 min |
 | `thresholds` | two runs, 28.4 us and 128.4 us | 35 min |
 
-The rows of `threshold1` are taken 30 times with mismatch, so it dominates the time of a
-`signoff run` together with `wake`. A whole run therefore takes over an hour on 8 cores,
-more than the 30 minutes aimed at.
+| `wake` | power-on, five bursts and four sleeps, 477.5 us | 38 min |
+
+The rows of `threshold1` are taken 30 times with mismatch, and `wake` is the longest single
+run, so together they set the time of a `signoff run`. The CI run of `.ci/run` on a clean clone
+took 82 minutes on 8 cores (484 CPU minutes), well over the 30 minutes aimed at.
 
 ## Documents
 
