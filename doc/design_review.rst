@@ -129,7 +129,9 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
        3,000 e-, taken from OUT at each decision, is 24 e- on average with a spread of 39 e- in
        the first burst and 31 e- with 35 e- in the second. An earlier run showed a real
        history effect, a lag of -0.6% of the previous frame's charge through the soft reset,
-       which the column clamp during the flush removed (design notes).
+       which the column clamp during the flush removed. The ``thresholds`` bench still finds
+       T1 about 60 e- lower in a burst than in the first burst after power-on at tt, which is
+       not yet traced (design notes).
 
 Runs
 ----
