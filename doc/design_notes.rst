@@ -110,3 +110,21 @@ still differs from a burst reset. The fine rows now span two coarse steps on eac
 threshold that the fine run misses is reported as missing (100% error) rather than taken from
 the coarse run. The fine run then gave T1 at 658 e- and a worst error of 2.2% at tt. The
 difference between the power-on reset and the burst reset is not yet traced.
+
+Wake bench on an event node
+---------------------------
+
+The first ``wake`` run at tt (schematic, 38 minutes) gave no figure. The deck wrote ``v(clk)``
+with ``wrdata``, but ``clk`` is an event node, whose vector has its own time points, so the
+table came out ragged and the post script refused it. The release is now taken where ``busy``
+rises, an analog output of the logic, one logic delay after the clock edge that sees ``wake``.
+The decoded first rows of that run were read by hand from the intact columns and were right
+(bins 0, 1, 6, 7 at 392 ns after ``wake``).
+
+Co-simulation path in the command bench
+---------------------------------------
+
+The first ``thresholds`` run stopped with no code read: its decks include the project files,
+and ngspice passed ``$ROOT`` in the ``.vvp`` path to Icarus unexpanded and in lower case.
+The command bench now pastes the project includes into its decks with ``$ROOT`` expanded, as
+signoff does for its plain decks.
