@@ -5,12 +5,17 @@ RTL_BUILD := build/rtl
 
 .PHONY: rtl rtl-test cosim-smoke
 
-rtl: $(RTL_BUILD)/lynrow_logic.vvp
+rtl: $(RTL_BUILD)/lynrow_logic.vvp $(RTL_BUILD)/lynrow_logic_short.vvp
 
 # d_cosim loads the split-port root, lynrow_logic_cosim
 $(RTL_BUILD)/lynrow_logic.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -DLYNROW_COSIM -s lynrow_logic_cosim -o $@ $(RTL_SOURCES)
+
+# one row a burst, for the benches that judge only the first row after a wake
+$(RTL_BUILD)/lynrow_logic_short.vvp: $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -DLYNROW_COSIM -s lynrow_logic_cosim -DLYNROW_ROWS=1 -o $@ $(RTL_SOURCES)
 
 $(RTL_BUILD)/tb_logic.vvp: $(RTL_SOURCES) rtl/test/tb_logic.sv
 	@mkdir -p $(@D)
@@ -19,10 +24,11 @@ $(RTL_BUILD)/tb_logic.vvp: $(RTL_SOURCES) rtl/test/tb_logic.sv
 rtl-test: $(RTL_BUILD)/tb_logic.vvp
 	vvp -n $<
 
-# $ROOT is expanded here as signoff does for its decks. ngspice hangs when Icarus cannot
-# open the .vvp file, hence the time limit.
-cosim-smoke: $(RTL_BUILD)/lynrow_logic.vvp spice/logic.spice benches/include/chip_clock.spice
+# The project's includes are pasted in with $ROOT expanded, as signoff does for its decks.
+# ngspice hangs when Icarus cannot open the .vvp file, hence the time limit.
+cosim-smoke: $(RTL_BUILD)/lynrow_logic.vvp spice/logic.spice benches/include/chip_clock.spice benches/include/logic_burst.spice
 	@mkdir -p $(RTL_BUILD)/smoke
-	sed 's|\$$ROOT|$(ROOT)|g' rtl/test/cosim_smoke.sp > $(RTL_BUILD)/smoke/cosim_smoke.sp
+	$(PYTHON) -c 'import sys; from lynrow.staircase import inline; print(inline(*sys.argv[1:]))' \
+		rtl/test/cosim_smoke.sp $(ROOT) > $(RTL_BUILD)/smoke/cosim_smoke.sp
 	cd $(RTL_BUILD)/smoke && timeout 300 ngspice -b cosim_smoke.sp > cosim_smoke.log 2>&1 || { tail -n 20 cosim_smoke.log; exit 1; }
 	@grep -E '^[a-z_]+ = ' $(RTL_BUILD)/smoke/cosim_smoke.log

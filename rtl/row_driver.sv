@@ -1,17 +1,16 @@
 `timescale 1ns / 1ps
 
-// Row lines leave active low, so one kit inverter a line restores them in the array.
 module row_driver (
   input  logic [63:0] sel,
   input  logic        rst,
   input  logic        vrd,
-  output logic [63:0] sel_n,
-  output logic [63:0] rst_n,
-  output logic [63:0] vrd_n
+  output logic [63:0] sel_line,
+  output logic [63:0] rst_line,
+  output logic [63:0] vrd_line
 );
 
-  assign sel_n = ~sel;
-  assign rst_n = ~({64{rst}} & sel);
-  assign vrd_n = ~({64{vrd}} | ~sel);
+  assign sel_line = sel;
+  assign rst_line = {64{rst}} & sel;
+  assign vrd_line = {64{vrd}} | ~sel;
 
 endmodule

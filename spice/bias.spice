@@ -10,14 +10,14 @@ xinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * reference diode
 * input switch, small drop at 1 ua
 xin IREF pdb VBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* unit of every vbn mirror, 1 ua at gm/id about 14
-xrefn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* unit of every vbn mirror, 1 ua in weak inversion (gm/id about 20) for the column sink's headroom
+xrefn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds vbn at ground in power-down
 xoffn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * pfet source gate
 * two units, 2 ua
-xbpn bpd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=2 m=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xbpn bpd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=2 m=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * branch switch, small drop at 2 ua
 xbps VBP pdb bpd VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * two units of the folding sources, 1 ua each at gm/id about 6
@@ -43,7 +43,7 @@ xcpp VCP VCP cpt VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2.5 ad=0.12 as=0.12 pd
 * branch switch, small drop at 1 ua
 xcpw VCP pdb cpd VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * one unit, 1 ua
-xcpn cpd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcpn cpd VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds vcp at ground in power-down
 xoffcp VCP PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends

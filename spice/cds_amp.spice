@@ -65,7 +65,7 @@ xin2 fa VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=
 * power switch, about 15 mv at 36 ua
 xtsw tail pdb td VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 36 units of the bias diode
-xtail td nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=36 m=36 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtail td nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=36 m=36 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * folding sources
 * 29 units of the vbp diode, gm/id about 6 so their offset counts little
@@ -110,14 +110,14 @@ xaz OUT azb x VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.5
 xazd x azd x VDD sky130_fd_pr__pfet_01v8_lvt w=2.85 l=0.35 ad=0.827 as=0.827 pd=6.28 ps=6.28
 
 * column sink
-* 8 units of the bias diode
-xsink sk nb VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 mult=8 m=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* power switch, about 10 mv at 8 ua
+* 3 units of the bias diode, weak inversion, so the column steps 0.22 v at 1.15 t7 at ss_cold
+xsink sk nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=3 m=3 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* power switch, a few mv at 3 ua
 xssw COL pdb sk VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* column clamp, about 400 ohm, so every soft reset starts from a column at ground
-* the column otherwise starts the soft reset from a level that follows the signal, and its rise
-* couples into the pixel node while the reset device is in weak inversion, a lag of -0.6% of the
-* previous frame's charge
+* column clamp, about 400 ohm
+* It grounds the column during the flush, so every soft reset starts from the same column, and
+* grounds the column and the Cs plate through CIN before each row, so the weak sink never has to
+* pull the column down and the follower settles both samples from below.
 xclamp COL FLUSH VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends

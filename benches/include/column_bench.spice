@@ -31,8 +31,4 @@ rrstn rstnsrc rstn 1k
 rwake wakesrc wake 1k
 xclock wake busy clk chip_clock
 
-xcol vdd 0 vrefa vrefl iref clk rstn wake busy valid bin0 bin1 bin2
-+ pix0 pix1 pix2 pix3 pix4 pix5 pix6 pix7 pix8 pix9 pix10 pix11 pix12 pix13 pix14 pix15
-+ pix16 pix17 pix18 pix19 pix20 pix21 pix22 pix23 pix24 pix25 pix26 pix27 pix28 pix29 pix30 pix31
-+ pix32 pix33 pix34 pix35 pix36 pix37 pix38 pix39 pix40 pix41 pix42 pix43 pix44 pix45 pix46 pix47
-+ pix48 pix49 pix50 pix51 pix52 pix53 pix54 pix55 pix56 pix57 pix58 pix59 pix60 pix61 pix62 pix63 column
+.include $ROOT/benches/include/column_instance.spice

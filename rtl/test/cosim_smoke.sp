@@ -9,7 +9,7 @@ lynrow logic cosimulation smoke test
 
 vvdd vdd 0 {vdd}
 vrstn rstn 0 pwl(0 0 100n 0 101n {vdd})
-vwake wake 0 pwl(0 0 9u 0 9.001u {vdd} 9.1u {vdd} 9.101u 0)
+vwake wake 0 pwl(0 0 25u 0 25.001u {vdd} 25.1u {vdd} 25.101u 0)
 
 * comparator levels with a bubble at q3
 rq1 vdd q1 10k
@@ -21,29 +21,12 @@ rq6 q6 0 10k
 rq7 q7 0 10k
 
 xclock wake busy clk chip_clock
-xlogic vdd 0 clk rstn wake q1 q2 q3 q4 q5 q6 q7
-+ seln0 seln1 seln2 seln3 seln4 seln5 seln6 seln7 seln8 seln9 seln10 seln11 seln12 seln13
-+ seln14 seln15 seln16 seln17 seln18 seln19 seln20 seln21 seln22 seln23 seln24 seln25 seln26
-+ seln27 seln28 seln29 seln30 seln31 seln32 seln33 seln34 seln35 seln36 seln37 seln38 seln39
-+ seln40 seln41 seln42 seln43 seln44 seln45 seln46 seln47 seln48 seln49 seln50 seln51 seln52
-+ seln53 seln54 seln55 seln56 seln57 seln58 seln59 seln60 seln61 seln62 seln63 rstn0 rstn1
-+ rstn2 rstn3 rstn4 rstn5 rstn6 rstn7 rstn8 rstn9 rstn10 rstn11 rstn12 rstn13 rstn14 rstn15
-+ rstn16 rstn17 rstn18 rstn19 rstn20 rstn21 rstn22 rstn23 rstn24 rstn25 rstn26 rstn27 rstn28
-+ rstn29 rstn30 rstn31 rstn32 rstn33 rstn34 rstn35 rstn36 rstn37 rstn38 rstn39 rstn40 rstn41
-+ rstn42 rstn43 rstn44 rstn45 rstn46 rstn47 rstn48 rstn49 rstn50 rstn51 rstn52 rstn53 rstn54
-+ rstn55 rstn56 rstn57 rstn58 rstn59 rstn60 rstn61 rstn62 rstn63 vrdn0 vrdn1 vrdn2 vrdn3 vrdn4
-+ vrdn5 vrdn6 vrdn7 vrdn8 vrdn9 vrdn10 vrdn11 vrdn12 vrdn13 vrdn14 vrdn15 vrdn16 vrdn17 vrdn18
-+ vrdn19 vrdn20 vrdn21 vrdn22 vrdn23 vrdn24 vrdn25 vrdn26 vrdn27 vrdn28 vrdn29 vrdn30 vrdn31
-+ vrdn32 vrdn33 vrdn34 vrdn35 vrdn36 vrdn37 vrdn38 vrdn39 vrdn40 vrdn41 vrdn42 vrdn43 vrdn44
-+ vrdn45 vrdn46 vrdn47 vrdn48 vrdn49 vrdn50 vrdn51 vrdn52 vrdn53 vrdn54 vrdn55 vrdn56 vrdn57
-+ vrdn58 vrdn59 vrdn60 vrdn61 vrdn62 vrdn63 rst vrd az cin trk clkc pd hold busy valid bin0
-+ bin1 bin2
-+ logic vvp="$ROOT/build/rtl/lynrow_logic.vvp"
+.include $ROOT/benches/include/logic_burst.spice
 
 .control
 set num_threads=1
-save v(rstn) v(wake) v(busy) v(valid) v(clkc) v(seln0) v(seln1) v(bin0) v(bin1) v(bin2)
-tran 0.1n 10.2u
+save v(rstn) v(wake) v(busy) v(valid) v(clkc) v(sel0) v(sel1) v(bin0) v(bin1) v(bin2)
+tran 0.1n 26.6u
 
 * a failed measure keeps the value set here
 let t_reset = -1
@@ -60,17 +43,17 @@ let level1 = -1
 let level2 = -1
 
 meas tran t_reset when v(rstn)=$&half rise=1
-meas tran t_flush when v(seln0)=$&half fall=1
+meas tran t_flush when v(sel0)=$&half rise=1
 meas tran t_sleep when v(busy)=$&half fall=1
 meas tran t_wake when v(wake)=$&half rise=1
-meas tran t_release when v(busy)=$&half rise=1 td=9u
-meas tran t_valid when v(valid)=$&half rise=1 td=9u
-meas tran t_row0 when v(seln0)=$&half fall=1 td=9u
-meas tran t_row1 when v(seln1)=$&half fall=1 td=9u
-meas tran clkc_width trig v(clkc) val=$&half rise=1 td=9u targ v(clkc) val=$&half fall=1 td=9u
-meas tran level0 find v(bin0) when v(valid)=$&half fall=1 td=9u
-meas tran level1 find v(bin1) when v(valid)=$&half fall=1 td=9u
-meas tran level2 find v(bin2) when v(valid)=$&half fall=1 td=9u
+meas tran t_release when v(busy)=$&half rise=1 td=25u
+meas tran t_valid when v(valid)=$&half rise=1 td=25u
+meas tran t_row0 when v(sel0)=$&half rise=1 td=25u
+meas tran t_row1 when v(sel1)=$&half rise=1 td=25u
+meas tran clkc_width trig v(clkc) val=$&half rise=1 td=25u targ v(clkc) val=$&half fall=1 td=25u
+meas tran level0 find v(bin0) when v(valid)=$&half fall=1 td=25u
+meas tran level1 find v(bin1) when v(valid)=$&half fall=1 td=25u
+meas tran level2 find v(bin2) when v(valid)=$&half fall=1 td=25u
 
 let found = t_reset gt 0 and t_flush gt 0 and t_sleep gt 0 and t_wake gt 0 and t_release gt 0 and t_valid gt 0
 let found = found and t_row0 gt 0 and t_row1 gt 0 and clkc_width gt 0 and level0 ge 0 and level1 ge 0 and level2 ge 0

@@ -11,10 +11,10 @@ module tb_logic;
   logic        rst_n;
   logic        wake = 1'b0;
   logic [7:1]  q = 7'd0;
-  logic [76:0] dout;
+  logic [77:0] dout;
 
   logic [63:0] sel;
-  logic        rst, vrd, az, cin, trk, clkc, pd, hold, busy, valid;
+  logic        rst, vrd, clamp, az, cin, trk, clkc, pd, hold, busy, valid;
   logic [2:0]  bin;
 
   int passed = 0;
@@ -22,7 +22,7 @@ module tb_logic;
   int edges = 0;
   logic [6:0] codes [64];
 
-  assign {bin, valid, busy, hold, pd, clkc, trk, cin, az, vrd, rst, sel} = dout;
+  assign {clamp, bin, valid, busy, hold, pd, clkc, trk, cin, az, vrd, rst, sel} = dout;
 
   lynrow_logic dut (
     .din  ({q, wake, rst_n, clk}),
@@ -53,12 +53,13 @@ module tb_logic;
   endtask
 
   task automatic check_levels(input string where, input logic [63:0] e_sel,
-                              input bit e_rst, e_vrd, e_az, e_cin, e_trk, e_pd, e_hold, e_busy, e_valid);
+                              input bit e_rst, e_vrd, e_az, e_cin, e_trk, e_pd, e_hold, e_busy, e_valid,
+                              input bit e_clamp = 1'b0, input bit e_clkc = 1'b0);
     logic [73:0] expected;
-    expected = {e_valid, e_busy, e_hold, e_pd, 1'b0, e_trk, e_cin, e_az, e_vrd, e_rst, e_sel};
-    check(dout[73:0] === expected,
-          $sformatf("%s: valid busy hold pd clkc trk cin az vrd rst = %b, expected %b; sel = %h, expected %h",
-                    where, dout[73:64], expected[73:64], sel, e_sel));
+    expected = {e_valid, e_busy, e_hold, e_pd, e_clkc, e_trk, e_cin, e_az, e_vrd, e_rst, e_sel};
+    check(dout[73:0] === expected && clamp === e_clamp,
+          $sformatf("%s: valid busy hold pd clkc trk cin az vrd rst = %b, expected %b; clamp %b, expected %b; sel = %h, expected %h",
+                    where, dout[73:64], expected[73:64], clamp, e_clamp, sel, e_sel));
   endtask
 
   function automatic logic [2:0] reference_code(input logic [7:1] levels);
@@ -85,34 +86,30 @@ module tb_logic;
     check(edges == seen && !clk, $sformatf("%s: clock still running", where));
   endtask
 
-  // power-on, up to the last flush slot
-  task automatic check_power_on(input int wake_at);
-    for (int n = 1; n <= 512; n++) begin
+  // power-on settle, up to the lead-in of the burst that resets the pixels
+  task automatic check_settle(input int wake_at);
+    for (int n = 1; n <= 256; n++) begin
       next_edge();
       if (n == wake_at)
-        fork
-          begin
-            wake = 1'b1;
-            #20 wake = 1'b0;
-          end
-        join_none
-      if (n <= 256)
-        check_levels($sformatf("settle edge %0d", n), 64'd0, 0, 1, 1, 0, 1, 0, 1, 1, 0);
-      else begin
-        int row, slot;
-        row = (n - 257) / 4;
-        slot = (n - 257) % 4;
-        check_levels($sformatf("flush row %0d slot %0d", row, slot), 64'd1 << row,
-                     slot != 3, slot != 0, 1, 0, 1, 0, 1, 1, 0);
-      end
+        pulse_wake();
+      check_levels($sformatf("settle edge %0d", n), 64'd0, 0, 1, 1, 0, 1, 0, 1, 1, 0);
     end
   endtask
 
-  task automatic check_end(input string where, input bit e_cin, input bit e_valid);
+  task automatic pulse_wake;
+    fork
+      begin
+        wake = 1'b1;
+        #20 wake = 1'b0;
+      end
+    join_none
+  endtask
+
+  task automatic check_end(input string where, input bit e_valid);
     next_edge();
-    check_levels({where, " end edge 0"}, 64'd0, 0, 1, 1, e_cin, 1, 0, 1, 1, e_valid);
+    check_levels({where, " end edge 0"}, 64'd0, 0, 1, 1, 1, 1, 0, 1, 1, e_valid);
     next_edge();
-    check_levels({where, " end edge 1"}, 64'd0, 0, 1, 1, e_cin, 1, 0, 0, 1, 0);
+    check_levels({where, " end edge 1"}, 64'd0, 0, 1, 1, 1, 1, 0, 0, 1, 0);
     next_edge();
     check_levels({where, " end edge 2"}, 64'd0, 0, 1, 0, 0, 0, 1, 0, 1, 0);
     next_edge();
@@ -120,35 +117,56 @@ module tb_logic;
     expect_stopped(where);
   endtask
 
-  // burst from the release edge to the end sequence
-  task automatic check_burst(input string where, input bit held);
+  // burst from the release edge to its last row; a silent burst is the power-on reset of the pixels
+  // row cycle table: az c0 to c5, cin open c6 to c9, flush from the middle of c6, soft reset from
+  // the middle of c7 to the middle of c9, decision and row change in the middle of c15
+  task automatic check_rows(input string where, input bit held, input bit silent, input int wake_at = 0);
+    logic [2:0] bin_before;
     for (int n = 0; n < 8; n++) begin
       next_edge();
-      check_levels($sformatf("%s lead-in %0d", where, n), 64'd0, 0, 1, 1, 1, 1, 0, held, 1, 0);
+      check_levels($sformatf("%s lead-in %0d", where, n), 64'd0, 0, 1, 1, 1, 1, 0, held, 1, 0, n == 7);
     end
 
     for (int row = 0; row < 64; row++)
       for (int c = 0; c < 16; c++) begin
         next_edge();
+        if (wake_at != 0 && row * 16 + c == wake_at)
+          pulse_wake();
         check_levels($sformatf("%s row %0d c%0d", where, row, c), 64'd1 << row,
-                     c >= 6 && c <= 8, c != 6, c <= 5, c < 6 || c > 8, c != 15, 0,
-                     held || row >= 16, 1, c == 0 && row > 0);
-        if (c == 0 && row > 0)
+                     c >= 7 && c <= 9, c != 7, c <= 5, c < 6 || c > 9, c != 15, 0,
+                     held || row >= 16, 1, c == 0 && row > 0 && !silent, c == 7);
+        if (c == 0 && row > 0 && !silent)
           check(bin === reference_code(codes[row-1]),
                 $sformatf("%s row %0d: bin %0d for q %b", where, row - 1, bin, codes[row-1]));
-        if (c == 0)
+        if (c == 0 && row > 0 && silent)
+          check(bin === bin_before, $sformatf("%s row %0d: bin changed in a silent burst", where, row - 1));
+        if (c == 0) begin
+          bin_before = bin;
           #1 q = JUNK;
+        end
 
-        // comparator decision while clkc is high
         @(negedge clk);
         #1;
-        check(clkc === (c == 15), $sformatf("%s row %0d c%0d: clkc %b at the falling edge", where, row, c, clkc));
+        check_levels($sformatf("%s row %0d c%0d late", where, row, c), c == 15 ? 64'd0 : 64'd1 << row,
+                     c >= 6 && c <= 8, c != 6, c <= 5 || c == 15, c < 6 || c > 9, c != 15, 0,
+                     held || row >= 16, 1, c == 0 && row > 0 && !silent, c == 6 || c == 15, c == 15);
         if (c == 15)
           q = codes[row];
       end
+  endtask
 
-    check_end(where, 1, 1);
+  task automatic check_burst(input string where, input bit held);
+    check_rows(where, held, 0);
+    check_end(where, 1);
     check(bin === reference_code(codes[63]), $sformatf("%s row 63: bin %0d for q %b", where, bin, codes[63]));
+  endtask
+
+  // power-on: settle, then a silent burst, then the end sequence or a kept wake's burst
+  task automatic check_power_on(input int wake_at, input int wake_row_at);
+    check_settle(wake_at);
+    check_rows("power-on", 1, 1, wake_row_at);
+    if (wake_at == 0 && wake_row_at == 0)
+      check_end("power-on", 0);
   endtask
 
   // the chip drops wake once it sees busy rise
@@ -228,8 +246,7 @@ module tb_logic;
     // power-on without wake
     @(negedge free_clk);
     #3 rst_n = 1'b1;
-    check_power_on(0);
-    check_end("power-on", 0, 0);
+    check_power_on(0, 0);
 
     // wake from sleep
     #137 wake = 1'b1;
@@ -239,26 +256,27 @@ module tb_logic;
     #1000 wake = 1'b1;
     check_burst("second burst", 0);
 
-    // wake during power-on
+    // wake during the settle time
     #50 rst_n = 1'b0;
     #30;
     check_levels("second reset", 64'd0, 0, 1, 1, 0, 1, 0, 1, 1, 0);
     @(negedge free_clk);
     #3 rst_n = 1'b1;
-    check_power_on(100);
+    check_power_on(100, 0);
     check_burst("burst after settle wake", 1);
 
+    // wake during the silent burst
     #50 rst_n = 1'b0;
     #30 rst_n = 1'b1;
-    check_power_on(400);
-    check_burst("burst after flush wake", 1);
+    check_power_on(0, 300);
+    check_burst("burst after power-on row wake", 1);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish_and_return(failed != 0);
   end
 
   initial begin
-    #2ms;
+    #5ms;
     $display("timeout");
     $display("%0d passed, %0d failed", passed, failed + 1);
     $finish_and_return(1);
