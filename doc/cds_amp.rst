@@ -83,19 +83,25 @@ bench). At 1.62 V and -40 C the tail keeps 0.47 V with 0.11 V of saturation volt
 folding sources keep 0.28 V with 0.23 V. ``OUT`` can swing from ``VREF`` down to 0.46 V with
 both nfet devices of the output branch saturated.
 
-Power-down and column sink
+Power-down and column load
 --------------------------
 
 A series power switch sits at the drain of the tail, of each folding source and of the column
-sink. All of them open when ``PD`` is high. They sit on the drain side, so their drop does not
+load. All of them open when ``PD`` is high. They sit on the drain side, so their drop does not
 change the mirrored currents. The held gates keep their voltage, so current flows as soon as
 ``PD`` falls.
 
-The column sink is 8 units of the bias diode with its gate on the held ``VBN``, which gives
-8 uA at the typical corner.
+The column load is a ``res_high_po`` resistor of 43 kohm (w 0.35 um, l 45 um), which carries
+13 uA at tt and 5 uA at ss_cold. A resistor gives the follower more current where the column sits
+high, at tt and ff_hot, where the settling time needs it, and less at ss_cold, where the
+headroom needs it. It loads no bias line. The pixel gain is 0.79 at tt and 0.74 at ss_cold
+(``pixel`` bench).
 
-While ``FLUSH`` is high (the flush cycle of a row, c6) a 2/0.15 um clamp pulls the column to
-ground. Every soft reset then starts with the column at the same level. Without the clamp the
+While ``FLUSH`` is high a 2/0.15 um clamp pulls the column to ground. The sequencer raises it for
+one cycle in the middle of each row, while the pixel is flushed, and from the decision in the
+middle of c15 to the start of the next row. Every soft reset then starts with the column at the
+same level, and the column and the Cs plate, joined through CIN, are charged by the follower from
+below for each sample. Without the clamp the
 column started the soft reset from a level that follows the signal of the row, and its rise
 coupled into the pixel node while the reset device was in weak inversion. In the column bench
 at tt this left each pixel with a lag of about -0.6% of the charge it read in the previous
@@ -171,7 +177,7 @@ Ports
      - 1.62 V to 1.98 V
    * - ``COL``
      - inout
-     - column line, input of the CDS and drain of the 8 uA sink
+     - column line, input of the CDS and top of the column load
    * - ``OUT``
      - output
      - CDS output to the comparators, ``VREF`` during auto-zero
@@ -192,7 +198,7 @@ Ports
      - high connects the held gates to the mirror outputs
    * - ``FLUSH``
      - input
-     - high clamps the column to ground (flush cycle)
+     - high clamps the column to ground (flush, and from the decision to the next row)
    * - ``VBN``, ``VBP``, ``VCN``, ``VCP``
      - input
      - mirror outputs from ``bias``
@@ -214,7 +220,7 @@ Ports
      - high opens the input and every branch
    * - ``VBN``
      - output
-     - gate of the nfet current sources (OTA tail, column sink)
+     - gate of the nfet current sources (OTA tail)
    * - ``VBP``
      - output
      - gate of the pfet folding sources
@@ -335,11 +341,34 @@ All figures come from the schematics at the three corners (tt at 1.8 V and 27 C,
      - 0.0
      - 298.4
 
-The settling error is taken at the end of the amplify window for a column step of 0.21 V and
-includes the column itself. When the input switch closes, Cs takes charge from the column, and
-the pixel follower at 8 uA restores it with a time constant of about 20 ns. The column alone is
-still off by ``col_settle_error_pct`` when the comparators sample. At ss_cold the column resets to
-0.2 V, so its signal level falls to about 30 mV and the step is clipped to 0.165 V.
+The settling of the CDS output over the whole row is measured by the ``settling`` bench
+(``benches/settling.sp``, written by ``python3 -m lynrow.settling``). It reads zero charge,
+1.25 T1 and 1.25 T7 on a pixel at the far end of the column line at the sequencer's row timing,
+and again with both sample phases stretched to 2 us, and prints the difference of OUT at the
+decision. The table gives the schematic figures of ``signoff sim`` at each corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Charge
+     - ss_cold (mV)
+     - tt (mV)
+     - ff_hot (mV)
+   * - zero
+     - -1.70
+     - -0.24
+     - +0.18
+   * - 1.25 T1
+     - -1.18
+     - 0.00
+     - +0.27
+   * - 1.25 T7
+     - +2.05
+     - +5.61
+     - +3.29
+
+The budget is 0.5 mV. At 1.25 T7 the residue is the amplifier's own, which slews OUT by 0.7 V
+after CIN closes and still moves about 0.1 mV/ns at the decision.
 
 Benches
 -------

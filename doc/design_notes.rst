@@ -118,8 +118,8 @@ The first ``wake`` run at tt (schematic, 38 minutes) gave no figure. The deck wr
 with ``wrdata``, but ``clk`` is an event node, whose vector has its own time points, so the
 table came out ragged and the post script refused it. The release is now taken where ``busy``
 rises, an analog output of the logic, one logic delay after the clock edge that sees ``wake``.
-The decoded first rows of that run were read by hand from the intact columns and were right
-(bins 0, 1, 6, 7 at 392 ns after ``wake``).
+In the intact columns of that run's table the first rows decoded to bins 0, 1, 6 and 7 at 392 ns
+after ``wake``, the bins of their charges.
 
 Co-simulation path in the command bench
 ---------------------------------------
@@ -128,3 +128,45 @@ The first ``thresholds`` run stopped with no code read: its decks include the pr
 and ngspice passed ``$ROOT`` in the ``.vvp`` path to Icarus unexpanded and in lower case.
 The command bench now pastes the project includes into its decks with ``$ROOT`` expanded, as
 signoff does for its plain decks.
+
+Co-simulation root with a parameter
+-----------------------------------
+
+The burst length became a parameter of the sequencer, and the first build passed it to the
+co-simulation root with ``-P``. ngspice then reported 0 inputs and 0 outputs on ``acore`` and
+no output moved. The Icarus shim finds no ports on a root that has a parameter, so the root has
+none, and a short burst is built with the macro ``LYNROW_ROWS``.
+
+Column settling with a weak current sink
+----------------------------------------
+
+The settling bench (``benches/settling.sp``, schematic) reads zero charge, 1.25 T1 and 1.25 T7 at
+row timing and again with both sample phases stretched to 2 us. With the column loaded by a
+3 uA current source in weak inversion, OUT at the decision differed from the settled OUT by
+-10.7, -17.9 and -26.4 mV for zero charge at ss_cold, tt and ff_hot, about 500 e- of spread over
+corners, against 0.5 mV. The column, loaded by 0.6 pF of line and 0.9 pF of Cs, approached its
+level with a time constant of about 25 ns (C n kT/q over 3 uA), and 94 ns after the clamp it was
+still 5.5 mV short at tt, while the reset sample, taken from a column that had risen during the
+soft reset, was within 0.4 mV. The two samples do not share their lag, so it does not cancel.
+
+Three changes were tried, each in the settling bench at the three corners:
+
+- Auto-zero of 7 or 8 cycles with 4 or 3 for the amplify phase: zero charge improved to -5.0 mV
+  at tt with 8 cycles, but 1.25 T7 then missed by 110 mV.
+- 5 and 8 uA current sources: -9.6 and -8.6 mV at tt. The sink's channel charge, moved each time
+  the clamp takes it into triode, kicked the held ``VBN`` by 5 mV, and ``VBN`` recovers through
+  the 1 uA bias diode with a time constant of about 100 ns. With the sink's gate held by an
+  ideal source in a copy of the bench the error at 3 uA was unchanged, so the follower itself is
+  the limit.
+- A ``res_high_po`` load (w 0.35 um, l 45 um, 43 kohm): its current follows the column level,
+  13 uA at tt and 5 uA at ss_cold, and it takes no bias line. Zero charge then reads -1.74,
+  -0.24 and +0.18 mV at ss_cold, tt and ff_hot, 1.25 T1 -1.19, 0.00 and +0.28 mV, and 1.25 T7
+  +2.1, +5.6 and +3.3 mV, where the amplifier's own slewing and settling of the 0.7 V step
+  leaves the rest. Resistor and current source in parallel (60 um with 1 uA, 90 um with 2 uA)
+  fell between the two.
+
+The column load is now the resistor. Its cost is headroom and gain. The pixel gain is 0.79 at tt
+and 0.74 at ss_cold (0.865 with the current source), and the column step at 1.15 T7 at ss_cold
+is 0.188 V (``pixel`` bench), against the 0.217 V that the nominal T7 tap needs at a gain of
+0.865. The ladder is therefore sized for the lower gain and centred over the corners. The
+settling error of 1.25 T7 and the 0.5 mV of zero charge at ss_cold remain misses of the bench.

@@ -9,8 +9,9 @@ subcircuit ``logic`` (``spice/logic.spice``).
 
 The logic runs from the chip clock at 64 MHz (one cycle is 15.625 ns). The chip gates this clock
 with ``wake`` or ``busy``, so the clock stops while the column sleeps. Every output is registered
-on the rising edge except ``clkc``, which is set on a falling edge. All flops are reset
-asynchronously by ``rst_n``.
+on the rising edge except the pixel reset phases (``rst``, ``vrd`` and the flush clamp) and the
+decision (``clkc``), which are set on a falling edge, half a cycle behind the amplifier phases.
+All flops are reset asynchronously by ``rst_n``.
 
 Signals
 -------
@@ -43,7 +44,7 @@ The top module has one input vector ``din`` and one output vector ``dout``.
    * - ``sel[63:0]``
      - ``dout[63:0]``
      - 0
-     - row select, one-hot
+     - row select, one-hot, dropped in the middle of c15
    * - ``rst``
      - ``dout[64]``
      - 0
@@ -88,67 +89,118 @@ The top module has one input vector ``din`` and one output vector ``dout``.
      - ``dout[76:74]``
      - 0
      - code of the last row
+   * - ``clamp``
+     - ``dout[77]``
+     - 0
+     - column clamp (``FLUSH`` of ``cds_amp``)
 
 Burst
 -----
 
 The chip raises ``wake`` and holds it until it sees ``busy`` rise. The first rising edge that sees
 ``wake`` is the release edge, at which ``busy`` rises and ``pd`` falls. During the 8 cycles that
-follow, ``az`` and ``cin`` are high and no row is selected. Row 0 then starts, and the 64 rows
-follow one another without a gap. Each row takes 16 cycles (c0 to c15, 250 ns) as given below.
+follow, ``az`` and ``cin`` are high and no row is selected, and ``clamp`` is high in the last of
+them. Row 0 then starts, and the rows follow one another without a gap. The number of rows is the
+parameter ``ROWS`` of the sequencer, 64 in the product. Each row takes 16 cycles (c0 to c15,
+250 ns). The amplifier phases change at the rising edge that starts a cycle, the pixel phases at
+the falling edge in its middle (written c6.5 and so on).
 
 .. list-table::
    :header-rows: 1
 
-   * - Cycle
+   * - Time in the row
      - ``sel[i]``
      - ``az``
      - ``cin``
+     - ``clamp``
      - ``rst``
      - ``vrd``
      - ``trk``
-   * - c0 to c5
+     - Phase
+   * - c0 to c6
+     - 1
+     - 1 to c6
+     - 1 to c6
+     - 0
+     - 0
+     - 1
+     - 1
+     - signal sample, the follower charges column and Cs from ground
+   * - c6 to c6.5
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - AZ opens, then CIN (two inverters later, inside ``cds_amp``)
+   * - c6.5 to c7.5
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+     - 0
+     - 1
+     - flush of the pixel, column clamped
+   * - c7.5 to c9.5
+     - 1
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - 1
+     - soft reset
+   * - c9.5 to c10
+     - 1
+     - 0
+     - 0
+     - 0
+     - 0
+     - 1
+     - 1
+     - RST has fallen before CIN closes
+   * - c10 to c15
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 1
+     - 1
+     - amplify
+   * - c15 to c15.5
+     - 1
+     - 0
+     - 1
+     - 0
+     - 0
+     - 1
+     - 0
+     - comparators hold OUT on their sampling capacitors
+   * - c15.5 to c16
+     - 0
      - 1
      - 1
      - 1
      - 0
      - 1
-     - 1
-   * - c6
-     - 1
      - 0
-     - 0
-     - 1
-     - 0
-     - 1
-   * - c7, c8
-     - 1
-     - 0
-     - 0
-     - 1
-     - 1
-     - 1
-   * - c9 to c14
-     - 1
-     - 0
-     - 1
-     - 0
-     - 1
-     - 1
-   * - c15
-     - 1
-     - 0
-     - 1
-     - 0
-     - 1
-     - 0
+     - ``clkc`` high, decision; column and Cs plate clamped in auto-zero for the next row
+
+The signal sample thus gets 6 cycles after the clamp is released, and the reset sample 5 cycles
+after CIN closes. The number of auto-zero cycles is the parameter ``AZ_CYCLES`` (6), and the
+flush, soft reset and amplify phases move with it.
 
 ``clkc`` rises on the falling clock edge in the middle of c15 and falls at the rising edge that
 ends c15. At that same edge ``q[7:1]`` is sampled and encoded into ``bin``, and ``valid`` is
 high for exactly the next cycle. ``bin`` holds its value until the next code.
 
 ``hold`` rises at the start of row 16, 264 cycles (4.125 us) after the release edge, once the
-bias mirror has settled. It stays high to the end of the burst.
+bias mirror has settled. It stays high to the end of the burst. A burst of fewer than 17 rows
+never reaches that edge, so its bias stays on the hold capacitors.
 
 The release edge and row 0 c0 are 8 cycles apart, so the code of row ``r`` is taken at edge
 ``24 + 16 r`` after the release edge.
@@ -156,8 +208,8 @@ The release edge and row 0 c0 are 8 cycles apart, so the code of row ``r`` is ta
 End of burst
 ------------
 
-The edge that takes the code of row 63 deselects every row and leaves ``az``, ``cin`` and ``trk``
-high. The end sequence then takes three more edges.
+The edge that takes the code of the last row ends the clamp and leaves ``az``, ``cin`` and
+``trk`` high with no row selected. The end sequence then takes three more edges.
 
 .. list-table::
    :header-rows: 1
@@ -171,7 +223,7 @@ high. The end sequence then takes three more edges.
    * - 3
      - ``busy`` falls
 
-No further edge arrives until the next ``wake``. A burst therefore lasts 1035 cycles (16.17 us)
+No further edge arrives until the next ``wake``. A burst of 64 rows therefore lasts 1035 cycles (16.17 us)
 from the release edge to the fall of ``busy``. ``wake`` is not looked at from the release edge to
 the fall of ``busy``. A request that is still high when ``busy`` falls keeps the clock running,
 so the next edge becomes a release edge.
@@ -181,37 +233,17 @@ Power-on
 
 While ``rst_n`` is low every output takes its reset value from the signal table, so ``busy`` is
 high, the bias is powered with ``hold`` high and the chip clock runs. After ``rst_n`` rises the
-bias settles for 256 cycles (4 us), counted from the first rising edge. Every row is then reset
-once in a flush of 64 slots of 4 cycles each, with the pulse lengths of a burst row.
+bias settles for 256 cycles (4 us), counted from the first rising edge. The sequencer then runs
+one whole burst, with its 8 lead-in cycles and every row as in the table above, but with
+``valid`` low and ``bin`` unchanged. Every pixel is thus reset by a row of a burst, and the first
+judged burst reads pixels that were reset as they are in every later burst. A shorter power-on
+flush left the pixels at other levels, and the first burst then read T1 about 60 e- higher at tt.
+``hold`` stays high through the power-on. The end sequence follows, so with 64 rows ``busy``
+falls 1291 cycles (20.2 us) after the release of ``rst_n``.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Slot cycle
-     - ``sel[i]``
-     - ``rst``
-     - ``vrd``
-   * - s0
-     - 1
-     - 1
-     - 0
-   * - s1, s2
-     - 1
-     - 1
-     - 1
-   * - s3
-     - 1
-     - 0
-     - 1
-
-Row ``i`` is flushed from edge ``257 + 4 i`` after the release of ``rst_n``. ``az`` stays high,
-``cin`` low and ``trk`` high during the whole power-on, and ``valid`` stays low. The edge after
-the last slot (edge 513) deselects the row, and the end sequence follows as after a burst, so
-``busy`` falls at edge 516.
-
-A ``wake`` seen at any edge of the settle time or the flush is remembered. The burst then starts
-at edge 513 in place of the end sequence, with edge 513 taken as its release edge. ``hold``
-stays high through such a burst because the bias has just settled.
+A ``wake`` seen at any edge of the settle time, the lead-in or the silent burst is remembered.
+The burst then starts after the silent burst in place of the end sequence, with its own 8
+lead-in cycles. ``hold`` stays high through such a burst because the bias has just settled.
 
 ``wake`` is sampled without a synchronizer. From sleep the clock gate gives it half a cycle of
 setup, but during power-on the clock runs freely, so a request must then be held for at least
@@ -256,11 +288,13 @@ at the ends of the ladder.
 Row driver
 ----------
 
-``rtl/row_driver.sv`` gates ``rst`` and ``vrd`` with the row select and gives three active-low
-lines a row: ``sel_n[i] = ~sel[i]``, ``rst_n[i] = ~(rst & sel[i])`` and
-``vrd_n[i] = ~(vrd | ~sel[i])``. In the array each line is restored by one
-``sky130_fd_sc_hd__inv_1``, so a deselected row keeps RST low and VRD high. The row driver is
-part of the co-simulation root only, and the signal table above is unchanged.
+``rtl/row_driver.sv`` gates ``rst`` and ``vrd`` with the row select and gives three lines a row:
+``sel_line[i] = sel[i]``, ``rst_line[i] = rst & sel[i]`` and ``vrd_line[i] = vrd | ~sel[i]``, so a
+deselected row keeps RST low and VRD high. In the column netlist each line is driven through
+2.5 kohm, the output resistance of a ``sky130_fd_sc_hd__inv_1`` driving one pixel's gates (35 ps
+falling and 87 ps rising, 10 to 90%, at tt), into 5 fF of row wire. The row drivers belong to the
+matrix and are shared by every column, so they are not simulated as transistors. The row driver
+is part of the co-simulation root only, and the signal table above is unchanged.
 
 Cosimulation
 ------------
@@ -268,13 +302,18 @@ Cosimulation
 ``make rtl`` compiles the logic into ``build/rtl/lynrow_logic.vvp``, which ``d_cosim`` loads.
 The ngspice Icarus shim holds each port in a single 32-bit word and maps a wider port wrongly.
 The build therefore uses the root ``lynrow_logic_cosim`` (compiled with ``LYNROW_COSIM``), whose
-outputs are ``vrd_n``, ``rst_n`` and ``sel_n`` in halves of 32 bits and then ``dout[76:64]``.
+outputs are the row lines ``vrd``, ``rst`` and ``sel`` in halves of 32 bits and then
+``dout[77:64]``. The Icarus shim finds no ports on a root with a parameter, so a short burst is
+built with the macro ``LYNROW_ROWS`` (``build/rtl/lynrow_logic_short.vvp`` has one row).
 ``d_cosim`` takes the bits of each vector from the highest down, so its first input is
-``din[9]`` and its first output is ``vrd_n[63]``.
+``din[9]`` and its first output is ``vrd[63]``.
 
 The subcircuit ``logic`` has the ports below, in this order.
 
-``VDD VSS CLK RSTN WAKE Q1 ... Q7 SELN0 ... SELN63 RSTN0 ... RSTN63 VRDN0 ... VRDN63 RST VRD AZ CIN TRK CLKC PD HOLD BUSY VALID BIN0 BIN1 BIN2``
+``VDD VSS CLK RSTN WAKE Q1 ... Q7 SEL0 ... SEL63 RST0 ... RST63 VRD0 ... VRD63 RST VRD AZ CIN TRK CLKC PD HOLD BUSY VALID BIN0 BIN1 BIN2 CLAMP``
+
+``spice/logic.spice``, ``spice/column.spice`` and the instance lines under ``benches/include``
+are written by ``python3 -m lynrow.netlist``, and a test checks that they agree with it.
 
 ``CLK`` is an event node, because the clock never reaches an analog block. The other inputs
 switch at ``vdd/2`` above ``VSS``, and the outputs swing from ``VSS`` to ``VSS + vdd``, where
@@ -292,7 +331,7 @@ every output low, and the reset values appear 1 ns into the transient.
    * - ``d_cosim`` outputs
      - 1 ns
    * - output bridges, rise and fall
-     - 100 ps
+     - 50 ps
 
 The path of the ``.vvp`` file is the subcircuit parameter ``vvp``, whose default is
 ``$ROOT/build/rtl/lynrow_logic.vvp``. signoff expands ``$ROOT`` to the project root in every deck
@@ -320,14 +359,14 @@ Verification
 ------------
 
 ``make rtl-test`` runs the Icarus testbench ``rtl/test/tb_logic.sv``. It checks every output at
-every edge of a power-on, of two bursts from sleep and of bursts that follow a wake during the
-settle time and during the flush. It also checks ``clkc`` at every falling edge, the code of each
+rising and every falling edge of a power-on, of two bursts from sleep and of bursts that follow
+a wake during the settle time and during the silent burst. It also checks ``clkc``, the code of each
 row and the encoder on all 128 inputs. It prints the number of passed and failed checks last, and
 exits with a non-zero status on a failure.
 
 ``make cosim-smoke`` runs ``rtl/test/cosim_smoke.sp`` in ngspice through ``logic`` and
-``chip_clock``, with ``q1``, ``q2`` and ``q4`` tied high. The target expands ``$ROOT`` in the deck
-as signoff does, and the run takes about 15 s. The figures below are from that run with the
+``chip_clock``, with ``q1``, ``q2`` and ``q4`` tied high. The target pastes the project's
+includes into the deck with ``$ROOT`` expanded, as signoff does, and the run takes about 70 s. The figures below are from that run with the
 row driver and the 1 ns output delay.
 
 .. list-table::
@@ -337,10 +376,10 @@ row driver and the 1 ns output delay.
      - Value
      - Meaning
    * - ``flush_start_us``
-     - 4.010
-     - ``rst_n`` rise to the first flush of row 0
+     - 4.135
+     - ``rst_n`` rise to the first select of row 0
    * - ``power_on_us``
-     - 8.057
+     - 20.18
      - ``rst_n`` rise to the fall of ``busy``
    * - ``release_ns``
      - 16.2

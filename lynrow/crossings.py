@@ -64,7 +64,8 @@ class Limit:
 
 
 BUDGETS = (
-    Limit("pixel", None, "V", "block budget", low=0.217, about="column step at 1.15 T7"),
+    Limit("pixel", "column_step_v", "V", "block budget", low=0.217, about="column step at 1.15 T7"),
+    Limit("settling", "settling_error_mv", "mV", "block budget", high=0.5),
     Limit("cds_amp", "az_residue_mv", "mV", "block budget", high=0.5, magnitude=True),
     Limit("stability", "phase_margin_deg", "deg", "block budget", low=60),
     Limit("stability", "pm_az_deg", "deg", "block budget", low=60),

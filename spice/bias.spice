@@ -10,7 +10,7 @@ xinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * reference diode
 * input switch, small drop at 1 ua
 xin IREF pdb VBN VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* unit of every vbn mirror, 1 ua in weak inversion (gm/id about 20) for the column sink's headroom
+* unit of every vbn mirror, 1 ua at gm/id about 20, so the amplifier tail needs little headroom
 xrefn VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * holds vbn at ground in power-down
 xoffn VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
