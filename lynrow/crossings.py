@@ -10,9 +10,9 @@ import textwrap
 import tomllib
 
 from lynrow.design import VREF
-from lynrow.ladder import tap_voltages
+from lynrow.ladder import centred_step
 
-LADDER_GAIN = 2.58
+DESIGN_TAPS = tuple(VREF - centred_step(index) for index in range(7))
 REFERENCE_OHM = 10.0
 TAPS = 7
 OFFSET_BUDGET_MV = 2.5
@@ -119,7 +119,7 @@ def read_figures(path):
     return figures
 
 
-def ladder_ratio_error(figures, gain=LADDER_GAIN):
+def ladder_ratio_error(figures):
     """Worst tap error of the ladder's division ratio against its design, in %, sign kept.
 
     The top of the ladder lies below VREF by the drop of the bench's reference resistor."""
@@ -128,7 +128,7 @@ def ladder_ratio_error(figures, gain=LADDER_GAIN):
     if missing:
         raise CrossingsError(f"ladder figures missing: {', '.join(missing)}")
     top = VREF + REFERENCE_OHM * figures["iref"][-1]
-    design = tap_voltages(gain)
+    design = DESIGN_TAPS
     worst = 0.0
     for tap in range(TAPS):
         measured = (top - figures[f"t{tap + 1}_v"][-1]) / top
@@ -325,8 +325,8 @@ def render(runs, judgements, corners, commit, modified, command, config):
         "A figure is held to its row of the specification in ``signoff/lynrow.limits.toml`` or to the "
         "budget of its block in the Blocks table of the Lynrow architecture. A stretch row gates nothing. "
         "The ladder's ``ratio_error_pct`` is computed here from the printed taps (``t1_v`` to ``t7_v``). "
-        "It is the worst error of a tap's division ratio against the taps designed for a gain of "
-        f"{LADDER_GAIN:g}, taken from the ladder top, which lies below {VREF:.2f} V by the drop of the "
+        "It is the worst error of a tap's division ratio against the taps of ``python3 -m lynrow.ladder "
+        f"--centred``, taken from the ladder top, which lies below {VREF:.2f} V by the drop of the "
         f"{REFERENCE_OHM:g} ohm reference source (``iref``). The comparator offset comes from a run without "
         "mismatch and is only its systematic part, so it is held to the "
         f"{OFFSET_BUDGET_MV:g} mV of the sigma budget.")

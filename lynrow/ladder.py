@@ -1,8 +1,10 @@
-"""Segment lengths of the res_high_po ladder for a given conversion gain.
+"""Segment lengths of the res_high_po ladder.
 
-The tap of threshold k sits gain * charge_k * q / C below VREF. A segment of
-width w and length l is 325 ohm/sq over (l + 0.247) plus one contact head of
-345.8 ohm um over (w + 0.156), as in the kit's model.
+The tap of threshold k sits a step D_k below VREF. With a single conversion gain
+D_k = gain * charge_k * q / C. Centred over the corners, each D_k is chosen so that
+the threshold read at the worst two corners lies equally far from its target. A
+segment of width w and length l is 325 ohm/sq over (l + 0.247) plus one contact
+head of 345.8 ohm um over (w + 0.156), as in the kit's model.
 """
 
 import argparse
@@ -31,6 +33,59 @@ def tap_voltages(gain, offset=0.0, vref=VREF):
     return vref - steps - offset
 
 
+# corner terms of the column, schematic
+# pixel gain from the reset level to each threshold (pixel bench, operating points), OUT at zero
+# charge against its settled level (settling bench), dark pedestal over a 100 us frame
+PIXEL_GAIN = {
+    "ss_cold": (0.743, 0.742, 0.740, 0.735, 0.729, 0.715, 0.678),
+    "tt": (0.794, 0.794, 0.793, 0.793, 0.792, 0.789, 0.783),
+    "ff_hot": (0.783, 0.783, 0.784, 0.785, 0.785, 0.785, 0.785),
+}
+CDS_GAIN = 2.97
+ZERO_ERROR_V = {"ss_cold": -1.70e-3, "tt": -0.24e-3, "ff_hot": 0.18e-3}
+PEDESTAL_E = {"ss_cold": 0.0, "tt": 2.0, "ff_hot": 135.0}
+
+
+def threshold_at(step, index, corner):
+    """Charge at which OUT crosses a tap a step below VREF, at one corner."""
+    volts_per_electron = ELECTRON / NODE_CAP * PIXEL_GAIN[corner][index] * CDS_GAIN
+    return (step + ZERO_ERROR_V[corner]) / volts_per_electron - PEDESTAL_E[corner]
+
+
+def centred_step(index, corners=tuple(PIXEL_GAIN)):
+    """Tap step whose thresholds over the corners lie equally far above and below the target.
+
+    Each corner's threshold rises with the step, so the worst relative error is least where the
+    lowest and the highest reading are equally far from the target.
+    """
+    target = THRESHOLDS_E[index]
+
+    def spread(step):
+        errors = [threshold_at(step, index, corner) / target - 1.0 for corner in corners]
+        return max(errors) + min(errors)
+
+    low, high = 1e-6, 2.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if spread(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
+def centred_errors(step, index, corners=tuple(PIXEL_GAIN)):
+    return {corner: threshold_at(step, index, corner) / THRESHOLDS_E[index] - 1.0 for corner in corners}
+
+
+def segments_for_steps(steps, current, footer_ohm=0.0, vref=VREF):
+    """Resistances from VREF down for taps the given steps below VREF."""
+    nodes = np.concatenate([[vref], vref - np.asarray(steps), [0.0]])
+    values = -np.diff(nodes) / current
+    values[-1] -= footer_ohm
+    return values
+
+
 def segments(gain, current, offset=0.0, footer_ohm=0.0, vref=VREF):
     """Resistances from VREF down: above T1, between taps, below T7."""
     taps = tap_voltages(gain, offset, vref)
@@ -46,10 +101,21 @@ def main():
     parser.add_argument("--current", type=float, default=10e-6)
     parser.add_argument("--offset", type=float, default=0.0)
     parser.add_argument("--footer", type=float, default=0.0)
+    parser.add_argument("--centred", action="store_true", help="taps centred over the corners")
     args = parser.parse_args()
-    for index, value in enumerate(segments(args.gain, args.current, args.offset, args.footer)):
+    if args.centred:
+        steps = [centred_step(index) for index in range(len(THRESHOLDS_E))]
+        for index, step in enumerate(steps):
+            errors = " ".join(f"{corner} {100 * error:+.1f}%" for corner, error in centred_errors(step, index).items())
+            print(f"T{index + 1}: step {1e3 * step:8.3f} mV, {errors}")
+        values = segments_for_steps(steps, args.current, args.footer)
+        taps = VREF - np.array(steps)
+    else:
+        values = segments(args.gain, args.current, args.offset, args.footer)
+        taps = tap_voltages(args.gain, args.offset)
+    for index, value in enumerate(values):
         print(f"segment {index}: {value:9.1f} ohm, l = {segment_length(value):7.2f} um")
-    print("taps:", np.round(tap_voltages(args.gain, args.offset), 4))
+    print("taps:", np.round(taps, 4))
 
 
 if __name__ == "__main__":

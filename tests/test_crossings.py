@@ -5,9 +5,16 @@ import shutil
 import pytest
 
 from lynrow import crossings
+from lynrow.ladder import tap_voltages
 
 CASE = pathlib.Path(__file__).parent / "cases" / "crossings"
 BENCHES = ["pixel", "ladder", "bias", "noise", "stability", "strongarm"]
+
+
+@pytest.fixture(autouse=True)
+def case_taps(monkeypatch):
+    # the self-made runs were written against the taps of a single conversion gain of 2.58
+    monkeypatch.setattr(crossings, "DESIGN_TAPS", tuple(tap_voltages(2.58)))
 
 
 def collect(folder=CASE / "runs"):
@@ -34,7 +41,7 @@ def test_ladder_ratio_error_keeps_the_worst_tap_and_its_sign():
 
 
 def test_ratio_error_is_taken_from_the_ladder_top():
-    figures = {f"t{tap + 1}_v": [value] for tap, value in enumerate(crossings.tap_voltages(crossings.LADDER_GAIN))}
+    figures = {f"t{tap + 1}_v": [value] for tap, value in enumerate(crossings.DESIGN_TAPS)}
     figures["iref"] = [0.0]
     assert crossings.ladder_ratio_error(figures) == pytest.approx(0.0, abs=1e-9)
 

@@ -24,3 +24,36 @@ def test_taps_fall_with_charge():
 def test_offset_moves_every_tap_down():
     shifted = ladder.tap_voltages(gain=2.58, offset=0.002)
     assert np.allclose(ladder.tap_voltages(gain=2.58) - shifted, 0.002)
+
+
+def test_centred_step_balances_the_worst_two_corners():
+    for index in (0, 3, 6):
+        errors = ladder.centred_errors(ladder.centred_step(index), index)
+        assert max(errors.values()) == pytest.approx(-min(errors.values()), abs=1e-6)
+
+
+def test_pedestal_lowers_the_threshold_by_its_charge(monkeypatch):
+    step = 0.023
+    with_pedestal = ladder.threshold_at(step, 0, "ff_hot")
+    monkeypatch.setitem(ladder.PEDESTAL_E, "ff_hot", 0.0)
+    assert ladder.threshold_at(step, 0, "ff_hot") - with_pedestal == pytest.approx(135.0)
+
+
+def test_low_zero_reading_lowers_the_threshold(monkeypatch):
+    step = 0.023
+    before = ladder.threshold_at(step, 0, "tt")
+    monkeypatch.setitem(ladder.ZERO_ERROR_V, "tt", -1.24e-3)
+    volts_per_electron = ladder.ELECTRON / ladder.NODE_CAP * ladder.PIXEL_GAIN["tt"][0] * ladder.CDS_GAIN
+    assert before - ladder.threshold_at(step, 0, "tt") == pytest.approx(1e-3 / volts_per_electron)
+
+
+def test_threshold_scales_with_the_step():
+    assert ladder.threshold_at(0.050, 2, "tt") > 1.9 * ladder.threshold_at(0.025, 2, "tt")
+    assert ladder.threshold_at(0.050, 2, "tt") < 2.1 * ladder.threshold_at(0.025, 2, "tt")
+
+
+def test_segments_for_steps_reach_ground():
+    steps = [ladder.centred_step(index) for index in range(7)]
+    values = ladder.segments_for_steps(steps, current=10e-6)
+    assert values.sum() * 10e-6 == pytest.approx(1.10)
+    assert np.all(values > 0)
