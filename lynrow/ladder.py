@@ -43,7 +43,7 @@ PIXEL_GAIN = {
 }
 CDS_GAIN = 2.97
 ZERO_ERROR_V = {"ss_cold": -1.70e-3, "tt": -0.24e-3, "ff_hot": 0.18e-3}
-PEDESTAL_E = {"ss_cold": 0.0, "tt": 2.0, "ff_hot": 135.0}
+PEDESTAL_E = {"ss_cold": 0.9, "tt": 1.3, "ff_hot": 184.0}
 
 
 def threshold_at(step, index, corner):

@@ -36,7 +36,7 @@ def test_pedestal_lowers_the_threshold_by_its_charge(monkeypatch):
     step = 0.023
     with_pedestal = ladder.threshold_at(step, 0, "ff_hot")
     monkeypatch.setitem(ladder.PEDESTAL_E, "ff_hot", 0.0)
-    assert ladder.threshold_at(step, 0, "ff_hot") - with_pedestal == pytest.approx(135.0)
+    assert ladder.threshold_at(step, 0, "ff_hot") - with_pedestal == pytest.approx(184.0)
 
 
 def test_low_zero_reading_lowers_the_threshold(monkeypatch):
