@@ -35,7 +35,8 @@ BAR = 0.32
 TRACK = 0.4
 STRAP4 = 0.6
 ROW_GAP = 1.2
-HOLD_TOP = 0.0
+HOLD_TOP = -0.8
+PLATE_GAP = 1.3
 CELL_GAP = 0.6
 
 # finger plan: parts, widest finger (um); a device with m > 1 keeps one finger a unit
@@ -300,7 +301,7 @@ def wire_mos(layout, part):
 def place_rows(layout, placed):
     """Stacks the rows above the hold capacitors; returns each row's rail and extent."""
     rows = {}
-    top = HOLD_TOP + ROW_GAP
+    top = HOLD_TOP + 2.0
     for name, kind, entries in ROWS:
         names = [entry.split("@")[0] for entry in entries]
         parts = [placed[n] for n in names]
@@ -335,6 +336,7 @@ class Wiring:
     def track(self, net, x, taps=(), ys=()):
         layout = self.layout
         points = list(ys)
+        vias = []
         for tap in taps:
             if tap[0] == "rail":
                 y0, y1 = self.rows[tap[1]]["rail"]
@@ -352,7 +354,9 @@ class Wiring:
                 if bar_net != net:
                     sys.exit(f"{part}.{terminal} is {bar_net}, not {net}")
                 layout.rect(MET2, min(x0, x - 0.185), y - BAR / 2, max(x1, x + 0.185), y + BAR / 2, net)
-                layout.via2(x, y, net)
+                if all(abs(y - other) > 0.45 for other in vias):
+                    layout.via2(x, y, net)
+                    vias.append(y)
                 points.append(y)
         layout.rect(MET3, x - TRACK / 2, min(points) - 0.2, x + TRACK / 2, max(points) + 0.2, net)
         return x
@@ -425,18 +429,22 @@ def main():
         sys.exit(f"expected four hold capacitors, found {sorted(holds)}")
     hold_w = max(cap_cell(d).bounding_box()[1][0] - cap_cell(d).bounding_box()[0][0] for d in holds.values())
     hold_h = max(cap_cell(d).bounding_box()[1][1] - cap_cell(d).bounding_box()[0][1] for d in holds.values())
-    width = snap(2 * hold_w + CELL_GAP)
+    width = snap(2 * hold_w + PLATE_GAP)
     hold = {}
     for net, column, row in (("nb", 0, 0), ("cn", 0, 1), ("pb", 1, 0), ("cp", 1, 1)):
         supply = holds[net]["bottom"]
         if supply != ("VSS" if column == 0 else "VDD"):
             sys.exit(f"hold capacitor on {net} returns to {supply}")
-        x_left = column * (hold_w + CELL_GAP)
-        y_bottom = -hold_h - row * 0 - (1 - row) * (hold_h + 1.0)
-        hold[net] = place_cap(layout, cap_cell(holds[net]), x_left, y_bottom)
-    for column, (lower, upper, supply) in enumerate((("nb", "cn", "VSS"), ("pb", "cp", "VDD"))):
-        x0, _, x1, y_top = hold[lower]["plate"]
-        layout.rect(MET3, x0 + 1, y_top - 0.1, x1 - 1, hold[upper]["plate"][1] + 0.1, supply)
+        x_left = column * (hold_w + PLATE_GAP)
+        y_bottom = HOLD_TOP - hold_h - (1 - row) * (hold_h + PLATE_GAP)
+        hold[net] = place_cap(layout, cap_cell(holds[net]), x_left, y_bottom, mirror=column == 0)
+
+    # plates are reached from metal 4 only, because metal 3 must keep clear of the MIM layer
+    for lower, upper, supply, x in (("nb", "cn", "VSS", 0.4), ("pb", "cp", "VDD", width - 0.4)):
+        strips = [hold[lower]["strip"], hold[upper]["strip"]]
+        layout.rect(MET4, min(b[0] for b in strips), strips[0][1], max(b[2] for b in strips), strips[1][3], supply)
+        layout.rect(MET4, min(x - 0.3, strips[1][0]), strips[1][3] - 0.5, max(x + 0.3, strips[1][2]), 1.9, supply)
+        layout.via3(x, 1.7, supply)
 
     rows = place_rows(layout, placed)
     bars = {name: wire_mos(layout, part) for name, part in placed.items()}
@@ -462,23 +470,23 @@ def main():
         sys.exit("Cs and Cf units differ")
     (ux0, uy0), (ux1, uy1) = unit_cell.bounding_box()
     unit_w, unit_h = ux1 - ux0, uy1 - uy0
-    array_y = snap(rows["fold4"]["top"] + 2.0)
-    columns = [1.4, 1.4 + unit_w + 2.0, 1.4 + 2 * unit_w + 4.2]
+    array_y = snap(rows["fold4"]["top"] + 3.0)
+    columns = [1.4, 1.4 + unit_w + 2.4, 1.4 + 2 * unit_w + 4.6]
     pattern = {1: cs[0], 2: cs[1], 3: cf[0], 6: cs[2]}
     array = {}
     for row in range(8):
         for column in range(3):
-            y = array_y + row * (unit_h + 0.7)
-            array[row, column] = place_cap(layout, unit_cell, columns[column], y, mirror=column == 2)
-    x_strap = columns[1] - 1.2
-    ci_strap = columns[2] - 0.9
-    out_strap = columns[1] + unit_w + 0.65
+            y = array_y + row * (unit_h + PLATE_GAP)
+            mirror = column == 2 or pattern.get(row) in cf and column == 1
+            array[row, column] = place_cap(layout, unit_cell, columns[column], y, mirror=mirror)
+    x_main = snap(columns[1] + unit_w / 2)
+    out_gap = snap(columns[1] - 1.2)
+    ci_strap = snap(columns[2] - 1.0)
 
     # supplies
-    top_row = array[7, 0]["plate"][3]
-    T("VSS", 0.4, [("rail", r) for r in ("hold_n", "tail", "sink", "pair", "mirror")], ys=[-1.0, top_row - 0.3])
+    T("VSS", 0.4, [("rail", r) for r in ("hold_n", "tail", "sink", "pair", "mirror")], ys=[1.7, array_y - 2.4])
     T("VDD", width - 0.4, [("rail", r) for r in ("hold_p", "cascode", "fold0", "fold1", "fold2", "fold3", "fold4")],
-      ys=[-1.0])
+      ys=[1.7])
 
     # hold switches and their capacitors
     T("VBN", 1.2, [("xhbn", "d")], ys=[3.0])
@@ -498,6 +506,7 @@ def main():
     for net, x in (("cn", cn), ("cp", cp)):
         top = hold[net]["top"]
         layout.rect(MET4, x - 0.3, top[3] - 0.5, x + 0.3, 0.8, net)
+        layout.rect(MET4, min(x - 0.3, top[0] + 0.5), top[3] - 0.5, max(x + 0.3, top[0] + 1.1), top[3], net)
         layout.via3(x, 0.6, net)
     for net, x, land in (("nb", nb, nb), ("pb", 26.5, pb)):
         top = hold[net]["top"]
@@ -539,7 +548,7 @@ def main():
     T("sk", 23.1, [("xsink", "d"), ("xssw", "s")])
     T("COL", 27.7, [("xssw", "d"), ("xclamp", "d"), ("xcin", "d")], ys=[17.2])
     T("FLUSH", 26.6, [("xclamp", "g")], ys=[19.3])
-    ci = T("ci", 30.2, [("xcin", "s")], ys=[array_y - 0.4])
+    ci = T("ci", 30.2, [("xcin", "s")], ys=[array_y - 2.4])
 
     # input pair, mirror and cascodes
     T("fb", 12.0, [("xin1.0", "d")], ys=[23.9])
@@ -550,8 +559,7 @@ def main():
     T("fa", 6.13, [("xca", "s"), ("xswa.0", "d")])
     T("VREF", 18.8, [("xin2.0", "g"), ("xin2.1", "g")], ys=[32.0])
     T("x", 8.0, [("xin1.0", "g")], ys=[32.6])
-    x_main = columns[1] - 1.0
-    T("x", x_main, [], ys=[32.6, 44.5, array_y - 0.4])
+    T("x", x_main, [], ys=[32.6, 44.5, array_y - 2.4])
     J("x", 32.6, [8.0, x_main])
     T("x", 36.7, [("xin1.1", "g"), ("xaz", "s"), ("xazd", "s"), ("xazd", "d")], ys=[44.5])
     J("x", 44.5, [x_main, 36.7])
@@ -560,51 +568,50 @@ def main():
     T("md", 14.4, [("xna", "d"), ("xma", "g"), ("xmb", "g")])
     T("md", 5.0, [("xma", "g"), ("xca", "d")])
     T("OUT", 18.0, [("xnb", "d")], ys=[37.5])
-    out = T("OUT", 31.0, [("xcb", "d"), ("xaz", "d")], ys=[37.5, array_y - 0.8])
-    J("OUT", 37.5, [18.0, out])
+    T("OUT", 31.0, [("xcb", "d"), ("xaz", "d")], ys=[37.5])
+    out = T("OUT", out_gap, [], ys=[37.5, array_y - 2.4])
+    J("OUT", 37.5, [out, 18.0, 31.0])
     T("sa", 10.6, [("xswa.0", "s"), ("xswa.1", "s")] + [("xsa.%d" % k, "d") for k in range(5)])
     T("sb", 28.0, [("xswb.0", "s"), ("xswb.1", "s")] + [("xsb.%d" % k, "d") for k in range(5)])
 
-    # array wiring: x on metal 4 left of the active column, OUT on metal 3 and ci on metal 4 right of it
-    active = [row for row in pattern]
-    layout.via3(x_main, array_y - 0.4, "x")
-    layout.rect(MET4, x_strap - 0.4, array_y - 0.6, x_strap + 0.4,
-                max(array[r, 1]["top"][3] for r in active) - 1, "x")
-    layout.rect(MET4, x_main - 0.2, array_y - 0.6, x_strap + 0.4, array_y - 0.2, "x")
-    layout.via3(ci, array_y - 0.4, "ci")
-    layout.rect(MET4, ci - 0.2, array_y - 0.6, ci_strap + 0.3, array_y - 0.2, "ci")
-    layout.rect(MET4, ci_strap - 0.3, array_y - 0.6, ci_strap + 0.3,
-                max(array[r, 1]["strip"][3] for r, n in pattern.items() if n in cs) - 1, "ci")
-    layout.rect(MET3, out - 0.2, array_y - 1.0, out_strap + 0.25, array_y - 0.6, "OUT")
-    layout.rect(MET3, out_strap - 0.25, array_y - 1.0, out_strap + 0.25,
-                array[3, 1]["plate"][3] - 2, "OUT")
+    # array wiring: x on metal 5 over the active column, OUT on metal 5 and ci on metal 4 beside it
+    low = array_y - 2.4
+    rows_of = lambda names: [r for r, n in pattern.items() if n in names]
+    centre = lambda r: (array[r, 1]["plate"][1] + array[r, 1]["plate"][3]) / 2
+    for net, x, top in (("x", x_main, max(pattern)), ("OUT", out_gap, rows_of(cf)[0])):
+        layout.via3(x, low, net)
+        layout.via4(x, low, net)
+        layout.rect(MET5, x - 0.8, low, x + 0.8, centre(top) + 0.8, net)
+    for r in pattern:
+        layout.via4(x_main, centre(r), "x")
+    r = rows_of(cf)[0]
+    layout.via4(out_gap, centre(r), "OUT")
+    layout.rect(MET4, out_gap, centre(r) - 1, array[r, 1]["strip"][2] - 0.1, centre(r) + 1, "OUT")
+    layout.via3(ci, low, "ci")
+    layout.rect(MET4, ci - 0.2, low - 0.2, ci_strap + 0.3, low + 0.2, "ci")
+    layout.rect(MET4, ci_strap - 0.3, low - 0.2, ci_strap + 0.3, centre(max(rows_of(cs))) + 1, "ci")
+    for r in rows_of(cs):
+        layout.rect(MET4, array[r, 1]["strip"][0] + 0.1, centre(r) - 1, ci_strap, centre(r) + 1, "ci")
+
+    # dummies: each shorted on metal 4 and tied to VSS through its neighbours
     for row in range(8):
-        centre = (array[row, 1]["plate"][1] + array[row, 1]["plate"][3]) / 2
-        unit = array[row, 1]
-        name = pattern.get(row)
-        if name:
-            layout.rect(MET4, x_strap, centre - 1, unit["top"][0] + 0.2, centre + 1, "x")
-            if name in cs:
-                layout.rect(MET4, unit["strip"][0] + 0.1, centre - 1, ci_strap, centre + 1, "ci")
-            else:
-                layout.rect(MET3, unit["plate"][2] - 0.2, centre - 1, out_strap, centre + 1, "OUT")
-        else:
-            layout.rect(MET4, unit["top"][2] - 0.2, centre - 2, unit["strip"][0] + 0.2, centre + 2)
-            layout.rect(MET3, array[row, 0]["plate"][2] - 0.2, centre - 2, unit["plate"][0] + 0.2, centre + 2, "VSS")
-        left, right = array[row, 0], array[row, 2]
-        layout.rect(MET3, 0.2, centre - 2, left["plate"][0] + 0.2, centre + 2, "VSS")
-        layout.rect(MET4, 0.2, centre - 2, left["top"][0] + 0.2, centre + 2, "VSS")
-        layout.rect(MET3, right["plate"][2] - 0.2, centre - 2, width - 0.2, centre + 2, "VSS")
-        layout.rect(MET4, right["top"][2] - 0.2, centre - 2, width - 0.2, centre + 2, "VSS")
-        for x in (0.6, width - 0.6):
-            for dy in (-1.2, 0, 1.2):
-                layout.via3(x, centre + dy, "VSS")
-    first, last = array[0, 0]["plate"][1], array[7, 0]["plate"][3]
-    for x0, x1 in ((0.2, 1.0), (width - 1.0, width - 0.2)):
-        layout.rect(MET3, x0, first, x1, last, "VSS")
-        layout.rect(MET4, x0, first, x1, last, "VSS")
-    centre = (array[7, 1]["plate"][1] + array[7, 1]["plate"][3]) / 2
-    layout.rect(MET3, array[7, 1]["plate"][2] - 0.2, centre - 2, array[7, 2]["plate"][0] + 0.2, centre + 2, "VSS")
+        y = centre(row)
+        for column in range(3):
+            unit = array[row, column]
+            if column == 1 and row in pattern:
+                continue
+            a, b = sorted((unit["top"], unit["strip"]))
+            layout.rect(MET4, a[2] - 0.2, y - 2, b[0] + 0.2, y + 2, "VSS")
+        left, middle, right = array[row, 0], array[row, 1], array[row, 2]
+        layout.rect(MET4, 0.2, y - 2, left["top"][0] + 0.2, y + 2, "VSS")
+        layout.rect(MET4, right["top"][2] - 0.2, y - 2, width - 0.2, y + 2, "VSS")
+        if row not in pattern:
+            layout.rect(MET4, left["strip"][2] - 0.2, y - 2, middle["top"][0] + 0.2, y + 2, "VSS")
+        if row == 7:
+            layout.rect(MET4, middle["strip"][2] - 0.2, y - 2, right["strip"][0] + 0.2, y + 2, "VSS")
+    for x0 in (0.2, width - 1.0):
+        layout.rect(MET4, x0, low - 0.2, x0 + 0.8, array[7, 0]["plate"][3], "VSS")
+    layout.via3(0.4, low, "VSS")
 
     # ports and the probe on x
     marks = {"VDD": (width - 0.4, 10.0), "VSS": (0.4, 10.0), "COL": (27.7, 17.0), "OUT": (out, 50.0),
