@@ -473,11 +473,12 @@ def main():
     array_y = snap(rows["fold4"]["top"] + 3.0)
     columns = [1.4, 1.4 + unit_w + 2.4, 1.4 + 2 * unit_w + 4.6]
     pattern = {1: cs[0], 2: cs[1], 3: cf[0], 6: cs[2]}
+    side = {name: units[name]["bottom"] for name in pattern.values()}
     array = {}
     for row in range(8):
         for column in range(3):
             y = array_y + row * (unit_h + PLATE_GAP)
-            mirror = column == 2 or pattern.get(row) in cf and column == 1
+            mirror = column == 2 or column == 1 and side.get(pattern.get(row)) == "OUT"
             array[row, column] = place_cap(layout, unit_cell, columns[column], y, mirror=mirror)
     x_main = snap(columns[1] + unit_w / 2)
     out_gap = snap(columns[1] - 1.2)
@@ -576,21 +577,21 @@ def main():
 
     # array wiring: x on metal 5 over the active column, OUT on metal 5 and ci on metal 4 beside it
     low = array_y - 2.4
-    rows_of = lambda names: [r for r, n in pattern.items() if n in names]
+    rows_to = lambda net: [r for r, n in pattern.items() if side[n] == net]
     centre = lambda r: (array[r, 1]["plate"][1] + array[r, 1]["plate"][3]) / 2
-    for net, x, top in (("x", x_main, max(pattern)), ("OUT", out_gap, rows_of(cf)[0])):
+    for net, x, top in (("x", x_main, max(pattern)), ("OUT", out_gap, max(rows_to("OUT")))):
         layout.via3(x, low, net)
         layout.via4(x, low, net)
         layout.rect(MET5, x - 0.8, low, x + 0.8, centre(top) + 0.8, net)
     for r in pattern:
         layout.via4(x_main, centre(r), "x")
-    r = rows_of(cf)[0]
-    layout.via4(out_gap, centre(r), "OUT")
-    layout.rect(MET4, out_gap, centre(r) - 1, array[r, 1]["strip"][2] - 0.1, centre(r) + 1, "OUT")
+    for r in rows_to("OUT"):
+        layout.via4(out_gap, centre(r), "OUT")
+        layout.rect(MET4, out_gap, centre(r) - 1, array[r, 1]["strip"][2] - 0.1, centre(r) + 1, "OUT")
     layout.via3(ci, low, "ci")
     layout.rect(MET4, ci - 0.2, low - 0.2, ci_strap + 0.3, low + 0.2, "ci")
-    layout.rect(MET4, ci_strap - 0.3, low - 0.2, ci_strap + 0.3, centre(max(rows_of(cs))) + 1, "ci")
-    for r in rows_of(cs):
+    layout.rect(MET4, ci_strap - 0.3, low - 0.2, ci_strap + 0.3, centre(max(rows_to("ci"))) + 1, "ci")
+    for r in rows_to("ci"):
         layout.rect(MET4, array[r, 1]["strip"][0] + 0.1, centre(r) - 1, ci_strap, centre(r) + 1, "ci")
 
     # dummies: each shorted on metal 4 and tied to VSS through its neighbours
