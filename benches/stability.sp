@@ -1,11 +1,31 @@
-cds_amp OTA loop gain in the auto-zero and amplify phases
-.options gmin=1e-15
+cds_amp OTA loop gain in the auto-zero and amplify phases, taken through the ports
+.options gmin=1e-15 reltol=1e-4
 
 vdd vdd 0 {vdd}
 
-* reference, 10 ohm and 100 pf
-vref refsrc 0 {1.1 + 0}
-rref refsrc vref 10
+* reference, 10 ohm and 100 pf, with the small tones of the amplify phase in series
+vref refsrc 0 {1.1 + 0} ac 1
+vtone1 tone1 refsrc sin(0 0.1m 6meg 250n 0 0.0)
+vtone2 tone2 tone1 sin(0 0.1m 8meg 250n 0 351.0)
+vtone3 tone3 tone2 sin(0 0.1m 10meg 250n 0 324.0)
+vtone4 tone4 tone3 sin(0 0.1m 12meg 250n 0 279.0)
+vtone5 tone5 tone4 sin(0 0.1m 14meg 250n 0 216.0)
+vtone6 tone6 tone5 sin(0 0.1m 16meg 250n 0 135.0)
+vtone7 tone7 tone6 sin(0 0.1m 18meg 250n 0 36.0)
+vtone8 tone8 tone7 sin(0 0.1m 20meg 250n 0 279.0)
+vtone9 tone9 tone8 sin(0 0.1m 22meg 250n 0 144.0)
+vtone10 tone10 tone9 sin(0 0.1m 24meg 250n 0 351.0)
+vtone11 tone11 tone10 sin(0 0.1m 26meg 250n 0 180.0)
+vtone12 tone12 tone11 sin(0 0.1m 28meg 250n 0 351.0)
+vtone13 tone13 tone12 sin(0 0.1m 32meg 250n 0 144.0)
+vtone14 tone14 tone13 sin(0 0.1m 36meg 250n 0 279.0)
+vtone15 tone15 tone14 sin(0 0.1m 40meg 250n 0 36.0)
+vtone16 tone16 tone15 sin(0 0.1m 44meg 250n 0 135.0)
+vtone17 tone17 tone16 sin(0 0.1m 50meg 250n 0 216.0)
+vtone18 tone18 tone17 sin(0 0.1m 60meg 250n 0 279.0)
+vtone19 tone19 tone18 sin(0 0.1m 70meg 250n 0 324.0)
+vtone20 tones tone19 sin(0 0.1m 80meg 250n 0 351.0)
+rref tones vref 10
 cref vref 0 100p
 
 * reference current, a mirror that collapses when the bias input opens
@@ -13,17 +33,20 @@ iset pgate 0 1u
 xrefdiode pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrefout iref pgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* controls, static
-vaz az 0 {vdd}
+* controls: auto-zero until 200 ns, then the amplify phase with the input switch closed
+vaz azsrc 0 pwl(0 {vdd} 200n {vdd} 200.5n 0)
+raz azsrc az 1k
 vcin cin 0 {vdd}
 vpd pd 0 0
 vhold hold 0 {vdd}
 vtrk trk 0 {vdd}
 
-* a selected pixel at the far end of 3.2 mm of column wire
+* a selected pixel at the far end of 3.2 mm of column wire; at 920 ns a 3 fC step lifts its
+* node by about 0.25 V, which takes OUT to the bottom of its swing
 vpixsrc pixsrc 0 {vdd - 0.6}
 rpix pixsrc pix 1e12
 cdiode pix 0 10.82f
+ipix 0 pix pulse(0 50n 920n 1n 1n 58n 1)
 xpix vdd 0 0 vdd vdd pix far pixel
 rw1 far w1 250
 cw1 w1 0 75f
@@ -56,92 +79,27 @@ xcmp6 vdd 0 0 trk t6 out q6 strongarm_p
 xcmp7 vdd 0 0 trk t7 out q7 strongarm_p
 cwire out 0 20f
 
-* Middlebrook's double injection at the gate of the input device on x. The loop closes
-* inside cds_amp, so the analysis runs on a copy of this deck whose cds_amp has that
-* gate on its own net. These sources hang off x unused in the deck as signoff runs it.
-vinject xa.x xa.gate dc 0 ac 0
-iinject 0 xa.gate dc 0 ac 0
-
-* dc path from out to x for the amplify phase, open at the analysis frequencies,
-* with a level shift to place out at the bottom of its swing
-vlevel outl out dc 0
-lprobe outl xa.x 1e9
-
 .control
 set num_threads=1
+save xa.x vref out
 
-* the copy with the loop broken
-shell sh -c "sed -e '/^xin1 /s/ x / gate /' cells.spice > loop_cells.spice"
-shell sh -c "grep -q '^xin1 [^ ]* gate ' loop_cells.spice || rm -f loop_cells.spice"
-shell sh -c "sed -e 's/^[.]include cells[.]spice/.include loop_cells.spice/' -e '/^[.]control/,/^[.]endc/d' run.sp > loop.sp"
-source loop.sp
-
-* offset in unity feedback
+* auto-zero phase: ac on the reference, loop gain from the labelled inverting input
 op
 let offset_mv = 1000*(v(out) - v(vref))
 echo "offset_mv = $&offset_mv"
-
-* auto-zero phase
-alter vinject ac = 1
 ac dec 40 10k 2g
-alter vinject ac = 0
-alter iinject ac = 1
-ac dec 40 10k 2g
-alter iinject ac = 0
-let tv = -ac1.v(xa.x)/ac1.v(xa.gate)
-let ti = -i(vinject)/(i(vinject) + 1)
-let loop = (tv*ti - 1)/(tv + ti + 2)
+let loop = v(xa.x)/(v(vref) - v(xa.x))
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 meas ac ugf_az when loop_db=0
 meas ac phase_az find loop_deg when loop_db=0
-
-* amplify phase, out at vref
-alter vaz dc = 0
-alter vinject ac = 1
-ac dec 40 10k 2g
-alter vinject ac = 0
-alter iinject ac = 1
-ac dec 40 10k 2g
-alter iinject ac = 0
-let tv = -ac3.v(xa.x)/ac3.v(xa.gate)
-let ti = -i(vinject)/(i(vinject) + 1)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac ugf_amp when loop_db=0
-meas ac phase_amp find loop_deg when loop_db=0
-
-* amplify phase, out at 0.46 v
-alter vlevel dc = 0.64
-alter vinject ac = 1
-ac dec 40 10k 2g
-alter vinject ac = 0
-alter iinject ac = 1
-ac dec 40 10k 2g
-let tv = -ac5.v(xa.x)/ac5.v(xa.gate)
-let ti = -i(vinject)/(i(vinject) + 1)
-let loop = (tv*ti - 1)/(tv + ti + 2)
-let loop_db = db(loop)
-let loop_deg = 180/pi*cph(loop)
-meas ac ugf_low when loop_db=0
-meas ac phase_low find loop_deg when loop_db=0
-
-let pm_az_deg = 180 + ac2.phase_az
-let pm_amp_deg = 180 + ac4.phase_amp
-if phase_low < ac4.phase_amp
-  let pm_amp_deg = 180 + phase_low
-end
-let phase_margin_deg = pm_az_deg
-if pm_amp_deg < pm_az_deg
-  let phase_margin_deg = pm_amp_deg
-end
-let ugf_mhz = ac4.ugf_amp/1e6
-let ugf_az_mhz = ac2.ugf_az/1e6
-echo "phase_margin_deg = $&phase_margin_deg"
+let pm_az_deg = 180 + phase_az
+let ugf_az_mhz = ugf_az/1e6
 echo "pm_az_deg = $&pm_az_deg"
-echo "pm_amp_deg = $&pm_amp_deg"
-echo "ugf_mhz = $&ugf_mhz"
 echo "ugf_az_mhz = $&ugf_az_mhz"
+
+* amplify phase with its charge held: tones on the reference, OUT at VREF and then low
+tran 0.1n 1.62u 0 0.1n
+wrdata amplify.txt v(xa.x) v(vref) v(out)
 .endc
 .end
