@@ -157,6 +157,42 @@ reference source collapses. The mirror is not self-biased. After ``PD`` falls it
 about 65 ns while ``HOLD`` is low, as at the start of a burst. With ``HOLD`` high, as at
 power-on, it must also charge the held gates and the gates of the OTA, which takes up to 3.5 us.
 
+Layout
+------
+
+The core is drawn by ``layout/cds_amp.py`` in gdstk (``make layout`` writes
+``build/layout/cds_amp.gds``). Every device is a cell from the PDK's Magic generators, each with
+its own guard ring, and the script reads the widths, lengths and multipliers from
+``spice/cds_amp.spice`` when it runs. Devices of 0.15 um length are split into single-finger
+parts, the input pair is split into four parts in the order xin1, xin2, xin2, xin1, and the tail
+and the folding sources keep one finger a unit. The cell is 49.5 um wide, within the 50 um
+column pitch, and 223.6 um tall (11,073 um\ :sup:`2`).
+
+.. image:: cds_amp_layout.png
+
+From the bottom up the cell contains the four hold capacitors (two rows of two, the ``VSS``
+pair on the left), the hold switches with the seven control inverters, the tail and column
+switches, the input pair, the output mirror with the nfet cascodes, the pfet cascodes with the
+power and auto-zero switches, five rows of folding sources, and the array of Cs and Cf.
+
+The array is three columns of eight ``cap_mim_m3_1`` units of 12.1 um. The middle column holds,
+from the bottom, a dummy, Cs, Cs, Cf, two dummies, Cs and a dummy, so the centroid of Cs falls on
+Cf. The outer columns are dummies. Every dummy has its plates shorted and tied to ``VSS``. X
+runs on metal 5 over the middle column and reaches each top plate through via 4. OUT reaches Cf
+on metal 5 in the left gap, and ci reaches the Cs units on metal 4 in the right gap. Metal 3
+keeps at least 1.34 um from the MIM layer, so the bottom plates are reached from metal 4 only.
+
+Wiring inside the devices is on metal 1 and metal 2, vertical wires are on metal 3 and
+horizontal jumpers on metal 4. Every port is labelled on metal 3 in the top cell, and so is X,
+which the stability bench probes.
+
+Sign-off of the drawn core is ``signoff run signoff/cds_amp.toml``: Magic and KLayout DRC,
+netgen LVS, extraction with capacitance only, and the ``ota_stability`` row on the extracted
+core at the three corners. Two planted faults are judged there. One wires the top Cs unit to
+the Cf side of the array, which LVS refuses. The other biases the nfet output cascodes from the
+held ``VBN`` node in both the schematic and the layout, and the stability bench then finds no
+negative-feedback loop in the amplify phase.
+
 Ports
 -----
 
@@ -229,7 +265,9 @@ Measured figures
 ----------------
 
 All figures come from the schematics at the three corners (tt at 1.8 V and 27 C, ss_cold at
-1.62 V and -40 C, ff_hot at 1.98 V and 85 C).
+1.62 V and -40 C, ff_hot at 1.98 V and 85 C). The ``stability`` rows are from
+``signoff sim signoff/lynrow.toml stability`` at each corner, with the bench described under
+Benches.
 
 .. list-table::
    :header-rows: 1
@@ -276,33 +314,33 @@ All figures come from the schematics at the three corners (tt at 1.8 V and 27 C,
      - 0.210
    * - ``phase_margin_deg``
      - ``stability``
-     - 71.1
-     - 74.8
-     - 66.2
+     - 72.0
+     - 75.3
+     - 67.0
    * - ``pm_az_deg``
      - ``stability``
-     - 71.1
-     - 74.8
-     - 66.2
+     - 72.0
+     - 75.3
+     - 67.0
    * - ``pm_amp_deg``
      - ``stability``
-     - 95.3
-     - 97.2
-     - 93.4
+     - 94.4
+     - 97.1
+     - 90.8
    * - ``ugf_mhz``
      - ``stability``
-     - 19.5
-     - 19.4
-     - 18.8
+     - 26.2
+     - 27.3
+     - 25.0
    * - ``ugf_az_mhz``
      - ``stability``
-     - 42.4
-     - 41.6
-     - 42.1
+     - 45.1
+     - 44.9
+     - 44.9
    * - ``offset_mv``
      - ``stability``
-     - -0.40
-     - -0.51
+     - -0.39
+     - -0.49
      - -0.36
    * - ``total_current_ua``
      - ``bias``
@@ -362,10 +400,50 @@ nodes before the sleep with 1 us after the wake. ``sleep_current_na`` is the cur
 cells from ``VDD`` at the end of the sleep. A second sleep of 3 us with ``HOLD`` high follows,
 and ``settle_loaded_ns`` is the settling time after that wake.
 
-``benches/stability.sp`` finds the loop gain with Middlebrook's double injection, a voltage and
-a current source at the gate of the input device on X. The loop closes inside ``cds_amp``, so the
-bench writes a copy of its own deck (``run.sp`` and ``cells.spice`` of the run folder) in which
-that gate has its own net, and analyses the copy. The amplify phase is analysed with ``OUT`` at
-``VREF`` and at 0.46 V, and ``pm_amp_deg`` is the lower of the two. A 1e9 H inductor from ``OUT``
-to X sets the operating point of the amplify phase and is open at the analysed frequencies.
+``benches/stability.sp`` reaches the loop through the ports of ``cds_amp`` only, so it runs
+unchanged on the extracted core. ``VREF`` drives only the gate of the input device opposite X,
+and the loop gain is taken as T = v(X) / (v(VREF) - v(X)), with X probed on its label. The
+auto-zero phase is an ac analysis with the stimulus on ``VREF``. The amplify phase has no dc
+path to X, so it is taken from a transient: ``AZ`` falls at 200 ns, the charge on X is then held
+as in a row, and twenty tones of 0.1 mV from 6 to 80 MHz (harmonics of 2 MHz) ride on ``VREF``.
+``lynrow/stability_post.py`` takes the tones over one 500 ns period at 400 ns (``OUT`` at
+``VREF``) and at 1100 ns, after a 3 fC step on the pixel has taken ``OUT`` to about 0.46 V
+(``out_low_v``). ``pm_amp_deg`` is the lower of the two and ``phase_margin_deg`` the lower of
+``pm_az_deg`` and ``pm_amp_deg``.
+
+The stimulus on ``VREF`` also reaches X through the gate capacitance of the input pair and
+their common source, a path that the loop itself never sees. The method therefore reads a few
+degrees above a loop break at the gate of the input device on X (Middlebrook's double injection,
+which needs an edited netlist and so cannot run on the extracted core). Both were run on the
+schematic at each corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Method
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``pm_az_deg``
+     - loop break at the gate
+     - 67.5
+     - 70.1
+     - 63.0
+   * - ``pm_az_deg``
+     - through ``VREF``
+     - 72.0
+     - 75.3
+     - 67.0
+   * - ``pm_amp_deg``
+     - loop break at the gate
+     - 87.7
+     - 89.0
+     - 86.5
+   * - ``pm_amp_deg``
+     - through ``VREF``
+     - 94.4
+     - 97.1
+     - 90.8
+
 ``offset_mv`` is ``OUT`` minus ``VREF`` in unity feedback.

@@ -34,7 +34,7 @@ run by `signoff run` in CI, and what they miss is listed in `signoff/pending`.
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 34.8 e- (29.2 at ss_cold, 38.1 at ff_hot) | `noise` |
 | First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 375 ns after the release, all four cases | `wake` |
 | Sleep current at ff_hot (1.98 V, 85 C), every supply and reference | 2 uA | 1.16 uA, logic leakage not included | `wake` |
-| OTA phase margin, worse of both phases | 60 deg | 71.1 deg (74.7 at ss_cold, 66.2 at ff_hot) | `stability` |
+| OTA phase margin, worse of both phases | 60 deg | 72.0 deg (75.3 at ss_cold, 67.0 at ff_hot) | `stability` |
 | Gain of the CDS amplifier | 3 | 2.976 | `cds_amp` |
 | Pixel gain over 0 to T2 | | 0.865 | `pixel` |
 
@@ -72,7 +72,8 @@ is on the pending list `signoff/pending`.
 | `benches/` | ngspice decks, one a bench, and their includes |
 | `lynrow/` | Measurement code (readout of codes, staircase search, stimulus generator, gm/ID tables, ladder sizing) |
 | `tests/` | pytest tests, with self-made inputs in `tests/cases/` |
-| `signoff/` | `lynrow.toml` (kind models), the locked limits and the pending list |
+| `layout/` | The gdstk script of the drawn `cds_amp` core (`make layout`) and the renderer of its picture |
+| `signoff/` | `lynrow.toml` (kind models), `cds_amp.toml` (kind analog, the drawn core), the locked limits and the pending list |
 | `doc/` | Design review, design notes and the manual pages of the blocks |
 
 The gm/ID tables used for sizing are made by `make gmid` (`python3 -m lynrow.gmid`) into
@@ -89,7 +90,7 @@ One run of each bench at tt, on one core of this machine, with its simulated spa
 | `ladder` | 1.1 us | 2 s |
 | `bias` | 120 us | 4 s |
 | `noise` | .noise, two outputs | 5 s |
-| `stability` | .ac, three loops | 12 s |
+| `stability` | .ac and 1.62 us | 140 s |
 | `strongarm` | 14 decisions of each type and two offset searches | 52 s |
 | `cds_amp` | three rows | 86 s |
 | `threshold1` | power-on and 32 rows, 20.4 us | 8.3 min |
