@@ -1,4 +1,4 @@
-cds_amp step response, gain, settling and auto-zero residue
+cds_amp step response, gain and auto-zero residue
 .options gmin=1e-15 method=gear reltol=1e-4
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
@@ -12,7 +12,6 @@ cds_amp step response, gain, settling and auto-zero residue
 .csparam still_open={ta+6*tc-0.5n}
 .csparam still_sample={ta+15*tc}
 .csparam signal_open={tb+6*tc-0.5n}
-.csparam signal_sample={tb+15*tc}
 .csparam tail={tfin-200n}
 
 vdd vdd 0 {vdd}
@@ -120,29 +119,23 @@ meas tran col_still find v(col) at=$&still_sample
 
 * signal row
 meas tran col_az find v(col) at=$&signal_open
-meas tran out_sample find v(out) at=$&signal_sample
 meas tran out_final find v(out) at=$&final
 meas tran col_final find v(col) at=$&final
-meas tran col_sample find v(col) at=$&signal_sample
 
 meas tran iamp avg i(vamp) from=40n to=90n
 meas tran isink avg i(vcolpin) from=$&tail to=$&tfin
 
 let col_step_v = col_final - col_az
 let gain = (out_still - out_final)/col_step_v
-let settle_error_pct = 100*abs(out_sample - out_final)/abs(out_still - out_final)
-let col_settle_error_pct = 100*abs(col_sample - col_final)/abs(col_step_v)
 let az_residue_mv = 1000*(out_still - ref_still + gain*(col_still - col_still_az))
 let still_col_drift_mv = 1000*(col_still - col_still_az)
 let ota_current_ua = 1e6*iamp
 let sink_current_ua = 1e6*isink
 echo "gain = $&gain"
-echo "settle_error_pct = $&settle_error_pct"
 echo "az_residue_mv = $&az_residue_mv"
 echo "ota_current_ua = $&ota_current_ua"
 echo "sink_current_ua = $&sink_current_ua"
 echo "col_step_v = $&col_step_v"
-echo "col_settle_error_pct = $&col_settle_error_pct"
 echo "still_col_drift_mv = $&still_col_drift_mv"
 .endc
 .end

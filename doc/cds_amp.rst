@@ -271,9 +271,9 @@ Measured figures
 ----------------
 
 All figures come from the schematics at the three corners (tt at 1.8 V and 27 C, ss_cold at
-1.62 V and -40 C, ff_hot at 1.98 V and 85 C). The ``stability`` rows are from
-``signoff sim signoff/lynrow.toml stability`` at each corner, with the bench described under
-Benches.
+1.62 V and -40 C, ff_hot at 1.98 V and 85 C), from ``signoff sim signoff/lynrow.toml BENCH``
+at each corner with the resistive column load, before the layout key was given to the core.
+The ``bias`` rows are from the earlier current-source load and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -285,64 +285,54 @@ Benches.
      - ff_hot
    * - ``gain``
      - ``cds_amp``
-     - 2.976
-     - 2.966
-     - 2.978
-   * - ``settle_error_pct``
-     - ``cds_amp``
-     - 0.68
-     - 1.06
-     - 0.64
-   * - ``col_settle_error_pct``
-     - ``cds_amp``
-     - 0.30
-     - 0.59
-     - 0.27
+     - 2.980
+     - 2.937
+     - 2.981
    * - ``az_residue_mv``
      - ``cds_amp``
+     - -0.11
      - -0.14
-     - -0.18
-     - -0.14
+     - -0.10
    * - ``ota_current_ua``
      - ``cds_amp``
-     - 56.2
-     - 52.2
-     - 58.0
+     - 56.6
+     - 52.4
+     - 59.4
    * - ``sink_current_ua``
      - ``cds_amp``
-     - 7.91
-     - 7.27
-     - 8.20
+     - 11.6
+     - 4.49
+     - 20.4
    * - ``col_step_v``
      - ``cds_amp``
-     - 0.210
-     - 0.165
-     - 0.210
+     - 0.182
+     - 0.138
+     - 0.185
    * - ``phase_margin_deg``
      - ``stability``
-     - 72.0
-     - 75.3
-     - 67.0
+     - 78.6
+     - 79.6
+     - 74.0
    * - ``pm_az_deg``
      - ``stability``
-     - 72.0
-     - 75.3
-     - 67.0
+     - 78.6
+     - 79.6
+     - 74.0
    * - ``pm_amp_deg``
      - ``stability``
-     - 94.4
-     - 97.1
-     - 90.8
+     - 104.4
+     - 106.4
+     - 102.3
    * - ``ugf_mhz``
      - ``stability``
-     - 26.2
-     - 27.3
-     - 25.0
+     - 20.5
+     - 23.3
+     - 19.6
    * - ``ugf_az_mhz``
      - ``stability``
-     - 45.1
-     - 44.9
-     - 44.9
+     - 42.7
+     - 43.4
+     - 42.5
    * - ``offset_mv``
      - ``stability``
      - -0.39
@@ -418,8 +408,9 @@ Each bench runs at one corner with ``signoff sim signoff/lynrow.toml BENCH --cor
 column. All controls come from kit buffers at row timing. In the first row the pixel is not
 reset, so the column holds still and ``OUT`` minus ``VREF`` at the end of the row is the
 auto-zero residue, corrected for any drift of the column. The second pixel collects a charge that
-gives a column step of about 0.21 V. Its row gives ``gain`` and ``settle_error_pct``, against the
-value of ``OUT`` 1.5 us later.
+gives a column step of about 0.21 V. Its row gives ``gain`` from ``OUT`` and the column 1.5 us
+later. The bench keeps its own row timing, and the settling within the sequencer's row is
+measured by the ``settling`` bench.
 
 ``benches/bias.sp`` runs the mirror with the held gates of ``cds_amp`` as its load. ``HOLD`` falls
 at 0.5 us (``hold_step_mv``), the column sleeps from 1 us to 101 us, and ``HOLD`` rises again

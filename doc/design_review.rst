@@ -5,7 +5,8 @@ The plan of the column was reviewed before design work by working concrete cases
 headroom, range, stability and start-up at the worst corner with real loads, the sequences of
 the logic and the CPU time of the longest runs. Each fault below was shown with its failing
 case, and the plan was fixed before the blocks were drawn up. A second set of cases was taken
-from a later reading of the plan and the specification (entries L1 and L2). The right-hand
+from a later reading of the plan and the specification (entries L1 and L2), and a third from a
+complete sign-off run of the first column and a review of the changed plan (entries 11 to 18). The right-hand
 column names the bench, row or test that covers each fault and the figure it gave. All figures
 are from the schematic at the corner named, in the runs listed under `Runs`_.
 
@@ -132,6 +133,64 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
        which the column clamp during the flush removed. The ``thresholds`` bench still finds
        T1 about 60 e- lower in a burst than in the first burst after power-on at tt, which is
        not yet traced (design notes).
+   * - 11
+     - ss_cold, 1.25 T7 and 2 T7. The pixel soft-resets to 0.93 V and an 8 uA sink leaves the
+       column at 0.19 V, so OUT stops near 0.5 V against the T7 tap at 0.461 V.
+     - serious
+     - A lighter column load and a clamp of column and Cs plate before each row, so the load
+       never has to pull the column down. The load became a 43 kohm resistor (entry 17).
+     - ``pixel`` at ss_cold: column at reset 0.228 V, step at 1.15 T7 0.188 V, short of the
+       0.217 V that the nominal tap needs. The ladder is sized for the lower gain and centred
+       over the corners; row ``column_headroom`` is pending.
+   * - 12
+     - Every corner. OUT still moves in the last cycle before the decision, and jumps 60 to
+       90 mV for every charge when AZ and CIN open.
+     - serious
+     - Settling of the CDS output judged against the same row with both samples stretched.
+       AZ opens, then CIN, and the flush clamp closes half a cycle later.
+     - ``settling`` at ss_cold, tt and ff_hot: -1.70, -0.24 and +0.18 mV at zero charge,
+       -1.18, 0.00 and +0.27 mV at 1.25 T1, +2.05, +5.61 and +3.29 mV at 1.25 T7, against
+       0.5 mV; row ``cds_settling`` is pending.
+   * - 13
+     - ss_cold, first burst after power-on. Zero charge reads 48 and 96 mV above the T1 tap,
+       because the power-on flush left the pixels unlike a burst reset.
+     - serious
+     - Power-on resets every pixel with a whole burst whose codes are dropped.
+     - ``make rtl-test`` checks the silent burst edge by edge; ``column`` judges the first
+       burst after power-on at every corner.
+   * - 14
+     - ff_hot, burst after sleep. Every low threshold reads about 170 e- low, the pedestal and
+       35 e- more.
+     - serious
+     - Taps centred between ss_cold and ff_hot from the pixel gains, the zero-charge residue
+       and the frame pedestal (184 e- at ff_hot in the ``pixel`` bench).
+     - ``thresholds`` at every corner.
+   * - 15
+     - CI took 82 minutes on 8 cores, 484 CPU minutes.
+     - serious
+     - One-pixel slice for the mismatch samples, a one-row burst for wake, one fine staircase
+       for thresholds, and row lines driven through a kit inverter's output resistance.
+     - ``.ci/run`` timed on a clean clone, each bench in the README.
+   * - 16
+     - A precharged column with a weak sink and CIN open during the clamp: Cs rejoins the
+       released column holding the previous sample and lifts it.
+     - serious
+     - Column and Cs plate are clamped together through CIN, in auto-zero, from the decision
+       to the next row.
+     - ``column`` at ss_cold with 1.25 T7 and 2 T7 after zero charge, and zero after 2 T7.
+   * - 17
+     - A sub-microamp follower never settles in the row, and the two samples lag differently.
+     - serious
+     - A 3 uA current source still left 5.5 mV at the column at tt after 94 ns and 4 to 9 mV
+       over corners, so the load is a resistor whose current follows the column level, 13 uA
+       at tt and 5 uA at ss_cold.
+     - ``settling`` as in entry 12, and the three attempts in the design notes.
+   * - 18
+     - The pixel's budget asked for 0.33 V of column at reset while the plan allows at most
+       0.295 V at ss_cold.
+     - moderate
+     - The budget is the column step at 1.15 T7 at ss_cold.
+     - ``pixel`` prints ``column_step_v`` at every corner (entry 11).
 
 Runs
 ----
