@@ -273,7 +273,6 @@ Measured figures
 All figures come from the schematics at the three corners (tt at 1.8 V and 27 C, ss_cold at
 1.62 V and -40 C, ff_hot at 1.98 V and 85 C), from ``signoff sim signoff/lynrow.toml BENCH``
 at each corner with the resistive column load, before the layout key was given to the core.
-The ``bias`` rows are from the earlier current-source load and were not run again.
 
 .. list-table::
    :header-rows: 1
@@ -340,24 +339,24 @@ The ``bias`` rows are from the earlier current-source load and were not run agai
      - -0.36
    * - ``total_current_ua``
      - ``bias``
-     - 5.95
-     - 5.63
-     - 6.09
+     - 6.01
+     - 5.67
+     - 6.24
    * - ``settle_ns``
      - ``bias``
-     - 62
-     - 65
-     - 59
+     - 73
+     - 76
+     - 68
    * - ``settle_loaded_ns``
      - ``bias``
-     - 2791
-     - 3460
-     - 2456
+     - 2704
+     - 3384
+     - 2335
    * - ``hold_step_mv``
      - ``bias``
-     - 0.17
-     - 0.28
      - 0.18
+     - 0.29
+     - 0.17
    * - ``droop_mv``
      - ``bias``
      - 0.01
@@ -367,7 +366,7 @@ The ``bias`` rows are from the earlier current-source load and were not run agai
      - ``bias``
      - 1.8
      - 0.0
-     - 298.4
+     - 299.3
 
 The settling of the CDS output over the whole row is measured by the ``settling`` bench
 (``benches/settling.sp``, written by ``python3 -m lynrow.settling``). It reads zero charge,
