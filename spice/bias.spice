@@ -4,7 +4,6 @@
 * power-down inverter
 * small, drives switch gates only
 xinvp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* small, drives switch gates only
 xinvn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * reference diode

@@ -4,31 +4,24 @@
 * control inverters
 * small, drives the az switch gate
 xazbp azb AZ VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small, drives the az switch gate
 xazbn azb AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * second stage, so the dummy turns on after the switch is off
 xazdp azd azb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* second stage, so the dummy turns on after the switch is off
 xazdn azd azb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * first of two stages, so the input switch opens after the az switch
 xcinbp cinb CIN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* first of two stages, so the input switch opens after the az switch
 xcinbn cinb CIN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * small, drives the input switch gate
 xcindp cind cinb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small, drives the input switch gate
 xcindn cind cinb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * small, power switch gates only
 xpdbp pdb PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small, power switch gates only
 xpdbn pdb PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * small, hold switch gates only
 xhldp holdb HOLD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* small, hold switch gates only
 xhldn holdb HOLD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * second stage, so the vcn dummy turns on after its switch is off
 xhlddp holdd holdb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* second stage, so the vcn dummy turns on after its switch is off
 xhlddn holdd holdb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * held bias
@@ -60,7 +53,6 @@ xccp cp VDD sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
 * input pair
 * 18 ua at gm/id about 22, area for 1 mv offset sigma
 xin1 fb x tail VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
-* 18 ua at gm/id about 22, area for 1 mv offset sigma
 xin2 fa VREF tail VSS sky130_fd_pr__nfet_01v8_lvt w=64 l=1 ad=18.56 as=18.56 pd=128.58 ps=128.58
 * power switch, about 15 mv at 36 ua
 xtsw tail pdb td VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -70,27 +62,22 @@ xtail td nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=36 m=36 ad=1.16 as=1.16
 * folding sources
 * 29 units of the vbp diode, gm/id about 6 so their offset counts little
 xsa sa pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 mult=29 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* 29 units of the vbp diode, gm/id about 6 so their offset counts little
 xsb sb pb VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=3 mult=29 m=29 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * power switch, under 10 mv at 29 ua
 xswa fa PD sa VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* power switch, under 10 mv at 29 ua
 xswb fb PD sb VDD sky130_fd_pr__pfet_01v8 w=8 l=0.15 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * cascodes
 * low vt for headroom at 1.62 v, gm/id about 12 at 10 ua
 xca md cp fa VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
-* low vt for headroom at 1.62 v, gm/id about 12 at 10 ua
 xcb OUT cp fb VDD sky130_fd_pr__pfet_01v8_lvt w=12 l=0.5 ad=3.48 as=3.48 pd=24.58 ps=24.58
 * gm/id about 14 at 10 ua
 xna md cn ba VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
-* gm/id about 14 at 10 ua
 xnb OUT cn bb VSS sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 * output mirror
 * gm/id about 12, area for offset, pole still well above the crossover
 xma ba md VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* gm/id about 12, area for offset, pole still well above the crossover
 xmb bb md VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * switched capacitors
@@ -98,7 +85,6 @@ xmb bb md VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16
 xcin COL cind ci VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * cs unit, 0.3 pf
 xcs1 x ci sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-* cs unit, 0.3 pf
 xcs2 x ci sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * cs unit, 0.3 pf
 xcs3 x ci sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
