@@ -83,10 +83,9 @@ xmb bb md VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16
 * switched capacitors
 * low vt, passes the column up to 1.1 v
 xcin COL cind ci VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* cs unit, 0.3 pf
+* cs, three units of 0.3 pf
 xcs1 x ci sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 xcs2 x ci sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
-* cs unit, 0.3 pf
 xcs3 x ci sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
 * cf, 0.3 pf
 xcf x OUT sky130_fd_pr__cap_mim_m3_1 w=12.1 l=12.1
