@@ -36,13 +36,14 @@ TRACK = 0.4
 STRAP4 = 0.6
 ROW_GAP = 1.2
 HOLD_TOP = -0.8
+LOAD_Y = 0.2
 PLATE_GAP = 1.3
 CELL_GAP = 0.6
 
 # finger plan: parts, widest finger (um); a device with m > 1 keeps one finger a unit
 PLAN = {
     "xin1": (2, 8.0), "xin2": (2, 8.0),
-    "xtail": (4, None), "xsa": (5, None), "xsb": (5, None), "xsink": (1, None),
+    "xtail": (4, None), "xsa": (5, None), "xsb": (5, None),
     "xswa": (2, 4.0), "xswb": (2, 4.0),
     "xca": (1, 3.0), "xcb": (1, 3.0), "xna": (1, 1.5), "xnb": (1, 1.5),
     "xma": (1, 2.0), "xmb": (1, 2.0), "xaz": (1, 3.0), "xtsw": (1, 4.0),
@@ -55,7 +56,7 @@ ROWS = [
     ("hold_p", "p", ["xhcn@1.0", "xhcnd", "xhcpp", "xhldp", "xhlddp", "xpdbp", "xazbp", "xazdp",
                      "xcinbp", "xcindp"]),
     ("tail", "n", ["xtail.0@3.6", "xtail.1", "xtail.2"]),
-    ("sink", "n", ["xtsw@1.0", "xtail.3@3.6", "xsink", "xssw", "xclamp", "xcin"]),
+    ("sink", "n", ["xtsw@1.0", "xtail.3@3.6", "xssw@23.4", "xclamp", "xcin"]),
     ("pair", "n", ["xin1.0@7.0", "xin2.0", "xin2.1", "xin1.1"]),
     ("mirror", "n", ["xma@1.0", "xna", "xnb", "xmb"]),
     ("cascode", "p", ["xca@1.0", "xswa.0", "xswa.1", "xswb.0@22.6", "xswb.1", "xcb", "xaz", "xazd"]),
@@ -93,6 +94,8 @@ def parse_spice(path):
                  "m": int(params.get("m", "1"))}
         if "cap_mim" in model:
             entry.update(top=nodes[0], bottom=nodes[1])
+        elif "__res_" in model:
+            entry.update(ends=nodes[:2], body=nodes[2])
         else:
             entry.update(d=nodes[0], g=nodes[1], s=nodes[2], b=nodes[3])
         devices[entry["name"]] = entry
@@ -126,6 +129,11 @@ def generate(requests, workdir):
         script.append(f"box {index * 100}um 0 {index * 100}um 0")
         if model.startswith("cap_mim"):
             script.append(f"magic::gencell sky130::sky130_fd_pr__{model} c{index} w {w} l {l} nx 1 ny 1")
+        elif model.startswith("res_"):
+            # the kit has one generator for each width (res_high_po_0p35), and a guard ring would make
+            # a 45 um resistor longer than the column pitch
+            variant = f"{model}_{w:.2f}".replace(".", "p")
+            script.append(f"magic::gencell sky130::sky130_fd_pr__{variant} r{index} w {w} l {l} nx 1 guard 0")
         else:
             script.append(f"magic::gencell sky130::sky130_fd_pr__{model} m{index} w {w} l {l} nf {nf} m 1 "
                           "topc 1 botc 0 viagb 100")
@@ -389,6 +397,18 @@ def place_cap(layout, cell, x_left, y_bottom, mirror=False):
     return {"plate": move(plate), "top": move(top), "strip": move(strip), "box": move((bx0, by0, bx1, by1))}
 
 
+def place_resistor(layout, cell, x_centre, y_centre):
+    """Places a resistor cell turned to run along x; returns its end pads from left to right."""
+    (bx0, by0), (bx1, by1) = cell.bounding_box()
+    origin = (snap(x_centre + (by0 + by1) / 2), snap(y_centre - (bx0 + bx1) / 2))
+    layout.top.add(gdstk.Reference(cell, origin, rotation=math.pi / 2))
+    move = lambda b: (origin[0] - b[3], origin[1] + b[0], origin[0] - b[1], origin[1] + b[2])
+    pads = sorted(move(b) for b in boxes(cell, MET1))
+    if len(pads) != 2:
+        sys.exit(f"expected two resistor ends, found {len(pads)}")
+    return {"pads": pads, "box": move((bx0, by0, bx1, by1))}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--spice", default="spice/cds_amp.spice")
@@ -401,7 +421,7 @@ def main():
     pieces = {}
     requests = []
     for device in devices.values():
-        if device["model"].startswith("cap_mim"):
+        if device["model"].startswith(("cap_mim", "res_")):
             requests.append((device["model"], device["w"], device["l"], 1))
             continue
         for name, nf, finger_w in split_device(device):
@@ -452,6 +472,18 @@ def main():
     wiring.rails()
     T, J, L = wiring.track, wiring.jumper, wiring.L
 
+    # column load, across the cell between the hold capacitors and the switch rows
+    loads = [d for d in devices.values() if d["model"].startswith("res_")]
+    if len(loads) != 1 or sorted(loads[0]["ends"]) != ["VSS", "sk"] or loads[0]["body"] != "VSS":
+        sys.exit("expected one load resistor from sk to VSS")
+    sink = loads[0]
+    load = place_resistor(layout, cells[(sink["model"], sink["w"], sink["l"], 1)], width / 2, LOAD_Y)
+    ground_x, sk_x = [snap((pad[0] + pad[2]) / 2) for pad in load["pads"]]
+    layout.rect(MET1, ground_x - 0.2, LOAD_Y, ground_x + 0.2, rows["hold_n"]["rail"][1], "VSS")
+    layout.rect(MET1, sk_x - 0.13, LOAD_Y, sk_x + 0.13, 0.8, "sk")
+    layout.via1(sk_x, 0.8, "sk")
+    layout.via2(sk_x, 0.8, "sk")
+
     # wells over the pfet rows
     groups = [["hold_p"], ["cascode"] + [f"fold{k}" for k in range(5)]]
     for group in groups:
@@ -495,7 +527,7 @@ def main():
     T("VBP", 6.5, [("xhbp", "d")], ys=[3.0])
     T("VCP", 8.4, [("xhcpn", "d"), ("xhcpp", "d")])
     nb = T("nb", 3.45, [("xhbn", "s"), ("xhbnd", "s"), ("xhbnd", "d"), ("xtail.0", "g"), ("xtail.1", "g"),
-                        ("xtail.2", "g"), ("xtail.3", "g"), ("xsink", "g")], ys=[2.5])
+                        ("xtail.2", "g"), ("xtail.3", "g")], ys=[2.5])
     cn = T("cn", 4.26, [("xhcn", "s"), ("xhcnd", "s"), ("xhcnd", "d"), ("xna", "g"), ("xnb", "g")], ys=[0.6])
     T("pb", 7.7, [("xhbp", "s")], ys=[8.6])
     pb = T("pb", 22.15, [("xsa.%d" % k, "g") for k in range(5)] + [("xsb.%d" % k, "g") for k in range(5)],
@@ -546,7 +578,9 @@ def main():
     # tail, sink and column switches
     T("td", 17.0, [("xtail.0", "d"), ("xtail.1", "d"), ("xtail.2", "d"), ("xtail.3", "d"), ("xtsw", "s")])
     T("tail", 1.2, [("xtsw", "d"), ("xin1.0", "s"), ("xin2.0", "s"), ("xin2.1", "s"), ("xin1.1", "s")])
-    T("sk", 23.1, [("xsink", "d"), ("xssw", "s")])
+    T("sk", 23.1, [("xssw", "s")], ys=[18.5])
+    T("sk", sk_x, [], ys=[0.8, 18.5])
+    J("sk", 18.5, [23.1, sk_x])
     T("COL", 27.7, [("xssw", "d"), ("xclamp", "d"), ("xcin", "d")], ys=[17.2])
     T("FLUSH", 26.6, [("xclamp", "g")], ys=[19.3])
     ci = T("ci", 30.2, [("xcin", "s")], ys=[array_y - 2.4])
