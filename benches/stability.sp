@@ -84,9 +84,6 @@ set num_threads=1
 save xa.x vref out
 
 * auto-zero phase: ac on the reference, loop gain from the labelled inverting input
-op
-let offset_mv = 1000*(v(out) - v(vref))
-echo "offset_mv = $&offset_mv"
 ac dec 40 10k 2g
 let loop = v(xa.x)/(v(vref) - v(xa.x))
 let loop_db = db(loop)
@@ -99,7 +96,12 @@ echo "pm_az_deg = $&pm_az_deg"
 echo "ugf_az_mhz = $&ugf_az_mhz"
 
 * amplify phase with its charge held: tones on the reference, OUT at VREF and then low
-tran 0.1n 1.62u 0 0.1n
+* 0.5 ns steps leave 25 points a period at 80 MHz and 100 at the crossover near 20 MHz
+tran 0.5n 1.62u 0 0.5n
 wrdata amplify.txt v(xa.x) v(vref) v(out)
+
+* offset in unity feedback, from the operating point that starts the transient
+let offset_mv = 1000*(v(out)[0] - v(vref)[0])
+echo "offset_mv = $&offset_mv"
 .endc
 .end
