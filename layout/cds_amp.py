@@ -28,6 +28,7 @@ MET4 = (71, 20)
 VIA4 = (71, 44)
 MET5 = (72, 20)
 CAPM = (89, 44)
+RPM = (86, 20)
 TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5), MET5: (72, 5)}
 
 # wires and vias
@@ -37,6 +38,7 @@ STRAP4 = 0.6
 ROW_GAP = 1.2
 HOLD_TOP = -0.8
 LOAD_Y = 0.2
+PITCH = 50.0
 PLATE_GAP = 1.3
 CELL_GAP = 0.6
 
@@ -404,9 +406,10 @@ def place_resistor(layout, cell, x_centre, y_centre):
     layout.top.add(gdstk.Reference(cell, origin, rotation=math.pi / 2))
     move = lambda b: (origin[0] - b[3], origin[1] + b[0], origin[0] - b[1], origin[1] + b[2])
     pads = sorted(move(b) for b in boxes(cell, MET1))
-    if len(pads) != 2:
-        sys.exit(f"expected two resistor ends, found {len(pads)}")
-    return {"pads": pads, "box": move((bx0, by0, bx1, by1))}
+    marks = [move(b) for b in boxes(cell, RPM)]
+    if len(pads) != 2 or len(marks) != 1:
+        sys.exit(f"expected two resistor ends and one marker, found {len(pads)} and {len(marks)}")
+    return {"pads": pads, "marker": marks[0], "box": move((bx0, by0, bx1, by1))}
 
 
 def main():
@@ -478,6 +481,11 @@ def main():
         sys.exit("expected one load resistor from sk to VSS")
     sink = loads[0]
     load = place_resistor(layout, cells[(sink["model"], sink["w"], sink["l"], 1)], width / 2, LOAD_Y)
+
+    # the marker spans the pitch, so the loads of neighbouring columns share it rather than
+    # leave 0.44 um between their markers, where rpm.2 asks for 0.84 um
+    marker = load["marker"]
+    layout.rect(RPM, width / 2 - PITCH / 2, marker[1], width / 2 + PITCH / 2, marker[3])
     ground_x, sk_x = [snap((pad[0] + pad[2]) / 2) for pad in load["pads"]]
     layout.rect(MET1, ground_x - 0.2, LOAD_Y, ground_x + 0.2, rows["hold_n"]["rail"][1], "VSS")
     layout.rect(MET1, sk_x - 0.13, LOAD_Y, sk_x + 0.13, 0.8, "sk")
