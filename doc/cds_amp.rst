@@ -167,19 +167,28 @@ Layout
 ------
 
 The core is drawn by ``layout/cds_amp.py`` in gdstk (``make layout`` writes
-``build/layout/cds_amp.gds``). Every device is a cell from the PDK's Magic generators, each with
-its own guard ring, and the script reads the widths, lengths and multipliers from
-``spice/cds_amp.spice`` when it runs. Devices of 0.15 um length are split into single-finger
+``build/layout/cds_amp.gds``). Every device is a cell from the PDK's Magic generators, and the
+script reads the widths, lengths and multipliers from ``spice/cds_amp.spice`` when it runs.
+Each transistor has its own guard ring. Devices of 0.15 um length are split into single-finger
 parts, the input pair is split into four parts in the order xin1, xin2, xin2, xin1, and the tail
-and the folding sources keep one finger a unit. The cell is 49.5 um wide, within the 50 um
-column pitch, and 223.6 um tall (11,073 um\ :sup:`2`).
+and the folding sources keep one finger a unit. The cell fills the 50 um column pitch and is
+223.6 um tall (11,180 um\ :sup:`2`).
 
 .. image:: cds_amp_layout.png
 
 From the bottom up the cell contains the four hold capacitors (two rows of two, the ``VSS``
-pair on the left), the hold switches with the seven control inverters, the tail and column
-switches, the input pair, the output mirror with the nfet cascodes, the pfet cascodes with the
-power and auto-zero switches, five rows of folding sources, and the array of Cs and Cf.
+pair on the left), the column load, the hold switches with the seven control inverters, the tail
+and column switches, the input pair, the output mirror with the nfet cascodes, the pfet cascodes
+with the power and auto-zero switches, five rows of folding sources, and the array of Cs and Cf.
+
+The column load ``xsink`` is a single straight ``res_high_po`` of 0.35 by 45 um from the kit's
+generator for that width (``res_high_po_0p35``), laid along the cell just above the hold
+capacitors. With its contact heads it spans 49.56 um, which leaves no room for a guard ring, so
+the taps of the hold switch row above it tie the substrate. Its left end joins the ``VSS`` rail
+of that row. Its right end reaches ``sk`` on metal 3 along the right edge and then on a metal 4
+jumper to the power switch ``xssw``. The resistor marker (rpm) runs from edge to edge of the
+pitch, so the loads of neighbouring columns share one marker. Two separate markers would be
+0.44 um apart, under the 0.84 um of rule rpm.2.
 
 The array is three columns of eight ``cap_mim_m3_1`` units of 12.1 um. The middle column holds,
 from the bottom, a dummy, Cs, Cs, Cf, two dummies, Cs and a dummy, so the centroid of Cs falls on
@@ -195,9 +204,47 @@ which the stability bench probes.
 Sign-off of the drawn core is ``signoff run signoff/cds_amp.toml``: Magic and KLayout DRC,
 netgen LVS, extraction with capacitance only, and the ``ota_stability`` row on the extracted
 core at the three corners. Two planted faults are judged there. One wires the top Cs unit to
-the Cf side of the array, which LVS refuses. The other biases the nfet output cascodes from the
-held ``VBN`` node in both the schematic and the layout, and the stability bench then finds no
-negative-feedback loop in the amplify phase.
+the Cf side of the array, which LVS refuses. The other takes the gate of the input switch
+``xcin`` from the first ``CIN`` inverter (``cinb``) instead of the second, in both the schematic
+and the layout. The switch is then open while ``CIN`` is high and Cs no longer loads X, so the
+auto-zero loop crosses over at 54.8 MHz instead of 39.3 MHz at tt. The phase margin on the
+extracted core falls to 62.2 deg at tt and 55.5 deg at ff_hot, which fails the
+``ota_stability`` row.
+
+The figures of the stability bench on the extracted core come from
+``signoff sim signoff/cds_amp.toml stability`` at each corner, with capacitance-only extraction.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``phase_margin_deg``
+     - 75.7
+     - 76.3
+     - 71.8
+   * - ``pm_az_deg``
+     - 75.7
+     - 76.3
+     - 71.8
+   * - ``pm_amp_deg``
+     - 102.9
+     - 104.3
+     - 100.7
+   * - ``ugf_mhz``
+     - 19.2
+     - 21.7
+     - 18.3
+   * - ``ugf_az_mhz``
+     - 39.3
+     - 39.9
+     - 39.2
+   * - ``offset_mv``
+     - -0.33
+     - -0.43
+     - -0.30
 
 Ports
 -----
@@ -438,7 +485,9 @@ as in a row, and twenty tones of 0.1 mV from 6 to 80 MHz (harmonics of 2 MHz) ri
 ``lynrow/stability_post.py`` takes the tones over one 500 ns period at 400 ns (``OUT`` at
 ``VREF``) and at 1100 ns, after a 3 fC step on the pixel has taken ``OUT`` to about 0.46 V
 (``out_low_v``). ``pm_amp_deg`` is the lower of the two and ``phase_margin_deg`` the lower of
-``pm_az_deg`` and ``pm_amp_deg``.
+``pm_az_deg`` and ``pm_amp_deg``. The transient takes steps of 0.5 ns, 25 points a period of the
+highest tone. On the extracted core at tt this moves ``pm_amp_deg`` by 0.01 deg against steps of
+0.1 ns and cuts the CPU time of a run from 130 s to 41 s.
 
 The stimulus on ``VREF`` also reaches X through the gate capacitance of the input pair and
 their common source, a path that the loop itself never sees. The method therefore reads a few

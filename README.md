@@ -90,7 +90,7 @@ One run of each bench at tt, on one core of this machine, with its simulated spa
 | `ladder` | 1.1 us | 2 s |
 | `bias` | 120 us | 4 s |
 | `noise` | .noise, two outputs | 5 s |
-| `stability` | .ac and 1.62 us | 140 s |
+| `stability` | .ac and 1.62 us | 25 s |
 | `strongarm` | 14 decisions of each type and two offset searches | 52 s |
 | `cds_amp` | three rows | 86 s |
 | `threshold1` | power-on and 32 rows, 20.4 us | 8.3 min |
