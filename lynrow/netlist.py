@@ -160,6 +160,55 @@ def column_instance():
     return wrap(nodes + ["column"], "xcol")
 
 
+# idle rows of the slice in groups of nine, each group hung at its middle row
+SLICE_GROUP = 9
+
+
+def slice_ports():
+    return (["VDD", "VSS", "VREFA", "VREFL", "IREF", "SEL", "RST", "VRD", "CLAMPL", "AZL", "CINL", "TRKL",
+             "CLKCL", "PDL", "HOLDL"] + [f"Q{k}" for k in range(1, 8)] + ["PIX"])
+
+
+def select_device():
+    """Model and sizes of the pixel's select device, from its schematic."""
+    schematic = pathlib.Path(__file__).resolve().parents[1] / "spice/pixel.spice"
+    for line in schematic.read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == "xselect":
+            return words[5:]
+    raise ValueError("spice/pixel.spice has no xselect device")
+
+
+def slice_netlist():
+    """One pixel of the column in row 0, and the select devices of the 63 idle rows on the wire.
+
+    Uses the row subcircuit of spice/column.spice, which the deck must include too.
+    """
+    text = [HEADER.rstrip()]
+    text.append(wrap(slice_ports(), ".subckt column_slice"))
+    text.append("")
+    text.append("* the read pixel in row 0, at the far end of the column")
+    text.append("xrow0 VDD VSS SEL RST VRD col0 col1 PIX row")
+    text.append("")
+    text.append("* wire of the idle rows, 50 um each as in the row subcircuit")
+    for index in range(1, ROWS):
+        following = "COL" if index == ROWS - 1 else f"col{index + 1}"
+        text.append(f"rwire{index} col{index} {following} 45")
+        text.append(f"cwire{index} col{index} VSS 9f")
+    text.append("")
+    text.append(f"* idle rows 1 to {ROWS - 1} in groups of {SLICE_GROUP}: the select devices on their")
+    text.append("* grounded row lines; the drain on VDD keeps each off, as its follower does in the column")
+    device = " ".join(select_device())
+    for group in range((ROWS - 1) // SLICE_GROUP):
+        middle = 1 + group * SLICE_GROUP + SLICE_GROUP // 2
+        text.append(f"rsel{group} idle{group} VSS {ROW_DRIVER_OHM / SLICE_GROUP:.1f}")
+        text.append(f"csel{group} idle{group} VSS {ROW_WIRE_F * SLICE_GROUP:g}")
+        text.append(f"xselect{group} VDD idle{group} col{middle} VSS {device} mult={SLICE_GROUP} m={SLICE_GROUP}")
+    text.append("")
+    text.append(COLUMN_BODY)
+    return "\n".join(text) + "\n"
+
+
 def outputs():
     return {
         "spice/logic.spice": logic_netlist(),
@@ -168,6 +217,7 @@ def outputs():
         "benches/include/logic_burst.spice": HEADER + logic_instance() + "\n",
         "benches/include/logic_short.spice": HEADER + "* logic built with a short burst, see mk/rtl.mk\n"
         + logic_instance("lynrow_logic_short.vvp") + "\n",
+        "benches/include/column_slice.spice": slice_netlist(),
     }
 
 
