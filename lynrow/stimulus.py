@@ -6,10 +6,11 @@
 import argparse
 import pathlib
 
-from lynrow.design import ELECTRON, THRESHOLDS_E, bin_of
+from lynrow import timing
+from lynrow.design import CLOCK_NS, ELECTRON, THRESHOLDS_E, bin_of
 
 ROWS = 64
-RSTN_US = 2.0
+RSTN_US = 1.2
 WAKE_US = (110.0, 210.0)
 INJECT_US = (60.0, 160.0)
 WAKE_PULSE_NS = 100.0
@@ -17,14 +18,29 @@ RISE_NS = 2.0
 FLAT_NS = 10.0
 STOP_US = 227.0
 
+# rst_n to the fall of busy, with up to a cycle for the first clock edge
+POWER_ON_US = RSTN_US + (len(timing.power_on(ROWS)) // 2 + 1) * CLOCK_NS * 1e-3
+SHORT_POWER_ON_US = RSTN_US + (len(timing.power_on(1)) // 2 + 1) * CLOCK_NS * 1e-3
+
 THRESHOLD1_ROWS = 32
-THRESHOLD1_WAKE_US = 12.0
-THRESHOLD1_INJECT_US = 11.0
+
+# threshold1 slice: the controls come from sources, and edge 1 follows rst_n by 10 ns
+SLICE_FIRST_EDGE_US = RSTN_US + 0.01
+SLICE_RELEASE_US = 7.5
+SLICE_FIRST_INJECT_US = 7.0
+SLICE_INJECT_DELAY_NS = 0.5
+SLICE_RISE_NS = 1.0
+SLICE_FLAT_NS = 3.0
+
+# threshold1 on the whole column, for the comparison with the slice: a burst resets every pixel as
+# a burst does, and the next burst reads the staircase in rows 0 to 31
+THRESHOLD1_COLUMN_WAKE_US = (22.5, 39.2)
+THRESHOLD1_COLUMN_INJECT_US = (22.4, 38.8)
 
 WAKE_CASES = (0.75 * THRESHOLDS_E[0], 1.25 * THRESHOLDS_E[0], 0.75 * THRESHOLDS_E[-1], 1.25 * THRESHOLDS_E[-1])
-BURST_US = 1035 * 0.015625
 SLEEP_US = 100.0
-WAKE_FIRST_US = 12.0
+SHORT_BURST_US = len(timing.burst(1)) // 2 * CLOCK_NS * 1e-3
+BURST_US = len(timing.burst(ROWS)) // 2 * CLOCK_NS * 1e-3
 
 
 def levels():
@@ -37,13 +53,16 @@ def levels():
 
 
 def burst_pattern():
-    """64 rows: rising, falling, then alternating between the ends of the range."""
+    """64 rows: rising, falling, the largest steps from and back to zero, then alternating
+    between the ends of the range."""
     rising = levels()
     falling = rising[::-1]
+    top = THRESHOLDS_E[-1]
+    jumps = [1.25 * top, 0.0, 2.0 * top, 0.0]
     alternating = []
     for low, high in zip(rising[:8], falling[:8]):
         alternating += [low, high]
-    return rising + falling + alternating + alternating[::-1]
+    return rising + falling + jumps + alternating[4:] + alternating[::-1]
 
 
 def bursts():
@@ -55,14 +74,14 @@ def expected_bins():
     return [[bin_of(charge) for charge in burst] for burst in bursts()]
 
 
-def current_pwl(charges_e, inject_us):
-    amplitude = [charge * ELECTRON / ((FLAT_NS + RISE_NS) * 1e-9) for charge in charges_e]
+def current_pwl(charges_e, inject_us, rise_ns=RISE_NS, flat_ns=FLAT_NS):
+    amplitude = [charge * ELECTRON / ((flat_ns + rise_ns) * 1e-9) for charge in charges_e]
     points = [(0.0, 0.0)]
     for start_us, current in zip(inject_us, amplitude):
         start = start_us * 1e-6
-        points += [(start, 0.0), (start + RISE_NS * 1e-9, current),
-                   (start + (RISE_NS + FLAT_NS) * 1e-9, current),
-                   (start + (2 * RISE_NS + FLAT_NS) * 1e-9, 0.0)]
+        points += [(start, 0.0), (start + rise_ns * 1e-9, current),
+                   (start + (rise_ns + flat_ns) * 1e-9, current),
+                   (start + (2 * rise_ns + flat_ns) * 1e-9, 0.0)]
     return " ".join(f"{time:.6e} {value:.6e}" for time, value in points)
 
 
@@ -100,25 +119,89 @@ def threshold1_charges():
     return [low + step * row for row in range(THRESHOLD1_ROWS)]
 
 
+def slice_segments():
+    """Clock edges of the slice: the power-on of a one-row build, a short sleep, then the rows of a
+    burst up to the code of row 31 and one edge beyond."""
+    return [(SLICE_FIRST_EDGE_US * 1e3, timing.power_on(1)),
+            (SLICE_RELEASE_US * 1e3, timing.burst(ROWS, stop_row=THRESHOLD1_ROWS))]
+
+
+def slice_code_us():
+    """Edges at which the logic would register the code of each of the 32 reads."""
+    return [SLICE_RELEASE_US + edge * CLOCK_NS * 1e-3 for edge in timing.code_edges(THRESHOLD1_ROWS)]
+
+
+def slice_inject_us():
+    """The first charge arrives in the sleep, every later one in the half cycle after the row before
+    it drops the pixel in the middle of c15, so that it is on the pixel node before the next row
+    selects it."""
+    times = [SLICE_FIRST_INJECT_US]
+    for row in range(THRESHOLD1_ROWS - 1):
+        drop_ns = (timing.LEAD_CYCLES + timing.ROW_CYCLES * row + 15.5) * CLOCK_NS + timing.LOGIC_DELAY_NS
+        times.append(SLICE_RELEASE_US + (drop_ns + SLICE_INJECT_DELAY_NS) * 1e-3)
+    return times
+
+
+SLICE_CONTROLS = ("clamp", "az", "cin", "trk", "clkc", "pd", "hold")
+SLICE_LINES = (("sel", "sel"), ("rst_line", "rst"), ("vrd_line", "vrd"))
+
+
 def threshold1_stimulus():
-    return stimulus_text([threshold1_charges()], [THRESHOLD1_INJECT_US], [THRESHOLD1_WAKE_US])
+    """Controls of the slice at the logic's timing, into the column buffers through 1 kohm and into
+    the row lines directly, and the charge of the 32 reads."""
+    names = list(SLICE_CONTROLS) + [name for name, _ in SLICE_LINES]
+    waves = timing.waveforms(slice_segments(), names)
+    stop_us = slice_code_us()[-1] + 0.02
+    lines = ["* generated by python3 -m lynrow.stimulus, edit the generator",
+             f".csparam tstop={stop_us * 1e-6:.7e}"]
+    for name in SLICE_CONTROLS:
+        lines.append(f"v{name}src {name}src 0 pwl({timing.pwl(*waves[name])})")
+        lines.append(f"r{name} {name}src {name}l 1k")
+    for name, node in SLICE_LINES:
+        lines.append(f"v{node}line {node} 0 pwl({timing.pwl(*waves[name])})")
+    lines.append("cdiode pix 0 {cdiode}")
+    charge = current_pwl(threshold1_charges(), slice_inject_us(), SLICE_RISE_NS, SLICE_FLAT_NS)
+    lines.append(f"icharge pix 0 pwl({charge})")
+    return "\n".join(lines) + "\n"
 
 
-def wake_schedule():
-    """Wake times: a first burst, then one burst a case, each after a full sleep."""
-    return [WAKE_FIRST_US + index * (BURST_US + SLEEP_US) for index in range(len(WAKE_CASES) + 1)]
+def threshold1_column_stimulus():
+    staircase = threshold1_charges()
+    return stimulus_text([[0.0] * len(staircase), staircase], THRESHOLD1_COLUMN_INJECT_US,
+                         THRESHOLD1_COLUMN_WAKE_US)
 
 
-def wake_stimulus():
-    wakes = wake_schedule()
-    inject = [wake - SLEEP_US / 2 for wake in wakes[1:]]
-    return stimulus_text([[charge] for charge in WAKE_CASES], inject, wakes)
+def wake_schedule(power_on_us=SHORT_POWER_ON_US, burst_us=SHORT_BURST_US):
+    """Wake times of the four cases, each after 100 us of sleep behind a burst (one row by default)."""
+    first = power_on_us + SLEEP_US + 0.05
+    spacing = burst_us + CLOCK_NS * 1e-3 + SLEEP_US + 0.02
+    return [round(first + index * spacing, 3) for index in range(len(WAKE_CASES))]
+
+
+def column_wake_schedule():
+    return wake_schedule(POWER_ON_US, BURST_US)
+
+
+def wake_stimulus(wakes=None):
+    """One pixel, row 0, carries every case; its charge arrives in the middle of the sleep before."""
+    wakes = wakes or wake_schedule()
+    inject = [wake - SLEEP_US / 2 for wake in wakes]
+    text = stimulus_text([[charge] for charge in WAKE_CASES], inject, wakes)
+    return text + "\n".join([f".csparam tstop={(wakes[-1] + 0.5) * 1e-6:.7e}",
+                             f".csparam sleep_from={(wakes[-1] - 90.0) * 1e-6:.7e}",
+                             f".csparam sleep_to={(wakes[-1] - 5.0) * 1e-6:.7e}"]) + "\n"
+
+
+def wake_column_stimulus():
+    return wake_stimulus(column_wake_schedule())
 
 
 INCLUDES = {
     "benches/include/column_stimulus.spice": column_stimulus,
     "benches/include/threshold1_stimulus.spice": threshold1_stimulus,
+    "benches/include/threshold1_column_stimulus.spice": threshold1_column_stimulus,
     "benches/include/wake_stimulus.spice": wake_stimulus,
+    "benches/include/wake_column_stimulus.spice": wake_column_stimulus,
 }
 
 

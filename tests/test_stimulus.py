@@ -2,7 +2,9 @@ import pathlib
 
 import pytest
 
-from lynrow import design, stimulus
+from lynrow import design, stimulus, timing
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def test_bin_of_thresholds():
@@ -39,5 +41,58 @@ def test_current_pulse_carries_the_charge():
 
 
 def test_committed_stimulus_is_current():
-    committed = pathlib.Path("benches/include/column_stimulus.spice").read_text()
-    assert committed == stimulus.column_stimulus()
+    for name, make in stimulus.INCLUDES.items():
+        assert (ROOT / name).read_text() == make(), f"{name} differs from python3 -m lynrow.stimulus"
+
+
+def adjacent(burst, first, second):
+    return any(a == first and b == second for a, b in zip(burst, burst[1:]))
+
+
+def test_both_bursts_step_from_and_back_to_zero():
+    top = design.THRESHOLDS_E[-1]
+    for burst in stimulus.bursts():
+        assert len(burst) == stimulus.ROWS
+        assert adjacent(burst, 0.0, 1.25 * top)
+        assert adjacent(burst, 0.0, 2.0 * top)
+        assert adjacent(burst, 2.0 * top, 0.0)
+
+
+def test_power_on_lasts_about_20_us():
+    assert stimulus.POWER_ON_US - stimulus.RSTN_US == pytest.approx(20.2, abs=0.05)
+    assert stimulus.POWER_ON_US < min(stimulus.INJECT_US)
+
+
+def test_slice_charges_arrive_between_rows():
+    release = stimulus.SLICE_RELEASE_US
+    cycle = timing.CLOCK_NS * 1e-3
+    pulse = (2 * stimulus.SLICE_RISE_NS + stimulus.SLICE_FLAT_NS) * 1e-3
+    injects = stimulus.slice_inject_us()
+    assert len(injects) == stimulus.THRESHOLD1_ROWS
+    power_on_end = stimulus.SLICE_FIRST_EDGE_US + len(timing.power_on(1)) // 2 * cycle
+    assert power_on_end < injects[0] < release - pulse
+    for row, start in enumerate(injects[1:]):
+        drop = release + (timing.LEAD_CYCLES + 16 * row + 15.5) * cycle + timing.LOGIC_DELAY_NS * 1e-3
+        select = release + (timing.LEAD_CYCLES + 16 * (row + 1)) * cycle + timing.LOGIC_DELAY_NS * 1e-3
+        assert drop < start and start + pulse < select
+
+
+def test_slice_pixel_is_selected_in_every_read():
+    waves = timing.waveforms(stimulus.slice_segments(), ["sel", "clkc"])
+    release_ns = stimulus.SLICE_RELEASE_US * 1e3
+    rises = [time for time, level in waves["sel"][1] if level and time >= release_ns]
+    decisions = [time for time, level in waves["clkc"][1] if level and time >= release_ns]
+    stop_ns = stimulus.slice_code_us()[-1] * 1e3
+    assert len([time for time in rises if time < stop_ns]) == stimulus.THRESHOLD1_ROWS
+    decisions = [time for time in decisions if time < stop_ns]
+    assert len(decisions) == stimulus.THRESHOLD1_ROWS
+    assert stop_ns - decisions[-1] == pytest.approx(timing.HALF_NS)
+
+
+def test_wake_cases_each_follow_100_us_of_sleep():
+    for wakes, power_on, burst in ((stimulus.wake_schedule(), stimulus.SHORT_POWER_ON_US, stimulus.SHORT_BURST_US),
+                                   (stimulus.column_wake_schedule(), stimulus.POWER_ON_US, stimulus.BURST_US)):
+        assert len(wakes) == len(stimulus.WAKE_CASES)
+        ends = [power_on] + [wake + burst + timing.CLOCK_NS * 1e-3 for wake in wakes[:-1]]
+        for end, wake in zip(ends, wakes):
+            assert 100.0 <= wake - end < 100.2
