@@ -1,12 +1,19 @@
-lynrow lowest threshold, 32-row staircase
-.include $ROOT/benches/include/column_bench.spice
+lynrow lowest threshold, one pixel of the column read 32 times
+.include $ROOT/spice/column.spice
+.include $ROOT/benches/include/column_slice.spice
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.options gmin=1e-15 method=gear klu
+.param cdiode=10.82f
+.include $ROOT/benches/include/supplies.spice
 .include $ROOT/benches/include/threshold1_stimulus.spice
+
+xslice vdd 0 vrefa vrefl iref sel rst vrd clampl azl cinl trkl clkcl pdl holdl q1 q2 q3 q4 q5 q6 q7 pix
++ column_slice
 
 .control
 set num_threads=1
-set xtrtol=7
-save v(valid) v(xcol.q1)
-tran 1n 20.4u 0 100n
-wrdata codes.txt v(valid) v(xcol.q1)
+save v(xslice.clkc) v(q1)
+tran 1n $&tstop 0 100n
+wrdata decisions.txt v(xslice.clkc) v(q1)
 .endc
 .end

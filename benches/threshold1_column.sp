@@ -1,0 +1,13 @@
+lynrow lowest threshold on the whole column, rows 0 to 31 of the burst after a burst
+.include $ROOT/benches/include/column_bench.spice
+.include $ROOT/benches/include/logic_burst.spice
+.include $ROOT/benches/include/threshold1_column_stimulus.spice
+
+.control
+set num_threads=1
+set xtrtol=7
+save v(valid) v(q1)
+tran 1n 47.4u 0 100n
+wrdata codes.txt v(valid) v(q1)
+.endc
+.end
