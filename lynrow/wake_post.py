@@ -6,7 +6,6 @@ that sees wake.
 
 import sys
 
-
 from lynrow import readout, stimulus
 from lynrow.design import bin_of
 
@@ -14,13 +13,14 @@ NAMES = ["busy", "valid", "bin0", "bin1", "bin2"]
 WRONG_NS = 1e5
 
 
-def first_rows(path, vdd):
+def first_rows(path, vdd, wakes_us=None):
     """(release-to-valid ns, bin read, bin expected) for every wake case."""
+    wakes_us = wakes_us or stimulus.wake_schedule()
     time, vectors = readout.load_wrdata(path, NAMES)
     code_list = readout.codes(time, {name: vectors[name] for name in NAMES[1:]}, vdd)
     releases = readout.rising_edges(time, vectors["busy"], vdd / 2)
     cases = []
-    for wake_us, charge in zip(stimulus.wake_schedule()[1:], stimulus.WAKE_CASES):
+    for wake_us, charge in zip(wakes_us, stimulus.WAKE_CASES, strict=True):
         wake = wake_us * 1e-6
         after = releases[releases > wake]
         later = [(strobe, code) for strobe, code in code_list if strobe > wake]
@@ -38,9 +38,10 @@ def figure(cases):
 
 
 def main():
-    args = readout.post_arguments(__doc__)
+    args = readout.post_arguments(__doc__, ["--column"])
+    wakes_us = stimulus.column_wake_schedule() if args.column else stimulus.wake_schedule()
     try:
-        cases = first_rows(args.dir / "codes.txt", args.vdd)
+        cases = first_rows(args.dir / "codes.txt", args.vdd, wakes_us)
     except readout.ReadoutError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1

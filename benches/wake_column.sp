@@ -1,0 +1,20 @@
+lynrow wake after 100 us of sleep, four first rows of whole bursts
+.include $ROOT/benches/include/column_bench.spice
+.include $ROOT/benches/include/logic_burst.spice
+.include $ROOT/benches/include/wake_column_stimulus.spice
+
+.control
+set num_threads=1
+set xtrtol=7
+save v(busy) v(valid) v(bin0) v(bin1) v(bin2) i(vdd) i(vref) i(viref)
+tran 1n $&tstop 0 1u
+wrdata codes.txt v(busy) v(valid) v(bin0) v(bin1) v(bin2)
+
+* sleep current over the last sleep, every supply and reference
+meas tran isupply avg i(vdd) from=$&sleep_from to=$&sleep_to
+meas tran ireference avg i(vref) from=$&sleep_from to=$&sleep_to
+meas tran ibias avg i(viref) from=$&sleep_from to=$&sleep_to
+let sleep_current_ua = (-isupply - ireference + ibias)*1e6
+echo "sleep_current_ua = $&sleep_current_ua"
+.endc
+.end
