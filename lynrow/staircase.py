@@ -1,9 +1,8 @@
-"""Threshold search by charge staircases on the whole column.
+"""Thresholds of the whole column from one judged burst of fine charge staircases.
 
-Each run powers the column on, reads one burst, sleeps a frame and judges
-the next burst, so every judged pixel was reset in an earlier burst. The
-coarse staircase spans all seven thresholds; the fine one puts nine rows
-across each coarse bracket.
+The run powers the column on (its silent burst resets every pixel), sleeps 100 us while the
+charges arrive, and reads one burst: nine rows from 0.8 to 1.2 of each target, thresholds in
+order, then a row of zero charge.
 """
 
 import argparse
@@ -13,39 +12,31 @@ import pathlib
 import subprocess
 import sys
 
-import numpy as np
-
-from lynrow import readout, stimulus
-from lynrow.design import THRESHOLDS_E
+from lynrow import readout, stimulus, timing
+from lynrow.design import CLOCK_NS, THRESHOLDS_E
 
 ROWS = stimulus.ROWS
 COMPARATORS = 7
 FINE_ROWS = 9
-BURST_US = 16.4
-COARSE = {"wake": (12.0,), "inject": (11.0,), "stop": 12.0 + BURST_US}
-FINE = {"wake": (12.0, 112.0), "inject": (11.0, 70.0), "stop": 112.0 + BURST_US}
-LOW = 0.6 * THRESHOLDS_E[0]
-HIGH = 1.5 * THRESHOLDS_E[-1]
+FINE_LOW = 0.8
+FINE_HIGH = 1.2
+INJECT_US = stimulus.POWER_ON_US + 50.0
+WAKE_US = round(stimulus.POWER_ON_US + stimulus.SLEEP_US + 0.05, 3)
+STOP_US = WAKE_US + (timing.code_edges(ROWS)[-1] + 2) * CLOCK_NS * 1e-3
 
 
-def coarse_charges():
-    return list(np.geomspace(LOW, HIGH, ROWS))
-
-
-def coarse_ratio():
-    return (HIGH / LOW) ** (1.0 / (ROWS - 1))
-
-
-def fine_charges(estimates, ratio):
-    """Nine rows across two coarse steps each side, thresholds in order, padded with zero charge.
-
-    The coarse staircase is read in the first burst after power-on and the fine one after a
-    burst and a sleep, so a threshold can move by more than one coarse step between them.
-    """
+def fine_charges(targets=THRESHOLDS_E):
+    """Nine evenly spaced rows from 0.8 to 1.2 of each target, padded with zero charge."""
+    step = (FINE_HIGH - FINE_LOW) / (FINE_ROWS - 1)
     charges = []
-    for estimate in estimates:
-        charges += list(np.geomspace(estimate / ratio**2, estimate * ratio**2, FINE_ROWS))
+    for target in targets:
+        charges += [target * (FINE_LOW + step * index) for index in range(FINE_ROWS)]
     return charges + [0.0] * (ROWS - len(charges))
+
+
+def groups():
+    """Rows of each comparator's staircase."""
+    return [range(k * FINE_ROWS, (k + 1) * FINE_ROWS) for k in range(COMPARATORS)]
 
 
 def transition(charges, decisions):
@@ -84,13 +75,26 @@ def decisions_at_strobes(time, vectors, vdd, strobes, before=1e-9):
 
 
 def burst_decisions(path, vdd, wake_s):
+    """Comparator decisions of the 64 rows read after the wake, taken where valid rises."""
     names = ["valid"] + [f"q{k}" for k in range(1, COMPARATORS + 1)]
     time, vectors = readout.load_wrdata(path, names)
     strobes = readout.rising_edges(time, vectors["valid"], vdd / 2)
-    strobes = strobes[strobes >= wake_s]
-    if len(strobes) < ROWS:
+    early = strobes[strobes < wake_s]
+    if len(early):
+        raise readout.ReadoutError(f"{path}: {len(early)} codes before the judged wake")
+    if len(strobes) != ROWS:
         raise readout.ReadoutError(f"{path}: {len(strobes)} rows read after the judged wake, expected {ROWS}")
-    return decisions_at_strobes(time, vectors, vdd, strobes[:ROWS])
+    return decisions_at_strobes(time, vectors, vdd, strobes)
+
+
+def thresholds_from_rows(charges, rows, row_groups):
+    """row_groups: for each comparator, the rows that carry its rising run."""
+    found = []
+    for k, rows_of_k in enumerate(row_groups):
+        picked = [charges[index] for index in rows_of_k]
+        decided = [rows[index][k] for index in rows_of_k]
+        found.append(transition(picked, decided))
+    return found
 
 
 def inline(path, root):
@@ -105,18 +109,20 @@ def inline(path, root):
     return "\n".join(lines)
 
 
-def deck(root, header, netlist, stimulus_file, stop_us):
-    saves = " ".join(["v(valid)"] + [f"v(xcol.q{k})" for k in range(1, COMPARATORS + 1)])
+def deck(root, header, netlist, stimulus_file):
+    saves = " ".join(["v(valid)"] + [f"v(q{k})" for k in range(1, COMPARATORS + 1)])
+    bench = "\n".join(inline(pathlib.Path(root) / f"benches/include/{name}.spice", root)
+                      for name in ("column_bench", "logic_burst"))
     return f"""lynrow threshold staircase
 .include {header}
 .include {netlist}
-{inline(pathlib.Path(root) / "benches/include/column_bench.spice", root)}
+{bench}
 .include {stimulus_file}
 .control
 set num_threads=1
 set xtrtol=7
 save {saves}
-tran 1n {stop_us}u 0 100n
+tran 1n {STOP_US:.4f}u 0 1u
 wrdata codes.txt {saves}
 .endc
 .end
@@ -131,13 +137,11 @@ set ngbehavior=hsa
 """
 
 
-def run_staircase(folder, charges, schedule, root, header, netlist, minutes=30):
+def run_staircase(folder, charges, root, header, netlist, minutes=30):
     folder.mkdir(parents=True, exist_ok=True)
     stimulus_file = folder / "stimulus.spice"
-    bursts = [charges] * len(schedule["wake"])
-    stimulus_file.write_text(stimulus.stimulus_text(bursts, schedule["inject"], schedule["wake"]))
-    text = deck(root, header, netlist, stimulus_file, schedule["stop"])
-    (folder / "run.sp").write_text(text)
+    stimulus_file.write_text(stimulus.stimulus_text([charges], [INJECT_US], [WAKE_US]))
+    (folder / "run.sp").write_text(deck(root, header, netlist, stimulus_file))
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, ROOT=str(root))
     result = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
@@ -148,14 +152,18 @@ def run_staircase(folder, charges, schedule, root, header, netlist, minutes=30):
     return folder / "codes.txt"
 
 
-def thresholds_from_rows(charges, rows, groups):
-    """groups: for each comparator, the slice of rows that carries its rising run."""
-    found = []
-    for k, rows_of_k in enumerate(groups):
-        picked = [charges[index] for index in rows_of_k]
-        decided = [rows[index][k] for index in rows_of_k]
-        found.append(transition(picked, decided))
-    return found
+def report(charges, rows):
+    """Print each threshold and the worst error; returns the worst error."""
+    found = thresholds_from_rows(charges, rows, groups())
+    for k, value in enumerate(found, start=1):
+        if value is None:
+            print(f"thresholds: t{k} not crossed between {FINE_LOW} and {FINE_HIGH} of its target, counted as 100%",
+                  file=sys.stderr)
+        else:
+            print(f"t{k}_e = {value:.1f}")
+    worst = worst_error_pct(found)
+    print(f"worst_error_pct = {worst:.2f}")
+    return worst
 
 
 def main():
@@ -166,30 +174,14 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    folder = pathlib.Path(args.dir)
-    coarse = coarse_charges()
-    codes = run_staircase(folder / "coarse", coarse, COARSE, root, header, netlist)
-    rows = burst_decisions(codes, vdd, COARSE["wake"][-1] * 1e-6)
-    everything = [range(ROWS)] * COMPARATORS
-    estimates = thresholds_from_rows(coarse, rows, everything)
-    for k, estimate in enumerate(estimates, start=1):
-        print(f"coarse_t{k}_e = {estimate if estimate is not None else float('nan'):.1f}")
-    if any(estimate is None for estimate in estimates):
-        print("thresholds: a threshold lies outside the coarse staircase", file=sys.stderr)
-        print(f"worst_error_pct = {worst_error_pct(estimates):.2f}")
+    charges = fine_charges()
+    try:
+        codes = run_staircase(pathlib.Path(args.dir), charges, root, header, netlist)
+        rows = burst_decisions(codes, vdd, WAKE_US * 1e-6)
+    except (RuntimeError, subprocess.TimeoutExpired, readout.ReadoutError) as error:
+        print(f"thresholds: {error}", file=sys.stderr)
         return 1
-
-    fine = fine_charges(estimates, coarse_ratio())
-    codes = run_staircase(folder / "fine", fine, FINE, root, header, netlist)
-    rows = burst_decisions(codes, vdd, FINE["wake"][-1] * 1e-6)
-    groups = [range(k * FINE_ROWS, (k + 1) * FINE_ROWS) for k in range(COMPARATORS)]
-    found = thresholds_from_rows(fine, rows, groups)
-    for k, value in enumerate(found, start=1):
-        print(f"t{k}_e = {value if value is not None else float('nan'):.1f}")
-    print(f"worst_error_pct = {worst_error_pct(found):.2f}")
-    if any(value is None for value in found):
-        print("thresholds: a threshold lies outside its fine staircase", file=sys.stderr)
-        return 1
+    report(charges, rows)
     return 0
 
 

@@ -1,9 +1,10 @@
 import math
+import pathlib
 
 import numpy as np
 import pytest
 
-from lynrow import staircase, threshold1, wake_post, stimulus, readout
+from lynrow import readout, staircase, stimulus, timing
 from lynrow.design import THRESHOLDS_E
 
 
@@ -39,21 +40,23 @@ def test_worst_error_both_orders():
     assert staircase.worst_error_pct([None] + high[1:]) == pytest.approx(100.0)
 
 
-def test_coarse_staircase_brackets_every_threshold():
-    charges = staircase.coarse_charges()
+def test_fine_rows_span_each_target():
+    charges = staircase.fine_charges()
     assert len(charges) == stimulus.ROWS
-    for threshold in THRESHOLDS_E:
-        assert charges[0] < threshold < charges[-1]
+    for k, target in enumerate(THRESHOLDS_E):
+        group = [charges[row] for row in staircase.groups()[k]]
+        assert group[0] == pytest.approx(0.8 * target)
+        assert group[-1] == pytest.approx(1.2 * target)
+        assert group[4] == pytest.approx(target)
+    assert charges[7 * staircase.FINE_ROWS:] == [0.0]
+    assert all(later > earlier for earlier, later in zip(charges[:63], charges[1:63]))
 
 
-def test_fine_rows_span_each_estimate():
-    ratio = staircase.coarse_ratio()
-    fine = staircase.fine_charges(THRESHOLDS_E, ratio)
-    assert len(fine) == stimulus.ROWS
-    for k, threshold in enumerate(THRESHOLDS_E):
-        group = fine[k * staircase.FINE_ROWS:(k + 1) * staircase.FINE_ROWS]
-        assert group[0] == pytest.approx(threshold / ratio**2)
-        assert group[-1] == pytest.approx(threshold * ratio**2)
+def test_run_covers_the_last_code():
+    last = staircase.WAKE_US + (1 + timing.code_edges(stimulus.ROWS)[-1]) * timing.CLOCK_NS * 1e-3 + 0.001
+    assert staircase.STOP_US > last
+    assert staircase.WAKE_US - stimulus.POWER_ON_US >= stimulus.SLEEP_US
+    assert stimulus.POWER_ON_US < staircase.INJECT_US < staircase.WAKE_US
 
 
 def write_table(path, columns):
@@ -64,63 +67,74 @@ def write_table(path, columns):
     np.savetxt(path, np.column_stack(data))
 
 
-def test_threshold1_known_answer(tmp_path):
-    vdd = 1.8
-    charges = stimulus.threshold1_charges()
-    true_t1 = 700.0
-    time = np.arange(0, 30e-6, 1e-9)
+def burst_table(path, crossing_rows, vdd=1.8, wake_us=staircase.WAKE_US, extra_early=False):
+    """valid and q1..q7 of a burst in which comparator k reads high from crossing_rows[k] of its group."""
+    time = np.arange(0, (wake_us + 17.0) * 1e-6, 1e-9)
     valid = np.zeros_like(time)
-    q1 = np.zeros_like(time)
-    start = stimulus.THRESHOLD1_WAKE_US * 1e-6 + 0.4e-6
-    for row, charge in enumerate(charges):
-        strobe = start + row * 250e-9
+    q = np.zeros((7, len(time)))
+    start = wake_us * 1e-6 + 390e-9
+    strobes = [start + row * 250e-9 for row in range(stimulus.ROWS)]
+    if extra_early:
+        strobes.insert(0, wake_us * 1e-6 - 1e-6)
+    charges = staircase.fine_charges()
+    for strobe, charge in zip(strobes, charges[:len(strobes)] if not extra_early else [0.0] + charges):
         valid[(time >= strobe) & (time < strobe + 15e-9)] = vdd
-        q1[(time >= strobe - 120e-9) & (time < strobe + 130e-9)] = vdd * (charge > true_t1)
-    write_table(tmp_path / "codes.txt", [time, valid, q1])
-    value = threshold1.measure(tmp_path / "codes.txt", vdd)
-    step = charges[1] - charges[0]
-    assert abs(value - true_t1) < step
+        for k in range(7):
+            row_of_k = staircase.groups()[k][crossing_rows[k]]
+            level = charge >= charges[row_of_k]
+            q[k, (time >= strobe - 120e-9) & (time < strobe + 130e-9)] = vdd * level
+    write_table(path, [time, valid, *q])
 
 
-def test_threshold1_short_run_fails(tmp_path):
+def test_burst_decisions_known_answer(tmp_path):
+    crossing = [4, 2, 6, 4, 5, 3, 4]
+    burst_table(tmp_path / "codes.txt", crossing)
+    rows = staircase.burst_decisions(tmp_path / "codes.txt", 1.8, staircase.WAKE_US * 1e-6)
+    charges = staircase.fine_charges()
+    found = staircase.thresholds_from_rows(charges, rows, staircase.groups())
+    for k, value in enumerate(found):
+        group = staircase.groups()[k]
+        low, high = charges[group[crossing[k] - 1]], charges[group[crossing[k]]]
+        assert value == pytest.approx(math.sqrt(low * high))
+    # T3 crosses at 1.1 of its target: sqrt(1.05 * 1.10) - 1
+    assert found[2] / THRESHOLDS_E[2] - 1 == pytest.approx(math.sqrt(1.05 * 1.10) - 1)
+
+
+def test_report_counts_a_missed_threshold_as_100(tmp_path, capsys):
+    charges = staircase.fine_charges()
+    rows = [[False] * 7 for _ in range(stimulus.ROWS)]
+    for k, group in enumerate(staircase.groups()):
+        for index in list(group)[4:]:
+            rows[index][k] = k != 5
+    assert staircase.report(charges, rows) == pytest.approx(100.0)
+    printed = capsys.readouterr()
+    assert "t6_e" not in printed.out and "t6 not crossed" in printed.err
+    assert "t1_e = " in printed.out
+
+
+def test_burst_decisions_refuse_a_code_before_the_wake(tmp_path):
+    burst_table(tmp_path / "codes.txt", [4] * 7, extra_early=True)
+    with pytest.raises(readout.ReadoutError, match="before the judged wake"):
+        staircase.burst_decisions(tmp_path / "codes.txt", 1.8, staircase.WAKE_US * 1e-6)
+
+
+def test_burst_decisions_refuse_a_short_burst(tmp_path):
     time = np.arange(0, 1e-6, 1e-9)
-    write_table(tmp_path / "codes.txt", [time, np.zeros_like(time), np.zeros_like(time)])
-    with pytest.raises(readout.ReadoutError, match="rows read"):
-        threshold1.measure(tmp_path / "codes.txt", 1.8)
+    write_table(tmp_path / "codes.txt", [time] + [np.zeros_like(time)] * 8)
+    with pytest.raises(readout.ReadoutError, match="expected 64"):
+        staircase.burst_decisions(tmp_path / "codes.txt", 1.8, 0.0)
 
 
-def test_wake_figure_picks_worst_and_flags_wrong_rows():
-    good = [(380.0, 0, 0), (395.0, 1, 1)]
-    assert wake_post.figure(good) == pytest.approx(395.0)
-    assert wake_post.figure(good[::-1]) == pytest.approx(395.0)
-    assert wake_post.figure([(380.0, 1, 0), (395.0, 1, 1)]) == wake_post.WRONG_NS
+def test_burst_decisions_refuse_a_garbled_table():
+    with pytest.raises(readout.ReadoutError):
+        staircase.burst_decisions("tests/cases/garbled_codes.txt", 1.8, 0.0)
 
 
-def test_wake_known_answer(tmp_path):
-    vdd = 1.8
-    wakes = stimulus.wake_schedule()
-    time = np.arange(0, wakes[-1] * 1e-6 + 1e-6, 2e-9)
-    busy = np.zeros_like(time)
-    valid = np.zeros_like(time)
-    bits = np.zeros((3, len(time)))
-    expected = [0, 1, 6, 7]
-    for wake_us, code in zip(wakes[1:], expected):
-        release = wake_us * 1e-6 + 10e-9
-        busy[(time >= release) & (time < release + 16e-6)] = vdd
-        strobe = release + 385e-9
-        valid[(time >= strobe) & (time < strobe + 15e-9)] = vdd
-        for bit in range(3):
-            bits[bit, (time >= strobe - 5e-9) & (time < strobe + 200e-9)] = vdd * ((code >> bit) & 1)
-    write_table(tmp_path / "codes.txt", [time, busy, valid, bits[0], bits[1], bits[2]])
-    cases = wake_post.first_rows(tmp_path / "codes.txt", vdd)
-    assert [wanted for _, _, wanted in cases] == expected
-    assert [got for _, got, _ in cases] == expected
-    assert wake_post.figure(cases) == pytest.approx(385.0, abs=1.5)
-
-
-def test_wake_missing_code_fails(tmp_path):
-    time = np.arange(0, 2e-6, 1e-9)
-    zeros = np.zeros_like(time)
-    write_table(tmp_path / "codes.txt", [time, zeros, zeros, zeros, zeros, zeros])
-    with pytest.raises(readout.ReadoutError, match="no release or no code"):
-        wake_post.first_rows(tmp_path / "codes.txt", 1.8)
+def test_deck_pastes_the_bench_and_the_logic(tmp_path):
+    root = pathlib.Path(__file__).resolve().parents[1]
+    text = staircase.deck(root, "header.spice", "netlist.spice", tmp_path / "stimulus.spice")
+    assert ".include header.spice" in text and ".include netlist.spice" in text
+    assert "$ROOT" not in text
+    assert f"{root}/build/rtl/lynrow_logic.vvp" in text
+    assert "xlogic vdd 0 clk rstn wake" in text and "xcol vdd 0 vrefa" in text
+    assert f"tran 1n {staircase.STOP_US:.4f}u" in text
