@@ -1,12 +1,13 @@
 lynrow column, power-on, a frame, two judged bursts
 .include $ROOT/benches/include/column_bench.spice
+.include $ROOT/benches/include/logic_burst.spice
 .include $ROOT/benches/include/column_stimulus.spice
 
 .control
 set num_threads=1
 set xtrtol=7
 save v(valid) v(bin0) v(bin1) v(bin2) v(busy) v(vdd) i(vdd) i(vref) i(viref) v(xcol.clkc) v(xcol.out) v(xcol.t1)
-tran 1n 227u 0 100n
+tran 1n 227u 0 1u
 wrdata codes.txt v(valid) v(bin0) v(bin1) v(bin2)
 wrdata analog.txt v(xcol.clkc) v(xcol.out) v(xcol.t1)
 meas tran ivdd avg i(vdd) from=210.2u to=226u
