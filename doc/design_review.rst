@@ -24,11 +24,11 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
      - serious
      - Each comparator tracks OUT and its own tap on matched sampling capacitors that open
        before the latch fires.
-     - ``column`` at tt prints OUT minus the T1 tap 1 ns before each decision of the last burst
-       and its change up to 3 ns after, with all seven comparators on OUT: 18.86 mV and
-       1.15 mV at zero charge, 8.82 mV and 1.27 mV at 0.75 T1. The change includes the last of
-       the amplifier's settling, so it bounds the kickback from above. The ``strongarm`` bench
-       gives the kickback of one cell on its own sampled nodes, 0.28 mV (n) and 0.24 mV (p).
+     - ``column`` at tt prints OUT minus the T1 tap 1 ns before the decision of a zero-charge
+       row and a 0.75 T1 row of the last burst, with all seven comparators on OUT. Its change
+       after the decision is no longer printed, because the amplifier returns to auto-zero and
+       the column is clamped at the decision itself. The ``strongarm`` bench gives the kickback
+       of one cell on its own sampled nodes, 0.28 mV (n) and 0.24 mV (p).
    * - 2
      - ff, 1.98 V, 85 C. A narrow ``nfet_01v8`` select has about 0.2 V of overdrive with the
        column near 1.08 V, and cuts the pixel gain to about 0.73.

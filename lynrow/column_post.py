@@ -27,18 +27,19 @@ def report(path, vdd, table=False):
     return errors
 
 
-def out_minus_t1(path, vdd, rows, after=3e-9, before=1e-9):
-    """OUT minus the T1 tap just before and just after each decision of the last burst, in mV."""
+def out_minus_t1(path, vdd, rows, before=1e-9):
+    """OUT minus the T1 tap just before the decision of the given rows of the last burst, in mV.
+
+    The amplifier returns to auto-zero and the column is clamped at the decision itself, so OUT
+    is read before it.
+    """
     time, vectors = readout.load_wrdata(path, ANALOG)
     edges = readout.rising_edges(time, vectors["clkc"], vdd / 2)
     edges = edges[edges > stimulus.WAKE_US[-1] * 1e-6]
-    if len(edges) < stimulus.ROWS:
+    if len(edges) != stimulus.ROWS:
         raise readout.ReadoutError(f"{path}: {len(edges)} decisions in the last burst, expected {stimulus.ROWS}")
     difference = vectors["out"] - vectors["t1"]
-    result = {}
-    for name, row in rows.items():
-        result[name] = tuple(1e3 * readout.sample(time, difference, edges[row] + offset) for offset in (-before, after))
-    return result
+    return {name: 1e3 * readout.sample(time, difference, edges[row] - before) for name, row in rows.items()}
 
 
 def rows_with(charge_e, burst=-1):
@@ -50,9 +51,8 @@ def main():
     try:
         report(args.dir / "codes.txt", args.vdd, args.table)
         rows = {"zero": rows_with(0.0)[0], "t1_075": rows_with(0.75 * THRESHOLDS_E[0])[0]}
-        for name, (settled, decided) in out_minus_t1(args.dir / "analog.txt", args.vdd, rows).items():
-            print(f"out_minus_t1_{name}_mv = {settled:.2f}")
-            print(f"kickback_{name}_mv = {decided - settled:.3f}")
+        for name, value in out_minus_t1(args.dir / "analog.txt", args.vdd, rows).items():
+            print(f"out_minus_t1_{name}_mv = {value:.2f}")
     except readout.ReadoutError as error:
         print(f"column_post: {error}", file=sys.stderr)
         return 1

@@ -44,3 +44,36 @@ def test_rows_with_finds_the_quarter_points():
 def test_missing_codes_fail(tmp_path):
     with pytest.raises(readout.ReadoutError):
         column_post.report(tmp_path / "codes.txt", VDD)
+
+
+def analog_table(path, levels_mv, decisions=stimulus.ROWS):
+    """clkc, OUT and T1 of the last burst: OUT sits levels_mv above T1 before each decision and
+    jumps back up to VREF at it."""
+    step = 0.5e-9
+    time = np.arange(0, stimulus.STOP_US * 1e-6, step)
+    clkc = np.zeros_like(time)
+    t1 = np.full_like(time, 1.077)
+    out = np.full_like(time, 1.1)
+    for row in range(decisions):
+        decision = stimulus.WAKE_US[-1] * 1e-6 + 367e-9 + row * 250e-9
+        clkc[(time >= decision) & (time < decision + 7.8e-9)] = VDD
+        settle = (time >= decision - 100e-9) & (time < decision)
+        out[settle] = 1.077 + 1e-3 * levels_mv[row % len(levels_mv)]
+    columns = []
+    for vector in (clkc, out, t1):
+        columns += [time, vector]
+    np.savetxt(path, np.column_stack(columns), fmt="%.9e")
+
+
+def test_out_minus_t1_known_answer(tmp_path):
+    levels = [float(row) - 20.0 for row in range(stimulus.ROWS)]
+    analog_table(tmp_path / "analog.txt", levels)
+    found = column_post.out_minus_t1(tmp_path / "analog.txt", VDD, {"zero": 3, "other": 40})
+    assert found["zero"] == pytest.approx(-17.0, abs=0.01)
+    assert found["other"] == pytest.approx(20.0, abs=0.01)
+
+
+def test_out_minus_t1_missing_decision_fails(tmp_path):
+    analog_table(tmp_path / "analog.txt", [5.0], decisions=stimulus.ROWS - 1)
+    with pytest.raises(readout.ReadoutError, match="63 decisions"):
+        column_post.out_minus_t1(tmp_path / "analog.txt", VDD, {"zero": 3})
