@@ -7,7 +7,7 @@ lynrow lowest threshold on the whole column, rows 0 to 31 of the burst after a b
 set num_threads=1
 set xtrtol=7
 save v(valid) v(q1)
-tran 1n 47.4u 0 100n
+tran 1n 47.4u 0 1u
 wrdata codes.txt v(valid) v(q1)
 .endc
 .end
