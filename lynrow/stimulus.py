@@ -32,10 +32,10 @@ SLICE_INJECT_DELAY_NS = 0.5
 SLICE_RISE_NS = 1.0
 SLICE_FLAT_NS = 3.0
 
-# threshold1 on the whole column, for the comparison with the slice: a burst resets every pixel as
-# a burst does, and the next burst reads the staircase in rows 0 to 31
-THRESHOLD1_COLUMN_WAKE_US = (22.5, 39.2)
-THRESHOLD1_COLUMN_INJECT_US = (22.4, 38.8)
+# threshold1 on the whole column, for the comparison with the slice: the power-on resets every
+# pixel, and after 100 us of sleep the next burst reads the staircase in rows 0 to 31
+THRESHOLD1_COLUMN_WAKE_US = round(POWER_ON_US + 100.05, 3)
+THRESHOLD1_COLUMN_INJECT_US = POWER_ON_US + 50.0
 
 WAKE_CASES = (0.75 * THRESHOLDS_E[0], 1.25 * THRESHOLDS_E[0], 0.75 * THRESHOLDS_E[-1], 1.25 * THRESHOLDS_E[-1])
 SLEEP_US = 100.0
@@ -166,9 +166,7 @@ def threshold1_stimulus():
 
 
 def threshold1_column_stimulus():
-    staircase = threshold1_charges()
-    return stimulus_text([[0.0] * len(staircase), staircase], THRESHOLD1_COLUMN_INJECT_US,
-                         THRESHOLD1_COLUMN_WAKE_US)
+    return stimulus_text([threshold1_charges()], [THRESHOLD1_COLUMN_INJECT_US], [THRESHOLD1_COLUMN_WAKE_US])
 
 
 def wake_schedule(power_on_us=SHORT_POWER_ON_US, burst_us=SHORT_BURST_US):

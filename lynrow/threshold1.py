@@ -44,7 +44,7 @@ def main():
     try:
         if args.column:
             path = args.dir / "codes.txt"
-            decisions = column_decisions(path, args.vdd, stimulus.THRESHOLD1_COLUMN_WAKE_US[-1] * 1e-6)
+            decisions = column_decisions(path, args.vdd, stimulus.THRESHOLD1_COLUMN_WAKE_US * 1e-6)
         else:
             path = args.dir / "decisions.txt"
             decisions = slice_decisions(path, args.vdd)

@@ -96,3 +96,12 @@ def test_wake_cases_each_follow_100_us_of_sleep():
         ends = [power_on] + [wake + burst + timing.CLOCK_NS * 1e-3 for wake in wakes[:-1]]
         for end, wake in zip(ends, wakes):
             assert 100.0 <= wake - end < 100.2
+
+
+def test_whole_column_threshold1_runs_past_its_last_code():
+    deck = (ROOT / "benches/threshold1_column.sp").read_text()
+    stop_us = float(next(line.split()[2] for line in deck.splitlines() if line.startswith("tran ")).rstrip("u"))
+    last_code_us = (stimulus.THRESHOLD1_COLUMN_WAKE_US + timing.CLOCK_NS * 1e-3
+                    + timing.code_edges(stimulus.THRESHOLD1_ROWS)[-1] * timing.CLOCK_NS * 1e-3 + 0.002)
+    assert last_code_us < stop_us < last_code_us + 0.5
+    assert stimulus.THRESHOLD1_COLUMN_WAKE_US - stimulus.POWER_ON_US >= stimulus.SLEEP_US

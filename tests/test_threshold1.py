@@ -71,17 +71,17 @@ def test_staircase_outside_fails():
 def test_column_form_known_answer(tmp_path):
     charges = stimulus.threshold1_charges()
     true_t1 = (charges[9] + charges[10]) / 2
-    time = np.arange(0, (stimulus.THRESHOLD1_COLUMN_WAKE_US[-1] + 9.0) * 1e-6, 1e-9)
+    time = np.arange(0, (stimulus.THRESHOLD1_COLUMN_WAKE_US + 9.0) * 1e-6, 1e-9)
     valid = np.zeros_like(time)
     q1 = np.zeros_like(time)
-    start = stimulus.THRESHOLD1_COLUMN_WAKE_US[-1] * 1e-6 + 392e-9
-    # a code of the burst before would come before the judged wake and must be ignored
+    start = stimulus.THRESHOLD1_COLUMN_WAKE_US * 1e-6 + 392e-9
+    # a code of an earlier burst comes before the judged wake and must be ignored
     for strobe, level in [(start - 2e-6, True)] + [(start + row * 250e-9, charge > true_t1)
                                                    for row, charge in enumerate(charges)]:
         valid[(time >= strobe) & (time < strobe + 15e-9)] = VDD
         q1[(time >= strobe - 8e-9) & (time < strobe + 240e-9)] = VDD * level
     write_table(tmp_path / "codes.txt", [time, valid, q1])
-    wake = stimulus.THRESHOLD1_COLUMN_WAKE_US[-1] * 1e-6
+    wake = stimulus.THRESHOLD1_COLUMN_WAKE_US * 1e-6
     decisions = threshold1.column_decisions(tmp_path / "codes.txt", VDD, wake)
     assert threshold1.threshold(decisions, "test") == pytest.approx(true_t1, abs=1.0)
 
