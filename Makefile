@@ -6,7 +6,13 @@ SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 all: build
 
-build: rtl
+build: build/python.stamp rtl
+
+# the Python packages that the measurement code, the tests and the layout script import
+build/python.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 include $(wildcard mk/*.mk)
 

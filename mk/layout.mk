@@ -6,7 +6,7 @@ build: layout
 
 layout: $(LAYOUT_BUILD)/cds_amp.gds $(LAYOUT_BUILD)/cds_amp.ext.spice
 
-$(LAYOUT_BUILD)/cds_amp.gds: layout/cds_amp.py spice/cds_amp.spice
+$(LAYOUT_BUILD)/cds_amp.gds: layout/cds_amp.py spice/cds_amp.spice build/python.stamp
 	@mkdir -p $(@D)
 	$(PYTHON) layout/cds_amp.py --spice spice/cds_amp.spice --out $@
 
