@@ -78,6 +78,51 @@ def centred_errors(step, index, corners=tuple(PIXEL_GAIN)):
     return {corner: threshold_at(step, index, corner) / THRESHOLDS_E[index] - 1.0 for corner in corners}
 
 
+# thresholds read with the taps of centred_step (thresholds bench; T1 at tt and ff_hot, T2 at
+# ff_hot and T7 at ss_cold from OUT against the T1 tap in the column bench, or estimated where the
+# fine staircase missed them), schematic with the extracted core
+MEASURED_E = {
+    "ss_cold": (598, 1142.3, 2090.4, 3818.4, 6648.2, 12114, 22500),
+    "tt": (524, 1025.1, 1886.3, 3463, 6029.4, 10498, 17341),
+    "ff_hot": (292, 880, 1682.2, 3107.6, 5720, 9959.5, 17341),
+}
+
+
+def volts_per_electron(index, corner):
+    return ELECTRON / NODE_CAP * PIXEL_GAIN[corner][index] * CDS_GAIN
+
+
+def recentred_step(index, step, measured=MEASURED_E, anchor=None):
+    """Step that moves measured thresholds to balance around the target, or puts the anchor corner on it.
+
+    A threshold moves by the change of its step over the corner's volts per electron.
+    """
+    target = THRESHOLDS_E[index]
+    if anchor:
+        return step + (target - measured[anchor][index]) * volts_per_electron(index, anchor)
+
+    def spread(shift):
+        errors = [(measured[corner][index] + shift / volts_per_electron(index, corner)) / target - 1.0
+                  for corner in measured]
+        return max(errors) + min(errors)
+
+    low, high = -0.5, 0.5
+    for _ in range(80):
+        middle = 0.5 * (low + high)
+        if spread(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return step + 0.5 * (low + high)
+
+
+def recentred_steps(measured=MEASURED_E):
+    """T1 is put on target at tt, where the dark pedestal at ff_hot leaves no centre within 15%."""
+    steps = [centred_step(index) for index in range(len(THRESHOLDS_E))]
+    return [recentred_step(index, step, measured, anchor="tt" if index == 0 else None)
+            for index, step in enumerate(steps)]
+
+
 def segments_for_steps(steps, current, footer_ohm=0.0, vref=VREF):
     """Resistances from VREF down for taps the given steps below VREF."""
     nodes = np.concatenate([[vref], vref - np.asarray(steps), [0.0]])
@@ -102,8 +147,15 @@ def main():
     parser.add_argument("--offset", type=float, default=0.0)
     parser.add_argument("--footer", type=float, default=0.0)
     parser.add_argument("--centred", action="store_true", help="taps centred over the corners")
+    parser.add_argument("--recentred", action="store_true", help="centred taps moved by the measured thresholds")
     args = parser.parse_args()
-    if args.centred:
+    if args.recentred:
+        steps = recentred_steps()
+        for index, step in enumerate(steps):
+            print(f"T{index + 1}: step {1e3 * step:8.3f} mV")
+        values = segments_for_steps(steps, args.current, args.footer)
+        taps = VREF - np.array(steps)
+    elif args.centred:
         steps = [centred_step(index) for index in range(len(THRESHOLDS_E))]
         for index, step in enumerate(steps):
             errors = " ".join(f"{corner} {100 * error:+.1f}%" for corner, error in centred_errors(step, index).items())

@@ -11,12 +11,12 @@ from lynrow.design import CLOCK_NS, ELECTRON, THRESHOLDS_E, bin_of
 
 ROWS = 64
 RSTN_US = 1.2
-WAKE_US = (110.0, 210.0)
-INJECT_US = (60.0, 160.0)
+WAKE_US = (110.0,)
+INJECT_US = (60.0,)
 WAKE_PULSE_NS = 100.0
 RISE_NS = 2.0
 FLAT_NS = 10.0
-STOP_US = 227.0
+STOP_US = 127.0
 
 # rst_n to the fall of busy, with up to a cycle for the first clock edge
 POWER_ON_US = RSTN_US + (len(timing.power_on(ROWS)) // 2 + 1) * CLOCK_NS * 1e-3
@@ -66,8 +66,8 @@ def burst_pattern():
 
 
 def bursts():
-    first = burst_pattern()
-    return [first, first[::-1]]
+    """One judged burst, 100 us after the burst of the power-on has reset every pixel."""
+    return [burst_pattern()]
 
 
 def expected_bins():

@@ -1,15 +1,15 @@
 * threshold ladder hung from vref
 .subckt ladder VDD VREF VSS PD T1 T2 T3 T4 T5 T6 T7
 
-* segments, w=1 res_high_po, lengths from python3 -m lynrow.ladder --centred --footer 300
-xr0 VREF T1 VSS sky130_fd_pr__res_high_po w=1 l=6.19
-xr1 T1 T2 VSS sky130_fd_pr__res_high_po w=1 l=3.46
-xr2 T2 T3 VSS sky130_fd_pr__res_high_po w=1 l=6.88
-xr3 T3 T4 VSS sky130_fd_pr__res_high_po w=1 l=12.78
-xr4 T4 T5 VSS sky130_fd_pr__res_high_po w=1 l=22.95
-xr5 T5 T6 VSS sky130_fd_pr__res_high_po w=1 l=40.08
-xr6 T6 T7 VSS sky130_fd_pr__res_high_po w=1 l=66.89
-xr7 T7 FOOT VSS sky130_fd_pr__res_high_po w=1 l=168.64
+* segments, w=1 res_high_po, lengths from python3 -m lynrow.ladder --recentred --footer 300
+xr0 VREF T1 VSS sky130_fd_pr__res_high_po w=1 l=7.63
+xr1 T1 T2 VSS sky130_fd_pr__res_high_po w=1 l=3.51
+xr2 T2 T3 VSS sky130_fd_pr__res_high_po w=1 l=6.81
+xr3 T3 T4 VSS sky130_fd_pr__res_high_po w=1 l=12.18
+xr4 T4 T5 VSS sky130_fd_pr__res_high_po w=1 l=22.14
+xr5 T5 T6 VSS sky130_fd_pr__res_high_po w=1 l=37.64
+xr6 T6 T7 VSS sky130_fd_pr__res_high_po w=1 l=58.98
+xr7 T7 FOOT VSS sky130_fd_pr__res_high_po w=1 l=178.97
 
 * footer, about 300 ohm on, counted in the bottom segment
 xfooter FOOT ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -7,7 +7,7 @@ VDD = 1.8
 
 
 def column_table(path, flip=None):
-    """Codes of both bursts as the logic gives them, optionally one row wrong."""
+    """Codes of the judged burst as the logic gives them, optionally one row wrong."""
     step = 2e-9
     time = np.arange(0, stimulus.STOP_US * 1e-6, step)
     valid = np.zeros_like(time)
@@ -32,7 +32,7 @@ def test_clean_codes_give_no_error(tmp_path):
 
 
 def test_one_wrong_row_is_counted(tmp_path):
-    column_table(tmp_path / "codes.txt", flip=(1, 35))
+    column_table(tmp_path / "codes.txt", flip=(0, 35))
     assert column_post.report(tmp_path / "codes.txt", VDD) == 1
 
 

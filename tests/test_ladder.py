@@ -57,3 +57,20 @@ def test_segments_for_steps_reach_ground():
     values = ladder.segments_for_steps(steps, current=10e-6)
     assert values.sum() * 10e-6 == pytest.approx(1.10)
     assert np.all(values > 0)
+
+
+def test_anchor_corner_lands_on_target():
+    step = ladder.centred_step(0)
+    moved = ladder.recentred_step(0, step, anchor="tt")
+    shift = (moved - step) / ladder.volts_per_electron(0, "tt")
+    assert ladder.MEASURED_E["tt"][0] + shift == pytest.approx(673.0)
+
+
+def test_recentred_errors_balance_in_either_order():
+    measured = {"tt": (0, 0, 0, 3000, 0, 0, 0), "ss_cold": (0, 0, 0, 4000, 0, 0, 0), "ff_hot": (0, 0, 0, 3300, 0, 0, 0)}
+    swapped = {"tt": measured["ss_cold"], "ss_cold": measured["tt"], "ff_hot": measured["ff_hot"]}
+    for table in (measured, swapped):
+        step = ladder.recentred_step(3, 0.1, table)
+        errors = [(table[corner][3] + (step - 0.1) / ladder.volts_per_electron(3, corner)) / 3553 - 1
+                  for corner in table]
+        assert max(errors) == pytest.approx(-min(errors), abs=1e-6)
