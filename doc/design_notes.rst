@@ -170,3 +170,24 @@ and 0.74 at ss_cold (0.865 with the current source), and the column step at 1.15
 is 0.188 V (``pixel`` bench), against the 0.217 V that the nominal T7 tap needs at a gain of
 0.865. The ladder is therefore sized for the lower gain and centred over the corners. The
 settling error of 1.25 T7 and the 0.5 mV of zero charge at ss_cold remain misses of the bench.
+
+Thresholds over the corners
+---------------------------
+
+The taps were first centred from a model of each corner (``python3 -m lynrow.ladder --centred``):
+the pixel gain to each threshold from the ``pixel`` bench, the zero-charge residue of the
+``settling`` bench and the frame pedestal of the ``pixel`` bench (184 e- at ff_hot). The model
+put every threshold within 12% at every corner. The ``thresholds`` bench on the extracted core
+then read them lower, by about 100 e- at tt and 250 to 300 e- at ss_cold and ff_hot beyond the
+model (T1 at 524, 598 and 292 e- at tt, ss_cold and ff_hot, from OUT against the T1 tap in the
+``column`` bench), and the column's decode at tt went from 0 to 1 wrong row.
+
+The cause is in the drawn core. At zero charge OUT sits 8.5 mV below VREF at tt in the
+``settling`` bench on the extracted core, against 0.2 mV on the schematic, and 9, 8.5 and 16 mV in
+the ``column`` bench at ss_cold, tt and ff_hot (the last with the frame pedestal of 5.7 mV). In the
+extraction the gate line of the AZ switch couples 1.74 fF to X and the gate line of its dummy only
+0.53 fF. When AZ opens, the switch's gate rises by the supply and the dummy's falls, which leaves
+about 2.2 fC on X and moves OUT by -2.2 fC over Cf, -7 mV. The layout of those two gate lines is
+not yet changed. The taps were instead moved by the thresholds read (``--recentred``): each
+threshold from T2 up is centred over the three corners, and T1 is put on its target at tt,
+because its spread of 300 e- over the corners (45% of T1) leaves no centre within 15%.
