@@ -666,6 +666,12 @@ def main():
     for text, (x, y) in marks.items():
         layout.label(MET3, text, x, y)
 
+    # the held gates, so that a bench can probe them on the extracted core
+    for net in ("nb", "pb", "cn", "cp"):
+        layer, box = next((layer, box) for layer, name, box in layout.shapes
+                          if name == net and layer in (MET1, MET2, MET3))
+        layout.label(layer, net, (box[0] + box[2]) / 2, (box[1] + box[3]) / 2)
+
     layout.check()
     out_path = pathlib.Path(args.out)
     out_path.parent.mkdir(parents=True, exist_ok=True)
