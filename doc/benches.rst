@@ -1,0 +1,246 @@
+Column benches
+==============
+
+Four benches judge the column as a whole: ``threshold1``, ``wake``, ``thresholds`` and
+``column``. Each runs the column at transistor level with the kit models and the kit's
+``sky130_fd_sc_hd`` control buffers. Two of them run the whole 64-row column with the
+co-simulated logic. The other two run a reduced form, because a whole-column transient costs
+about 25 s of CPU a simulated microsecond of burst at tt and the mismatch samples and corners
+multiply it: ``threshold1`` runs a slice of the column with its controls from sources, and
+``wake`` runs the whole column with a logic build whose bursts are one row long.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Column
+     - Logic
+     - Run
+     - Figures
+   * - ``threshold1``
+     - one pixel, the column wire and the select devices of 63 idle rows
+     - sources at the sequencer's timing
+     - power-on of a one-row build, 1.9 us of sleep, 32 rows of a burst
+     - ``t1_e``
+   * - ``wake``
+     - 64 rows
+     - one-row build (``lynrow_logic_short.vvp``)
+     - power-on, then four one-row bursts, each after 100 us of sleep
+     - ``first_row_ns``, ``sleep_current_ua``
+   * - ``thresholds``
+     - 64 rows
+     - 64-row build
+     - power-on, 100 us of sleep, one judged burst
+     - ``t1_e`` to ``t7_e``, ``worst_error_pct``
+   * - ``column``
+     - 64 rows
+     - 64-row build
+     - power-on, two judged bursts a frame apart
+     - ``bin_errors``, ``active_power_uw``
+
+Every bench starts from a supply ramp of 1 us, releases ``rst_n`` at 1.2 us and takes its
+supplies, VREF and IREF from ``benches/include/supplies.spice``. A charge is a current pulse
+into the pixel node, which carries a fixed 10.82 fF for the collection diode. The stimulus
+includes under ``benches/include`` are written by ``python3 -m lynrow.stimulus`` and the slice
+netlist by ``python3 -m lynrow.netlist``. Tests check that the committed files agree with both.
+
+With the 64-row build the power-on lasts 1292 cycles (20.2 us) from ``rst_n``: 256 cycles of
+settle time, a silent burst that resets every pixel, and the end sequence. With the one-row
+build it lasts 284 cycles (4.4 us), and only the pixel of row 0 is reset.
+
+The whole-column benches simulate sleep with a largest time step of 1 us, because nothing but
+the held bias moves while the clock is stopped. The time steps of a burst are set by the clock
+edges and are far shorter.
+
+threshold1
+----------
+
+``benches/threshold1.sp`` reads one pixel 32 times with a charge that rises in equal steps
+from 0.4 to 1.6 of T1 (269 to 1,077 e-, 26 e- a step). The figure ``t1_e`` is the geometric
+mean of the last charge that reads ``q1`` low and the first that reads it high. The 30
+mismatch samples of ``threshold1_sigma`` run this bench.
+
+The slice (``column_slice`` in ``benches/include/column_slice.spice``) contains the following.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Contents
+   * - read pixel
+     - the ``row`` subcircuit of ``spice/column.spice`` in row 0, at the far end of the
+       column: the pixel, its three row lines (2.5 kohm and 5 fF each) and 50 um of wire
+   * - idle rows
+     - 63 sections of column wire (45 ohm, 9 fF), and the pixel's select device in groups of
+       nine (``m=9``) on the middle row of each group, gate on a grounded row line, drain on
+       VDD
+   * - column body
+     - the control buffers, ``bias``, ``cds_amp``, ``ladder``, the seven comparators and the
+       output wire, from the same generator text as ``spice/column.spice``
+
+The controls come from PWL sources written by ``lynrow/timing.py``, which holds the level of
+every sequencer output in each half cycle. Each change reaches its source 1 ns after its clock
+edge with a 50 ps edge, as the ``d_cosim`` output delay and the output bridges of
+``spice/logic.spice`` give it. The sources drive the column buffers through 1 kohm and the row
+lines directly, where the 2.5 kohm of the row subcircuit stands for the kit ``inv_1``.
+``tests/test_timing.py`` runs the RTL in Icarus (``tests/rtl/tb_levels.sv``) through a
+power-on and bursts of the one-row and the 64-row builds, and compares every output in every
+half cycle with the Python levels.
+
+The slice runs the power-on of the one-row build, whose silent row resets the pixel, sleeps
+1.9 us, and runs the lead-in and rows 0 to 31 of a 64-row burst. ``hold`` closes at row 16 as
+in a burst from sleep. The pixel is selected in every row. The charge of the first read
+arrives in the sleep. Every later one arrives as a 5 ns pulse that starts 1.5 ns after the row
+before drops the pixel in the middle of c15, and ends before the next row selects it.
+``lynrow.threshold1`` takes ``q1`` 1 ns before each fall of the buffered ``CLKC`` and drops the
+first decision, which belongs to the power-on row.
+
+The slice leaves out the following. Each item is expected not to reach the decision of the
+read row for the reason given, but the comparison below shows that the slice still misses a
+part of the whole column's behaviour.
+
+- The followers and reset devices of the idle rows. A deselected pixel reaches the column only
+  through its select device, whose source junction, gate overlap and off current are kept.
+  The drain on VDD keeps each device off, as the follower does in the column.
+- The positions of the idle rows, which are lumped nine at a time. The whole wire is 2.9 kohm
+  and 0.58 pF, and its time constant is a few nanoseconds against six cycles (94 ns) of
+  auto-zero.
+- Other pixels in the rows before. Each row starts with the column and the Cs plate clamped to
+  ground. In the slice the row before reads the same pixel with a charge one step lower, as
+  the row before does in a staircase on the whole column.
+- A frame of integration. The pixel is reset in the row before its read, 250 ns earlier. At
+  tt its node drifts by under 2 e- in a whole frame, so the slice runs only at tt, where
+  ``threshold1_sigma`` is judged.
+- The co-simulated logic, for which the sources stand in at every half cycle.
+- The 64-row power-on. The pixel is reset by the silent row of the one-row build, with the
+  same row cycle.
+
+Compared with the whole column
+   ``benches/threshold1_column.sp`` reads the same staircase on the whole column with the
+   64-row logic, in rows 0 to 31 of the first burst after the power-on and 100 us of sleep.
+   It runs from ``benches/full_form.toml`` (``signoff sim benches/full_form.toml
+   threshold1_column --corner tt``) and is not part of CI. At tt, on the schematic, the slice
+   gives ``t1_e`` = 516.5 e-, and the whole column reads ``q1`` high in every row, so its T1
+   lies below 269 e-, the foot of the staircase. The whole column's other benches agree with
+   it: ``thresholds`` reads every row of the T1 group high (T1 under 538 e-), and ``column``
+   reads four of its six 0.75 T1 rows as bin 1, with OUT 4.1 mV above the T1 tap at zero
+   charge. The two 0.75 T1 rows that it reads right follow a row of 1.25 T7 or twice T7. The
+   slice therefore does not yet give the T1 of the whole column, and the difference has not
+   been traced.
+
+   The following was found with copies of the decks at tt, which are not kept in the
+   repository. The control edges of the co-simulated logic, measured in ngspice, fall within
+   0.01 cycle of those of the sources. The slice gave 542.6 e- with 63 complete idle pixels in
+   place of the select devices, 516.5 e- with two pixels read in turn (250 ns from reset to
+   read), and with 100 us from reset to read it moved OUT of the first read by 1.2 mV. The
+   pixel node moves by the same amount between the two samples in both forms, within 0.4 mV.
+   The difference lies in the column line during auto-zero: at the end of c5 the whole column
+   still rises with a time constant of about 19 ns, against 7 ns in the slice, and it samples
+   about 2 mV further below its final level. Three times that reaches OUT as extra signal.
+
+wake
+----
+
+``benches/wake.sp`` runs the whole column with the one-row build. After the power-on the
+column sleeps 100 us with the clock stopped, and each of the four cases then reads row 0 in a
+one-row burst, followed by the next sleep of 100 us. The charge of a case arrives in the middle
+of the sleep before it. The cases are 0.75 and 1.25 of T1 and of T7.
+
+``lynrow.wake_post`` takes the release where ``busy`` rises and the first code where ``valid``
+rises, and prints ``first_row_ns``, the worst of the four times from release to code. A case
+whose code is wrong counts as 1e5 ns. ``sleep_current_ua`` is the current drawn from VDD and
+VREF plus the current into IREF, averaged from 90 us to 5 us before the last wake. The logic runs
+in ``d_cosim`` and draws no current, so its leakage is not in this figure.
+
+The one-row burst leaves out the following.
+
+- Rows 1 to 63 of each burst. Only the first row after a wake is judged, and a row does not
+  depend on the rows after it.
+- The refresh of the held bias. ``hold`` closes at row 16 of a burst, which a one-row burst
+  never reaches, so the held bias is refreshed only at power-on. The fourth case therefore
+  follows 400 us of droop and three bursts with ``hold`` open, against 100 us after the last
+  refresh in use. The pixel of each case is also reset in the burst before, with 100 us less
+  droop than at its read.
+- The reset of rows 1 to 63. Their pixels stay where the operating point leaves them and are
+  never selected. Their select devices are off either way.
+
+Compared with whole bursts
+   ``benches/wake_column.sp`` runs the same four cases with the 64-row logic. Case 1 follows
+   the power-on, and every later case follows a whole burst and 100 us of sleep, as in use. It
+   runs from ``benches/full_form.toml`` (``signoff sim benches/full_form.toml wake_column
+   --corner tt``) and is not part of CI. At tt, on the schematic, both forms read the four
+   first rows as bins 1, 2, 6 and 7 against 0, 1, 6 and 7, each 375.0 ns after the release,
+   so both print ``first_row_ns`` = 1e5. The sleep current is 0.0058 uA with one-row bursts
+   and 0.0059 uA with whole bursts.
+
+thresholds
+----------
+
+``python3 -m lynrow.staircase`` is a command bench. It writes one deck through
+``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with the project includes pasted in and ``$ROOT``
+expanded, runs it in ``$SIGNOFF_DIR`` and reads the codes back. The run powers the column on,
+sleeps 100 us while the charges arrive and reads one burst. Rows 0 to 62 hold seven groups of
+nine charges, 0.8 to 1.2 of each target in steps of 0.05, in the order T1 to T7, and row 63
+holds no charge. Every pixel was last reset by the silent burst of the power-on.
+
+Comparator k is judged on its own group only, by the same rule as ``threshold1``.
+``worst_error_pct`` is the largest error against the target, and a threshold that its group
+does not cross counts as 100%. Such a threshold gets no ``tK_e`` line and a note on standard
+error. A run that fails, or a burst that does not give exactly 64 codes after the wake, makes
+the bench exit with an error.
+
+column
+------
+
+``benches/column.sp`` powers the column on, sleeps, reads a burst at 110 us and another at
+210 us, a frame later. Each pixel integrates about a frame before each read. The first burst
+reads the pattern below and the second reads it in reverse, so every step between neighbours
+is taken in both directions.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rows
+     - Charges
+   * - 0 to 15
+     - zero, 0.75 and 1.25 of T1 to T7, twice T7, rising
+   * - 16 to 31
+     - the same, falling
+   * - 32 to 35
+     - 1.25 T7, zero, twice T7, zero, after the zero of row 31
+   * - 36 to 47
+     - alternating between the low and the high end of the range, from 1.25 T1 and 0.75 T7
+   * - 48 to 63
+     - alternating from 1.25 T4 back to twice T7 and zero
+
+Every charge lies at least 25% from a threshold. ``lynrow.column_post`` counts the wrong and
+missing codes of both bursts (``bin_errors``) and prints OUT minus the T1 tap 1 ns before the
+decision of a zero-charge row and of a 0.75 T1 row of the second burst. ``active_power_uw``
+counts VDD, VREF and IREF over the second burst.
+
+Measurement scripts
+-------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Script
+     - Reads
+     - Prints
+   * - ``lynrow.threshold1``
+     - ``decisions.txt`` (``CLKC``, ``q1``) of the slice, or ``codes.txt`` (``valid``,
+       ``q1``) with ``--column``
+     - ``t1_e``
+   * - ``lynrow.wake_post``
+     - ``codes.txt`` (``busy``, ``valid``, ``bin``), the whole-burst schedule with ``--column``
+     - ``caseN_ns``, ``caseN_bin_error``, ``first_row_ns``
+   * - ``lynrow.staircase``
+     - its own ``codes.txt`` (``valid``, ``q1`` to ``q7``)
+     - ``t1_e`` to ``t7_e``, ``worst_error_pct``
+   * - ``lynrow.column_post``
+     - ``codes.txt`` and ``analog.txt``
+     - ``rows_read``, ``bin_errors``, ``out_minus_t1_zero_mv``, ``out_minus_t1_t1_075_mv``
+
+A script exits with an error when its table is missing or cannot be read, or when it finds a
+different number of rows than its bench reads. Its tests are in ``tests/`` with their
+self-made tables under ``tests/cases``.

@@ -26,22 +26,23 @@ run by `signoff run` in CI, and what they miss is listed in `signoff/pending`.
 
 | Row | Limit | Figure at tt | Bench |
 |---|---|---|---|
-| Staircase decoded to its bins (decode_typical) | 0 wrong | 0 of 128 rows wrong | `column` |
-| Active power per column | 260 uW | 146.8 uW | `column` |
-| Worst threshold error | 15% | 2.22% (T1 at 658.1 e-, T7 at 19,097 e-) | `thresholds` |
-| Lowest threshold, nominal | | 672.9 e- (target 673) | `threshold1` |
-| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 68.9 e- (mean 673.7 e-), from `signoff run` | `threshold1` |
+| Staircase decoded to its bins (decode_typical) | 0 wrong | 5 of 128 rows wrong (0.75 T1 read as bin 1 four times, 0.75 T2 as bin 2 once) | `column` |
+| Active power per column | 260 uW | 144.4 uW | `column` |
+| Worst threshold error | 15% | 100%: T1 and T2 lie below their staircases (under 538 and 938 e-), T3 at 1,886 e- (-7.5%), T7 at 20,155 e- (+7.5%) | `thresholds` |
+| Lowest threshold, nominal | | 516.5 e- on the slice (target 673), under 269 e- on the whole column (see `doc/benches.rst`) | `threshold1` |
+| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | not yet run on the slice | `threshold1` |
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 34.8 e- (29.2 at ss_cold, 38.1 at ff_hot) | `noise` |
-| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 375 ns after the release, all four cases | `wake` |
-| Sleep current at ff_hot (1.98 V, 85 C), every supply and reference | 2 uA | 1.16 uA, logic leakage not included | `wake` |
+| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | first row wrong in two of four cases (0.75 T1 read as bin 1, 1.25 T1 as bin 2), printed as 1e5 ns; 375 ns from release to code in every case | `wake` |
+| Sleep current, every supply and reference | 2 uA at ff_hot | 0.0058 uA at tt, logic leakage not included | `wake` |
 | OTA phase margin, worse of both phases | 60 deg | 71.1 deg (74.7 at ss_cold, 66.2 at ff_hot) | `stability` |
 | Gain of the CDS amplifier | 3 | 2.976 | `cds_amp` |
 | Pixel gain over 0 to T2 | | 0.865 | `pixel` |
 
-The read-noise estimate leaves out the latch noise of the comparators. The mismatch sigma, the
-wake figures and the sleep current are from the `signoff run` of CI on the schematic. The
-corner rows missed there (decode, threshold error and wake at ss_cold, and at ff_hot for decode
-and wake) are listed with their figures in `signoff/pending`.
+The rows of `column`, `thresholds`, `threshold1` and `wake` come from runs of the present
+benches on the column with the row cycle of the sequencer's latest change. The other rows come
+from runs made before that change and have not been run again. The read-noise estimate leaves
+out the latch noise of the comparators. The corner rows missed in CI are listed with their
+figures in `signoff/pending`.
 
 ## Use
 
@@ -69,7 +70,7 @@ is on the pending list `signoff/pending`.
 |---|---|
 | `spice/` | One block a file (`pixel`, `cds_amp`, `bias`, `ladder`, `strongarm_n`, `strongarm_p`), the column of 64 rows (`column.spice`, not a sign-off cell) and the co-simulated logic (`logic.spice`) |
 | `rtl/` | Sequencer, encoder and row driver in SystemVerilog, with an Icarus testbench in `rtl/test/` |
-| `benches/` | ngspice decks, one a bench, and their includes |
+| `benches/` | ngspice decks, one a bench, and their includes; `full_form.toml` runs the whole-column forms of `threshold1` and `wake` |
 | `lynrow/` | Measurement code (readout of codes, staircase search, stimulus generator, gm/ID tables, ladder sizing) |
 | `tests/` | pytest tests, with self-made inputs in `tests/cases/` |
 | `signoff/` | `lynrow.toml` (kind models), the locked limits and the pending list |
@@ -77,11 +78,15 @@ is on the pending list `signoff/pending`.
 
 The gm/ID tables used for sizing are made by `make gmid` (`python3 -m lynrow.gmid`) into
 `build/gmid/` and are not committed. The stimulus includes under `benches/include/` are made by
-`python3 -m lynrow.stimulus`, which is committed with them, and a test checks that they agree.
+`python3 -m lynrow.stimulus` and the column slice by `python3 -m lynrow.netlist`. Both
+generators are committed with their outputs, and tests check that they agree.
 
 ## CPU time
 
-One run of each bench at tt, on one core of this machine, with its simulated span.
+One run of each bench at tt, on one core of this machine, with its simulated span. The times
+were taken while other simulations shared the machine, and runs of the `threshold1` slice took
+76 to 94 s, so each figure is good to about 10%. The two full forms run from
+`benches/full_form.toml` and are not part of CI (`doc/benches.rst`).
 
 | Bench | Simulated | CPU time |
 |---|---|---|
@@ -92,18 +97,22 @@ One run of each bench at tt, on one core of this machine, with its simulated spa
 | `stability` | .ac, three loops | 12 s |
 | `strongarm` | 14 decisions of each type and two offset searches | 52 s |
 | `cds_amp` | three rows | 86 s |
-| `threshold1` | power-on and 32 rows, 20.4 us | 8.3 min |
-| `column` | power-on, a frame and two bursts, 227 us | 19.7 min |
-| `thresholds` | two runs, 28.4 us and 128.4 us | 35 min |
+| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 32 rows, 15.6 us | 94 s |
+| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 102 s |
+| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 14.5 min |
+| `column` | power-on, a frame and two bursts, 227 us | 22.2 min |
+| `threshold1_column`, full form | power-on, 100 us of sleep and 32 rows, 129.7 us | 11.1 min |
+| `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min |
 
-| `wake` | power-on, five bursts and four sleeps, 477.5 us | 38 min |
-
-The rows of `threshold1` are taken 30 times with mismatch, and `wake` is the longest single
-run, so together they set the time of a `signoff run`. The CI run of `.ci/run` on a clean clone
-took 82 minutes on 8 cores (484 CPU minutes), well over the 30 minutes aimed at.
+A burst of 64 rows costs about 20,000 time points of about 20 ms each on the whole column, and
+`thresholds` and `column` run two and three of them, counting the silent burst of the power-on.
+With 30 samples of `threshold1` at tt and the other benches at three corners, a `signoff run`
+of `lynrow.toml` takes about 170 CPU minutes, of which `column` takes 67 and `thresholds` 44.
+One `column` run is longer than 20 minutes.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met on the way, with cause and fix.
 - `doc/cds_amp.rst`, `doc/strongarm.rst`, `doc/logic.rst`: manual pages of the blocks.
+- `doc/benches.rst`: manual page of the column benches, their reduced forms and the runs that compare them with the whole column.
