@@ -120,8 +120,8 @@ def threshold1_charges():
 
 
 def slice_segments():
-    """Clock edges of the slice: the power-on of a one-row build, a short sleep, then the rows of a
-    burst up to the code of row 31 and one edge beyond."""
+    """Clock edges of the slice: the power-on of a one-row build, a short sleep, then rows 0 to 32
+    of a burst. The run stops just after the code edge of row 31."""
     return [(SLICE_FIRST_EDGE_US * 1e3, timing.power_on(1)),
             (SLICE_RELEASE_US * 1e3, timing.burst(ROWS, stop_row=THRESHOLD1_ROWS))]
 
@@ -181,7 +181,7 @@ def column_wake_schedule():
 
 
 def wake_stimulus(wakes=None):
-    """One pixel, row 0, carries every case; its charge arrives in the middle of the sleep before."""
+    """One pixel, row 0, carries every case. Its charge arrives in the middle of the sleep before it."""
     wakes = wakes or wake_schedule()
     inject = [wake - SLEEP_US / 2 for wake in wakes]
     text = stimulus_text([[charge] for charge in WAKE_CASES], inject, wakes)

@@ -1,7 +1,7 @@
 """Lowest threshold from 32 reads of a rising charge staircase across it.
 
-The slice (benches/threshold1.sp) has no logic, so its reads are taken where the comparator clock
-falls, one cycle edge after the decision. The whole-column form (benches/threshold1_column.sp)
+The slice (benches/threshold1.sp) has no logic, so each read is taken where the comparator clock
+falls, on the clock edge after the decision. The whole-column form (benches/threshold1_column.sp)
 is read where valid rises.
 """
 

@@ -12,7 +12,6 @@ LEAD_CYCLES = 8
 ROW_CYCLES = 16
 OPEN_CYCLE = 6
 HOLD_ROW = 16
-TAIL_CYCLES = 3
 
 # d_cosim output delay and dac_bridge edge of spice/logic.spice
 LOGIC_DELAY_NS = 1.0
