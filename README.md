@@ -19,30 +19,34 @@ through sleep, so the first row after a wake is biased before the bias mirror ha
 
 ## Results
 
-Every figure below is from the schematic (transistor level, kit models, no layout) at the
-typical corner (tt, 1.8 V, 27 C), from one run of the bench named with
-`signoff sim signoff/lynrow.toml BENCH --corner tt`. The corners and the mismatch samples are
-run by `signoff run` in CI, and what they miss is listed in `signoff/pending`.
+The figures below come from single runs of `signoff sim signoff/lynrow.toml BENCH --corner C`
+on the commit that added the labels of the held gates, with the `cds_amp` core drawn and
+extracted (capacitance only, Magic's extraction with its fingers merged) and the other blocks
+as schematics. Rows marked schematic were run before the core was given its layout. What CI
+misses is listed with its figure in `signoff/pending`.
 
-| Row | Limit | Figure at tt | Bench |
-|---|---|---|---|
-| Staircase decoded to its bins (decode_typical) | 0 wrong | 5 of 128 rows wrong (0.75 T1 read as bin 1 four times, 0.75 T2 as bin 2 once) | `column` |
-| Active power per column | 260 uW | 144.4 uW | `column` |
-| Worst threshold error | 15% | 100%: T1 and T2 lie below their staircases (under 538 and 938 e-), T3 at 1,886 e- (-7.5%), T7 at 20,155 e- (+7.5%) | `thresholds` |
-| Lowest threshold, nominal | | 516.5 e- on the slice (target 673), under 269 e- on the whole column (see `doc/benches.rst`) | `threshold1` |
-| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 120.8 e- (mean 501.8 e-, 308 to 777 e-) on the slice, from `signoff sim ... --samples 30` | `threshold1` |
-| Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 34.8 e- (29.2 at ss_cold, 38.1 at ff_hot) | `noise` |
-| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | first row wrong in two of four cases (0.75 T1 read as bin 1, 1.25 T1 as bin 2), printed as 1e5 ns; 375 ns from release to code in every case | `wake` |
-| Sleep current at ff_hot (1.98 V, 85 C), every supply and reference | 2 uA | 1.15 uA from one run at ff_hot (0.0058 uA at tt), logic leakage not included | `wake` |
-| OTA phase margin, worse of both phases | 60 deg | 71.1 deg (74.7 at ss_cold, 66.2 at ff_hot) | `stability` |
-| Gain of the CDS amplifier | 3 | 2.976 | `cds_amp` |
-| Pixel gain over 0 to T2 | | 0.865 | `pixel` |
+| Row | Limit | tt | ss_cold | ff_hot | Bench |
+|---|---|---|---|---|---|
+| Staircase decoded to its bins | 0 wrong | 0 of 64 | 0 of 64 | 3 of 64 (0.75 T1 reads bin 1) | `column` |
+| Active power per column | 260 uW | 156.9 uW | | | `column` |
+| Worst threshold error | 15% | 12.5% (T7 at 16,403 e-) | 12.5% (T6 at 11,576 e-) | 100%: T1 under 0.8 T1, T2 at -17.5% | `thresholds` |
+| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 98.3 e- (542.6 to 985.5 e-) | | | `threshold1` |
+| Read noise, estimate from .noise and sampled kT/C (schematic) | 50 e- (35 e- stretch) | 30.4 e- | 26.1 e- | 33.1 e- | `noise` |
+| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 375 ns, all four cases | 1.25 T1, 0.75 T7 and 1.25 T7 wrong | 0.75 T1 wrong | `wake` |
+| Sleep current, every supply and reference | 2 uA at ff_hot | 0.006 uA | 0.0001 uA | 1.14 uA, logic leakage not included | `wake` |
+| OTA phase margin, worse of both phases | 60 deg | 75.7 deg | 76.3 deg | 71.8 deg | `stability` (`cds_amp.toml`) |
+| CDS output settling at the decision, worst of zero, 1.25 T1, 1.25 T7 (schematic) | 0.5 mV | 5.61 mV | 2.05 mV | 3.29 mV | `settling` |
+| Column step at 1.15 T7 (schematic) | 0.217 V at ss_cold | 0.225 V | 0.188 V | 0.226 V | `pixel` |
+| Gain of the CDS amplifier (schematic) | 3 | 2.980 | 2.937 | 2.981 | `cds_amp` |
+| Pixel gain over 0 to T2 (schematic) | | 0.795 | 0.741 | 0.778 | `pixel` |
 
-The rows of `column`, `thresholds`, `threshold1` and `wake` come from runs of the present
-benches on the column with the row cycle of the sequencer's latest change. The other rows come
-from runs made before that change and have not been run again. The read-noise estimate leaves
-out the latch noise of the comparators. The corner rows missed in CI are listed with their
-figures in `signoff/pending`.
+The column load of `cds_amp` is a 43 kohm resistor, which settles both samples of the CDS far
+better than a weak current source at tt and ff_hot, at the price of headroom at ss_cold
+(`doc/design_notes.rst`). The taps of the ladder are moved by the thresholds read at the three
+corners; T1 is put on its target at tt, because its spread over the corners, mostly the frame
+pedestal at ff_hot and an offset of the drawn core at OUT, exceeds 30%. The read-noise estimate
+leaves out the latch noise of the comparators. The crossings of the specification's ranges are
+recorded in `doc/crossings.rst` (`make crossings`).
 
 ## Use
 
@@ -51,10 +55,10 @@ next section are installed.
 
 | Command | What it does |
 |---|---|
-| `make column` | The main job: builds the logic, runs the whole column at tt through power-on, a frame and two bursts of the charge staircase, and prints each row's charge and bin |
-| `make test` | Builds the logic, runs the pytest suite, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
+| `make column` | The main job: installs the Python packages, builds the logic and the drawn core, runs the whole column at tt through power-on, a frame and a burst of the charge staircase, and prints each row's charge and bin |
+| `make test` | Installs the Python packages, builds everything, runs the pytest suite, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
-`.ci/run` installs the Python packages and runs `make test` on a clean clone.
+`.ci/run` installs the system and Python packages and runs `make test` on a clean clone.
 
 ## Tools
 
@@ -68,12 +72,13 @@ is on the pending list `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `spice/` | One block a file (`pixel`, `cds_amp`, `bias`, `ladder`, `strongarm_n`, `strongarm_p`), the column of 64 rows (`column.spice`, not a sign-off cell) and the co-simulated logic (`logic.spice`) |
+| `spice/` | One block a file (`pixel`, `cds_amp`, `bias`, `ladder`, `strongarm_n`, `strongarm_p`), the column of 64 rows (`column.spice`, not a sign-off cell) and the co-simulated logic (`logic.spice`); the last two are written by `python3 -m lynrow.netlist` |
 | `rtl/` | Sequencer, encoder and row driver in SystemVerilog, with an Icarus testbench in `rtl/test/` |
 | `benches/` | ngspice decks, one a bench, and their includes; `full_form.toml` runs the whole-column forms of `threshold1` and `wake` |
-| `lynrow/` | Measurement code (readout of codes, staircase search, stimulus generator, gm/ID tables, ladder sizing) |
+| `lynrow/` | Measurement code (readout of codes, staircase search, stimulus and netlist generators, settling deck generator, gm/ID tables, ladder sizing, crossings page) |
 | `tests/` | pytest tests, with self-made inputs in `tests/cases/` |
-| `layout/` | The gdstk script of the drawn `cds_amp` core (`make layout`) and the renderer of its picture |
+| `layout/` | The gdstk script of the drawn `cds_amp` core, its extraction with merged fingers for the benches (`make layout`) and the renderer of its picture |
+| `crossings/` | The configuration of the two crossing corners, run outside CI by `make crossings` |
 | `signoff/` | `lynrow.toml` (kind models), `cds_amp.toml` (kind analog, the drawn core), the locked limits and the pending list |
 | `doc/` | Design review, design notes and the manual pages of the blocks |
 
@@ -98,22 +103,25 @@ were taken while other simulations shared the machine, and runs of the `threshol
 | `stability` | .ac and 1.62 us | 25 s |
 | `strongarm` | 14 decisions of each type and two offset searches | 52 s |
 | `cds_amp` | three rows | 86 s |
-| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 32 rows, 15.6 us | 94 s, and 45.2 min for the 30 mismatch samples |
+| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 32 rows, 15.6 us | 94 s on the schematic; 55.8 min for the 30 mismatch samples with the extracted core |
 | `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 102 s (113 s at ff_hot) |
-| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 14.5 min |
-| `column` | power-on, a frame and two bursts, 227 us | 22.2 min |
+| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 14.6 min (extracted core) |
+| `column` | power-on, a frame and a burst, 127 us | 14.8 min (extracted core) |
+| `settling` | eight rows, four of them with 2 us phases, 19 us | 1.6 min (schematic), 2.4 min (extracted core) |
 | `threshold1_column`, full form | power-on, 100 us of sleep and 32 rows, 129.7 us | 11.1 min |
 | `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min |
 
 A burst of 64 rows costs about 20,000 time points of about 20 ms each on the whole column, and
-`thresholds` and `column` run two and three of them, counting the silent burst of the power-on.
-With 30 samples of `threshold1` at tt and the other benches at three corners, a `signoff run`
-of `lynrow.toml` takes about 170 CPU minutes, of which `column` takes 67 and `thresholds` 44.
-One `column` run is longer than 20 minutes.
+`thresholds` and `column` run two of them, counting the silent burst of the power-on. With 30
+samples of `threshold1` at tt and the other benches at three corners, a `signoff run` of
+`lynrow.toml` takes about 165 CPU minutes, of which `threshold1` takes 56, `column` 44 and
+`thresholds` 44, and `signoff/cds_amp.toml` about 6 more. That is over the 150 CPU minutes
+aimed at for the whole of CI; no single run is longer than 20 minutes.
 
 ## Documents
 
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met on the way, with cause and fix.
 - `doc/cds_amp.rst`, `doc/strongarm.rst`, `doc/logic.rst`: manual pages of the blocks.
+- `doc/crossings.rst`: every block bench at the two crossing corners, written by `make crossings`.
 - `doc/benches.rst`: manual page of the column benches, their reduced forms and the runs that compare them with the whole column.
