@@ -46,6 +46,17 @@ ZERO_ERROR_V = {"ss_cold": -1.70e-3, "tt": -0.24e-3, "ff_hot": 0.18e-3}
 PEDESTAL_E = {"ss_cold": 0.9, "tt": 1.3, "ff_hot": 184.0}
 
 
+def balanced(spread, low, high, steps=100):
+    """Where a rising spread of the worst errors crosses zero, by bisection."""
+    for _ in range(steps):
+        middle = 0.5 * (low + high)
+        if spread(middle) > 0:
+            high = middle
+        else:
+            low = middle
+    return 0.5 * (low + high)
+
+
 def threshold_at(step, index, corner):
     """Charge at which OUT crosses a tap a step below VREF, at one corner."""
     volts_per_electron = ELECTRON / NODE_CAP * PIXEL_GAIN[corner][index] * CDS_GAIN
@@ -64,14 +75,7 @@ def centred_step(index, corners=tuple(PIXEL_GAIN)):
         errors = [threshold_at(step, index, corner) / target - 1.0 for corner in corners]
         return max(errors) + min(errors)
 
-    low, high = 1e-6, 2.0
-    for _ in range(100):
-        middle = 0.5 * (low + high)
-        if spread(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return 0.5 * (low + high)
+    return balanced(spread, 1e-6, 2.0)
 
 
 def centred_errors(step, index, corners=tuple(PIXEL_GAIN)):
@@ -106,14 +110,7 @@ def recentred_step(index, step, measured=MEASURED_E, anchor=None):
                   for corner in measured]
         return max(errors) + min(errors)
 
-    low, high = -0.5, 0.5
-    for _ in range(80):
-        middle = 0.5 * (low + high)
-        if spread(middle) > 0:
-            high = middle
-        else:
-            low = middle
-    return step + 0.5 * (low + high)
+    return step + balanced(spread, -0.5, 0.5)
 
 
 def recentred_steps(measured=MEASURED_E):
