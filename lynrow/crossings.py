@@ -10,9 +10,9 @@ import textwrap
 import tomllib
 
 from lynrow.design import VREF
-from lynrow.ladder import centred_step
+from lynrow.ladder import recentred_steps
 
-DESIGN_TAPS = tuple(VREF - centred_step(index) for index in range(7))
+DESIGN_TAPS = tuple(VREF - step for step in recentred_steps())
 REFERENCE_OHM = 10.0
 TAPS = 7
 OFFSET_BUDGET_MV = 2.5
@@ -317,8 +317,9 @@ def render(runs, judgements, corners, commit, modified, command, config):
     lines += paragraph(
         f"The figures were made by ``{command}`` at commit ``{commit}``{state}, which runs "
         f"``signoff sim {config} BENCH --corner CORNER`` once for each testbench ({', '.join(benches)}) "
-        "at each crossing. They are from the schematic (transistor level, kit models, no layout), from one "
-        "run without mismatch.")
+        "at each crossing. They are from the netlists that the configuration simulates (transistor level, "
+        "kit models; the drawn cds_amp core extracted with capacitance only, the other blocks as "
+        "schematics), from one run without mismatch.")
 
     lines += heading("Limits", "-")
     lines += paragraph(
@@ -326,7 +327,7 @@ def render(runs, judgements, corners, commit, modified, command, config):
         "budget of its block in the Blocks table of the Lynrow architecture. A stretch row gates nothing. "
         "The ladder's ``ratio_error_pct`` is computed here from the printed taps (``t1_v`` to ``t7_v``). "
         "It is the worst error of a tap's division ratio against the taps of ``python3 -m lynrow.ladder "
-        f"--centred``, taken from the ladder top, which lies below {VREF:.2f} V by the drop of the "
+        f"--recentred``, taken from the ladder top, which lies below {VREF:.2f} V by the drop of the "
         f"{REFERENCE_OHM:g} ohm reference source (``iref``). The comparator offset comes from a run without "
         "mismatch and is only its systematic part, so it is held to the "
         f"{OFFSET_BUDGET_MV:g} mV of the sigma budget.")

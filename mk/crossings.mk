@@ -28,5 +28,5 @@ $(CROSSINGS_DIR)/%.status:
 		--out $(CROSSINGS_DIR)/runs/$* > $(CROSSINGS_DIR)/$*.sim 2>&1; echo $$? > $@.part
 	@cat $(CROSSINGS_DIR)/$*.sim
 	@log=$(CROSSINGS_DIR)/runs/$*/spec/$(notdir $*)/$(patsubst %/,%,$(dir $*))/run.log; \
-		if [ -f $$log ]; then cp $$log $(CROSSINGS_DIR)/$*.log; fi
+		if [ -f $$log ]; then cat $$log $$(ls $${log%run.log}post.log 2>/dev/null) > $(CROSSINGS_DIR)/$*.log; fi
 	@mv $@.part $@
