@@ -108,8 +108,13 @@ below 669 e- there. The bench then fell back to the coarse value and reported 71
 about 60 e- (8%) lower in a burst than in the first burst after power-on, so a power-on reset
 still differs from a burst reset. The fine rows now span two coarse steps on each side, and a
 threshold that the fine run misses is reported as missing (100% error) rather than taken from
-the coarse run. The fine run then gave T1 at 658 e- and a worst error of 2.2% at tt. The
-difference between the power-on reset and the burst reset is not yet traced.
+the coarse run. The fine run then gave T1 at 658 e- and a worst error of 2.2% at tt.
+
+The power-on now resets the pixels with a whole burst whose codes are dropped, so the first judged
+burst reads pixels reset exactly as in any later burst. The ``column`` and ``thresholds`` benches
+judge that burst after 100 us of sleep. The two forms were not compared again, so whether RST
+falling on the edge where CIN closed took part in the 60 e- is not known. RST now falls half a
+cycle before CIN closes.
 
 Wake bench on an event node
 ---------------------------
@@ -191,3 +196,12 @@ about 2.2 fC on X and moves OUT by -2.2 fC over Cf, -7 mV. The layout of those t
 not yet changed. The taps were instead moved by the thresholds read (``--recentred``): each
 threshold from T2 up is centred over the three corners, and T1 is put on its target at tt,
 because its spread of 300 e- over the corners (45% of T1) leaves no centre within 15%.
+
+First row after a wake at ss_cold
+---------------------------------
+
+The ``wake`` bench at ss_cold (extracted core, taps of the second attempt) read the first row
+after each 100 us sleep as bin 0, 0, 5 and 5 for 0.75 T1, 1.25 T1, 0.75 T7 and 1.25 T7, while the
+``column`` bench at ss_cold decodes the same charges right in rows 1 to 15 of its burst, which
+run on the same held bias. The one-row build reads row 0, at the far end of the column, in every
+case, and its bias is held from the power-on through four sleeps. Not yet traced.
