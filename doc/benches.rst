@@ -119,24 +119,17 @@ Compared with the whole column
    ``benches/threshold1_column.sp`` reads the same staircase on the whole column with the
    64-row logic, in rows 0 to 31 of the first burst after the power-on and 100 us of sleep.
    It runs from ``benches/full_form.toml`` (``signoff sim benches/full_form.toml
-   threshold1_column --corner tt``) and is not part of CI. At tt, on the schematic, the slice
-   gives ``t1_e`` = 516.5 e-, and the whole column reads ``q1`` high in every row, so its T1
-   lies below 269 e-, the foot of the staircase. The whole column's other benches agree with
-   it: ``thresholds`` reads every row of the T1 group high (T1 under 538 e-), and ``column``
-   reads four of its six 0.75 T1 rows as bin 1, with OUT 4.1 mV above the T1 tap at zero
-   charge. The two 0.75 T1 rows that it reads right follow a row of 1.25 T7 or twice T7. The
-   slice therefore does not yet give the T1 of the whole column, and the difference has not
-   been traced.
+   threshold1_column --corner tt``) and is not part of CI. With the resistive column load and
+   the drawn core extracted, at tt and without mismatch, the slice gives ``t1_e`` = 751 e- and
+   the whole column 698.9 e-, so the slice reads T1 52 e- (7.5%) high. The mismatch samples
+   judge the spread of T1 about its mean, which an offset common to every sample leaves alone.
 
-   The following was found with copies of the decks at tt, which are not kept in the
-   repository. The control edges of the co-simulated logic, measured in ngspice, fall within
-   0.01 cycle of those of the sources. The slice gave 542.6 e- with 63 complete idle pixels in
-   place of the select devices, 516.5 e- with two pixels read in turn (250 ns from reset to
-   read), and with 100 us from reset to read it moved OUT of the first read by 1.2 mV. The
-   pixel node moves by the same amount between the two samples in both forms, within 0.4 mV.
-   The difference lies in the column line during auto-zero: at the end of c5 the whole column
-   still rises with a time constant of about 19 ns, against 7 ns in the slice, and it samples
-   about 2 mV further below its final level. Three times that reaches OUT as extra signal.
+   With the earlier current-source load the slice gave 516.5 e- while the whole column read
+   ``q1`` high in every row (T1 under 269 e-). Copies of the decks at tt, not kept in the
+   repository, traced that difference to the column line during auto-zero: at the end of c5
+   the whole column still rose with a time constant of about 19 ns, against 7 ns in the slice,
+   and sampled about 2 mV further below its final level. The resistive load settles both forms
+   far faster, and the difference fell to the 52 e- above. What is left is not traced.
 
 wake
 ----
