@@ -19,23 +19,23 @@ through sleep, so the first row after a wake is biased before the bias mirror ha
 
 ## Results
 
-The figures below come from single runs of `signoff sim signoff/lynrow.toml BENCH --corner C`
-on the commit that added the labels of the held gates, with the `cds_amp` core drawn and
-extracted (capacitance only, Magic's extraction with its fingers merged) and the other blocks
-as schematics. Rows marked schematic were run before the core was given its layout. What CI
-misses is listed with its figure in `signoff/pending`.
+The figures below come from the clean-clone run of `.ci/run` on commit e21f3f5 (`signoff run`
+of both configurations), with the `cds_amp` core drawn and extracted (capacitance only, Magic's
+extraction with its fingers merged) and the other blocks as schematics. Rows marked schematic
+come from single runs of `signoff sim signoff/lynrow.toml BENCH --corner C` before the core was
+given its layout. What CI misses is listed with its figure in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Staircase decoded to its bins | 0 wrong | 0 of 64 | 0 of 64 | 3 of 64 (0.75 T1 reads bin 1) | `column` |
 | Active power per column | 260 uW | 156.9 uW | | | `column` |
-| Worst threshold error | 15% | 12.5% (T7 at 16,403 e-) | 12.5% (T6 at 11,576 e-) | 100%: T1 under 0.8 T1, T2 at -17.5% | `thresholds` |
+| Worst threshold error | 15% | 12.5% (T7 at 16,403 e-) | 17.5% (T2 at 1,376.8 e-) | 100%: T1 under 0.8 T1, T2 at -17.5% | `thresholds` |
 | Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 98.3 e- (542.6 to 985.5 e-) | | | `threshold1` |
-| Read noise, estimate from .noise and sampled kT/C (schematic) | 50 e- (35 e- stretch) | 30.4 e- | 26.1 e- | 33.1 e- | `noise` |
+| Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 28.8 e- | 24.6 e- | 31.8 e- | `noise` |
 | First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 375 ns, all four cases | 1.25 T1, 0.75 T7 and 1.25 T7 wrong | 0.75 T1 wrong | `wake` |
-| Sleep current, every supply and reference | 2 uA at ff_hot | 0.006 uA | 0.0001 uA | 1.14 uA, logic leakage not included | `wake` |
-| OTA phase margin, worse of both phases | 60 deg | 75.7 deg | 76.3 deg | 71.8 deg | `stability` (`cds_amp.toml`) |
-| CDS output settling at the decision, worst of zero, 1.25 T1, 1.25 T7 (schematic) | 0.5 mV | 5.61 mV | 2.05 mV | 3.29 mV | `settling` |
+| Sleep current, every supply and reference | 2 uA at ff_hot | 0.006 uA (single run) | 0.0001 uA (single run) | 1.14 uA, logic leakage not included | `wake` |
+| OTA phase margin, worse of both phases | 60 deg | 75.8 deg | 76.3 deg | 71.9 deg | `stability` |
+| CDS output settling at the decision, worst of zero, 1.25 T1, 1.25 T7 | 0.5 mV | 6.23 mV | 2.99 mV | 4.11 mV | `settling` |
 | Column step at 1.15 T7 (schematic) | 0.217 V at ss_cold | 0.225 V | 0.188 V | 0.226 V | `pixel` |
 | Gain of the CDS amplifier (schematic) | 3 | 2.980 | 2.937 | 2.981 | `cds_amp` |
 | Pixel gain over 0 to T2 (schematic) | | 0.795 | 0.741 | 0.778 | `pixel` |
@@ -114,9 +114,10 @@ were taken while other simulations shared the machine, and runs of the `threshol
 A burst of 64 rows costs about 20,000 time points of about 20 ms each on the whole column, and
 `thresholds` and `column` run two of them, counting the silent burst of the power-on. With 30
 samples of `threshold1` at tt and the other benches at three corners, a `signoff run` of
-`lynrow.toml` takes about 165 CPU minutes, of which `threshold1` takes 56, `column` 44 and
-`thresholds` 44, and `signoff/cds_amp.toml` about 6 more. That is over the 150 CPU minutes
-aimed at for the whole of CI; no single run is longer than 20 minutes.
+`lynrow.toml` takes about 155 CPU minutes, of which `threshold1` takes 56, `column` 44 and
+`thresholds` 44, and `signoff/cds_amp.toml` about 6 more. The clean-clone run of `.ci/run` on
+commit e21f3f5 took 28.5 minutes on 8 cores and 162.9 CPU minutes (`/usr/bin/time`), over the
+150 CPU minutes of the budget; no single run is longer than 20 minutes.
 
 ## Documents
 
