@@ -29,7 +29,7 @@ given its layout. What CI misses is listed with its figure in `signoff/pending`.
 |---|---|---|---|---|---|
 | Staircase decoded to its bins | 0 wrong | 0 of 64 | 0 of 64 | 3 of 64 (0.75 T1 reads bin 1) | `column` |
 | Active power per column | 260 uW | 156.9 uW | | | `column` |
-| Worst threshold error | 15% | 12.5% (T7 at 16,403 e-) | 17.5% (T2 at 1,376.8 e-) | 100%: T1 under 0.8 T1, T2 at -17.5% | `thresholds` |
+| Worst threshold error | 15% | 12.5% (T7 at 16,403 e-) | 17.5% (T2 at 1,376.8 e-); 12.5% in the next CI run | 100%: T1 under 0.8 T1, T2 at -17.5% | `thresholds` |
 | Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 98.3 e- (542.6 to 985.5 e-) | | | `threshold1` |
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 28.8 e- | 24.6 e- | 31.8 e- | `noise` |
 | First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 375 ns, all four cases | 1.25 T1, 0.75 T7 and 1.25 T7 wrong | 0.75 T1 wrong | `wake` |
@@ -116,8 +116,9 @@ A burst of 64 rows costs about 20,000 time points of about 20 ms each on the who
 samples of `threshold1` at tt and the other benches at three corners, a `signoff run` of
 `lynrow.toml` takes about 155 CPU minutes, of which `threshold1` takes 56, `column` 44 and
 `thresholds` 44, and `signoff/cds_amp.toml` about 6 more. The clean-clone run of `.ci/run` on
-commit e21f3f5 took 28.5 minutes on 8 cores and 162.9 CPU minutes (`/usr/bin/time`), over the
-150 CPU minutes of the budget; no single run is longer than 20 minutes.
+commit e21f3f5 took 28.5 minutes on 8 cores and 162.9 CPU minutes (`/usr/bin/time`), and the
+run on commit 1ac1007 28.6 minutes and 151.8 CPU minutes, over the 150 CPU minutes of the
+budget; no single run is longer than 20 minutes.
 
 ## Documents
 
