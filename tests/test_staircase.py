@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 from lynrow import readout, staircase, stimulus, timing
+from tables import write_table
 from lynrow.design import THRESHOLDS_E
 
 
@@ -57,14 +58,6 @@ def test_run_covers_the_last_code():
     assert staircase.STOP_US > last
     assert staircase.WAKE_US - stimulus.POWER_ON_US >= stimulus.SLEEP_US
     assert stimulus.POWER_ON_US < staircase.INJECT_US < staircase.WAKE_US
-
-
-def write_table(path, columns):
-    time = columns[0]
-    data = []
-    for vector in columns[1:]:
-        data += [time, vector]
-    np.savetxt(path, np.column_stack(data))
 
 
 def burst_table(path, crossing_rows, vdd=1.8, wake_us=staircase.WAKE_US, extra_early=False):

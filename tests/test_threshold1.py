@@ -2,17 +2,10 @@ import numpy as np
 import pytest
 
 from lynrow import readout, stimulus, threshold1, timing
+from tables import write_table
 
 VDD = 1.8
 HALF = timing.HALF_NS * 1e-9
-
-
-def write_table(path, columns):
-    time = columns[0]
-    data = []
-    for vector in columns[1:]:
-        data += [time, vector]
-    np.savetxt(path, np.column_stack(data))
 
 
 def slice_table(path, true_t1, reads=threshold1.SLICE_READS):

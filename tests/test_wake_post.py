@@ -2,16 +2,9 @@ import numpy as np
 import pytest
 
 from lynrow import readout, stimulus, wake_post
+from tables import write_table
 
 VDD = 1.8
-
-
-def write_table(path, columns):
-    time = columns[0]
-    data = []
-    for vector in columns[1:]:
-        data += [time, vector]
-    np.savetxt(path, np.column_stack(data))
 
 
 def wake_table(path, wakes_us, codes, delays_ns, burst_us=0.44):
