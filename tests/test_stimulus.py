@@ -105,3 +105,17 @@ def test_whole_column_threshold1_runs_past_its_last_code():
                     + timing.code_edges(stimulus.THRESHOLD1_ROWS)[-1] * timing.CLOCK_NS * 1e-3 + 0.002)
     assert last_code_us < stop_us < last_code_us + 0.5
     assert stimulus.THRESHOLD1_COLUMN_WAKE_US - stimulus.POWER_ON_US >= stimulus.SLEEP_US
+
+
+def test_slice_clock_runs_in_every_row():
+    cycle = timing.CLOCK_NS * 1e-3
+    (row_start, row_end), (burst_start, burst_end) = stimulus.slice_clock_us()
+    first_row = stimulus.SLICE_FIRST_EDGE_US + timing.SETTLE_CYCLES * cycle
+    assert row_start == pytest.approx(first_row - 0.5 * cycle)
+    assert row_end > first_row + (timing.LEAD_CYCLES + timing.ROW_CYCLES) * cycle
+    assert burst_start == pytest.approx(stimulus.SLICE_RELEASE_US - 0.5 * cycle)
+    assert burst_end > stimulus.slice_code_us()[-1]
+    # edges on the chip clock: whole cycles plus its phase
+    for edge_us in (stimulus.SLICE_FIRST_EDGE_US, stimulus.SLICE_RELEASE_US):
+        cycles = (edge_us - stimulus.CLOCK_PHASE_US) / cycle
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
