@@ -34,15 +34,17 @@ SLICE_INJECT_DELAY_NS = 0.5
 SLICE_RISE_NS = 1.0
 SLICE_FLAT_NS = 3.0
 
-# threshold1 on the whole column, for the comparison with the slice: the power-on resets every
-# pixel, and after 100 us of sleep the next burst reads the staircase in rows 0 to 31
-THRESHOLD1_COLUMN_WAKE_US = round(POWER_ON_US + 100.05, 3)
-THRESHOLD1_COLUMN_INJECT_US = POWER_ON_US + 50.0
-
 WAKE_CASES = (0.75 * THRESHOLDS_E[0], 1.25 * THRESHOLDS_E[0], 0.75 * THRESHOLDS_E[-1], 1.25 * THRESHOLDS_E[-1])
 SLEEP_US = 100.0
 SHORT_BURST_US = len(timing.burst(1)) // 2 * CLOCK_NS * 1e-3
 BURST_US = len(timing.burst(ROWS)) // 2 * CLOCK_NS * 1e-3
+
+# threshold1 on the whole column, for the comparison with the slice: a burst after the power-on
+# resets every pixel as a burst row does, and after 100 us of sleep the next burst reads the
+# staircase in rows 0 to 31
+THRESHOLD1_COLUMN_FIRST_WAKE_US = round(POWER_ON_US + 0.3, 3)
+THRESHOLD1_COLUMN_WAKE_US = round(THRESHOLD1_COLUMN_FIRST_WAKE_US + BURST_US + CLOCK_NS * 1e-3 + 100.05, 3)
+THRESHOLD1_COLUMN_INJECT_US = THRESHOLD1_COLUMN_WAKE_US - 50.0
 
 
 def levels():
@@ -183,7 +185,10 @@ def threshold1_stimulus():
 
 
 def threshold1_column_stimulus():
-    return stimulus_text([threshold1_charges()], [THRESHOLD1_COLUMN_INJECT_US], [THRESHOLD1_COLUMN_WAKE_US])
+    staircase = threshold1_charges()
+    return stimulus_text([[0.0] * len(staircase), staircase],
+                         [THRESHOLD1_COLUMN_FIRST_WAKE_US - 0.2, THRESHOLD1_COLUMN_INJECT_US],
+                         [THRESHOLD1_COLUMN_FIRST_WAKE_US, THRESHOLD1_COLUMN_WAKE_US])
 
 
 def wake_schedule(power_on_us=SHORT_POWER_ON_US, burst_us=SHORT_BURST_US):

@@ -104,7 +104,10 @@ def test_whole_column_threshold1_runs_past_its_last_code():
     last_code_us = (stimulus.THRESHOLD1_COLUMN_WAKE_US + timing.CLOCK_NS * 1e-3
                     + timing.code_edges(stimulus.THRESHOLD1_ROWS)[-1] * timing.CLOCK_NS * 1e-3 + 0.002)
     assert last_code_us < stop_us < last_code_us + 0.5
-    assert stimulus.THRESHOLD1_COLUMN_WAKE_US - stimulus.POWER_ON_US >= stimulus.SLEEP_US
+    first_burst_end = stimulus.THRESHOLD1_COLUMN_FIRST_WAKE_US + stimulus.BURST_US + timing.CLOCK_NS * 1e-3
+    assert stimulus.THRESHOLD1_COLUMN_FIRST_WAKE_US > stimulus.POWER_ON_US
+    assert stimulus.THRESHOLD1_COLUMN_WAKE_US - first_burst_end >= stimulus.SLEEP_US
+    assert first_burst_end < stimulus.THRESHOLD1_COLUMN_INJECT_US < stimulus.THRESHOLD1_COLUMN_WAKE_US
 
 
 def test_slice_clock_runs_in_every_row():
