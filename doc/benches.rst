@@ -56,7 +56,7 @@ threshold1
 ----------
 
 ``benches/threshold1.sp`` reads one pixel 32 times with a charge that rises in equal steps
-from 0.4 to 1.6 of T1 (269 to 1,077 e-, 26 e- a step). The figure ``t1_e`` is the geometric
+from 0.05 to 1.6 of T1 (34 to 1,077 e-, 34 e- a step). The figure ``t1_e`` is the geometric
 mean of the last charge that reads ``q1`` low and the first that reads it high. The 30
 mismatch samples of ``threshold1_sigma`` run this bench.
 
@@ -95,9 +95,15 @@ before drops the pixel in the middle of c15, and ends before the next row select
 ``lynrow.threshold1`` takes ``q1`` 1 ns before each fall of the buffered ``CLKC`` and drops the
 first decision, which belongs to the power-on row.
 
-The slice leaves out the following. Each item is expected not to reach the decision of the
-read row for the reason given, but the comparison below shows that the slice still misses a
-part of the whole column's behaviour.
+The deck also runs the chip clock of the column benches (``chip_clock``), gated on for the
+power-on row and for the burst and driving nothing but its breakpoint node. The sources put
+their edges 1 ns after the clock's rising and falling edges, as the logic does. ngspice then
+takes a time step on every clock edge, as in the co-simulated column, and the tail of the
+column line's settling in each sample is followed as closely there. With default tolerances
+and without these steps, the same slice read T1 at 516.5 e- at tt, and the whole column driven
+from the same sources without a clock gave 594.7 e-.
+
+The slice leaves out the following, each for the reason given.
 
 - The followers and reset devices of the idle rows. A deselected pixel reaches the column only
   through its select device, whose source junction, gate overlap and off current are kept.
@@ -110,33 +116,32 @@ part of the whole column's behaviour.
   the row before does in a staircase on the whole column.
 - A frame of integration. The pixel is reset in the row before its read, 250 ns earlier. At
   tt its node drifts by under 2 e- in a whole frame, so the slice runs only at tt, where
-  ``threshold1_sigma`` is judged.
+  ``threshold1_sigma`` is judged. Without the clock steps, 100 us from reset to read moved OUT
+  of the first read by 1.2 mV (about 45 e-).
 - The co-simulated logic, for which the sources stand in at every half cycle.
 - The 64-row power-on. The pixel is reset by the silent row of the one-row build, with the
   same row cycle.
 
 Compared with the whole column
    ``benches/threshold1_column.sp`` reads the same staircase on the whole column with the
-   64-row logic, in rows 0 to 31 of the first burst after the power-on and 100 us of sleep.
-   It runs from ``benches/full_form.toml`` (``signoff sim benches/full_form.toml
-   threshold1_column --corner tt``) and is not part of CI. At tt, on the schematic, the slice
-   gives ``t1_e`` = 516.5 e-, and the whole column reads ``q1`` high in every row, so its T1
-   lies below 269 e-, the foot of the staircase. The whole column's other benches agree with
-   it: ``thresholds`` reads every row of the T1 group high (T1 under 538 e-), and ``column``
-   reads four of its six 0.75 T1 rows as bin 1, with OUT 4.1 mV above the T1 tap at zero
-   charge. The two 0.75 T1 rows that it reads right follow a row of 1.25 T7 or twice T7. The
-   slice therefore does not yet give the T1 of the whole column, and the difference has not
-   been traced.
+   64-row logic. A burst after the power-on resets every pixel in its own row, and rows 0 to
+   31 of the burst a frame later (100 us of sleep) are judged, so that each pixel is read a
+   burst after its reset as in use. It runs from ``benches/full_form.toml`` (``signoff sim
+   benches/full_form.toml threshold1_column --corner tt``) and is not part of CI. At tt, on
+   the schematic, the slice gives ``t1_e`` = 285.5 e- and the whole column 319.2 e-, one step
+   of the staircase apart. Read in the first burst after the power-on and 100 us of sleep,
+   with the pixels last reset by the silent burst of the power-on, the whole column gave
+   352.9 e-, one step more. That burst is judged by ``thresholds`` and ``column``.
 
-   The following was found with copies of the decks at tt, which are not kept in the
-   repository. The control edges of the co-simulated logic, measured in ngspice, fall within
-   0.01 cycle of those of the sources. The slice gave 542.6 e- with 63 complete idle pixels in
-   place of the select devices, 516.5 e- with two pixels read in turn (250 ns from reset to
-   read), and with 100 us from reset to read it moved OUT of the first read by 1.2 mV. The
-   pixel node moves by the same amount between the two samples in both forms, within 0.4 mV.
-   The difference lies in the column line during auto-zero: at the end of c5 the whole column
-   still rises with a time constant of about 19 ns, against 7 ns in the slice, and it samples
-   about 2 mV further below its final level. Three times that reaches OUT as extra signal.
+   The time steps move the figure more than any part that the slice leaves out. These runs
+   were made at tt with copies of the decks, which are not kept in the repository, and with
+   the staircase then in use (0.4 to 1.6 of T1). Without the clock steps the slice gave
+   516.5 e-, 542.6 e- with 63 complete idle pixels in place of the select devices, and
+   516.5 e- with two pixels read in turn (250 ns from reset to read). With ``reltol`` 1e-4 and
+   ``trtol`` 1 it read 334 e- without the clock steps, and every row high with them (under
+   269 e-). The figure is therefore not yet free of the time steps at the default tolerances.
+   The control edges of the co-simulated logic, measured in ngspice, fall within 0.01 cycle of
+   those of the sources.
 
 wake
 ----

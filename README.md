@@ -29,7 +29,7 @@ run by `signoff run` in CI, and what they miss is listed in `signoff/pending`.
 | Staircase decoded to its bins (decode_typical) | 0 wrong | 5 of 128 rows wrong (0.75 T1 read as bin 1 four times, 0.75 T2 as bin 2 once) | `column` |
 | Active power per column | 260 uW | 144.4 uW | `column` |
 | Worst threshold error | 15% | 100%: T1 and T2 lie below their staircases (under 538 and 938 e-), T3 at 1,886 e- (-7.5%), T7 at 20,155 e- (+7.5%) | `thresholds` |
-| Lowest threshold, nominal | | 516.5 e- on the slice (target 673), under 269 e- on the whole column (see `doc/benches.rst`) | `threshold1` |
+| Lowest threshold, nominal | | 285.5 e- on the slice (target 673); the whole column gave 319.2 e- in a burst a frame after a burst and 352.9 e- in the first burst after power-on (`doc/benches.rst`) | `threshold1` |
 | Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 120.8 e- (mean 501.8 e-, 308 to 777 e-) on the slice, from `signoff sim ... --samples 30` | `threshold1` |
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 34.8 e- (29.2 at ss_cold, 38.1 at ff_hot) | `noise` |
 | First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | first row wrong in two of four cases (0.75 T1 read as bin 1, 1.25 T1 as bin 2), printed as 1e5 ns; 375 ns from release to code in every case | `wake` |
@@ -101,7 +101,7 @@ were taken while other simulations shared the machine, and runs of the `threshol
 | `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 102 s (113 s at ff_hot) |
 | `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 14.5 min |
 | `column` | power-on, a frame and two bursts, 227 us | 22.2 min |
-| `threshold1_column`, full form | power-on, 100 us of sleep and 32 rows, 129.7 us | 11.1 min |
+| `threshold1_column`, full form | power-on, a burst, 100 us of sleep and 32 rows, 146.2 us | 17.5 min |
 | `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min |
 
 A burst of 64 rows costs about 20,000 time points of about 20 ms each on the whole column, and
