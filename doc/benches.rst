@@ -98,10 +98,9 @@ first decision, which belongs to the power-on row.
 The deck also runs the chip clock of the column benches (``chip_clock``), gated on for the
 power-on row and for the burst and driving nothing but its breakpoint node. The sources put
 their edges 1 ns after the clock's rising and falling edges, as the logic does. ngspice then
-takes a time step on every clock edge, as in the co-simulated column, and the tail of the
-column line's settling in each sample is followed as closely there. With default tolerances
-and without these steps, the same slice read T1 at 516.5 e- at tt, and the whole column driven
-from the same sources without a clock gave 594.7 e-.
+takes a time step on every clock edge, as in the co-simulated column, so that the slice
+follows the settling of the column line with the same time steps. The clock must stay: without
+it the figure moves by more than 200 e- (see below).
 
 The slice leaves out the following, each for the reason given.
 
@@ -137,7 +136,8 @@ Compared with the whole column
    were made at tt with copies of the decks, which are not kept in the repository, and with
    the staircase then in use (0.4 to 1.6 of T1). Without the clock steps the slice gave
    516.5 e-, 542.6 e- with 63 complete idle pixels in place of the select devices, and
-   516.5 e- with two pixels read in turn (250 ns from reset to read). With ``reltol`` 1e-4 and
+   516.5 e- with two pixels read in turn (250 ns from reset to read). The whole column driven
+   from the same sources, without the logic and its clock, gave 594.7 e-. With ``reltol`` 1e-4 and
    ``trtol`` 1 it read 334 e- without the clock steps, and every row high with them (under
    269 e-). The figure is therefore not yet free of the time steps at the default tolerances.
    The control edges of the co-simulated logic, measured in ngspice, fall within 0.01 cycle of
