@@ -137,11 +137,18 @@ Compared with the whole column
    the staircase then in use (0.4 to 1.6 of T1). Without the clock steps the slice gave
    516.5 e-, 542.6 e- with 63 complete idle pixels in place of the select devices, and
    516.5 e- with two pixels read in turn (250 ns from reset to read). The whole column driven
-   from the same sources, without the logic and its clock, gave 594.7 e-. With ``reltol`` 1e-4 and
-   ``trtol`` 1 it read 334 e- without the clock steps, and every row high with them (under
-   269 e-). The figure is therefore not yet free of the time steps at the default tolerances.
-   The control edges of the co-simulated logic, measured in ngspice, fall within 0.01 cycle of
-   those of the sources.
+   from the same sources, without the logic and its clock, gave 594.7 e-. Without the clock
+   steps the figure also depended on the tolerances: the slice read 334 e- with ``reltol``
+   1e-4 and ``trtol`` 1. With the clock steps the slice and the whole column read every row of
+   that staircase high, at the default tolerances and at the tight ones alike. The control
+   edges of the co-simulated logic, measured in ngspice, fall within 0.01 cycle of those of the
+   sources.
+
+   Both forms read T1 lower in the first rows of a burst. The staircase then in use started
+   at 269 e- and read high from its first row, while the present one crosses T1 in rows 7 to
+   10. In the whole column at zero charge, OUT stood 4.4 mV above the T1 tap in row 0, 8.2 mV
+   in row 1 and 14 mV in row 63 of a burst that followed the power-on by 0.3 us. The figure
+   of ``threshold1`` therefore holds for the rows in which its staircase crosses T1.
 
 wake
 ----
