@@ -147,7 +147,7 @@ Compared with the whole column
    Both forms read T1 lower in the first rows of a burst. The staircase then in use started
    at 269 e- and read high from its first row, while the present one crosses T1 in rows 7 to
    10. In the whole column at zero charge, OUT stood 4.4 mV above the T1 tap in row 0, 8.2 mV
-   in row 1 and 14 mV in row 63 of a burst that followed the power-on by 0.3 us. The figure
+   in row 1 and 14 mV in row 63 of a burst that followed the power-on by 1.1 us. The figure
    of ``threshold1`` therefore holds for the rows in which its staircase crosses T1.
 
 wake
