@@ -30,7 +30,7 @@ run by `signoff run` in CI, and what they miss is listed in `signoff/pending`.
 | Active power per column | 260 uW | 144.4 uW | `column` |
 | Worst threshold error | 15% | 100%: T1 and T2 lie below their staircases (under 538 and 938 e-), T3 at 1,886 e- (-7.5%), T7 at 20,155 e- (+7.5%) | `thresholds` |
 | Lowest threshold, nominal | | 285.5 e- on the slice (target 673); the whole column gave 319.2 e- in a burst a frame after a burst and 352.9 e- in the first burst after power-on (`doc/benches.rst`) | `threshold1` |
-| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 120.8 e- (mean 501.8 e-, 308 to 777 e-) on the slice, from `signoff sim ... --samples 30` | `threshold1` |
+| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 104.9 e- (mean 261.8 e-, 82 to 488 e-) on the slice, from `signoff sim ... --samples 30` | `threshold1` |
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 34.8 e- (29.2 at ss_cold, 38.1 at ff_hot) | `noise` |
 | First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | first row wrong in two of four cases (0.75 T1 read as bin 1, 1.25 T1 as bin 2), printed as 1e5 ns; 375 ns from release to code in every case | `wake` |
 | Sleep current at ff_hot (1.98 V, 85 C), every supply and reference | 2 uA | 1.15 uA from one run at ff_hot (0.0058 uA at tt), logic leakage not included | `wake` |
@@ -84,8 +84,8 @@ generators are committed with their outputs, and tests check that they agree.
 ## CPU time
 
 One run of each bench at tt, on one core of this machine, with its simulated span. The times
-were taken while other simulations shared the machine, and runs of the `threshold1` slice took
-76 to 94 s, so each figure is good to about 10%. The two full forms run from
+were taken while other simulations shared the machine (load average 7 to 11 on its 8 cores),
+which moved the CPU time of one deck by up to 20% from run to run. The two full forms run from
 `benches/full_form.toml` and are not part of CI (`doc/benches.rst`).
 
 | Bench | Simulated | CPU time |
@@ -97,7 +97,7 @@ were taken while other simulations shared the machine, and runs of the `threshol
 | `stability` | .ac, three loops | 12 s |
 | `strongarm` | 14 decisions of each type and two offset searches | 52 s |
 | `cds_amp` | three rows | 86 s |
-| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 32 rows, 15.6 us | 94 s, and 45.2 min for the 30 mismatch samples |
+| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 32 rows, 15.6 us | 108 s, and 48.8 min for the 30 mismatch samples (98 s each) |
 | `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 102 s (113 s at ff_hot) |
 | `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 14.5 min |
 | `column` | power-on, a frame and two bursts, 227 us | 22.2 min |
@@ -107,7 +107,8 @@ were taken while other simulations shared the machine, and runs of the `threshol
 A burst of 64 rows costs about 20,000 time points of about 20 ms each on the whole column, and
 `thresholds` and `column` run two and three of them, counting the silent burst of the power-on.
 With 30 samples of `threshold1` at tt and the other benches at three corners, a `signoff run`
-of `lynrow.toml` takes about 170 CPU minutes, of which `column` takes 67 and `thresholds` 44.
+of `lynrow.toml` takes about 172 CPU minutes, of which `column` takes 67, `threshold1` 49 and
+`thresholds` 44.
 One `column` run is longer than 20 minutes.
 
 ## Documents
