@@ -108,8 +108,7 @@ A burst of 64 rows costs about 20,000 time points of about 20 ms each on the who
 `thresholds` and `column` run two and three of them, counting the silent burst of the power-on.
 With 30 samples of `threshold1` at tt and the other benches at three corners, a `signoff run`
 of `lynrow.toml` takes about 172 CPU minutes, of which `column` takes 67, `threshold1` 49 and
-`thresholds` 44.
-One `column` run is longer than 20 minutes.
+`thresholds` 44. One `column` run is longer than 20 minutes.
 
 ## Documents
 
