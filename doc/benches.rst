@@ -56,7 +56,7 @@ threshold1
 ----------
 
 ``benches/threshold1.sp`` reads one pixel 32 times with a charge that rises in equal steps
-from 0.4 to 1.6 of T1 (269 to 1,077 e-, 26 e- a step). The figure ``t1_e`` is the geometric
+from 0.05 to 1.6 of T1 (34 to 1,077 e-, 34 e- a step). The figure ``t1_e`` is the geometric
 mean of the last charge that reads ``q1`` low and the first that reads it high. The 30
 mismatch samples of ``threshold1_sigma`` run this bench.
 
@@ -95,9 +95,14 @@ before drops the pixel in the middle of c15, and ends before the next row select
 ``lynrow.threshold1`` takes ``q1`` 1 ns before each fall of the buffered ``CLKC`` and drops the
 first decision, which belongs to the power-on row.
 
-The slice leaves out the following. Each item is expected not to reach the decision of the
-read row for the reason given, but the comparison below shows that the slice still misses a
-part of the whole column's behaviour.
+The deck also runs the chip clock of the column benches (``chip_clock``), gated on for the
+power-on row and for the burst and driving nothing but its breakpoint node. The sources put
+their edges 1 ns after the clock's rising and falling edges, as the logic does. ngspice then
+takes a time step on every clock edge, as in the co-simulated column, so that the slice
+follows the settling of the column line with the same time steps. The clock must stay: without
+it the figure moves by more than 200 e- (see below).
+
+The slice leaves out the following, each for the reason given.
 
 - The followers and reset devices of the idle rows. A deselected pixel reaches the column only
   through its select device, whose source junction, gate overlap and off current are kept.
@@ -110,26 +115,36 @@ part of the whole column's behaviour.
   the row before does in a staircase on the whole column.
 - A frame of integration. The pixel is reset in the row before its read, 250 ns earlier. At
   tt its node drifts by under 2 e- in a whole frame, so the slice runs only at tt, where
-  ``threshold1_sigma`` is judged.
+  ``threshold1_sigma`` is judged. Without the clock steps, 100 us from reset to read moved OUT
+  of the first read by 1.2 mV (about 45 e-).
 - The co-simulated logic, for which the sources stand in at every half cycle.
 - The 64-row power-on. The pixel is reset by the silent row of the one-row build, with the
   same row cycle.
 
 Compared with the whole column
    ``benches/threshold1_column.sp`` reads the same staircase on the whole column with the
-   64-row logic, in rows 0 to 31 of the first burst after the power-on and 100 us of sleep.
-   It runs from ``benches/full_form.toml`` (``signoff sim benches/full_form.toml
-   threshold1_column --corner tt``) and is not part of CI. With the resistive column load and
-   the drawn core extracted, at tt and without mismatch, the slice gives ``t1_e`` = 751 e- and
-   the whole column 698.9 e-, so the slice reads T1 52 e- (7.5%) high. The mismatch samples
-   judge the spread of T1 about its mean, which an offset common to every sample leaves alone.
+   64-row logic. A burst after the power-on resets every pixel in its own row, and rows 0 to
+   31 of the burst a frame later (100 us of sleep) are judged, so that each pixel is read a
+   burst after its reset as in use. It runs from ``benches/full_form.toml`` (``signoff sim
+   benches/full_form.toml threshold1_column --corner tt``) and is not part of CI.
+   FULL_FORM_FIGURES
 
-   With the earlier current-source load the slice gave 516.5 e- while the whole column read
-   ``q1`` high in every row (T1 under 269 e-). Copies of the decks at tt, not kept in the
-   repository, traced that difference to the column line during auto-zero: at the end of c5
-   the whole column still rose with a time constant of about 19 ns, against 7 ns in the slice,
-   and sampled about 2 mV further below its final level. The resistive load settles both forms
-   far faster, and the difference fell to the 52 e- above. What is left is not traced.
+   The time steps moved the figure more than any part that the slice leaves out. These runs
+   were made at tt on the schematic with the earlier current-source column load, with copies
+   of the decks that are not kept in the repository, and with the staircase then in use (0.4
+   to 1.6 of T1). Without the clock steps the slice gave 516.5 e-, 542.6 e- with 63 complete
+   idle pixels in place of the select devices, and 516.5 e- with two pixels read in turn
+   (250 ns from reset to read). The whole column driven from the same sources, without the
+   logic and its clock, gave 594.7 e-, while the co-simulated column read every row high (T1
+   under 269 e-). Copies of the decks traced that difference to the column line during
+   auto-zero: at the end of c5 the whole column still rose with a time constant of about 19 ns,
+   against 7 ns in the slice, and sampled about 2 mV further below its final level. Without
+   the clock steps the figure also depended on the tolerances: the slice read 334 e- with
+   ``reltol`` 1e-4 and ``trtol`` 1. With the clock steps the slice and the whole column read
+   every row of that staircase high, at the default tolerances and at the tight ones alike,
+   and on the staircase from 0.05 T1 they gave 285.5 e- and 319.2 e-, one step apart. The
+   control edges of the co-simulated logic, measured in ngspice, fall within 0.01 cycle of
+   those of the sources. The resistive load has since settled the column line far faster.
 
 wake
 ----

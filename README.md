@@ -90,8 +90,8 @@ generators are committed with their outputs, and tests check that they agree.
 ## CPU time
 
 One run of each bench at tt, on one core of this machine, with its simulated span. The times
-were taken while other simulations shared the machine, and runs of the `threshold1` slice took
-76 to 94 s, so each figure is good to about 10%. The two full forms run from
+were taken while other simulations shared the machine (load average 7 to 11 on its 8 cores),
+which moved the CPU time of one deck by up to 20% from run to run. The two full forms run from
 `benches/full_form.toml` and are not part of CI (`doc/benches.rst`).
 
 | Bench | Simulated | CPU time |
