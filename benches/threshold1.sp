@@ -1,4 +1,4 @@
-lynrow lowest threshold, one pixel of the column read 32 times
+lynrow lowest threshold, one pixel of the column read 22 times
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/include/column_slice.spice
 .include $ROOT/benches/include/chip_clock.spice

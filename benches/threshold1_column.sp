@@ -7,7 +7,7 @@ lynrow lowest threshold on the whole column, rows 0 to 31 of a burst a frame aft
 set num_threads=1
 set xtrtol=7
 save v(valid) v(q1)
-tran 1n 146.2u 0 1u
+tran 1n 143.7u 0 1u
 wrdata codes.txt v(valid) v(q1)
 .endc
 .end

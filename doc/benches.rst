@@ -20,7 +20,7 @@ multiply it: ``threshold1`` runs a slice of the column with its controls from so
    * - ``threshold1``
      - one pixel, the column wire and the select devices of 63 idle rows
      - sources at the sequencer's timing
-     - power-on of a one-row build, 1.9 us of sleep, 32 rows of a burst
+     - power-on of a one-row build, 1.9 us of sleep, 22 rows of a burst
      - ``t1_e``
    * - ``wake``
      - 64 rows
@@ -55,8 +55,8 @@ edges and are far shorter.
 threshold1
 ----------
 
-``benches/threshold1.sp`` reads one pixel 32 times with a charge that rises in equal steps
-from 0.05 to 1.6 of T1 (34 to 1,077 e-, 34 e- a step). The figure ``t1_e`` is the geometric
+``benches/threshold1.sp`` reads one pixel 22 times with a charge that rises in equal steps
+from 0.6 to 1.6 of T1 (403.8 to 1,076.8 e-, 32 e- a step). The figure ``t1_e`` is the geometric
 mean of the last charge that reads ``q1`` low and the first that reads it high. The 30
 mismatch samples of ``threshold1_sigma`` run this bench.
 
@@ -88,7 +88,7 @@ power-on and bursts of the one-row and the 64-row builds, and compares every out
 half cycle with the Python levels.
 
 The slice runs the power-on of the one-row build, whose silent row resets the pixel, sleeps
-1.9 us, and runs the lead-in and rows 0 to 31 of a 64-row burst. ``hold`` closes at row 16 as
+1.9 us, and runs the lead-in and rows 0 to 21 of a 64-row burst. ``hold`` closes at row 16 as
 in a burst from sleep. The pixel is selected in every row. The charge of the first read
 arrives in the sleep. Every later one arrives as a 5 ns pulse that starts 1.5 ns after the row
 before drops the pixel in the middle of c15, and ends before the next row selects it.
@@ -124,10 +124,14 @@ The slice leaves out the following, each for the reason given.
 Compared with the whole column
    ``benches/threshold1_column.sp`` reads the same staircase on the whole column with the
    64-row logic. A burst after the power-on resets every pixel in its own row, and rows 0 to
-   31 of the burst a frame later (100 us of sleep) are judged, so that each pixel is read a
+   21 of the burst a frame later (100 us of sleep) are judged, so that each pixel is read a
    burst after its reset as in use. It runs from ``benches/full_form.toml`` (``signoff sim
    benches/full_form.toml threshold1_column --corner tt``) and is not part of CI.
-   FULL_FORM_FIGURES
+   At tt, on the extracted core before the gate lines of the auto-zero switch were balanced
+   and with the staircase then in use (0.05 to 1.6 of T1, 32 rows), the whole column read
+   692.8 e- and the 30 mismatch samples of the slice had a mean of 699.7 e-. The nominal slice
+   was not run on that core. The staircase was then cut to 22 rows from 0.6 T1 to save CPU time,
+   since the 30 samples lay between 487.6 and 891.6 e-.
 
    The time steps moved the figure more than any part that the slice leaves out. These runs
    were made at tt on the schematic with the earlier current-source column load, with copies
@@ -171,6 +175,11 @@ The one-row burst leaves out the following.
   droop than at its read.
 - The reset of rows 1 to 63. Their pixels stay where the operating point leaves them and are
   never selected. Their select devices are off either way.
+- Most of the power-on refresh. The one-row build closes ``hold`` for the settle cycles, the
+  lead-in and one row (4.4 us after reset), the 64-row build for 20 us. The held gates must
+  therefore settle within 4.4 us at every corner for this bench to hold. At ss_cold ``cn``, the
+  slowest, settles 3.8 us after the release of reset, 0.6 us before ``hold`` opens (a copy of
+  the deck that wrote the held gates, ``doc/design_notes.rst``).
 
 Compared with whole bursts
    ``benches/wake_column.sp`` runs the same four cases with the 64-row logic. Case 1 follows

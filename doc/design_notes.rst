@@ -203,5 +203,19 @@ First row after a wake at ss_cold
 The ``wake`` bench at ss_cold (extracted core, taps of the second attempt) read the first row
 after each 100 us sleep as bin 0, 0, 5 and 5 for 0.75 T1, 1.25 T1, 0.75 T7 and 1.25 T7, while the
 ``column`` bench at ss_cold decodes the same charges right in rows 1 to 15 of its burst, which
-run on the same held bias. The one-row build reads row 0, at the far end of the column, in every
-case, and its bias is held from the power-on through four sleeps. Not yet traced.
+run on the same held bias.
+
+A copy of the wake deck at ss_cold that also wrote the held gates showed the cause. ``cn``, the
+held gate of the n cascodes, was still charging when ``hold`` opened at the end of the power-on:
+0.30 V 2.8 us after reset was released and 0.75 V at 4.4 us, against 0.98 V on ``VCN``. Its switch, a pfet_01v8_lvt of
+w 0.42 and l 1, passes a level near 1 V with its gate at ground, which leaves it near threshold
+at ss_cold, and the mirror's ``VCN`` itself only reaches its level about 3 us after reset. The
+one-row build closes ``hold`` for the 256 settle cycles, the lead-in and one row, 4.4 us, while a
+64-row power-on keeps it closed for 20 us, so only the short build sampled ``cn`` early. The
+starved cascodes then cut the output swing, and both T7 cases read bin 5.
+
+The switch is now w 0.84 and l 0.5, the same channel area and so about the same charge at the
+opening, with four times the w/l. In the same copy of the deck ``cn`` then reached 0.85 V 2.8 us
+after reset and its final 0.976 V by 3.8 us, and the T7 cases read bins 6 and 7. 1.25 T1 still read bin 0,
+because T1 lay above 1.25 T1 at ss_cold with the taps of the second attempt. The one-row build
+still refreshes the held bias only at power-on, which ``doc/benches.rst`` describes.

@@ -55,7 +55,7 @@ PLAN = {
 ROWS = [
     ("hold_n", "n", ["xhbn@1.0", "xhbnd", "xhbp", "xhcpn", "xhldn@12.6", "xhlddn@16.0", "xpdbn@19.4",
                      "xazbn@22.8", "xazdn@26.2", "xcinbn@29.6", "xcindn@33.0"]),
-    ("hold_p", "p", ["xhcn@1.0", "xhcnd", "xhcpp", "xhldp", "xhlddp", "xpdbp", "xazbp", "xazdp",
+    ("hold_p", "p", ["xhcn@1.0", "xhcnd@4.56", "xhcpp", "xhldp", "xhlddp", "xpdbp", "xazbp", "xazdp",
                      "xcinbp", "xcindp"]),
     ("tail", "n", ["xtail.0@3.6", "xtail.1", "xtail.2"]),
     ("sink", "n", ["xtsw@1.0", "xtail.3@3.6", "xssw@23.4", "xclamp", "xcin"]),
@@ -574,11 +574,13 @@ def main():
     J("pdb", 21.8, [2.0, 21.2])
     T("AZ", 23.1, [("xazbn", "g"), ("xazbp", "g")])
     T("azb", 24.6, [("xazbn", "d"), ("xazbp", "d"), ("xazdn", "g"), ("xazdp", "g")], ys=[7.9])
-    T("azb", 35.9, [("xaz", "g")], ys=[7.9])
-    J("azb", 7.9, [24.6, 35.9])
+    # X runs between the gate lines of the AZ switch and its dummy, which swing in opposite
+    # directions when AZ opens, so their couplings to X (about 1.05 fF each) cancel.
+    T("azb", 35.5, [("xaz", "g")], ys=[7.9])
+    J("azb", 7.9, [24.6, 35.5])
     T("azd", 28.0, [("xazdn", "d"), ("xazdp", "d")], ys=[8.6])
-    T("azd", 39.6, [("xazd", "g")], ys=[8.6])
-    J("azd", 8.6, [28.0, 39.6])
+    T("azd", 38.7, [("xazd", "g")], ys=[8.6])
+    J("azd", 8.6, [28.0, 38.7])
     T("CIN", 29.9, [("xcinbn", "g"), ("xcinbp", "g")])
     T("cinb", 31.4, [("xcinbn", "d"), ("xcinbp", "d"), ("xcindn", "g"), ("xcindp", "g")])
     T("cind", 34.8, [("xcindn", "d"), ("xcindp", "d"), ("xcin", "g")])
@@ -604,8 +606,8 @@ def main():
     T("x", 8.0, [("xin1.0", "g")], ys=[32.6])
     T("x", x_main, [], ys=[32.6, 44.5, array_y - 2.4])
     J("x", 32.6, [8.0, x_main])
-    T("x", 36.7, [("xin1.1", "g"), ("xaz", "s"), ("xazd", "s"), ("xazd", "d")], ys=[44.5])
-    J("x", 44.5, [x_main, 36.7])
+    T("x", 37.6, [("xin1.1", "g"), ("xaz", "s"), ("xazd", "s"), ("xazd", "d")], ys=[44.5])
+    J("x", 44.5, [x_main, 37.6])
     T("ba", 12.0, [("xma", "d"), ("xna", "s")])
     T("bb", 23.0, [("xnb", "s"), ("xmb", "d")])
     T("md", 14.4, [("xna", "d"), ("xma", "g"), ("xmb", "g")])

@@ -91,6 +91,25 @@ MEASURED_E = {
     "ff_hot": (292, 880, 1682.2, 3107.6, 5720, 9959.5, 17341),
 }
 
+# thresholds read with the taps of first_recentred_steps, after the gate lines of the auto-zero
+# switch and its dummy were balanced in the layout (thresholds bench, extracted core); T1 and T2
+# at ss_cold and tt and T3 at ss_cold lay above the fine staircase and are estimated from the
+# readings before that layout change, moved by the change of OUT at zero charge (6.6 mV at tt)
+MEASURED_SECOND_E = {
+    "ss_cold": (959, 1576, 2460, 4173.8, 6957.5, 11576, 21093),
+    "tt": (883, 1420, 2294.4, 3818.4, 6338.8, 10498, 16403),
+    "ff_hot": (689.6, 1200.9, 2090.4, 3640.7, 6029.4, 9959.5, 16403),
+}
+
+# T1 read with the taps of second_recentred_steps: thresholds bench at ss_cold (between 1.15 and
+# 1.2 of T1) and tt, and at ff_hot between 0.75 T1, which the column decodes as bin 0, and 0.8 T1,
+# which the fine staircase reads high; the other thresholds lay within 15% and are kept
+MEASURED_THIRD_E = {
+    "ss_cold": (790.6, None, None, None, None, None, None),
+    "tt": (756.9, None, None, None, None, None, None),
+    "ff_hot": (521.2, None, None, None, None, None, None),
+}
+
 
 def volts_per_electron(index, corner):
     return ELECTRON / NODE_CAP * PIXEL_GAIN[corner][index] * CDS_GAIN
@@ -113,11 +132,23 @@ def recentred_step(index, step, measured=MEASURED_E, anchor=None):
     return step + balanced(spread, -0.5, 0.5)
 
 
-def recentred_steps(measured=MEASURED_E):
-    """T1 is put on target at tt, where the dark pedestal at ff_hot leaves no centre within 15%."""
+def first_recentred_steps(measured=MEASURED_E):
+    """T1 was put on target at tt, the others centred."""
     steps = [centred_step(index) for index in range(len(THRESHOLDS_E))]
     return [recentred_step(index, step, measured, anchor="tt" if index == 0 else None)
             for index, step in enumerate(steps)]
+
+
+def second_recentred_steps(measured=MEASURED_SECOND_E):
+    """Every threshold centred between the corners on the thresholds read with the first recentring."""
+    return [recentred_step(index, step, measured) for index, step in enumerate(first_recentred_steps())]
+
+
+def recentred_steps(measured=MEASURED_THIRD_E):
+    """T1 centred once more on its readings with the second recentring, the other taps kept."""
+    steps = second_recentred_steps()
+    return [recentred_step(index, step, measured) if all(measured[corner][index] for corner in measured)
+            else step for index, step in enumerate(steps)]
 
 
 def segments_for_steps(steps, current, footer_ohm=0.0, vref=VREF):

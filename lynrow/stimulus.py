@@ -22,7 +22,7 @@ STOP_US = 127.0
 POWER_ON_US = RSTN_US + (len(timing.power_on(ROWS)) // 2 + 1) * CLOCK_NS * 1e-3
 SHORT_POWER_ON_US = RSTN_US + (len(timing.power_on(1)) // 2 + 1) * CLOCK_NS * 1e-3
 
-THRESHOLD1_ROWS = 32
+THRESHOLD1_ROWS = 22
 
 # threshold1 slice: the controls come from sources whose edges fall on the rising edges of the
 # chip clock (k * 15.625 ns + 20 ps), as in the co-simulated column
@@ -117,21 +117,21 @@ def column_stimulus():
 
 
 def threshold1_charges():
-    """A linear staircase across the lowest threshold, 0.05 to 1.6 of it."""
-    low, high = 0.05 * THRESHOLDS_E[0], 1.6 * THRESHOLDS_E[0]
+    """A linear staircase across the lowest threshold, 0.6 to 1.6 of it."""
+    low, high = 0.6 * THRESHOLDS_E[0], 1.6 * THRESHOLDS_E[0]
     step = (high - low) / (THRESHOLD1_ROWS - 1)
     return [low + step * row for row in range(THRESHOLD1_ROWS)]
 
 
 def slice_segments():
-    """Clock edges of the slice: the power-on of a one-row build, a short sleep, then rows 0 to 32
-    of a burst. The run stops just after the code edge of row 31."""
+    """Clock edges of the slice: the power-on of a one-row build, a short sleep, then the rows
+    of a burst. The run stops just after the code edge of the last row read."""
     return [(SLICE_FIRST_EDGE_US * 1e3, timing.power_on(1)),
             (SLICE_RELEASE_US * 1e3, timing.burst(ROWS, stop_row=THRESHOLD1_ROWS))]
 
 
 def slice_code_us():
-    """Edges at which the logic would register the code of each of the 32 reads."""
+    """Edges at which the logic would register the code of each read."""
     return [SLICE_RELEASE_US + edge * CLOCK_NS * 1e-3 for edge in timing.code_edges(THRESHOLD1_ROWS)]
 
 
@@ -162,7 +162,7 @@ def slice_clock_us():
 
 def threshold1_stimulus():
     """Controls of the slice at the logic's timing, into the column buffers through 1 kohm and into
-    the row lines directly, the gate of the chip clock, and the charge of the 32 reads."""
+    the row lines directly, the gate of the chip clock, and the charge of the reads."""
     names = list(SLICE_CONTROLS) + [name for name, _ in SLICE_LINES]
     waves = timing.waveforms(slice_segments(), names)
     stop_us = slice_code_us()[-1] + 0.02

@@ -1,4 +1,4 @@
-"""Lowest threshold from 32 reads of a rising charge staircase across it.
+"""Lowest threshold from the reads of a rising charge staircase across it.
 
 The slice (benches/threshold1.sp) has no logic, so each read is taken where the comparator clock
 falls, on the clock edge after the decision. The whole-column form (benches/threshold1_column.sp)
@@ -13,7 +13,7 @@ SLICE_READS = 1 + stimulus.THRESHOLD1_ROWS
 
 
 def slice_decisions(path, vdd):
-    """q1 of the 32 reads of the slice; the first decision, in the power-on row, is not one of them."""
+    """q1 of the reads of the slice; the first decision, in the power-on row, is not one of them."""
     time, vectors = readout.load_wrdata(path, ["clkc", "q1"])
     falls = readout.rising_edges(time, vdd - vectors["clkc"], vdd / 2)
     if len(falls) != SLICE_READS:
@@ -22,7 +22,7 @@ def slice_decisions(path, vdd):
 
 
 def column_decisions(path, vdd, wake_s):
-    """q1 of the first 32 rows read after the judged wake."""
+    """q1 of the first rows read after the judged wake."""
     time, vectors = readout.load_wrdata(path, ["valid", "q1"])
     strobes = readout.rising_edges(time, vectors["valid"], vdd / 2)
     strobes = strobes[strobes >= wake_s]

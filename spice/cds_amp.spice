@@ -37,8 +37,10 @@ xcbn nb VSS sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
 xhbp VBP HOLD pb VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 1 pf
 xcbp pb VDD sky130_fd_pr__cap_mim_m3_1 w=22.25 l=22.25
-* low vt, vcn sits near 1 v where a regular device barely conducts at 1.62 v
-xhcn VCN holdb cn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* Low vt, because vcn sits near 1 v where a regular device barely conducts at 1.62 v. Even so it
+* is near threshold at ss_cold, and w=0.42 l=1 charged cn in 6 us, so the channel area is kept
+* and w/l raised fourfold.
+xhcn VCN holdb cn VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26
 * a third of the switch channel, about the share the switch leaves on cn
 xhcnd cn holdd cn VDD sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42
 * 1 pf

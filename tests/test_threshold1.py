@@ -45,7 +45,7 @@ def test_slice_reads_before_the_clock_falls_not_after(tmp_path):
 
 def test_slice_missing_decision_fails(tmp_path):
     slice_table(tmp_path / "decisions.txt", 673.0, reads=threshold1.SLICE_READS - 1)
-    with pytest.raises(readout.ReadoutError, match="32 decisions, expected 33"):
+    with pytest.raises(readout.ReadoutError, match=f"{threshold1.SLICE_READS - 1} decisions, expected {threshold1.SLICE_READS}"):
         threshold1.slice_decisions(tmp_path / "decisions.txt", VDD)
 
 
