@@ -209,10 +209,10 @@ the bench exit with an error.
 column
 ------
 
-``benches/column.sp`` powers the column on, sleeps, reads a burst at 110 us and another at
-210 us, a frame later. Each pixel integrates about a frame before each read. The first burst
-reads the pattern below and the second reads it in reverse, so every step between neighbours
-is taken in both directions.
+``benches/column.sp`` powers the column on, sleeps for a frame and reads one burst at 110 us,
+the first after the power-on. Every pixel was last reset by the silent burst of the power-on and
+integrates about a frame before its read. The burst reads the pattern below, whose rising and
+falling halves take every step between neighbours in both directions.
 
 .. list-table::
    :header-rows: 1
@@ -231,9 +231,9 @@ is taken in both directions.
      - alternating from 1.25 T4 back to twice T7 and zero
 
 Every charge lies at least 25% from a threshold. ``lynrow.column_post`` counts the wrong and
-missing codes of both bursts (``bin_errors``) and prints OUT minus the T1 tap 1 ns before the
-decision of a zero-charge row and of a 0.75 T1 row of the second burst. ``active_power_uw``
-counts VDD, VREF and IREF over the second burst.
+missing codes of the burst (``bin_errors``) and prints OUT minus the T1 tap 1 ns before the
+decision of a zero-charge row and of a 0.75 T1 row. ``active_power_uw`` counts VDD, VREF and
+IREF over the burst.
 
 Measurement scripts
 -------------------

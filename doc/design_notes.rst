@@ -187,15 +187,30 @@ then read them lower, by about 100 e- at tt and 250 to 300 e- at ss_cold and ff_
 model (T1 at 524, 598 and 292 e- at tt, ss_cold and ff_hot, from OUT against the T1 tap in the
 ``column`` bench), and the column's decode at tt went from 0 to 1 wrong row.
 
-The cause is in the drawn core. At zero charge OUT sits 8.5 mV below VREF at tt in the
-``settling`` bench on the extracted core, against 0.2 mV on the schematic, and 9, 8.5 and 16 mV in
-the ``column`` bench at ss_cold, tt and ff_hot (the last with the frame pedestal of 5.7 mV). In the
-extraction the gate line of the AZ switch couples 1.74 fF to X and the gate line of its dummy only
-0.53 fF. When AZ opens, the switch's gate rises by the supply and the dummy's falls, which leaves
-about 2.2 fC on X and moves OUT by -2.2 fC over Cf, -7 mV. The layout of those two gate lines is
-not yet changed. The taps were instead moved by the thresholds read (``--recentred``): each
-threshold from T2 up is centred over the three corners, and T1 is put on its target at tt,
-because its spread of 300 e- over the corners (45% of T1) leaves no centre within 15%.
+The cause was in the drawn core. At zero charge OUT sat 8.5 mV below VREF at tt in the
+``settling`` bench on the extracted core, against 0.2 mV on the schematic. In the extraction the
+gate line of the AZ switch coupled 1.74 fF to X and the gate line of its dummy only 0.53 fF. When
+AZ opens, the switch's gate rises by the supply and the dummy's falls, which left about 2.2 fC on
+X and moved OUT by -2.2 fC over Cf, -7 mV. As a second attempt the taps were moved by the
+thresholds read (``first_recentred_steps`` in ``lynrow.ladder``): each threshold from T2 up was
+centred over the three corners, and T1 was put on its target at tt.
+
+Third attempt. X now runs midway between the two gate lines, 1.3 um from the switch's and 0.7 um
+from the dummy's, whose remaining couplings to X through the device terminals are larger, so
+that both lines couple 1.07 and 1.05 fF. OUT at zero charge then sits 1.9 mV below VREF at tt
+(``settling``, extracted core), 6.6 mV higher than before, and every threshold rose by about
+200 e-. The taps were centred again on the thresholds read with the second taps
+(``second_recentred_steps``), this time T1 too, and T1 was then moved once more by 0.52 mV on its
+own readings (``recentred_steps``), so that 0.75 T1 at ff_hot and 1.25 T1 at ss_cold keep equal
+margins.
+
+T1 cannot be brought within 15% at both ends. Its readings with the last taps span THIRD_SPAN,
+and the two ends are set by terms that tap centring cannot remove: the frame pedestal at ff_hot
+(184 e-, 27% of T1, against the 135 e- of the reset junction alone in the plan) and the lower
+pixel gain at ss_cold (0.743 against 0.794 at tt, 6.5%). With both ends balanced, T1 reads about
+20% high at ss_cold and 20% low at ff_hot. T2 comes out near 12.5% at both ends, since the
+pedestal is a smaller part of it. A lower T1 spread needs a smaller pedestal or a flatter pixel
+gain over the corners, which are left for a later change of the pixel and the column load.
 
 First row after a wake at ss_cold
 ---------------------------------
@@ -219,3 +234,34 @@ opening, with four times the w/l. In the same copy of the deck ``cn`` then reach
 after reset and its final 0.976 V by 3.8 us, and the T7 cases read bins 6 and 7. 1.25 T1 still read bin 0,
 because T1 lay above 1.25 T1 at ss_cold with the taps of the second attempt. The one-row build
 still refreshes the held bias only at power-on, which ``doc/benches.rst`` describes.
+Runs that differ without a change
+---------------------------------
+
+Two clean-clone CI runs of the same circuit read T2 at ss_cold one step of the fine staircase
+apart (1,376.8 and 1,318.2 e-). Magic writes the coupling capacitors of the extracted core in a
+different order each time it runs, and every CI run extracts the core afresh. The order changes
+the matrix that ngspice factors and moves the solution by a little, which is enough to flip a
+comparator that sits within a millivolt or two of its trip point. ``layout/netlist.py`` now sorts
+the capacitors by their nodes and numbers them afresh, so two extractions of the same layout give
+the same netlist (``tests/test_layout_netlist.py``).
+
+A large charge after a larger one at ss_cold
+--------------------------------------------
+
+With the taps of the third attempt the ``column`` bench at ss_cold read 1.25 T7 in row 17, which
+follows twice T7, as bin 6. OUT sat 13 mV below the T7 tap when the track switches opened, against
+48 mV for the same charge after a zero-charge row (row 32). A copy of the deck that wrote the
+column showed the signal sample taken from a column that still falls at the end of the auto-zero:
+after the clamp is released the column rises to 76 mV in row 17, 66 mV in row 14 (after 0.75 T7)
+and 59 mV in row 32, and decays towards its level of about 30 mV through the 43 kohm load, since
+the follower is nearly off at that level. At the end of the auto-zero it stood at 44.1, 39.1 and
+35.8 mV. The larger the previous row's charge, the further OUT has to return when AZ closes in the
+middle of c15, and X is still moving when the clamp lets go of the column at the start of the row,
+so it lifts the nearly floating column through Cs.
+
+Extending the clamp to the end of c0 was tried with copies of the RTL and of the settling
+generator. The column then decoded all 64 rows at ss_cold (row 17 33 mV below the tap), but the
+signal sample lost a cycle and the settling error at zero charge grew from -2.2 to -4.8 mV at
+ss_cold and from -0.4 to -1.3 mV at tt, which spreads T1 over the corners by about 90 e- more. It
+was not kept. With the T1 tap moved by 0.52 mV and no other change, the next run read row 17 as
+bin 7, so the case sits on the T7 comparator's trip point at ss_cold.

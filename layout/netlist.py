@@ -48,7 +48,13 @@ def convert(extracted, ports, cell):
     missing = [port for port in ports if port not in nodes]
     if missing:
         raise NetlistError(f"ports without a net in the extraction: {' '.join(missing)}")
-    return "\n".join([f".subckt {cell} {' '.join(ports)}"] + devices + [f".ends {cell}"]) + "\n"
+
+    # Magic writes the coupling capacitors in a different order on every run, and the order moves
+    # marginal decisions of the column benches, so they are sorted and numbered afresh.
+    parts = [line for line in devices if line[0] in "Xx"]
+    capacitors = sorted(line.split()[1:] for line in devices if line[0] in "Cc")
+    parts += [f"C{index} {' '.join(words)}" for index, words in enumerate(capacitors)]
+    return "\n".join([f".subckt {cell} {' '.join(ports)}"] + parts + [f".ends {cell}"]) + "\n"
 
 
 def main():

@@ -33,6 +33,18 @@ def test_capacitors_are_kept():
     assert sum(line.startswith("C") for line in converted().splitlines()) == 2
 
 
+def test_capacitor_order_of_the_extraction_does_not_matter():
+    text = (CASE / "pair.magic.spice").read_text()
+    lines = text.splitlines()
+    capacitors = [index for index, line in enumerate(lines) if line.startswith("C")]
+    swapped = list(lines)
+    swapped[capacitors[0]], swapped[capacitors[1]] = lines[capacitors[1]], lines[capacitors[0]]
+    ports = netlist.schematic_ports(CASE / "pair.spice", "pair")
+    once = netlist.convert(text, ports, "pair")
+    assert once == netlist.convert("\n".join(swapped), ports, "pair")
+    assert [line.split()[0] for line in once.splitlines() if line.startswith("C")] == ["C0", "C1"]
+
+
 def test_port_missing_from_the_layout_fails():
     with pytest.raises(netlist.NetlistError, match="CLK"):
         netlist.convert((CASE / "pair.magic.spice").read_text(), ["VSS", "CLK"], "pair")
