@@ -204,12 +204,16 @@ that both lines couple 1.07 and 1.05 fF. OUT at zero charge then sits 1.9 mV bel
 own readings (``recentred_steps``), so that 0.75 T1 at ff_hot and 1.25 T1 at ss_cold keep equal
 margins.
 
-T1 cannot be brought within 15% at both ends. Its readings with the last taps span THIRD_SPAN,
-and the two ends are set by terms that tap centring cannot remove: the frame pedestal at ff_hot
-(184 e-, 27% of T1, against the 135 e- of the reset junction alone in the plan) and the lower
-pixel gain at ss_cold (0.743 against 0.794 at tt, 6.5%). With both ends balanced, T1 reads about
-20% high at ss_cold and 20% low at ff_hot. T2 comes out near 12.5% at both ends, since the
-pedestal is a smaller part of it. A lower T1 spread needs a smaller pedestal or a flatter pixel
+T1 cannot be brought within 15% at both ends. With the last taps the ``thresholds`` bench reads
+it at 790.6 e- at tt (+17.5%), above 1.2 T1 (808 e-) at ss_cold and at 555 e- (-17.5%) at
+ff_hot, about 250 e- apart. The two ends are set by terms that tap centring cannot remove: the
+frame pedestal at ff_hot (184 e-, 27% of T1, against the 135 e- of the reset junction alone in
+the plan) and the lower pixel gain at ss_cold (0.743 against 0.794 at tt, 6.5%). T1 is placed so
+that 0.75 T1 at ff_hot and 1.25 T1 at ss_cold keep similar margins, and the ``column`` bench
+decodes every row at all three corners. With the taps of the second centring, 0.52 mV lower,
+T1 read 756.9 e- at tt (+12.5%), but 0.75 T1 at ff_hot then lay within about 30 e- of T1. The
+other thresholds read within 12.5% at every corner.
+A lower T1 spread needs a smaller pedestal or a flatter pixel
 gain over the corners, which are left for a later change of the pixel and the column load.
 
 First row after a wake at ss_cold

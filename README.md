@@ -19,34 +19,37 @@ through sleep, so the first row after a wake is biased before the bias mirror ha
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` on commit e21f3f5 (`signoff run`
-of both configurations), with the `cds_amp` core drawn and extracted (capacitance only, Magic's
-extraction with its fingers merged) and the other blocks as schematics. Rows marked schematic
-come from single runs of `signoff sim signoff/lynrow.toml BENCH --corner C` before the core was
-given its layout. What CI misses is listed with its figure in `signoff/pending`.
+The figures below come from single runs of `signoff sim signoff/lynrow.toml BENCH --corner C`
+on commit ea710a6, with the `cds_amp` core drawn and extracted (capacitance only, Magic's
+extraction with its fingers merged and its capacitors sorted) and the other blocks as
+schematics. Rows marked schematic come from runs made before the core was given its layout.
+The clean-clone run of `.ci/run` named under CPU time gave the same figures. What CI misses is
+listed with its figure in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
-| Staircase decoded to its bins | 0 wrong | 0 of 64 | 0 of 64 | 3 of 64 (0.75 T1 reads bin 1) | `column` |
-| Active power per column | 260 uW | 156.9 uW | | | `column` |
-| Worst threshold error | 15% | 12.5% (T7 at 16,403 e-) | 17.5% (T2 at 1,376.8 e-); 12.5% in the next CI run | 100%: T1 under 0.8 T1, T2 at -17.5% | `thresholds` |
-| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 98.3 e- (542.6 to 985.5 e-) | | | `threshold1` |
+| Staircase decoded to its bins | 0 wrong | 0 of 64 | 0 of 64 | 0 of 64 | `column` |
+| Active power per column | 260 uW | 157.0 uW | 119.3 uW | 202.4 uW | `column` |
+| Worst threshold error | 15% | 17.5% (T1 at 790.6 e-) | 100%: T1 above 1.2 T1 | 17.5% (T1 at 555 e-) | `thresholds` |
+| Worst error of T2 to T7 | | 12.5% (T7 at 16,403 e-) | 12.5% (T7 at 21,093 e-) | 12.5% (T2 at 1,025.1 e-, T7) | `thresholds` |
+| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 89.6 e- (579.8 to 996.6 e-) | | | `threshold1` |
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 28.8 e- | 24.6 e- | 31.8 e- | `noise` |
-| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 375 ns, all four cases | 1.25 T1, 0.75 T7 and 1.25 T7 wrong | 0.75 T1 wrong | `wake` |
-| Sleep current, every supply and reference | 2 uA at ff_hot | 0.006 uA (single run) | 0.0001 uA (single run) | 1.14 uA, logic leakage not included | `wake` |
-| OTA phase margin, worse of both phases | 60 deg | 75.8 deg | 76.3 deg | 71.9 deg | `stability` |
-| CDS output settling at the decision, worst of zero, 1.25 T1, 1.25 T7 | 0.5 mV | 6.23 mV | 2.99 mV | 4.11 mV | `settling` |
+| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 375 ns, all four cases | 375 ns | 375 ns | `wake` |
+| Sleep current, every supply and reference | 2 uA at ff_hot | 0.006 uA | 0.0001 uA | 1.14 uA, logic leakage not included | `wake` |
+| OTA phase margin, worse of both phases | 60 deg | 75.7 deg | 76.3 deg | 71.9 deg | `stability` |
+| CDS output settling at the decision, worst of zero, 1.25 T1, 1.25 T7 | 0.5 mV | 6.23 mV | 3.00 mV | 4.11 mV | `settling` |
 | Column step at 1.15 T7 (schematic) | 0.217 V at ss_cold | 0.225 V | 0.188 V | 0.226 V | `pixel` |
-| Gain of the CDS amplifier (schematic) | 3 | 2.980 | 2.937 | 2.981 | `cds_amp` |
+| Gain of the CDS amplifier | 3 | 2.950 | 2.904 | 2.948 | `cds_amp` |
 | Pixel gain over 0 to T2 (schematic) | | 0.795 | 0.741 | 0.778 | `pixel` |
 
 The column load of `cds_amp` is a 43 kohm resistor, which settles both samples of the CDS far
 better than a weak current source at tt and ff_hot, at the price of headroom at ss_cold
-(`doc/design_notes.rst`). The taps of the ladder are moved by the thresholds read at the three
-corners; T1 is put on its target at tt, because its spread over the corners, mostly the frame
-pedestal at ff_hot and an offset of the drawn core at OUT, exceeds 30%. The read-noise estimate
-leaves out the latch noise of the comparators. The crossings of the specification's ranges are
-recorded in `doc/crossings.rst` (`make crossings`).
+(`doc/design_notes.rst`). The taps of the ladder are centred on the thresholds read at the three
+corners. T1 spreads over about 250 e- (37% of T1) between ss_cold and ff_hot, mostly through the
+frame pedestal at ff_hot and the lower pixel gain at ss_cold, so it misses 15% at every corner
+and is placed for equal decode margins at the two ends. The read-noise estimate leaves out the
+latch noise of the comparators. The crossings of the specification's ranges are recorded in
+`doc/crossings.rst` (`make crossings`).
 
 ## Use
 
@@ -103,12 +106,12 @@ which moved the CPU time of one deck by up to 20% from run to run. The two full 
 | `stability` | .ac and 1.62 us | 25 s |
 | `strongarm` | 14 decisions of each type and two offset searches | 52 s |
 | `cds_amp` | three rows | 86 s |
-| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 32 rows, 15.6 us | 94 s on the schematic; 55.8 min for the 30 mismatch samples with the extracted core |
+| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | CI_T1 for the 30 mismatch samples with the extracted core |
 | `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 102 s (113 s at ff_hot) |
 | `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 14.6 min (extracted core) |
 | `column` | power-on, a frame and a burst, 127 us | 14.8 min (extracted core) |
 | `settling` | eight rows, four of them with 2 us phases, 19 us | 1.6 min (schematic), 2.4 min (extracted core) |
-| `threshold1_column`, full form | power-on, 100 us of sleep and 32 rows, 129.7 us | 11.1 min |
+| `threshold1_column`, full form | power-on, a burst, 100 us of sleep and 32 rows, 146.2 us | 17.5 min (schematic, 32 rows) |
 | `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min |
 
 A burst of 64 rows costs about 20,000 time points of about 20 ms each on the whole column, and
