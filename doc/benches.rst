@@ -5,7 +5,7 @@ Four benches judge the column as a whole: ``threshold1``, ``wake``, ``thresholds
 ``column``. Each runs the column at transistor level with the kit models and the kit's
 ``sky130_fd_sc_hd`` control buffers. Two of them run the whole 64-row column with the
 co-simulated logic. The other two run a reduced form, because a whole-column transient costs
-about 25 s of CPU a simulated microsecond of burst at tt and the mismatch samples and corners
+about 20 s of CPU a simulated microsecond of burst at tt and the mismatch samples and corners
 multiply it: ``threshold1`` runs a slice of the column with its controls from sources, and
 ``wake`` runs the whole column with a logic build whose bursts are one row long.
 
@@ -35,7 +35,7 @@ multiply it: ``threshold1`` runs a slice of the column with its controls from so
    * - ``column``
      - 64 rows
      - 64-row build
-     - power-on, two judged bursts a frame apart
+     - power-on, a frame, one judged burst
      - ``bin_errors``, ``active_power_uw``
 
 Every bench starts from a supply ramp of 1 us, releases ``rst_n`` at 1.2 us and takes its

@@ -92,36 +92,30 @@ generators are committed with their outputs, and tests check that they agree.
 
 ## CPU time
 
-One run of each bench at tt, on one core of this machine, with its simulated span. The times
-were taken while other simulations shared the machine (load average 7 to 11 on its 8 cores),
-which moved the CPU time of one deck by up to 20% from run to run. The two full forms run from
-`benches/full_form.toml` and are not part of CI (`doc/benches.rst`).
+The clean-clone run of `.ci/run` on commit c65e495 (empty `HOME`, `CI=true`) took 17.2 minutes
+on the 8 cores of this machine and 116.3 CPU minutes (`/usr/bin/time`, user and system), within
+the budget of 150. The table gives each bench's simulated span and the wall time of its runs in
+that CI run, taken from the files of each run folder. Every run is a single ngspice thread, so
+its CPU time is at most its wall time. The two full forms run from `benches/full_form.toml` and
+are not part of CI (`doc/benches.rst`); their times are single runs at tt.
 
-| Bench | Simulated | CPU time |
+| Bench | Simulated | Wall time in CI |
 |---|---|---|
-| `pixel` | 100 us, .op and .ac | 2 s |
-| `ladder` | 1.1 us | 2 s |
-| `bias` | 120 us | 4 s |
-| `noise` | .noise, two outputs | 5 s |
-| `stability` | .ac and 1.62 us | 25 s |
-| `strongarm` | 14 decisions of each type and two offset searches | 52 s |
-| `cds_amp` | three rows | 86 s |
-| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | CI_T1 for the 30 mismatch samples with the extracted core |
-| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 102 s (113 s at ff_hot) |
-| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 14.6 min (extracted core) |
-| `column` | power-on, a frame and a burst, 127 us | 14.8 min (extracted core) |
-| `settling` | eight rows, four of them with 2 us phases, 19 us | 1.6 min (schematic), 2.4 min (extracted core) |
-| `threshold1_column`, full form | power-on, a burst, 100 us of sleep and 32 rows, 146.2 us | 17.5 min (schematic, 32 rows) |
-| `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min |
+| `pixel` | 100 us, .op and .ac | 7 s (ss_cold only) |
+| `noise` | .noise, two outputs | 5 s a corner |
+| `stability` | .ac and 1.62 us | 18 s a corner |
+| `settling` | eight rows, four of them with 2 us phases, 19 us | 2.1 to 2.3 min a corner |
+| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 1.4 to 1.5 min a corner |
+| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 32.3 min for the 30 mismatch samples, at most 84 s each |
+| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 11.0 to 11.9 min a corner |
+| `column` | power-on, a frame and a burst, 127 us | 11.2 to 12.0 min a corner |
+| `threshold1_column`, full form | power-on, a burst, 100 us of sleep and 22 rows, 143.7 us | 17.5 min with 32 rows (schematic) |
+| `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min (schematic) |
 
-A burst of 64 rows costs about 20,000 time points of about 20 ms each on the whole column, and
-`thresholds` and `column` run two of them, counting the silent burst of the power-on. With 30
-samples of `threshold1` at tt and the other benches at three corners, a `signoff run` of
-`lynrow.toml` takes about 155 CPU minutes, of which `threshold1` takes 56, `column` 44 and
-`thresholds` 44, and `signoff/cds_amp.toml` about 6 more. The clean-clone run of `.ci/run` on
-commit e21f3f5 took 28.5 minutes on 8 cores and 162.9 CPU minutes (`/usr/bin/time`), and the
-run on commit 1ac1007 28.6 minutes and 151.8 CPU minutes, over the 150 CPU minutes of the
-budget; no single run is longer than 20 minutes.
+A burst of 64 rows costs about 20,000 time points on the whole column, and `thresholds` and
+`column` run two of them, counting the silent burst of the power-on. The longest single run is
+a `column` run of 12 minutes. `signoff/cds_amp.toml` (DRC, LVS, extraction, the stability row
+and two planted faults) takes about 70 s more.
 
 ## Documents
 
