@@ -23,8 +23,9 @@ The figures below come from single runs of `signoff sim signoff/lynrow.toml BENC
 on commit ea710a6, with the `cds_amp` core drawn and extracted (capacitance only, Magic's
 extraction with its fingers merged and its capacitors sorted) and the other blocks as
 schematics. Rows marked schematic come from runs made before the core was given its layout.
-The clean-clone run of `.ci/run` named under CPU time gave the same figures. What CI misses is
-listed with its figure in `signoff/pending`.
+The two clean-clone runs of `.ci/run` named under CPU time gave the same figures for the rows
+they run. The two gain rows and the column step at tt and ff_hot come from runs outside CI. What
+CI misses is listed with its figure in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
@@ -94,7 +95,7 @@ generators are committed with their outputs, and tests check that they agree.
 
 The clean-clone run of `.ci/run` on commit c65e495 (empty `HOME`, `CI=true`) took 17.2 minutes
 on the 8 cores of this machine and 116.3 CPU minutes (`/usr/bin/time`, user and system), within
-the budget of 150. The table gives each bench's simulated span and the wall time of its runs in
+the budget of 150, and the run on commit db5111e 17.3 minutes and 118.4 CPU minutes. The table gives each bench's simulated span and the wall time of its runs in
 that CI run, taken from the files of each run folder. Every run is a single ngspice thread, so
 its CPU time is at most its wall time. The two full forms run from `benches/full_form.toml` and
 are not part of CI (`doc/benches.rst`); their times are single runs at tt.
