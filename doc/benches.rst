@@ -129,7 +129,8 @@ Compared with the whole column
    benches/full_form.toml threshold1_column --corner tt``) and is not part of CI.
    At tt, on the extracted core before the gate lines of the auto-zero switch were balanced
    and with the staircase then in use (0.05 to 1.6 of T1, 32 rows), the whole column read
-   692.8 e- and the 30 mismatch samples of the slice had a mean of 699.7 e-. The nominal slice
+   692.8 e- and the 30 mismatch samples of the slice had a mean of 699.7 e- (``signoff sim``
+   of both forms on commit b07c296). The nominal slice
    was not run on that core. The staircase was then cut to 22 rows from 0.6 T1 to save CPU time,
    since the 30 samples lay between 487.6 and 891.6 e-.
 

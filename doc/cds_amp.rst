@@ -148,7 +148,8 @@ at a gate-source voltage of zero, so that switch is longer.
 ``VCN`` sits near 1 V, where a regular device barely conducts at 1.62 V, hence the low-VT pfet.
 Even that one is near threshold at ss_cold. At 0.42/1 it had charged its capacitor to only
 0.75 V of 0.98 V when the one-row build opens ``HOLD`` at power-on, 4.4 us after reset. At
-0.84/0.5, the same channel area with four times the W/L, it settles 3.8 us after reset.
+0.84/0.5, the same channel area with four times the W/L, it settles 3.8 us after reset (a copy
+of the ``wake`` deck at ss_cold that writes the held gates, extracted core, ``doc/design_notes.rst``).
 ``VCP`` moves from 0.54 V (ss_cold) to 1.18 V (ff_hot), so it needs both switch types.
 
 Bias mirror
@@ -207,7 +208,8 @@ which the stability bench probes.
 X runs on metal 3 between the gate lines of the auto-zero switch and of its dummy, which swing in
 opposite directions when ``AZ`` opens. The extraction gives 1.07 and 1.05 fF from the two lines to
 X, so their charges cancel on X. With X beside the switch's line alone (1.74 against 0.53 fF) OUT
-sat 8.5 mV below ``VREF`` at zero charge at tt, against 1.9 mV now (``settling`` bench).
+sat 8.5 mV below ``VREF`` at zero charge at tt, against 1.9 mV now (``settling`` bench at tt,
+extracted core, ``signoff sim`` before and after the change).
 
 Sign-off of the drawn core is ``signoff run signoff/cds_amp.toml``: Magic and KLayout DRC,
 netgen LVS, extraction with capacitance only, and the ``ota_stability`` row on the extracted

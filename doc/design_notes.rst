@@ -198,74 +198,95 @@ centred over the three corners, and T1 was put on its target at tt.
 Third attempt. X now runs midway between the two gate lines, 1.3 um from the switch's and 0.7 um
 from the dummy's, whose remaining couplings to X through the device terminals are larger, so
 that both lines couple 1.07 and 1.05 fF. OUT at zero charge then sits 1.9 mV below VREF at tt
-(``settling``, extracted core), 6.6 mV higher than before, and every threshold rose by about
+(``signoff sim signoff/lynrow.toml settling --corner tt`` on the extracted core, with the layout
+change in the working tree of commit b07c296), 6.6 mV higher than before, and every threshold rose by about
 200 e-. The taps were centred again on the thresholds read with the second taps
 (``second_recentred_steps``), this time T1 too, and T1 was then moved once more by 0.52 mV on its
 own readings (``recentred_steps``), so that 0.75 T1 at ff_hot and 1.25 T1 at ss_cold keep equal
 margins.
 
-T1 cannot be brought within 15% at both ends. With the last taps the ``thresholds`` bench reads
-it at 790.6 e- at tt (+17.5%), above 1.2 T1 (808 e-) at ss_cold and at 555 e- (-17.5%) at
+T1 cannot be brought within 15% at both ends. With the last taps the ``thresholds`` bench on the
+extracted core (``signoff sim`` at each corner on commit ea710a6, and the same in the clean-clone
+CI runs of c65e495 and later) reads it at 790.6 e- at tt (+17.5%), above 1.2 T1 (808 e-) at ss_cold and at 555 e- (-17.5%) at
 ff_hot, about 250 e- apart. The two ends are set by terms that tap centring cannot remove: the
 frame pedestal at ff_hot (184 e-, 27% of T1, against the 135 e- of the reset junction alone in
 the plan) and the lower pixel gain at ss_cold (0.743 against 0.794 at tt, 6.5%). T1 is placed so
 that 0.75 T1 at ff_hot and 1.25 T1 at ss_cold keep similar margins, and the ``column`` bench
 decodes every row at all three corners. With the taps of the second centring, 0.52 mV lower,
-T1 read 756.9 e- at tt (+12.5%), but 0.75 T1 at ff_hot then lay within about 30 e- of T1. The
-other thresholds read within 12.5% at every corner.
-A lower T1 spread needs a smaller pedestal or a flatter pixel
+T1 read 756.9 e- at tt (+12.5%, ``signoff sim`` with the capacitors of the extraction not yet
+sorted), but 0.75 T1 at ff_hot then lay within about 30 e- of T1. The
+other thresholds read within 12.5% at every corner. A lower T1 spread needs a smaller pedestal or a flatter pixel
 gain over the corners, which are left for a later change of the pixel and the column load.
 
 First row after a wake at ss_cold
 ---------------------------------
 
-The ``wake`` bench at ss_cold (extracted core, taps of the second attempt) read the first row
+The ``wake`` bench at ss_cold (extracted core, taps of the second attempt, clean-clone CI run of
+commit e21f3f5) read the first row
 after each 100 us sleep as bin 0, 0, 5 and 5 for 0.75 T1, 1.25 T1, 0.75 T7 and 1.25 T7, while the
 ``column`` bench at ss_cold decodes the same charges right in rows 1 to 15 of its burst, which
 run on the same held bias.
 
-A copy of the wake deck at ss_cold that also wrote the held gates showed the cause. ``cn``, the
-held gate of the n cascodes, was still charging when ``hold`` opened at the end of the power-on:
-0.30 V 2.8 us after reset was released and 0.75 V at 4.4 us, against 0.98 V on ``VCN``. Its switch, a pfet_01v8_lvt of
-w 0.42 and l 1, passes a level near 1 V with its gate at ground, which leaves it near threshold
+A copy of the wake deck at ss_cold (from ``signoff sim`` on commit 0521c5b, extracted core)
+that also wrote the held gates showed the cause. ``cn``, the held gate of the n cascodes, was
+still charging when ``hold`` opened at the end of the power-on: 0.30 V 2.8 us after reset was
+released and 0.75 V at 4.4 us, against 0.98 V on ``VCN``. Its switch, a pfet_01v8_lvt of w 0.42
+and l 1, passes a level near 1 V with its gate at ground, which leaves it near threshold
 at ss_cold, and the mirror's ``VCN`` itself only reaches its level about 3 us after reset. The
 one-row build closes ``hold`` for the 256 settle cycles, the lead-in and one row, 4.4 us, while a
 64-row power-on keeps it closed for 20 us, so only the short build sampled ``cn`` early. The
 starved cascodes then cut the output swing, and both T7 cases read bin 5.
 
 The switch is now w 0.84 and l 0.5, the same channel area and so about the same charge at the
-opening, with four times the w/l. In the same copy of the deck ``cn`` then reached 0.85 V 2.8 us
-after reset and its final 0.976 V by 3.8 us, and the T7 cases read bins 6 and 7. 1.25 T1 still read bin 0,
-because T1 lay above 1.25 T1 at ss_cold with the taps of the second attempt. The one-row build
-still refreshes the held bias only at power-on, which ``doc/benches.rst`` describes.
+opening, with four times the w/l. In the same copy of the deck, with the core extracted
+again, ``cn`` reached 0.85 V 2.8 us after reset and its final 0.976 V by 3.8 us, and the T7 cases
+read bins 6 and 7. 1.25 T1 still read bin 0, because T1 lay above 1.25 T1 at ss_cold with the
+taps of the second attempt. With the taps of the third attempt every case reads right at every
+corner (``signoff sim`` on commit ea710a6 and the clean-clone CI runs after it). The one-row
+build still refreshes the held bias only at power-on, which ``doc/benches.rst`` describes.
+
 Runs that differ without a change
 ---------------------------------
 
-Two clean-clone CI runs of the same circuit read T2 at ss_cold one step of the fine staircase
+Two clean-clone CI runs of the same circuit (commits e21f3f5 and 1ac1007) read T2 at ss_cold one step of the fine staircase
 apart (1,376.8 and 1,318.2 e-). Magic writes the coupling capacitors of the extracted core in a
 different order each time it runs, and every CI run extracts the core afresh. The order changes
 the matrix that ngspice factors and moves the solution by a little, which is enough to flip a
 comparator that sits within a millivolt or two of its trip point. ``layout/netlist.py`` now sorts
 the capacitors by their nodes and numbers them afresh, so two extractions of the same layout give
-the same netlist (``tests/test_layout_netlist.py``).
+the same netlist (``tests/test_layout_netlist.py``). The clean-clone CI runs of c65e495, db5111e
+and 4cf2318 gave the same figures.
 
 A large charge after a larger one at ss_cold
 --------------------------------------------
 
-With the taps of the third attempt the ``column`` bench at ss_cold read 1.25 T7 in row 17, which
-follows twice T7, as bin 6. OUT sat 13 mV below the T7 tap when the track switches opened, against
-48 mV for the same charge after a zero-charge row (row 32). A copy of the deck that wrote the
-column showed the signal sample taken from a column that still falls at the end of the auto-zero:
-after the clamp is released the column rises to 76 mV in row 17, 66 mV in row 14 (after 0.75 T7)
-and 59 mV in row 32, and decays towards its level of about 30 mV through the 43 kohm load, since
-the follower is nearly off at that level. At the end of the auto-zero it stood at 44.1, 39.1 and
-35.8 mV. The larger the previous row's charge, the further OUT has to return when AZ closes in the
-middle of c15, and X is still moving when the clamp lets go of the column at the start of the row,
-so it lifts the nearly floating column through Cs.
+With the taps of the third attempt, before T1 was moved once more, the ``column`` bench at
+ss_cold (``signoff sim`` on the extracted core, the tree of commit 842e6a5 with the earlier T1
+tap) read 1.25 T7 in row 17, which follows twice T7, as bin 6. OUT sat 13 mV below the T7 tap
+when the track switches opened, against 48 mV for the same charge after a zero-charge row
+(row 32). A copy of the deck that wrote the column showed the signal sample taken from a column
+that still falls at the end of the auto-zero. After the clamp is released the column rises to
+76 mV in row 17, 66 mV in row 14 (after 0.75 T7) and 59 mV in row 32, and decays towards its
+level of about 30 mV through the 43 kohm load, since the follower is nearly off at that level.
+At the end of the auto-zero it stood at 44.1, 39.1 and 35.8 mV. The larger the previous row's
+charge, the further OUT has to return when AZ closes in the middle of c15. X is still moving when
+the clamp lets go of the column at the start of the row, so it lifts the nearly floating column
+through Cs.
 
 Extending the clamp to the end of c0 was tried with copies of the RTL and of the settling
-generator. The column then decoded all 64 rows at ss_cold (row 17 33 mV below the tap), but the
-signal sample lost a cycle and the settling error at zero charge grew from -2.2 to -4.8 mV at
-ss_cold and from -0.4 to -1.3 mV at tt, which spreads T1 over the corners by about 90 e- more. It
-was not kept. With the T1 tap moved by 0.52 mV and no other change, the next run read row 17 as
-bin 7, so the case sits on the T7 comparator's trip point at ss_cold.
+generator, on the same extracted core. The column then decoded all 64 rows at ss_cold (row 17
+33 mV below the tap), but the signal sample lost a cycle and the settling error at zero charge
+grew from -2.2 to -4.8 mV at ss_cold and from -0.4 to -1.3 mV at tt, which spreads T1 over the
+corners by about 90 e- more. It was not kept. With the T1 tap moved by 0.52 mV and no other
+change, the next run read row 17 as bin 7, so the case sits on the T7 comparator's trip point at
+ss_cold. The clean-clone CI runs read it as bin 7.
+
+Ladder ratio at the crossings
+-----------------------------
+
+After the third centring ``make crossings`` (commit ea710a6, ``doc/crossings.rst``) gave a worst
+tap ratio error of the ladder of -0.54% at ff_hot_1v62 and +0.86% at ss_cold_rc_low, against
+-0.43% and +0.72% before and a budget of 0.5%. The top segments became shorter (6.38 and 2.75 um
+against 7.63 and 3.51 um), and the contact heads of ``res_high_po``, which follow the resistor
+corners less than the bodies, take a larger share of them. Not fixed. A wider ladder with the
+same ratios would lengthen every segment and shrink the heads' share, at the cost of area.

@@ -147,7 +147,7 @@ def second_recentred_steps(measured=MEASURED_SECOND_E):
 def recentred_steps(measured=MEASURED_THIRD_E):
     """T1 centred once more on its readings with the second recentring, the other taps kept."""
     steps = second_recentred_steps()
-    return [recentred_step(index, step, measured) if all(measured[corner][index] for corner in measured)
+    return [recentred_step(index, step, measured) if all(measured[corner][index] is not None for corner in measured)
             else step for index, step in enumerate(steps)]
 
 

@@ -41,7 +41,7 @@ BURST_US = len(timing.burst(ROWS)) // 2 * CLOCK_NS * 1e-3
 
 # threshold1 on the whole column, for the comparison with the slice: a burst after the power-on
 # resets every pixel as a burst row does, and after 100 us of sleep the next burst reads the
-# staircase in rows 0 to 31
+# staircase in its first rows
 THRESHOLD1_COLUMN_FIRST_WAKE_US = round(POWER_ON_US + 0.3, 3)
 THRESHOLD1_COLUMN_WAKE_US = round(THRESHOLD1_COLUMN_FIRST_WAKE_US + BURST_US + CLOCK_NS * 1e-3 + 100.05, 3)
 THRESHOLD1_COLUMN_INJECT_US = THRESHOLD1_COLUMN_WAKE_US - 50.0

@@ -1,3 +1,5 @@
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -74,3 +76,10 @@ def test_recentred_errors_balance_in_either_order():
         errors = [(table[corner][3] + (step - 0.1) / ladder.volts_per_electron(3, corner)) / 3553 - 1
                   for corner in table]
         assert max(errors) == pytest.approx(-min(errors), abs=1e-6)
+
+
+def test_committed_ladder_follows_the_recentred_taps():
+    text = (pathlib.Path(__file__).resolve().parents[1] / "spice" / "ladder.spice").read_text()
+    lengths = [float(line.split("l=")[1]) for line in text.splitlines() if line.startswith("xr")]
+    values = ladder.segments_for_steps(ladder.recentred_steps(), 10e-6, 300.0)
+    assert lengths == [round(ladder.segment_length(value), 2) for value in values]

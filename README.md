@@ -113,7 +113,9 @@ are not part of CI (`doc/benches.rst`); their times are single runs at tt.
 | `threshold1_column`, full form | power-on, a burst, 100 us of sleep and 22 rows, 143.7 us | 17.5 min with 32 rows (schematic) |
 | `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min (schematic) |
 
-A burst of 64 rows costs about 20,000 time points on the whole column, and `thresholds` and
+On a machine of 2 cores the same CPU time takes about an hour, inside the 120 minutes of CI,
+since no single run is longer than 12 minutes. A burst of 64 rows costs about 20,000 time points
+on the whole column, and `thresholds` and
 `column` run two of them, counting the silent burst of the power-on. The longest single run is
 a `column` run of 12 minutes. `signoff/cds_amp.toml` (DRC, LVS, extraction, the stability row
 and two planted faults) takes about 70 s more.
