@@ -2,6 +2,11 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
+# At most four simulations at a time. With eight on this machine they slow each other down: a
+# threshold1 sample takes 54 s alone and 65 to 113 s among seven others, which alone can carry
+# the CPU time of the run past its budget.
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n < 4 ? n : 4 )))
+
 .PHONY: all build column test pytest signoff stimulus gmid clean
 
 all: build
@@ -32,7 +37,7 @@ pytest: build
 signoff: build
 	@for config in $(SIGNOFF_CONFIGS); do \
 		echo "signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 	@echo "pending:"; cat signoff/pending
 
