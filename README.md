@@ -93,36 +93,35 @@ generators are committed with their outputs, and tests check that they agree.
 
 ## CPU time
 
-`.ci/run` was timed with `/usr/bin/time -v` on a fresh clone of commit e56171a (`git clone`,
-empty `HOME`, `CI=true`) on the 8 cores of this machine: exit 0, 20.9 minutes, 144.2 CPU minutes
-(8,589 s user and 63 s system), within the budget of 150. Three earlier clean-clone runs of the
-same benches (commits c65e495, db5111e and 4cf2318) took 116.3, 118.4 and 116.5 CPU minutes and
-gave the same figures. The runs of the timed one each took about 20% longer on identical
-netlists, so the machine's speed, not the work, varies by that much between runs. The table
-gives each bench's simulated span and the wall time of its runs in the timed CI run, taken from
-the files of each run folder. Every run is a single ngspice thread, so its CPU time is at most
-its wall time. The two full forms run from `benches/full_form.toml` and are not part of CI
+`.ci/run` was timed with `/usr/bin/time -v` on a fresh clone of commit de8c1da (`git clone`,
+empty `HOME`, `CI=true`) on the 8 cores of this machine: exit 0, 32.3 minutes, 119.8 CPU
+minutes (7,126 s user and 61 s system), within the budget of 150. `make test` runs at most four
+simulations at a time (`SIGNOFF_JOBS`). With eight at a time the same benches took 116.3 to
+159.7 CPU minutes in five runs, because the runs slow each other down: a `threshold1` sample
+takes 54 s alone and 65 to 113 s among seven others. Every run gave the same figures. The table
+gives each bench's simulated span and the wall time of its runs in the timed run, taken from the
+files of each run folder. Every run is a single ngspice thread, so its CPU time is at most its
+wall time. The two full forms run from `benches/full_form.toml` and are not part of CI
 (`doc/benches.rst`); their times are single runs at tt.
 
 | Bench | Simulated | Wall time in CI |
 |---|---|---|
-| `pixel` | 100 us, .op and .ac | 8 s (ss_cold only) |
-| `noise` | .noise, two outputs | 4 to 7 s a corner |
-| `stability` | .ac and 1.62 us | 28 to 32 s a corner |
-| `settling` | eight rows, four of them with 2 us phases, 19 us | 2.6 to 2.7 min a corner |
-| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 1.6 to 1.7 min a corner |
-| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 42.5 min for the 30 mismatch samples, at most 99 s each |
-| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 13.3 to 14.4 min a corner |
-| `column` | power-on, a frame and a burst, 127 us | 13.6 to 14.2 min a corner |
+| `pixel` | 100 us, .op and .ac | 4 s (ss_cold only) |
+| `noise` | .noise, two outputs | 3 to 5 s a corner |
+| `stability` | .ac and 1.62 us | 13 to 16 s a corner |
+| `settling` | eight rows, four of them with 2 us phases, 19 us | 1.4 min a corner |
+| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 1.1 to 1.2 min a corner |
+| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 30.3 min for the 30 mismatch samples, at most 96 s each |
+| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 12.1 to 12.7 min a corner |
+| `column` | power-on, a frame and a burst, 127 us | 13.0 to 13.5 min a corner |
 | `threshold1_column`, full form | power-on, a burst, 100 us of sleep and 22 rows, 143.7 us | 17.5 min with 32 rows (schematic) |
 | `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min (schematic) |
 
-The longest single run is a `thresholds` run of 14.4 minutes, under the 20 minutes of the
-budget. On a machine of 2 cores the same CPU time takes 70 to 75 minutes, inside the 120 minutes
-of CI. A burst of 64 rows costs about 20,000 time points on the whole column, and `thresholds`
-and `column` run two of them, counting the silent burst of the power-on.
-`signoff/cds_amp.toml` (DRC, LVS, extraction, the stability row and two planted faults) takes
-about 80 s more.
+The longest single run is a `column` run of 13.5 minutes, under the 20 minutes of the budget. On
+a machine of 2 cores the same CPU time takes about an hour, inside the 120 minutes of CI. A burst
+of 64 rows costs about 20,000 time points on the whole column, and `thresholds` and `column` run
+two of them, counting the silent burst of the power-on. `signoff/cds_amp.toml` (DRC, LVS,
+extraction, the stability row and two planted faults) takes about 80 s more.
 
 ## Documents
 
