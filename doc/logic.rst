@@ -358,11 +358,170 @@ reversal``). While the clock is stopped the breakpoints cost nothing.
 Verification
 ------------
 
-``make rtl-test`` runs the Icarus testbench ``rtl/test/tb_logic.sv``. It checks every output at
-rising and every falling edge of a power-on, of two bursts from sleep and of bursts that follow
-a wake during the settle time and during the silent burst. It also checks ``clkc``, the code of each
-row and the encoder on all 128 inputs. It prints the number of passed and failed checks last, and
-exits with a non-zero status on a failure.
+Logic bench
+~~~~~~~~~~~
+
+The testbench ``rtl/test/tb_logic.sv`` runs ``lynrow_logic`` in Icarus with the chip clock gate
+and a behavioural model of the seven comparators. The clock gate is the chip's: ``clk`` follows
+the free-running 64 MHz clock while ``wake`` or ``busy`` is high, through an enable latch that is
+open while the free clock is low. Each comparator tracks the charge of the selected row until
+``trk`` falls and decides 1 ns after ``clkc`` rises. Comparator ``k`` decides high when the charge
+exceeds threshold ``k``, and a row may invert chosen comparators to make a bubble. The latches
+are not reset by ``rst_n``, so ``q[7:1]`` is unknown until the first decision of the power-on.
+
+The charges, the thresholds and the expected bin of every row and of every decision word are
+written by ``lynrow/logic_stimulus.py`` into the run folder before each run. The thresholds come
+from its function ``thresholds()``, which at present returns the targets of the specification.
+The expected bins follow from the bubble rule of the encoder section, computed in Python and
+not taken from the RTL. The generator refuses a threshold list that is not seven rising values
+above zero.
+
+Every output is checked after each rising and each falling edge of ``clk`` against the tables
+above, and ``bin`` after the edge that takes each code. The bench runs these steps in order.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Bursts
+     - Checked
+   * - ``rst_n`` held low for ten cycles, then released, and sleep
+     - ``power_on`` (silent)
+     - reset values, power-on, no clock edge in sleep
+   * - ``wake`` raised in the high half of the free clock
+     - ``staircase``
+     - zero, 0.75 and 1.25 of each threshold and twice T7, rising and falling; each threshold
+       and one electron above it; zero and twice T7 in turn
+   * - ``wake`` raised in the low half
+     - ``bubbles``
+     - the bubble cases below, each after a clean row of another bin
+   * - a request of 2.5 cycles in row 30
+     - ``short_wake``
+     - the burst and its end are unchanged, and the clock stops
+   * - a request raised in row 40 and held until ``busy`` rises
+     - ``held_wake``, ``after_held_wake``
+     - the release edge of the next burst follows the fall of ``busy`` by one period
+   * - ``rst_n`` asserted 4 ns into c5 of row 20
+     - ``reset_mid_burst``, ``power_on_after_reset``, ``after_reset``
+     - reset values 1 ns later and on four edges, then a power-on and a burst from sleep
+   * - reset from sleep, request at edge 100 of the settle time
+     - ``power_on_wake_in_settle``, ``kept_wake_in_settle``
+     - the kept burst follows the silent burst with ``hold`` high
+   * - reset from sleep, request in cycle 300 of the silent burst
+     - ``power_on_wake_in_rows``, ``kept_wake_in_rows``
+     - as above
+   * - the encoder on its own
+     - none
+     - all 128 decision words, and ``bin`` held without ``capture``
+
+The silent ``power_on`` burst carries the staircase, and ``after_reset`` carries it in reverse
+order. The other bursts carry charges spread evenly in logarithm from 0.3 T1 to 2 T7, with one
+row in ten at zero and one row in eight with a single inverted comparator, drawn from a fixed
+seed. Throughout the run the bench also checks that every pulse of ``clk`` is half a period
+wide, that no edge arrives while the column sleeps, and that the comparator model sees each
+burst start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bubble case
+     - ``q[7:1]``
+     - ``bin``
+   * - lone 1 above the level
+     - ``0001001``, ``0100111``, ``0000100``
+     - 1, 3, 0
+   * - lone 1 two above the level
+     - ``0001011``
+     - 3
+   * - lone 0 below the level
+     - ``0011011``, ``1110111``
+     - 5, 7
+   * - lone 0 just under the top of the level
+     - ``0000101``
+     - 2
+   * - lone ``q7``
+     - ``1000000``, ``1001111``
+     - 0, 4
+   * - ``q1`` missing
+     - ``1111110``, ``0000110``
+     - 7, 3
+   * - ``q7`` missing at the top
+     - ``0111111``
+     - 6
+   * - lone ``q2`` at zero
+     - ``0000010``
+     - 1
+   * - bubbles at both ends
+     - ``1000110``
+     - 3
+   * - two adjacent 1s above the level
+     - ``0110001``, ``1100000``
+     - 6, 7
+   * - two adjacent 0s below the top
+     - ``0010011``, ``1001111``
+     - 2, 4
+   * - two lone bubbles
+     - ``0100101``
+     - 2
+
+The majority of three cannot mend two adjacent bubbles, so the bins of the two kinds of pair lie
+far from the charge. They are expected as the rule gives them.
+
+Each failed check prints one line, ``FAIL at`` its time in ns and what differed, up to 30 lines.
+The last two lines are the summary, ``summary: checks N failures N unknown_outputs N``, and
+``logic bench finished``. ``vvp`` then exits with 1 if either count is not zero. A clock that
+stops while the bench waits for an edge is counted as a failure and ends the run with its
+summary. The bench stops itself without a summary at 1 ms of simulated time.
+
+Reset test
+~~~~~~~~~~
+
+``rst_n`` falls 2 ns into the run, from an unknown level, so the flops start unknown. From then
+until the first ``wake``, every bit of ``dout`` that is X or Z is counted 1 ns after each edge of
+the free-running clock, and once 1 ns after ``rst_n`` falls. This covers the ten cycles with
+``rst_n`` low, the power-on and the first sleep. The count is printed as ``unknown_outputs``.
+
+Running the bench
+~~~~~~~~~~~~~~~~~
+
+``make logic-bench`` (or ``make rtl-test``) runs ``python3 -m lynrow.logic_bench --dir
+build/logic --check``. It writes the stimulus, compiles the RTL and the testbench with
+``iverilog -g2012 -Wall``, runs ``vvp`` and prints ``failures`` and ``unknown_outputs``. With
+``--check`` it exits with 1 when either is not zero. signoff runs the same module as the command
+bench ``logic`` of ``signoff/lynrow.toml``, in its run folder. Its rows ``logic_failures`` and
+``logic_unknowns`` must both be 0, and are judged once, at tt, because no corner bears on the
+bench. The command exits non-zero and prints no figure when the compile or the run fails, when
+the log has no summary, a summary it cannot read or no finish line after it, or when the exit
+status of ``vvp`` disagrees with the counts.
+
+The planted fault ``tests/faults/encoder_keeps_top_bit.patch`` takes ``q7`` as it stands
+instead of the majority of ``q6``, ``q7`` and ``q8``. signoff applies it to a copy of the
+project and reruns ``logic_failures``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Run
+   * - ``failures``
+     - 0
+     - ``signoff sim signoff/lynrow.toml logic``, RTL in Icarus
+   * - ``unknown_outputs``
+     - 0
+     - the same run
+   * - checks made
+     - 54,969
+     - ``make logic-bench``
+   * - ``failures`` with the planted fault
+     - 43 (32 decision words and 11 burst rows)
+     - ``signoff run signoff/lynrow.toml --only faults``
+   * - CPU time
+     - 1.6 to 1.9 s in three runs
+     - ``make logic-bench``, compile and run
+
+Co-simulation smoke test
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 ``make cosim-smoke`` runs ``rtl/test/cosim_smoke.sp`` in ngspice through ``logic`` and
 ``chip_clock``, with ``q1``, ``q2`` and ``q4`` tied high. The target pastes the project's

@@ -3,7 +3,7 @@ ROOT ?= $(CURDIR)
 RTL_SOURCES := rtl/sequencer.sv rtl/encoder.sv rtl/row_driver.sv rtl/lynrow_logic.sv
 RTL_BUILD := build/rtl
 
-.PHONY: rtl rtl-test cosim-smoke
+.PHONY: rtl cosim-smoke
 
 rtl: $(RTL_BUILD)/lynrow_logic.vvp $(RTL_BUILD)/lynrow_logic_short.vvp
 
@@ -16,13 +16,6 @@ $(RTL_BUILD)/lynrow_logic.vvp: $(RTL_SOURCES)
 $(RTL_BUILD)/lynrow_logic_short.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -DLYNROW_COSIM -s lynrow_logic_cosim -DLYNROW_ROWS=1 -o $@ $(RTL_SOURCES)
-
-$(RTL_BUILD)/tb_logic.vvp: $(RTL_SOURCES) rtl/test/tb_logic.sv
-	@mkdir -p $(@D)
-	iverilog -g2012 -Wall -s tb_logic -o $@ $^
-
-rtl-test: $(RTL_BUILD)/tb_logic.vvp
-	vvp -n $<
 
 # The project's includes are pasted in with $ROOT expanded, as signoff does for its decks.
 # ngspice hangs when Icarus cannot open the .vvp file, hence the time limit.
