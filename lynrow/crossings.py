@@ -127,6 +127,9 @@ def ladder_ratio_error(figures):
     missing = [name for name in names if name not in figures]
     if missing:
         raise CrossingsError(f"ladder figures missing: {', '.join(missing)}")
+    unreadable = [name for name in names if not math.isfinite(figures[name][-1])]
+    if unreadable:
+        raise CrossingsError(f"ladder figures not a number: {', '.join(unreadable)}")
     top = VREF + REFERENCE_OHM * figures["iref"][-1]
     design = DESIGN_TAPS
     worst = 0.0

@@ -169,14 +169,22 @@ def slice_ports():
              "CLKCL", "PDL", "HOLDL"] + [f"Q{k}" for k in range(1, 8)] + ["PIX"])
 
 
-def select_device():
+PIXEL_SCHEMATIC = pathlib.Path(__file__).resolve().parents[1] / "spice/pixel.spice"
+SELECT_SIZES = ("w", "l", "ad", "as", "pd", "ps")
+
+
+def select_device(schematic=PIXEL_SCHEMATIC):
     """Model and sizes of the pixel's select device, from its schematic."""
-    schematic = pathlib.Path(__file__).resolve().parents[1] / "spice/pixel.spice"
-    for line in schematic.read_text().splitlines():
+    text = pathlib.Path(schematic).read_text().replace("\n+", " ")
+    for line in text.splitlines():
         words = line.split()
         if words and words[0].lower() == "xselect":
+            sizes = {word.split("=")[0].lower() for word in words[6:] if "=" in word}
+            missing = [name for name in SELECT_SIZES if name not in sizes]
+            if missing:
+                raise ValueError(f"{schematic}: xselect lacks {', '.join(missing)}")
             return words[5:]
-    raise ValueError("spice/pixel.spice has no xselect device")
+    raise ValueError(f"{schematic} has no xselect device")
 
 
 def slice_netlist():

@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import warnings
 
 import numpy as np
 
@@ -17,12 +18,20 @@ def load_wrdata(path, names):
     if not path.exists():
         raise ReadoutError(f"{path}: no such file")
     try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            data = np.loadtxt(path, ndmin=2)
+    except (ValueError, UserWarning) as error:
         raise ReadoutError(f"{path}: unreadable table ({error})") from error
     if data.shape[0] < 2 or data.shape[1] != 2 * len(names):
         raise ReadoutError(f"{path}: expected {2 * len(names)} columns of data, got shape {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise ReadoutError(f"{path}: the table holds a value that is not a finite number")
+
+    # wrdata writes the time beside every vector
     time = data[:, 0]
+    if np.any(data[:, 0::2] != time[:, None]):
+        raise ReadoutError(f"{path}: the time columns differ")
     if np.any(np.diff(time) < 0):
         raise ReadoutError(f"{path}: time runs backwards")
     return time, {name: data[:, 2 * index + 1] for index, name in enumerate(names)}

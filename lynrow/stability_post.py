@@ -4,6 +4,7 @@ The deck holds the charge on X after the auto-zero and adds small tones to VREF.
 at each tone is X / (VREF - X), taken over one period of the tone base in each window.
 """
 
+import pathlib
 import re
 import sys
 
@@ -24,20 +25,29 @@ def frequencies():
 
 
 def spectrum(time, signal, start):
-    """Complex amplitude at every tone over one base period from start, after removing a drift."""
+    """Complex amplitude at every tone over one base period from start, fitted with a linear drift.
+
+    The drift is fitted together with the tones, because a ramp removed first takes a share of
+    every tone that depends on its phase at the start of the window.
+    """
     period = 1 / BASE_HZ
     if start < time[0] or start + period > time[-1]:
         raise readout.ReadoutError(f"the window at {start * 1e9:.0f} ns lies outside the run")
     grid = start + np.arange(0, period, STEP_S)
     values = np.interp(grid, time, signal)
-    drift = np.polyfit(grid - start, values, 1)
-    values = values - np.polyval(drift, grid - start)
-    return np.array([2 * np.mean(values * np.exp(-2j * np.pi * f * grid)) for f in frequencies()])
+    columns = [np.ones_like(grid), (grid - start) / period]
+    for f in frequencies():
+        columns += [np.cos(2 * np.pi * f * grid), np.sin(2 * np.pi * f * grid)]
+    design = np.column_stack(columns)
+    fitted = np.linalg.solve(design.T @ design, design.T @ values)
+    return fitted[2::2] - 1j * fitted[3::2]
 
 
 def loop_gain(time, x, vref, start):
     inner = spectrum(time, x, start)
     reference = spectrum(time, vref, start)
+    if np.any(np.abs(reference - inner) < 1e-9):
+        raise readout.ReadoutError(f"no tone reaches VREF against X in the window at {start * 1e9:.0f} ns")
     return inner / (reference - inner)
 
 
@@ -60,15 +70,19 @@ def crossover(loop):
 
 def auto_zero_margin(log_path):
     """pm_az_deg as the deck printed it in run.log."""
+    log_path = pathlib.Path(log_path)
     if not log_path.exists():
         raise readout.ReadoutError(f"{log_path}: no such file")
     found = re.findall(r"^pm_az_deg = (\S+)", log_path.read_text(), re.M)
     if not found:
         raise readout.ReadoutError(f"{log_path}: the deck printed no pm_az_deg")
     try:
-        return float(found[-1])
+        value = float(found[-1])
     except ValueError as error:
         raise readout.ReadoutError(f"{log_path}: unreadable pm_az_deg {found[-1]!r}") from error
+    if not np.isfinite(value):
+        raise readout.ReadoutError(f"{log_path}: pm_az_deg is {found[-1]}")
+    return value
 
 
 def figures(table_path, log_path):

@@ -77,3 +77,28 @@ def test_out_minus_t1_missing_decision_fails(tmp_path):
     analog_table(tmp_path / "analog.txt", [5.0], decisions=stimulus.ROWS - 1)
     with pytest.raises(readout.ReadoutError, match="63 decisions"):
         column_post.out_minus_t1(tmp_path / "analog.txt", VDD, {"zero": 3})
+
+
+def run_main(monkeypatch, folder):
+    monkeypatch.setattr("sys.argv", ["column_post", "--dir", str(folder), "--vdd", str(VDD)])
+    return column_post.main()
+
+
+def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
+    column_table(tmp_path / "codes.txt", flip=(0, 5))
+    levels = [float(row) - 20.0 for row in range(stimulus.ROWS)]
+    analog_table(tmp_path / "analog.txt", levels)
+    assert run_main(monkeypatch, tmp_path) == 0
+    printed = capsys.readouterr().out.splitlines()
+    zero, quarter = column_post.rows_with(0.0)[0], column_post.rows_with(0.75 * 673)[0]
+    assert printed == ["rows_read = 64", "bin_errors = 1",
+                       f"out_minus_t1_zero_mv = {zero - 20.0:.2f}", f"out_minus_t1_t1_075_mv = {quarter - 20.0:.2f}"]
+
+
+@pytest.mark.parametrize("analog", [None, "tests/cases/garbled_decisions.txt"])
+def test_main_fails_without_a_readable_analog_table(tmp_path, monkeypatch, capsys, analog):
+    column_table(tmp_path / "codes.txt")
+    if analog:
+        (tmp_path / "analog.txt").write_text(open(analog).read())
+    assert run_main(monkeypatch, tmp_path) == 1
+    assert "analog.txt" in capsys.readouterr().err

@@ -51,6 +51,35 @@ def test_ratio_error_is_taken_from_the_ladder_top():
     assert crossings.ladder_ratio_error(figures) == pytest.approx(-100 * 1e-4 / step, abs=0.02)
 
 
+@pytest.mark.parametrize("name", ["t3_v", "iref"])
+def test_ratio_error_of_an_unreadable_tap_fails(name):
+    figures = {f"t{tap + 1}_v": [value] for tap, value in enumerate(crossings.DESIGN_TAPS)}
+    figures["iref"] = [0.0]
+    figures[name] = [math.nan]
+    with pytest.raises(crossings.CrossingsError, match=name):
+        crossings.ladder_ratio_error(figures)
+
+
+def test_figures_of_measures_and_repeats_are_read(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: * run at tt\n"
+                   "ibias               =  4.972380e-06 from=  7.000000e-07 to=  9.962307e-07\n"
+                   "tdrop = 2.5e-07 at= 1.1e-06\n"
+                   "offset_mv = -0.4\n"
+                   "offset_mv = 0.7\n"
+                   "Note: Simulation executed from .control section\n")
+    figures = crossings.read_figures(log)
+    assert figures == {"ibias": [pytest.approx(4.97238e-06)], "tdrop": [pytest.approx(2.5e-7)],
+                       "offset_mv": [-0.4, 0.7]}
+
+
+@pytest.mark.parametrize("values, state", [([0.3, 0.6], "miss"), ([0.6, 0.3], "miss"), ([0.3, -0.2], "met")])
+def test_every_printed_value_is_judged(values, state):
+    limit = crossings.Limit("strongarm", "n_kickback_mv", "mV", "test", high=0.5, magnitude=True)
+    run = crossings.Run("tt", "strongarm", 0, {"n_kickback_mv": values})
+    assert crossings.judge([run], [limit])[0].state == state
+
+
 def test_known_figures_are_judged():
     _, _, judgements = collect()
     got = results(judgements)

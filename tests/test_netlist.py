@@ -1,6 +1,8 @@
 import pathlib
 import re
 
+import pytest
+
 from lynrow import netlist
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -30,3 +32,36 @@ def test_instances_have_as_many_nodes_as_ports():
     column = netlist.column_netlist().replace("\n+", " ")
     ports = re.search(r"^\.subckt column (.*)$", column, re.M).group(1).split()
     assert len(netlist.column_instance().replace("\n+", " ").split()) - 2 == len(ports)
+
+
+CASE = ROOT / "tests" / "cases" / "netlist"
+
+
+def test_select_device_of_the_pixel():
+    assert netlist.select_device() == ["sky130_fd_pr__nfet_01v8", "w=4", "l=0.15", "ad=0.58", "as=1.16",
+                                       "pd=2.58", "ps=8.58"]
+
+
+def test_select_device_over_a_continued_line():
+    assert netlist.select_device(CASE / "pixel_continued.spice") == [
+        "sky130_fd_pr__nfet_01v8", "w=3", "l=0.18", "ad=0.44", "as=0.87", "pd=2.1", "ps=6.6"]
+
+
+def test_select_device_without_junction_areas_fails():
+    with pytest.raises(ValueError, match="ad, as"):
+        netlist.select_device(CASE / "pixel_no_area.spice")
+
+
+def test_missing_select_device_fails(tmp_path):
+    path = tmp_path / "pixel.spice"
+    path.write_text(".subckt pixel VDD VSS RST VRD SEL PIX COL\n.ends\n")
+    with pytest.raises(ValueError, match="no xselect"):
+        netlist.select_device(path)
+    with pytest.raises(FileNotFoundError):
+        netlist.select_device(tmp_path / "absent.spice")
+
+
+def test_slice_carries_the_select_device_of_the_pixel():
+    devices = [line for line in netlist.slice_netlist().splitlines() if line.startswith("xselect")]
+    assert len(devices) == (netlist.ROWS - 1) // netlist.SLICE_GROUP
+    assert all(" ".join(netlist.select_device()) in line for line in devices)

@@ -2,6 +2,7 @@ import numpy as np
 import pytest
 
 from lynrow import readout
+from tables import write_table
 
 VDD = 1.8
 
@@ -78,3 +79,53 @@ def test_wrong_column_count_fails(tmp_path):
     np.savetxt(path, np.ones((5, 4)))
     with pytest.raises(readout.ReadoutError, match="expected 8 columns"):
         readout.load_wrdata(path, ["valid", "bin0", "bin1", "bin2"])
+
+
+def test_code_is_read_after_valid_when_both_change_on_one_edge(tmp_path):
+    # the logic sets valid and bin on the same clock edge, so a read before valid gives the row before
+    step = 0.05e-9
+    time = np.arange(0, 1e-6, step)
+    valid = np.zeros_like(time)
+    bits = np.zeros((3, len(time)))
+    for index, code in enumerate([3, 6, 1]):
+        strobe = (index + 1) * 250e-9
+        valid[(time >= strobe) & (time < strobe + 15e-9)] = VDD
+        for bit in range(3):
+            bits[bit, time >= strobe] = VDD * ((code >> bit) & 1)
+    write_table(tmp_path / "codes.txt", [time, valid, *bits])
+    time, vectors = readout.load_wrdata(tmp_path / "codes.txt", ["valid", "bin0", "bin1", "bin2"])
+    assert [code for _, code in readout.codes(time, vectors, VDD)] == [3, 6, 1]
+
+
+def test_rising_edge_is_interpolated_on_a_ramp():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    signal = np.array([0.0, 0.0, 0.4, 1.6, 1.6])
+    assert readout.rising_edges(time, signal, 0.9) == pytest.approx([2.0 + 0.5 / 1.2])
+    assert len(readout.rising_edges(time, signal[::-1], 0.9)) == 0
+
+
+def test_sample_interpolates_between_points():
+    assert readout.sample(np.array([0.0, 2.0]), np.array([1.0, 3.0]), 0.5) == pytest.approx(1.5)
+
+
+def test_time_running_backwards_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    np.savetxt(path, [[0.0, 0.0], [2e-9, 1.8], [1e-9, 0.0]])
+    with pytest.raises(readout.ReadoutError, match="backwards"):
+        readout.load_wrdata(path, ["valid"])
+
+
+@pytest.mark.parametrize("text", ["", "0 0\n", "0 0\n1e-9 nan\n2e-9 0\n", "0 0\n1e-9 inf\n2e-9 0\n"])
+def test_empty_short_or_unfinite_table_fails(tmp_path, text):
+    path = tmp_path / "codes.txt"
+    path.write_text(text)
+    with pytest.raises(readout.ReadoutError):
+        readout.load_wrdata(path, ["valid"])
+
+
+def test_table_with_an_odd_time_column_fails(tmp_path):
+    path = tmp_path / "codes.txt"
+    time = np.arange(0, 10e-9, 1e-9)
+    np.savetxt(path, np.column_stack([time, time, time + 1e-9, time]))
+    with pytest.raises(readout.ReadoutError, match="time"):
+        readout.load_wrdata(path, ["valid", "bin0"])

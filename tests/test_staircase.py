@@ -1,12 +1,15 @@
 import math
+import os
 import pathlib
 
 import numpy as np
 import pytest
 
 from lynrow import readout, staircase, stimulus, timing
-from tables import write_table
+from tables import burst_table, write_table
 from lynrow.design import THRESHOLDS_E
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def test_transition_known_answer():
@@ -58,25 +61,6 @@ def test_run_covers_the_last_code():
     assert staircase.STOP_US > last
     assert staircase.WAKE_US - stimulus.POWER_ON_US >= stimulus.SLEEP_US
     assert stimulus.POWER_ON_US < staircase.INJECT_US < staircase.WAKE_US
-
-
-def burst_table(path, crossing_rows, vdd=1.8, wake_us=staircase.WAKE_US, extra_early=False):
-    """valid and q1..q7 of a burst in which comparator k reads high from crossing_rows[k] of its group."""
-    time = np.arange(0, (wake_us + 17.0) * 1e-6, 1e-9)
-    valid = np.zeros_like(time)
-    q = np.zeros((7, len(time)))
-    start = wake_us * 1e-6 + 390e-9
-    strobes = [start + row * 250e-9 for row in range(stimulus.ROWS)]
-    if extra_early:
-        strobes.insert(0, wake_us * 1e-6 - 1e-6)
-    charges = staircase.fine_charges()
-    for strobe, charge in zip(strobes, charges[:len(strobes)] if not extra_early else [0.0] + charges):
-        valid[(time >= strobe) & (time < strobe + 15e-9)] = vdd
-        for k in range(7):
-            row_of_k = staircase.groups()[k][crossing_rows[k]]
-            level = charge >= charges[row_of_k]
-            q[k, (time >= strobe - 120e-9) & (time < strobe + 130e-9)] = vdd * level
-    write_table(path, [time, valid, *q])
 
 
 def test_burst_decisions_known_answer(tmp_path):
@@ -131,3 +115,39 @@ def test_deck_pastes_the_bench_and_the_logic(tmp_path):
     assert f"{root}/build/rtl/lynrow_logic.vvp" in text
     assert "xlogic vdd 0 clk rstn wake" in text and "xcol vdd 0 vrefa" in text
     assert f"tran 1n {staircase.STOP_US:.4f}u" in text
+
+
+def run_command(tmp_path, monkeypatch, script):
+    """main() of the command bench with an ngspice on the path that runs script instead."""
+    tools = tmp_path / "tools"
+    tools.mkdir()
+    (tools / "ngspice").write_text("#!/bin/sh\n" + script)
+    (tools / "ngspice").chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tools}:{os.environ['PATH']}")
+    monkeypatch.setenv("SIGNOFF_HEADER", "header.spice")
+    monkeypatch.setenv("SIGNOFF_NETLIST", "netlist.spice")
+    monkeypatch.setenv("SIGNOFF_VDD", "1.8")
+    monkeypatch.chdir(ROOT)
+    monkeypatch.setattr("sys.argv", ["staircase", "--dir", str(tmp_path / "run")])
+    return staircase.main()
+
+
+def test_command_bench_reads_what_ngspice_wrote(tmp_path, monkeypatch, capsys):
+    crossing = [4, 2, 6, 4, 5, None, 4]
+    burst_table(tmp_path / "written.txt", crossing, step=5e-9)
+    assert run_command(tmp_path, monkeypatch, f"cp {tmp_path / 'written.txt'} codes.txt\n") == 0
+    printed = capsys.readouterr()
+    charges = staircase.fine_charges()
+    low, high = (charges[staircase.groups()[2][index]] for index in (5, 6))
+    assert f"t3_e = {math.sqrt(low * high):.1f}" in printed.out.splitlines()
+    assert "t6_e" not in printed.out and "t6 not crossed" in printed.err
+    assert "worst_error_pct = 100.00" in printed.out
+    assert (tmp_path / "run" / "run.sp").read_text().startswith("lynrow threshold staircase")
+
+
+@pytest.mark.parametrize("script", ["echo 'singular matrix'\nexit 1\n", "exit 0\n"])
+def test_command_bench_fails_when_ngspice_does(tmp_path, monkeypatch, capsys, script):
+    assert run_command(tmp_path, monkeypatch, script) == 1
+    printed = capsys.readouterr()
+    assert printed.out == "" and printed.err.startswith("thresholds: ")
+    assert (tmp_path / "run" / "run.log").exists()

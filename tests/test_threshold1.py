@@ -84,3 +84,19 @@ def test_column_form_short_run_fails(tmp_path):
     write_table(tmp_path / "codes.txt", [time, np.zeros_like(time), np.zeros_like(time)])
     with pytest.raises(readout.ReadoutError, match="rows read"):
         threshold1.column_decisions(tmp_path / "codes.txt", VDD, 0.0)
+
+
+def test_main_prints_the_threshold_of_the_slice(tmp_path, monkeypatch, capsys):
+    charges = stimulus.threshold1_charges()
+    slice_table(tmp_path / "decisions.txt", (charges[5] + charges[6]) / 2)
+    monkeypatch.setattr("sys.argv", ["threshold1", "--dir", str(tmp_path), "--vdd", str(VDD)])
+    assert threshold1.main() == 0
+    assert capsys.readouterr().out == f"t1_e = {(charges[5] * charges[6]) ** 0.5:.1f}\n"
+
+
+@pytest.mark.parametrize("flags", [[], ["--column"]])
+def test_main_fails_without_its_table(tmp_path, monkeypatch, capsys, flags):
+    monkeypatch.setattr("sys.argv", ["threshold1", "--dir", str(tmp_path), "--vdd", str(VDD)] + flags)
+    assert threshold1.main() == 1
+    printed = capsys.readouterr()
+    assert "no such file" in printed.err and "t1_e" not in printed.out
