@@ -263,12 +263,15 @@ def bins(column, charges_e, seed, frame_s=0.0, after_sleep=False):
     return np.array([encode(row) for row in high])
 
 
+# peak of scipy's standard landau, whose scale differs from Landau's own by a constant
+LANDAU_PEAK = -0.4293145
+
+
 def landau_charges(most_probable_e, width_e, count, seed):
-    """Charges of a Landau-shaped spectrum; width_e is the Landau scale. scipy's landau has its
-    peak at -0.22278 of its scale, which is moved to the most probable value."""
+    """Charges of a Landau-shaped spectrum; width_e is scipy's landau scale."""
     from scipy.stats import landau
 
-    location = most_probable_e + 0.22278 * width_e
+    location = most_probable_e - LANDAU_PEAK * width_e
     values = landau.rvs(loc=location, scale=width_e, size=count, random_state=np.random.default_rng(seed))
     return np.clip(values, 0.0, None)
 

@@ -25,8 +25,17 @@ PIXEL_LEVEL_STEP_V = 0.025
 FRAME_S = 100e-6
 SLEEP_S = 100e-6
 RESIDUE_CHARGES_E = (0.0,) + THRESHOLDS_E + (1.25 * THRESHOLDS_E[-1],)
-RESIDUE_STRETCHED_NS = 1000.0
+RESIDUE_STRETCHED_NS = 500.0
+# rows on the chip clock's edges, which fall 20 ps after each multiple of its period, and the
+# slice's own solver settings, so that the row run and the slice take the same time steps
+ROW_START_NS = 20 * settling.CLOCK_NS + 0.02
+# rows back to back as in a burst, each charge arriving just after the row before drops the pixel
+ROW_INJECT_BEFORE_NS = 7.3
 OFFSET_PASSES = 10
+# OUT is read just before the track switches open, ahead of the dip their charge makes on it
+BEFORE_TRACK_NS = 0.3
+# the sample nodes are read just before the comparator clock rises
+BEFORE_CLOCK_NS = 0.2
 OFFSET_SPAN_V = 0.032
 WINDOW_OFFSETS_E = (-60.0, -40.0, -20.0, 0.0, 20.0, 40.0, 60.0)
 # the slice reads a pixel reset in the row before, so its charge sees one row of leakage
@@ -180,19 +189,59 @@ def row_pixel_terms(data, row):
 
 
 def cds_deck(runner):
-    rows = settling.schedule(charges=RESIDUE_CHARGES_E, stretched_ns=RESIDUE_STRETCHED_NS)
-    count = len(RESIDUE_CHARGES_E)
-    normal, stretched = rows[1:1 + count], rows[2 + count:]
-    lines = settling.circuit(rows, "lynrow model block: cds amplifier residues and settled gain",
-                             runner.prologue("")[1:])
-    lines += ["", ".control", "set num_threads=1", "save v(out) v(col) v(vref)",
-              f"tran 0.1n {rows[-1].end + 20.0:.1f}n 0 1n"]
+    """The amplifier on its column, the slice of the column benches, read at row timing and again
+    with both samples stretched to half a microsecond."""
+    # each charge is read twice and the second read is taken, so that every judged row follows a
+    # row of its own charge, as in a fine staircase
+    twice = [charge for charge in RESIDUE_CHARGES_E for _ in range(2)]
+    rows = settling.schedule(charges=twice, stretched_ns=RESIDUE_STRETCHED_NS, gap_ns=0.0, start_ns=ROW_START_NS)
+    count = len(twice)
+    normal, stretched = rows[2:1 + count:2], rows[3 + count::2]
+    signals = settling.controls(rows)
+    lines = runner.prologue("lynrow model block: cds amplifier on its column, residues and settled gain")
+    lines += [".include $ROOT/spice/column.spice", ".include $ROOT/benches/include/column_slice.spice",
+              ".include $ROOT/benches/include/chip_clock.spice", LIBRARY,
+              ".options gmin=1e-15 method=gear klu", "", "vdd vdd 0 {vdd}",
+              f"vrefsrc refsrc 0 {VREF}", "rref refsrc vref 10", "cref vref 0 100p",
+              "rrefa vref vrefa 5", "rrefl vref vrefl 5", MIRROR.replace("iref pgate", "irefout pgate"),
+              "viref irefout iref 0", "", "* column controls at the sequencer's timing, through 1 kohm"]
+    inverted = {"cinn": "cin", "trkn": "trk"}
+    for name in ("clamp", "az", "cinn", "trkn", "clkc"):
+        high, low = ("0", "{vdd}") if name in inverted else ("{vdd}", "0")
+        net = inverted.get(name, name)
+        lines += [f"v{net} {net}s 0 pwl({settling.pulses(signals[name], high, low)})", f"r{net} {net}s {net}l 1k"]
+    lines += ["vpd pdl 0 0", "vhold holdl 0 {vdd}", "", "* row lines"]
+    for name in ("sel", "rst", "vrdn"):
+        high, low = ("0", "{vdd}") if name == "vrdn" else ("{vdd}", "0")
+        net = "vrd" if name == "vrdn" else name
+        lines.append(f"v{net} {net} 0 pwl({settling.pulses(signals[name], high, low)})")
+    lines += [f"cdiode pix 0 {DIODE_F}",
+              f"icharge pix 0 pwl({settling.charge_pwl(rows, ROW_INJECT_BEFORE_NS)})",
+              "xslice vdd 0 vrefa vrefl iref sel rst vrd clampl azl cinl trkl clkcl pdl holdl "
+              "q1 q2 q3 q4 q5 q6 q7 pix column_slice",
+              "", "* the chip clock drives nothing but its edges, on which the slice takes its steps",
+              "vclockon clockon 0 {vdd}", "xclock clockon 0 clk chip_clock",
+              "", ".control", "set num_threads=1", "set xtrtol=7", "save v(xslice.out) v(xslice.col) v(vrefa) " +
+              " ".join(f"v(xslice.t{k}) v(xslice.xcmp{k}.sample_p) v(xslice.xcmp{k}.sample_n)"
+                       for k in range(1, model.COMPARATORS + 1)),
+              f"tran 1n {rows[-1].end + 20.0:.1f}n 0 100n"]
+    # pedestal of comparator k's track switches, in the row whose charge is its threshold
+    for k in range(1, model.COMPARATORS + 1):
+        row = normal[k]
+        track = row.decision - BEFORE_TRACK_NS
+        clock = row.decision + settling.CLOCK_NS / 2 - BEFORE_CLOCK_NS
+        lines += [f"meas tran held_n{k} find v(xslice.xcmp{k}.sample_n) at={clock:.4f}n",
+                  f"meas tran held_p{k} find v(xslice.xcmp{k}.sample_p) at={clock:.4f}n",
+                  f"meas tran open_out{k} find v(xslice.out) at={track:.4f}n",
+                  f"meas tran open_tap{k} find v(xslice.t{k}) at={track:.4f}n",
+                  f"let pedestal{k} = (held_n{k} - held_p{k}) - (open_out{k} - open_tap{k})",
+                  f'echo "pedestal{k}_v = $&pedestal{k}"']
     for index, (fast, slow) in enumerate(zip(normal, stretched)):
-        lines += [f"meas tran out_row{index} find v(out) at={fast.decision:.4f}n",
-                  f"meas tran out_settled{index} find v(out) at={slow.decision:.4f}n",
-                  f"meas tran col_signal{index} find v(col) at={slow.open:.4f}n",
-                  f"meas tran col_reset{index} find v(col) at={slow.decision:.4f}n",
-                  f"meas tran ref{index} find v(vref) at={slow.decision:.4f}n"]
+        lines += [f"meas tran out_row{index} find v(xslice.out) at={fast.decision - BEFORE_TRACK_NS:.4f}n",
+                  f"meas tran out_settled{index} find v(xslice.out) at={slow.decision:.4f}n",
+                  f"meas tran col_signal{index} find v(xslice.col) at={slow.open:.4f}n",
+                  f"meas tran col_reset{index} find v(xslice.col) at={slow.decision:.4f}n",
+                  f"meas tran ref{index} find v(vrefa) at={slow.decision:.4f}n"]
         for name in ("out_row", "out_settled", "col_signal", "col_reset", "ref"):
             lines.append(f'echo "{name}{index} = $&{name}{index}"')
     lines += [".endc", ".end"]
@@ -209,7 +258,8 @@ def cds_parameters(found):
     cds = {"unit_ratio": UNIT_RATIO, "gain": float(-slope), "az_residue_v": float(intercept - ref.mean()),
            "charges_e": list(RESIDUE_CHARGES_E), "residue_v": (fast - settled).tolist()}
     row = {"charges_e": list(RESIDUE_CHARGES_E), "column_steps_v": steps.tolist(),
-           "column_reset_v": float(reset.mean())}
+           "column_reset_v": float(reset.mean()),
+           "pedestals_v": need(found, [f"pedestal{k}_v" for k in range(1, model.COMPARATORS + 1)], "cds")}
     return cds, row
 
 
@@ -229,8 +279,10 @@ def ladder_parameters(found):
 
 
 def comparator_deck(runner, taps):
-    """Each comparator tracks its tap and OUT, both steady, and decides once; a bisection on OUT
-    finds the difference at which it turns. An AC run while tracking gives its input capacitance."""
+    """Latch offsets: each comparator tracks its tap and OUT, both steady, and decides once, and a
+    bisection on OUT finds the difference at which it turns. An AC run while tracking gives its
+    input capacitance. What its track switches leave as they open in the column comes from the
+    row run."""
     lines = runner.prologue("lynrow model block: comparator offsets at the taps")
     lines += [LIBRARY, ".options gmin=1e-15", "vdd vdd 0 {vdd}",
               "vclk clk_in 0 pulse(0 {vdd} 15.625n 100p 100p 7.7125n 62.5n)",
@@ -392,6 +444,8 @@ def parameters_from_blocks(runner, corner, celsius):
     found, _ = runner.run("noise", noise_deck(runner))
     data["noise"] = noise_parameters(found)
     data["pixel"] = row_pixel_terms(data, row)
+    data["comparators"]["offsets_v"] = [latch - pedestal for latch, pedestal in
+                                        zip(data["comparators"]["offsets_v"], row["pedestals_v"])]
     return model.Parameters(data)
 
 
