@@ -14,7 +14,7 @@ wrdata codes.txt v(busy) v(valid) v(bin0) v(bin1) v(bin2)
 meas tran isupply avg i(vdd) from=$&sleep_from to=$&sleep_to
 meas tran ireference avg i(vref) from=$&sleep_from to=$&sleep_to
 meas tran ibias avg i(viref) from=$&sleep_from to=$&sleep_to
-let sleep_current_ua = (-isupply - ireference + ibias)*1e6
-echo "sleep_current_ua = $&sleep_current_ua"
+let column_sleep_ua = (-isupply - ireference + ibias)*1e6
+echo "column_sleep_ua = $&column_sleep_ua"
 .endc
 .end

@@ -161,9 +161,13 @@ of the sleep before it. The cases are 0.75 and 1.25 of T1 and of T7.
 
 ``lynrow.wake_post`` takes the release where ``busy`` rises and the first code where ``valid``
 rises, and prints ``first_row_ns``, the worst of the four times from release to code. A case
-whose code is wrong counts as 1e5 ns. ``sleep_current_ua`` is the current drawn from VDD and
-VREF plus the current into IREF, averaged from 90 us to 5 us before the last wake. The logic runs
-in ``d_cosim`` and draws no current, so its leakage is not in this figure.
+whose code is wrong counts as 1e5 ns. The deck prints ``column_sleep_ua``, the current drawn
+from VDD and VREF plus the current into IREF, averaged from 90 us to 5 us before the last wake.
+The logic runs in ``d_cosim`` and draws no current, so ``lynrow.wake_post`` adds the leakage of
+the per-column logic from ``build/leakage/encoder.txt`` (``logic_leakage_ua``) and prints the sum
+as ``sleep_current_ua``. That leakage is summed from the kit's ff Liberty at 100 C, the nearest to
+85 C that is not cooler, and is added at every corner (Logic place and route, Leakage of the
+per-column logic).
 
 The one-row burst leaves out the following.
 
@@ -250,8 +254,10 @@ Measurement scripts
        ``q1``) with ``--column``
      - ``t1_e``
    * - ``lynrow.wake_post``
-     - ``codes.txt`` (``busy``, ``valid``, ``bin``), the whole-burst schedule with ``--column``
-     - ``caseN_ns``, ``caseN_bin_error``, ``first_row_ns``
+     - ``codes.txt`` (``busy``, ``valid``, ``bin``), the whole-burst schedule with ``--column``,
+       ``column_sleep_ua`` in ``run.log`` and ``build/leakage/encoder.txt``
+     - ``caseN_ns``, ``caseN_bin_error``, ``first_row_ns``, ``logic_leakage_ua``,
+       ``sleep_current_ua``
    * - ``lynrow.staircase``
      - its own ``codes.txt`` (``valid``, ``q1`` to ``q7``)
      - ``t1_e`` to ``t7_e``, ``worst_error_pct``

@@ -1,9 +1,11 @@
-"""First row after sleep: time from release to a correct first code.
+"""First row after sleep: time from release to a correct first code, and the sleep current.
 
 The release is taken where busy rises, one logic delay after the clock edge
 that sees wake.
 """
 
+import pathlib
+import re
 import sys
 
 from lynrow import readout, stimulus
@@ -11,6 +13,7 @@ from lynrow.design import bin_of
 
 NAMES = ["busy", "valid", "bin0", "bin1", "bin2"]
 WRONG_NS = 1e5
+LEAKAGE_FILE = pathlib.Path(__file__).resolve().parents[1] / "build/leakage/encoder.txt"
 
 
 def first_rows(path, vdd, wakes_us=None):
@@ -37,11 +40,51 @@ def figure(cases):
     return max(delay if got == wanted else WRONG_NS for delay, got, wanted in cases)
 
 
+def _figure_lines(path, names):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise readout.ReadoutError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name = line.split("=")[0].strip()
+        if name not in names:
+            continue
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        try:
+            values[name] = match.group(2) if name == "liberty" else float(match.group(2))
+        except (AttributeError, ValueError) as error:
+            raise readout.ReadoutError(f"{path}: unreadable line {line!r}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise readout.ReadoutError(f"{path}: no {', '.join(missing)}")
+    return values
+
+
+def logic_leakage_ua(path=LEAKAGE_FILE):
+    """Leakage of the encoder and its code register in the ff Liberty at 100 C, from make build."""
+    values = _figure_lines(path, ["liberty", "leakage_ua"])
+    if not values["liberty"].startswith("sky130_fd_sc_hd__ff_") or not 0 <= values["leakage_ua"] < 100:
+        raise readout.ReadoutError(f"{path}: unexpected {values}")
+    return values["leakage_ua"]
+
+
+def column_sleep_ua(log_path):
+    """Sleep current of the column's supplies and references as the deck printed it."""
+    return _figure_lines(log_path, ["column_sleep_ua"])["column_sleep_ua"]
+
+
+def sleep_current_ua(log_path, leakage_path=LEAKAGE_FILE):
+    """(logic leakage, sleep current of column and logic), both in uA."""
+    logic = logic_leakage_ua(leakage_path)
+    return logic, column_sleep_ua(log_path) + logic
+
+
 def main():
     args = readout.post_arguments(__doc__, ["--column"])
     wakes_us = stimulus.column_wake_schedule() if args.column else stimulus.wake_schedule()
     try:
         cases = first_rows(args.dir / "codes.txt", args.vdd, wakes_us)
+        logic, sleep = sleep_current_ua(args.dir / "run.log")
     except readout.ReadoutError as error:
         print(f"wake: {error}", file=sys.stderr)
         return 1
@@ -49,6 +92,8 @@ def main():
         print(f"case{index}_ns = {delay:.1f}")
         print(f"case{index}_bin_error = {int(got != wanted)}")
     print(f"first_row_ns = {figure(cases):.1f}")
+    print(f"logic_leakage_ua = {logic:.4f}")
+    print(f"sleep_current_ua = {sleep:.4f}")
     return 0
 
 

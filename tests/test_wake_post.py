@@ -64,3 +64,23 @@ def test_missing_code_fails(tmp_path):
 def test_garbled_table_fails():
     with pytest.raises(readout.ReadoutError):
         wake_post.first_rows("tests/cases/garbled_codes.txt", VDD)
+
+
+def test_sleep_current_adds_the_logic_leakage(tmp_path):
+    (tmp_path / "run.log").write_text("first_row_ns = 375.0\ncolumn_sleep_ua = 1.1400\n")
+    assert wake_post.column_sleep_ua(tmp_path / "run.log") == pytest.approx(1.14)
+    logic, total = wake_post.sleep_current_ua(tmp_path / "run.log", "tests/cases/leakage/encoder.txt")
+    assert logic == pytest.approx(0.2007)
+    assert total == pytest.approx(1.3407)
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "encoder_garbled.txt", "encoder_no_current.txt"])
+def test_missing_or_garbled_leakage_fails(name):
+    with pytest.raises(readout.ReadoutError):
+        wake_post.logic_leakage_ua(f"tests/cases/leakage/{name}")
+
+
+def test_missing_column_sleep_current_fails(tmp_path):
+    (tmp_path / "run.log").write_text("first_row_ns = 375.0\n")
+    with pytest.raises(readout.ReadoutError, match="no column_sleep_ua"):
+        wake_post.column_sleep_ua(tmp_path / "run.log")
