@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from lynrow import model, readout, settling, staircase, stimulus
+from lynrow import model, readout, settling, staircase, stimulus, timing
 from lynrow.design import ELECTRON, THRESHOLDS_E, VREF
 
 BOLTZMANN = 1.380649e-23
@@ -26,9 +26,10 @@ FRAME_S = 100e-6
 SLEEP_S = 100e-6
 RESIDUE_CHARGES_E = (0.0,) + THRESHOLDS_E + (1.25 * THRESHOLDS_E[-1],)
 RESIDUE_STRETCHED_NS = 500.0
-# rows on the chip clock's edges, which fall 20 ps after each multiple of its period, and the
-# slice's own solver settings, so that the row run and the slice take the same time steps
-ROW_START_NS = 20 * settling.CLOCK_NS + 0.02
+# rows one logic delay after the chip clock's edges, which fall 20 ps after each multiple of its
+# period, charge pulses as in the slice, and the slice's own solver settings, so that the row run
+# and the slice take the same time steps
+ROW_START_NS = 20 * settling.CLOCK_NS + 0.02 + timing.LOGIC_DELAY_NS
 # rows back to back as in a burst, each charge arriving just after the row before drops the pixel
 ROW_INJECT_BEFORE_NS = 7.3
 OFFSET_PASSES = 10
@@ -216,7 +217,7 @@ def cds_deck(runner):
         net = "vrd" if name == "vrdn" else name
         lines.append(f"v{net} {net} 0 pwl({settling.pulses(signals[name], high, low)})")
     lines += [f"cdiode pix 0 {DIODE_F}",
-              f"icharge pix 0 pwl({settling.charge_pwl(rows, ROW_INJECT_BEFORE_NS)})",
+              f"icharge pix 0 pwl({settling.charge_pwl(rows, ROW_INJECT_BEFORE_NS, stimulus.SLICE_RISE_NS, stimulus.SLICE_FLAT_NS)})",
               "xslice vdd 0 vrefa vrefl iref sel rst vrd clampl azl cinl trkl clkcl pdl holdl "
               "q1 q2 q3 q4 q5 q6 q7 pix column_slice",
               "", "* the chip clock drives nothing but its edges, on which the slice takes its steps",
@@ -257,7 +258,7 @@ def cds_parameters(found):
     slope, intercept = np.polyfit(steps, settled, 1)
     cds = {"unit_ratio": UNIT_RATIO, "gain": float(-slope), "az_residue_v": float(intercept - ref.mean()),
            "charges_e": list(RESIDUE_CHARGES_E), "residue_v": (fast - settled).tolist()}
-    row = {"charges_e": list(RESIDUE_CHARGES_E), "column_steps_v": steps.tolist(),
+    row = {"charges_e": list(RESIDUE_CHARGES_E), "column_steps_v": steps.tolist(), "out_v": fast.tolist(),
            "column_reset_v": float(reset.mean()),
            "pedestals_v": need(found, [f"pedestal{k}_v" for k in range(1, model.COMPARATORS + 1)], "cds")}
     return cds, row
@@ -429,6 +430,12 @@ def compare(model_e, transistor_e):
     return max(abs(a - b) for a, b in zip(model_e, transistor_e))
 
 
+def write_out_against_charge(path, row):
+    lines = ["# charge_e out_v: OUT at the decision in the row run of the model bench"]
+    lines += [f"{charge:.1f} {out:.6f}" for charge, out in zip(row["charges_e"], row["out_v"])]
+    pathlib.Path(path).write_text("\n".join(lines) + "\n")
+
+
 def parameters_from_blocks(runner, corner, celsius):
     data = {"corner": corner}
     found, _ = runner.run("ladder", ladder_deck(runner))
@@ -444,6 +451,7 @@ def parameters_from_blocks(runner, corner, celsius):
     found, _ = runner.run("noise", noise_deck(runner))
     data["noise"] = noise_parameters(found)
     data["pixel"] = row_pixel_terms(data, row)
+    write_out_against_charge(runner.folder / "out_against_charge.txt", row)
     data["comparators"]["offsets_v"] = [latch - pedestal for latch, pedestal in
                                         zip(data["comparators"]["offsets_v"], row["pedestals_v"])]
     return model.Parameters(data)

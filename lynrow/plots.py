@@ -8,6 +8,7 @@ import pathlib
 import re
 import sys
 import tomllib
+import types
 
 import numpy as np
 from matplotlib.figure import Figure
@@ -30,6 +31,7 @@ WAKE_BEFORE_NS = 50.0
 WAKE_AFTER_NS = 1100.0
 
 OUTPUTS = {
+    "out": "out_against_charge.png",
     "thresholds": "thresholds_corners.png",
     "threshold1": "t1_mismatch.png",
     "wake": "wake_first_row.png",
@@ -402,6 +404,22 @@ def plot_out_against_charge(charges_e, out_volts, path, source):
     return save(figure, path, source, "Dotted lines: the seven threshold targets.")
 
 
+def read_out_against_charge(results, corner="tt"):
+    """OUT at the decision against charge, from the model bench's row run."""
+    path = results / "spec" / "model" / corner / "out_against_charge.txt"
+    if not path.is_file():
+        raise PlotError(f"{path}: no such file")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise PlotError(f"{path}: unreadable table ({error})") from error
+    if table.shape[1] != 2 or table.shape[0] < 2:
+        raise PlotError(f"{path}: expected two columns of two or more rows, got {table.shape}")
+    netlist = netlist_text(types.SimpleNamespace(netlist="schematic"), [path.parent])
+    source = f"From the model bench's row run at {corner} (the column slice read at row timing), in {results}. {netlist}"
+    return table[:, 0], table[:, 1], source
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--results", default="build/signoff/lynrow", help="output folder of the signoff run")
@@ -415,12 +433,14 @@ def main(argv=None):
     try:
         rows, corners = read_limits(args.limits)
         values = read_values(results / "spec" / "values.csv")
+        charges, out, out_source = read_out_against_charge(results)
         data = {
             "thresholds": read_thresholds(results, values, rows, corners),
             "threshold1": read_threshold1(results, values, rows),
             "wake": read_wake(results, values, rows, corners),
         }
         drawers = {"thresholds": plot_thresholds, "threshold1": plot_threshold1, "wake": plot_wake}
+        print(f"plots: {plot_out_against_charge(charges, out, output / OUTPUTS['out'], out_source)}")
         for name, item in data.items():
             print(f"plots: {drawers[name](item, output / OUTPUTS[name])}")
     except (PlotError, OSError, tomllib.TOMLDecodeError) as error:

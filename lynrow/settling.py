@@ -92,16 +92,15 @@ def controls(rows):
     return signals
 
 
-def charge_pwl(rows, before_ns=INJECT_BEFORE_NS):
+def charge_pwl(rows, before_ns=INJECT_BEFORE_NS, rise_ns=PULSE_RISE_NS, flat_ns=PULSE_FLAT_NS):
     points = [(0.0, 0.0)]
     for row in rows:
         if row.charge == 0.0:
             continue
-        current = row.charge * ELECTRON / ((PULSE_FLAT_NS + PULSE_RISE_NS) * 1e-9)
+        current = row.charge * ELECTRON / ((flat_ns + rise_ns) * 1e-9)
         start = row.start - before_ns
-        points += [(start, 0.0), (start + PULSE_RISE_NS, current),
-                   (start + PULSE_RISE_NS + PULSE_FLAT_NS, current),
-                   (start + 2 * PULSE_RISE_NS + PULSE_FLAT_NS, 0.0)]
+        points += [(start, 0.0), (start + rise_ns, current), (start + rise_ns + flat_ns, current),
+                   (start + 2 * rise_ns + flat_ns, 0.0)]
     return " ".join(f"{time:.4f}n {value:.6e}" for time, value in points)
 
 

@@ -14,7 +14,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CASE = ROOT / "tests" / "cases" / "plots" / "results"
 LIMITS = ROOT / "signoff" / "lynrow.limits.toml"
 WAKE_DELAYS_NS = (385.0, 401.0, 390.0, 388.0)
-PLOTS = ("thresholds_corners.png", "t1_mismatch.png", "wake_first_row.png")
+PLOTS = ("out_against_charge.png", "thresholds_corners.png", "t1_mismatch.png", "wake_first_row.png")
 
 # t1 of the ss_cold case lies above its fine staircase, and every other comparator crosses in its middle
 SS_COLD_CROSSINGS = [None, 4, 4, 4, 4, 4, 4]
@@ -249,3 +249,15 @@ def test_out_against_charge_refuses_bad_input(tmp_path, charges, out, source, me
     with pytest.raises(plots.PlotError, match=message):
         plots.plot_out_against_charge(charges, out, tmp_path / "out.png", source)
     assert not (tmp_path / "out.png").exists()
+
+
+def test_out_against_charge_reader(results):
+    charges, out, source = plots.read_out_against_charge(results)
+    assert charges[1] == 673.0 and out[1] == pytest.approx(1.077118)
+    assert "model bench" in source
+    (results / "spec/model/tt/out_against_charge.txt").write_text("0.0 1.1\n673 x\n")
+    with pytest.raises(plots.PlotError, match="unreadable"):
+        plots.read_out_against_charge(results)
+    (results / "spec/model/tt/out_against_charge.txt").unlink()
+    with pytest.raises(plots.PlotError, match="no such file"):
+        plots.read_out_against_charge(results)
