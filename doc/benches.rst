@@ -211,6 +211,48 @@ does not cross counts as 100%. Such a threshold gets no ``tK_e`` line and a note
 error. A run that fails, or a burst that does not give exactly 64 codes after the wake, makes
 the bench exit with an error.
 
+model
+-----
+
+``python3 -m lynrow.model_bench`` is a command bench, run at tt. It makes every run it needs in its
+own folder through signoff's header and netlists, and shares nothing with another bench. Six
+block runs give the parameters of the column model (``lynrow/model.py``), which it writes to
+``parameters.json``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Gives
+   * - ``ladder``
+     - the ladder from VREF through 10 ohm, operating point
+     - the seven taps
+   * - ``comparators``
+     - seven comparators at their taps, OUT steady through 5 kohm, a bisection of ten steps
+     - latch offsets, input capacitance
+   * - ``pixel``
+     - a flushed reset and a 100 us frame, then a held copy swept over 0.4 V with .op and .ac
+     - leakage at the node, follower transfer, node share
+   * - ``cds``
+     - the column slice read at row timing and with both samples stretched to 0.5 us, at zero, each
+       threshold and 1.25 T7, each charge twice
+     - settled gain, auto-zero residue, amplify residue at the decision, column steps and reset
+       level, the pedestal of each comparator's track switches
+   * - ``hold``
+     - bias and amplifier, a refresh, then 100 us of sleep
+     - the amplifier current after the sleep against before it
+   * - ``noise``
+     - the read noise deck of the ``noise`` bench
+     - read noise
+
+It then solves the model for the seven transition charges and reads the slice with seven rows of
+20 e- steps from 60 e- below to 60 e- above each of them. A transistor transition outside its
+window, or any failed run, gives no figure. It prints both sets of transitions and
+``transition_error_e``, the worst difference. The row run takes the slice's solver settings and
+its edges one logic delay after the chip clock's, because the agreement depends on both taking
+the same time steps (design notes). It also writes ``out_against_charge.txt`` for the datasheet.
+
 column
 ------
 

@@ -290,3 +290,38 @@ tap ratio error of the ladder of -0.54% at ff_hot_1v62 and +0.86% at ss_cold_rc_
 against 7.63 and 3.51 um), and the contact heads of ``res_high_po``, which follow the resistor
 corners less than the bodies, take a larger share of them. Not fixed. A wider ladder with the
 same ratios would lengthen every segment and shrink the heads' share, at the cost of area.
+
+Model against the transistors
+-----------------------------
+
+The model bench compares the code transitions of the column model with those of the one-pixel
+slice at tt, within a window of 60 e- around each model transition, read in steps of 20 e-.
+Three forms of its block runs were tried (runs of ``python3 -m lynrow.model_bench`` with the
+header and netlists of a ``signoff sim`` run at tt, extracted core).
+
+The first took the pixel from its operating points alone, with the reset level of the pixel
+bench, the amplifier from the settling bench's circuit with its lumped column wire, and the
+comparator offsets from a steady OUT. T1 and T2 agreed within 50 e-, but T3 to T7 of the slice lay
+more than 200 e- above the model's. Four causes were found, each in a copy of the slice deck that
+saved the inner nodes:
+
+- The pixel reset in a row sits 26 mV below the pixel bench's, and the follower adds about 0.5 fF
+  to the node when its source moves from its idle level to the column at the select. The model
+  now takes the reset level from the column's reset level in the row run, and fits one share at
+  read to the row run's column steps.
+- The lumped wire of the settling circuit settled 2.2% more of the column step than the slice's
+  distributed one, whose reset level sat 5 mV lower. The row run now uses the column slice itself.
+- OUT was read on the falling edge of TRK, inside the dip of 6 to 15 mV that the seven track
+  switches make as they open. It is now read 0.3 ns before.
+- The track switches leave a pedestal on each comparator's held difference, 0.2 to 0.4 mV on the
+  n type and 1.0 mV on the p type at T7. It is now read in the row run and subtracted from the
+  latch offset.
+
+With these, T1 to T6 agreed within 13 e- and T7 lay 75 e- above the model. Reading each charge twice
+in the row run, so that every judged row follows one of its own charge, changed nothing. The row run
+then took the slice's solver settings (``xtrtol=7``, edges one logic delay after the chip clock's,
+which sets the time steps, and the slice's 5 ns charge pulses): its OUT at T7 had moved by 0.8 mV
+with the maximum time step alone, which is the size of the disagreement. All seven transitions
+then agreed within the window's resolution, and the worst difference reads 30 e- at T7 (model
+bench at tt, 4.5 CPU minutes). The agreement holds only while the row run and the slice step in
+the same way, so a change to the slice's solver settings must be made in both.
