@@ -84,3 +84,9 @@ def test_missing_column_sleep_current_fails(tmp_path):
     (tmp_path / "run.log").write_text("first_row_ns = 375.0\n")
     with pytest.raises(readout.ReadoutError, match="no column_sleep_ua"):
         wake_post.column_sleep_ua(tmp_path / "run.log")
+
+
+def test_main_fails_without_its_table(tmp_path, monkeypatch, capsys):
+    monkeypatch.setattr("sys.argv", ["wake_post", "--dir", str(tmp_path), "--vdd", "1.8"])
+    assert wake_post.main() == 1
+    assert "codes.txt" in capsys.readouterr().err
