@@ -193,7 +193,10 @@ Compared with whole bursts
    --corner tt``) and is not part of CI. At tt, on the schematic, both forms read the four
    first rows as bins 1, 2, 6 and 7 against 0, 1, 6 and 7, each 375.0 ns after the release,
    so both print ``first_row_ns`` = 1e5. The sleep current is 0.0058 uA with one-row bursts
-   and 0.0059 uA with whole bursts.
+   and 0.0059 uA with whole bursts. These runs were made before the code reached ``bin`` one
+   cycle after the decision (Column logic, Burst). Since then ``signoff sim signoff/lynrow.toml
+   wake --corner tt``, with the extracted core, has read all four first rows right, 390.6 to
+   390.7 ns after the release. The full form has not been run again.
 
 thresholds
 ----------

@@ -112,8 +112,9 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
        is left to clear ``valid``, open ``hold`` and assert ``pd``.
      - serious
      - The chip runs the clock while ``wake`` or ``busy`` is high and holds ``wake`` until
-       ``busy`` rises. After the last code, ``valid`` falls and ``hold`` opens on the first
-       edge, ``pd`` rises on the second and ``busy`` falls on the third.
+       ``busy`` rises. After the last decision, ``hold`` opens on the first edge, which also
+       loads the last code and raises ``valid``. ``valid`` falls and ``pd`` rises on the second
+       edge, and ``busy`` falls on the third.
      - The benches gate the clock with ``wake`` or ``busy`` through a latch-based gate
        (``chip_clock``), so every column bench depends on the handshake. The logic bench checks
        the three end edges after every burst.

@@ -85,11 +85,11 @@ and carried by the flow from step to step into the SDC of the final report.
      - 3.125 ns max (20% of the period), 0 min
 
 ``rst_n`` and ``wake`` come from chip logic on the same clock. ``q`` follows ``clkc``, which the
-logic launches at the falling edge in the middle of c15, and is taken into ``bin`` at the rising
-edge that ends c15. At the slow corner ``clkc`` leaves the logic 3.0 ns after the falling edge
-(the flow's own path to the port), the kit buffer of the column adds about 0.4 ns, and the slowest
-comparator in use settles 1.76 ns after its clock for a 1 mV input at ss_cold (``strongarm_p`` at
-T6, StrongARM comparators, Tap assignment). The outputs drive the kit buffers of the columns and the row drivers.
+logic launches at the falling edge in the middle of c15, and is taken into the decision register
+of the encoder at the rising edge that ends c15. At the slow corner ``clkc`` leaves the logic
+3.0 ns after the falling edge (the flow's own path to the port), the kit buffer of the column adds
+about 0.4 ns, and the slowest comparator in use settles 1.76 ns after its clock for a 1 mV input
+at ss_cold (``strongarm_p`` at T6, StrongARM comparators, Tap assignment). The outputs drive the kit buffers of the columns and the row drivers.
 
 Figures
 -------
@@ -125,7 +125,9 @@ Results
 -------
 
 The figures below come from the routed layout of ``flow/run.sh`` on the committed sources. A run
-through ``signoff sim signoff/lynrow.toml flow`` gave the same figures and the same databases.
+of ``make flow`` and a run of ``signoff sim signoff/lynrow.toml flow`` gave the same figures. The
+paths, cells and die below are those of the second run, because both write to
+``build/flow/orfs``.
 
 .. list-table::
    :header-rows: 1
@@ -133,28 +135,29 @@ through ``signoff sim signoff/lynrow.toml flow`` gave the same figures and the s
    * - Figure
      - Value
    * - ``setup_slack_ns``
-     - -0.51 ns (slow corner, ``q[2]`` to the ``bin[0]`` register)
+     - 0.48 ns (slow corner, ``armed`` register of the sequencer to ``sel[33]``)
    * - ``hold_slack_ns``
-     - 0.19 ns (fast corner, the ``pending`` register of the sequencer)
+     - 0.18 ns (fast corner, the ``bin[1]`` register through its own load multiplexer)
    * - ``violations``
      - 0 (no routing, antenna, slew, fanout or capacitance violation)
    * - Cells
-     - 675 without fill, 98 of them registers, 5,811 um2
+     - 680 without fill, 106 of them registers, 5,948 um2
    * - Die
-     - 105.7 um by 105.7 um
+     - 108.1 um by 108.1 um
    * - CPU time
-     - 283 s and 390 s in two runs (4 min 43 s and 6 min 30 s wall, one thread, ``/usr/bin/time -v``), with other simulations on the machine
+     - 374 s with ``make flow`` and 342 s with ``signoff sim`` (6 min 15 s and 5 min 41 s wall,
+       one thread, ``/usr/bin/time -v``), with other simulations on the machine
 
-About three quarters of the time goes to routing (global routing 77 to 107 s and detailed
-routing 134 to 196 s), and each of the two routing steps spends about a minute on pin access.
+About three quarters of the time goes to routing (global routing 98 s and detailed routing
+161 s of CPU in the second run).
 
-The setup slack misses on the comparator path. ``q`` arrives 5.5 ns after the falling edge, and
-the input buffer, the bubble correction, the encoder and the enable multiplexer of ``bin`` take
-3.2 ns more at the slow corner, against the 7.8 ns of half a cycle and the clock latency of the
-register. The flow's timing repair resized the path and gave up at -0.41 ns after clock tree
-synthesis. Closing it needs a change of the RTL that gives the decision more time, for example
-registering ``q`` as it is at the end of c15 and encoding it in the next cycle. Until then the
-row stands in ``signoff/pending`` with this figure.
+The worst setup path leaves ``armed`` at the falling edge in the middle of c15 and drops the row
+select through the gate of all 64 ``sel`` outputs, within half a cycle and the output delay.
+``clkc`` takes the same path to its own port and has 1.55 ns of slack. The comparator inputs are
+no longer critical. ``q`` goes through its input buffer straight into the decision register of
+the encoder, with 2.33 ns of slack at the slow corner, and the encoder has a whole cycle from the
+decision register to ``bin`` (11.29 ns of slack). These three figures come from OpenSTA on the
+final netlist and parasitics of the same run, with the SDC of its last step.
 
 Leakage of the per-column logic
 -------------------------------
@@ -173,16 +176,19 @@ on the last code. The result is written to ``build/leakage/encoder.txt``.
    * - Item
      - Value
    * - Cells
-     - 26 (three ``dfrtp_1`` registers)
+     - 31 (ten ``dfrtp_1`` registers)
    * - Leakage at ff, 100 C, 1.95 V
-     - 0.2007 uA
+     - 0.3275 uA
 
 ``lynrow.wake_post`` adds this current to the column's own sleep current (``column_sleep_ua``)
 and prints the sum as ``sleep_current_ua``. It adds the same figure at every corner, so the sleep
 current at tt and ss_cold is an upper bound. It fails when ``build/leakage/encoder.txt`` is
 missing or cannot be read. In ``signoff sim signoff/lynrow.toml wake --corner ff_hot``, with the
-extracted ``cds_amp`` core and the other blocks as schematics, the column drew 1.1382 uA and the
-sleep current came to 1.3389 uA.
+extracted ``cds_amp`` core and the other blocks as schematics, the column drew 1.1382 uA. That
+run was made before the encoder had its decision register, and with the encoder's leakage of
+then (0.2007 uA) the sleep current came to 1.3389 uA. The column's share does not depend on the
+encoder, so with the present 0.3275 uA the sum is 1.4657 uA. The ff_hot run has not been
+repeated since.
 
 Use
 ---

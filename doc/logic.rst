@@ -195,31 +195,55 @@ after CIN closes. The number of auto-zero cycles is the parameter ``AZ_CYCLES`` 
 flush, soft reset and amplify phases move with it.
 
 ``clkc`` rises on the falling clock edge in the middle of c15 and falls at the rising edge that
-ends c15. At that same edge ``q[7:1]`` is sampled and encoded into ``bin``, and ``valid`` is
-high for exactly the next cycle. ``bin`` holds its value until the next code.
+ends c15. At that same edge the decision register of the encoder takes ``q[7:1]``. The bubble
+correction and the encoding take the following cycle, c0 of the next row, and ``bin`` is loaded
+at the edge that ends it. ``valid`` is high for the cycle after that edge. ``bin`` holds its value
+until the next code.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rising edge
+     - Encoder
+     - ``valid``
+   * - end of c15 of row ``r``
+     - ``q[7:1]`` into the decision register, ``clkc`` falls
+     - 0
+   * - end of c0 of row ``r + 1``
+     - code of row ``r`` into ``bin``
+     - rises
+   * - end of c1 of row ``r + 1``
+     - none
+     - falls
+
+The comparators must reach the decision register within half a cycle of ``clkc``, while the
+bubble correction and the encoding get a whole cycle of their own. The comparator latches hold
+their outputs from one ``clkc`` to the next, so ``q[7:1]`` is still the decision of row ``r``
+while ``valid`` is high.
 
 ``hold`` rises at the start of row 16, 264 cycles (4.125 us) after the release edge, once the
 bias mirror has settled. It stays high to the end of the burst. A burst of fewer than 17 rows
 never reaches that edge, so its bias stays on the hold capacitors.
 
-The release edge and row 0 c0 are 8 cycles apart, so the code of row ``r`` is taken at edge
-``24 + 16 r`` after the release edge.
+The release edge and row 0 c0 are 8 cycles apart, so the decision of row ``r`` is taken at edge
+``24 + 16 r`` after the release edge and its code reaches ``bin`` at edge ``25 + 16 r``.
 
 End of burst
 ------------
 
-The edge that takes the code of the last row ends the clamp and leaves ``az``, ``cin`` and
+The edge that takes the decision of the last row ends the clamp and leaves ``az``, ``cin`` and
 ``trk`` high with no row selected. The end sequence then takes three more edges.
 
 .. list-table::
    :header-rows: 1
 
-   * - Edge after the last code
+   * - Edge after the last decision
      - Change
    * - 1
-     - ``valid`` and ``hold`` fall
+     - ``bin`` takes the last code, ``valid`` rises and ``hold`` falls
    * - 2
-     - ``pd`` rises, ``az``, ``cin`` and ``trk`` fall (``sel`` and ``clkc`` are already low)
+     - ``valid`` falls, ``pd`` rises, ``az``, ``cin`` and ``trk`` fall (``sel`` and ``clkc`` are
+       already low)
    * - 3
      - ``busy`` falls
 
@@ -284,6 +308,12 @@ at the ends of the ladder.
    * - ``0100011``
      - 2
      - lone ``q6`` above a code of 2
+
+The encoder takes ``q[7:1]`` into a 7-bit decision register on every rising edge, with no gate
+between the inputs and the register, because the comparators settle late in the half cycle
+after ``clkc``. Only the edge that ends c15 matters. The code is formed from the register, and
+``bin`` is loaded only while the sequencer asserts ``load``, which is high in c0 of the row after
+each judged decision. A silent burst never asserts ``load``.
 
 Row driver
 ----------
@@ -377,7 +407,8 @@ not taken from the RTL. The generator refuses a threshold list that is not seven
 above zero.
 
 Every output is checked after each rising and each falling edge of ``clk`` against the tables
-above, and ``bin`` after the edge that takes each code. The bench runs these steps in order.
+above. ``bin`` is checked after the edge that loads each code, and one edge earlier, where it
+must still hold the code before. The bench runs these steps in order.
 
 .. list-table::
    :header-rows: 1
@@ -412,7 +443,8 @@ above, and ``bin`` after the edge that takes each code. The bench runs these ste
      - as above
    * - the encoder on its own
      - none
-     - all 128 decision words, and ``bin`` held without ``capture``
+     - all 128 decision words, each loaded one edge after it was taken while ``q`` already
+       carries its complement, and ``bin`` held without ``load``
 
 The silent ``power_on`` burst carries the staircase, and ``after_reset`` carries it in reverse
 order. The other bursts carry charges spread evenly in logarithm from 0.3 T1 to 2 T7, with one
@@ -511,13 +543,14 @@ project and reruns ``logic_failures``.
      - 0
      - the same run
    * - checks made
-     - 54,969
+     - 55,755
      - ``make logic-bench``
    * - ``failures`` with the planted fault
-     - 43 (32 decision words and 11 burst rows)
-     - ``signoff run signoff/lynrow.toml --only faults``
+     - 54 (32 decision words, and 11 burst rows counted at their load and again one row later,
+       where ``bin`` must still hold their code)
+     - ``make logic-bench`` in a copy of the project with the patch applied
    * - CPU time
-     - 1.6 to 1.9 s in three runs
+     - 2.7 to 3.4 s in three runs, with the flow running on the machine
      - ``make logic-bench``, compile and run
 
 Co-simulation smoke test
@@ -544,7 +577,7 @@ row driver and the 1 ns output delay.
      - 16.2
      - ``wake`` rise to the rise of ``busy``
    * - ``first_valid_ns``
-     - 391.2
+     - 406.8
      - ``wake`` rise to the first ``valid``
    * - ``row_ns``
      - 250

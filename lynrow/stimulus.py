@@ -125,14 +125,14 @@ def threshold1_charges():
 
 def slice_segments(rows=THRESHOLD1_ROWS):
     """Clock edges of the slice: the power-on of a one-row build, a short sleep, then the rows
-    of a burst. The run stops just after the code edge of the last row read."""
+    of a burst. The run stops just after the decision edge of the last row read."""
     return [(SLICE_FIRST_EDGE_US * 1e3, timing.power_on(1)),
             (SLICE_RELEASE_US * 1e3, timing.burst(ROWS, stop_row=rows))]
 
 
-def slice_code_us(rows=THRESHOLD1_ROWS):
-    """Edges at which the logic would register the code of each read."""
-    return [SLICE_RELEASE_US + edge * CLOCK_NS * 1e-3 for edge in timing.code_edges(rows)]
+def slice_decision_us(rows=THRESHOLD1_ROWS):
+    """Edges at which the logic would register the decision of each read, where clkc falls."""
+    return [SLICE_RELEASE_US + edge * CLOCK_NS * 1e-3 for edge in timing.decision_edges(rows)]
 
 
 def slice_inject_us(rows=THRESHOLD1_ROWS):
@@ -157,7 +157,7 @@ def slice_clock_us(rows=THRESHOLD1_ROWS):
     power_on_cycles = len(timing.power_on(1)) // 2
     row_start = SLICE_FIRST_EDGE_US + (timing.SETTLE_CYCLES - 0.5) * cycle
     row_end = SLICE_FIRST_EDGE_US + (power_on_cycles - 0.5) * cycle
-    return [(row_start, row_end), (SLICE_RELEASE_US - 0.5 * cycle, slice_code_us(rows)[-1] + 0.1)]
+    return [(row_start, row_end), (SLICE_RELEASE_US - 0.5 * cycle, slice_decision_us(rows)[-1] + 0.1)]
 
 
 def threshold1_stimulus(charges=None):
@@ -169,7 +169,7 @@ def threshold1_stimulus(charges=None):
         raise ValueError(f"a slice reads 1 to {ROWS} rows, not {rows}")
     names = list(SLICE_CONTROLS) + [name for name, _ in SLICE_LINES]
     waves = timing.waveforms(slice_segments(rows), names)
-    stop_us = slice_code_us(rows)[-1] + 0.02
+    stop_us = slice_decision_us(rows)[-1] + 0.02
     gate = ["0 0"]
     for start, end in slice_clock_us(rows):
         gate += [f"{start * 1e-6:.7e} 0", f"{start * 1e-6 + 0.2e-9:.7e} {{vdd}}",

@@ -80,23 +80,30 @@ def burst(rows, held=False, silent=False, stop_row=None):
             for late in (False, True):
                 levels = row_cycle(cycle, late)
                 levels.update(row=None if (cycle == 15 and late) else row, pd=0, hold=hold, busy=1,
-                              valid=int(cycle == 0 and row > 0 and not silent))
+                              valid=int(cycle == 1 and row > 0 and not silent))
                 halves.append(levels)
     if stop_row is not None:
         return halves
 
-    # end sequence: the last code, hold off, power down, busy off
+    # end sequence: the last decision, its code with hold off, power down, busy off
     code = int(not silent)
-    halves += _halves(_quiet(az=1, cin=1, trk=1, pd=0, hold=hold, busy=1, valid=code))
-    halves += _halves(_quiet(az=1, cin=1, trk=1, pd=0, hold=0, busy=1))
+    halves += _halves(_quiet(az=1, cin=1, trk=1, pd=0, hold=hold, busy=1))
+    halves += _halves(_quiet(az=1, cin=1, trk=1, pd=0, hold=0, busy=1, valid=code))
     halves += _halves(_quiet(az=0, cin=0, trk=0, pd=1, hold=0, busy=1))
     halves += _halves(_quiet(az=0, cin=0, trk=0, pd=1, hold=0, busy=0))
     return halves
 
 
-def code_edges(rows):
-    """Edges, counted from the release edge as 0, at which the code of each row is registered."""
+def decision_edges(rows):
+    """Edges, counted from the release edge as 0, at which the decision of each row is registered
+    and clkc falls."""
     return [LEAD_CYCLES + ROW_CYCLES * (row + 1) for row in range(rows)]
+
+
+def code_edges(rows):
+    """Edges, counted from the release edge as 0, at which the code of each row reaches bin and
+    valid rises, one cycle after its decision."""
+    return [edge + 1 for edge in decision_edges(rows)]
 
 
 def lines(levels):

@@ -7,7 +7,7 @@ module lynrow_logic #(
   output logic [77:0] dout
 );
 
-  logic capture;
+  logic load;
 
   sequencer #(
     .ROWS (ROWS)
@@ -27,13 +27,13 @@ module lynrow_logic #(
     .hold    (dout[71]),
     .busy    (dout[72]),
     .valid   (dout[73]),
-    .capture (capture)
+    .load    (load)
   );
 
   encoder encoder (
     .clk     (din[0]),
     .rst_n   (din[1]),
-    .capture (capture),
+    .load    (load),
     .q       (din[9:3]),
     .bin     (dout[76:74])
   );

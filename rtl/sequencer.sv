@@ -19,7 +19,7 @@ module sequencer #(
   output logic        hold,
   output logic        busy,
   output logic        valid,
-  output logic        capture
+  output logic        load
 );
 
   localparam logic [10:0] SETTLE_LAST = 11'd256;
@@ -163,6 +163,7 @@ module sequencer #(
       pd      <= 1'b0;
       hold    <= 1'b1;
       busy    <= 1'b1;
+      load    <= 1'b0;
       valid   <= 1'b0;
       compare <= 1'b0;
     end else begin
@@ -178,7 +179,8 @@ module sequencer #(
       pd      <= pd_next;
       hold    <= hold_next;
       busy    <= busy_next;
-      valid   <= compare && !silent;
+      load    <= compare && !silent;
+      valid   <= load;
       compare <= compare_next;
     end
 
@@ -201,14 +203,13 @@ module sequencer #(
   // comparator decision and row change
   // From the middle of c15 the comparators hold OUT on their own capacitors, so the row is
   // dropped there and the column and the Cs plate are clamped in auto-zero until the next row.
-  assign late    = armed & compare;
-  assign clkc    = late;
-  assign sel     = late ? 64'd0 : sel_row;
-  assign az      = az_q | late;
-  assign cin     = cin_q;
-  assign clamp   = clamp_q | flush_q | late;
-  assign rst     = rst_q;
-  assign vrd     = vrd_q;
-  assign capture = compare && !silent;
+  assign late  = armed & compare;
+  assign clkc  = late;
+  assign sel   = late ? 64'd0 : sel_row;
+  assign az    = az_q | late;
+  assign cin   = cin_q;
+  assign clamp = clamp_q | flush_q | late;
+  assign rst   = rst_q;
+  assign vrd   = vrd_q;
 
 endmodule

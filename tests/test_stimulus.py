@@ -82,7 +82,7 @@ def test_slice_pixel_is_selected_in_every_read():
     release_ns = stimulus.SLICE_RELEASE_US * 1e3
     rises = [time for time, level in waves["sel"][1] if level and time >= release_ns]
     decisions = [time for time, level in waves["clkc"][1] if level and time >= release_ns]
-    stop_ns = stimulus.slice_code_us()[-1] * 1e3
+    stop_ns = stimulus.slice_decision_us()[-1] * 1e3
     assert len([time for time in rises if time < stop_ns]) == stimulus.THRESHOLD1_ROWS
     decisions = [time for time in decisions if time < stop_ns]
     assert len(decisions) == stimulus.THRESHOLD1_ROWS
@@ -117,7 +117,7 @@ def test_slice_clock_runs_in_every_row():
     assert row_start == pytest.approx(first_row - 0.5 * cycle)
     assert row_end > first_row + (timing.LEAD_CYCLES + timing.ROW_CYCLES) * cycle
     assert burst_start == pytest.approx(stimulus.SLICE_RELEASE_US - 0.5 * cycle)
-    assert burst_end > stimulus.slice_code_us()[-1]
+    assert burst_end > stimulus.slice_decision_us()[-1]
     # edges on the chip clock: whole cycles plus its phase
     for edge_us in (stimulus.SLICE_FIRST_EDGE_US, stimulus.SLICE_RELEASE_US):
         cycles = (edge_us - stimulus.CLOCK_PHASE_US) / cycle

@@ -11,12 +11,12 @@ HALF = timing.HALF_NS * 1e-9
 def slice_table(path, true_t1, reads=threshold1.SLICE_READS):
     """clkc and q1 of the slice: the latch takes each decision in the middle of c15 and holds it
     to the next, and clkc falls one logic delay after the edge that ends c15."""
-    time = np.arange(0, (stimulus.slice_code_us()[-1] + 0.1) * 1e-6, 0.5e-9)
+    time = np.arange(0, (stimulus.slice_decision_us()[-1] + 0.1) * 1e-6, 0.5e-9)
     clkc = np.zeros_like(time)
     q1 = np.zeros_like(time)
-    first = stimulus.slice_code_us()[0] * 1e-6 - stimulus.SLICE_RELEASE_US * 1e-6
+    first = stimulus.slice_decision_us()[0] * 1e-6 - stimulus.SLICE_RELEASE_US * 1e-6
     edges = [stimulus.SLICE_FIRST_EDGE_US * 1e-6 + 280 * timing.CLOCK_NS * 1e-9]
-    edges += [code * 1e-6 for code in stimulus.slice_code_us()]
+    edges += [decision * 1e-6 for decision in stimulus.slice_decision_us()]
     assert first > 0
     # the power-on row reads high, so an off-by-one read shows
     levels = [True] + [charge > true_t1 for charge in stimulus.threshold1_charges()]

@@ -58,9 +58,22 @@ def test_row_cycle_known_points():
 
 
 def test_codes_and_burst_length():
-    assert timing.code_edges(3) == [24, 40, 56]
+    assert timing.decision_edges(3) == [24, 40, 56]
+    assert timing.code_edges(3) == [25, 41, 57]
     assert len(timing.burst(64)) == 2 * 1036
     assert len(timing.power_on(64)) == 2 * (256 + 1036)
+
+
+def test_valid_follows_each_decision_by_one_cycle():
+    found = timing.waveforms([(0.0, timing.burst(2))], ["valid", "clkc", "busy"])
+    initial, changes = found["valid"]
+    assert initial == 0
+    assert changes == [(pytest.approx(25 * timing.CLOCK_NS), 1), (pytest.approx(26 * timing.CLOCK_NS), 0),
+                       (pytest.approx(41 * timing.CLOCK_NS), 1), (pytest.approx(42 * timing.CLOCK_NS), 0)]
+    clkc_falls = [time for time, level in found["clkc"][1] if not level]
+    assert clkc_falls == [pytest.approx(24 * timing.CLOCK_NS), pytest.approx(40 * timing.CLOCK_NS)]
+    busy_fall = [time for time, level in found["busy"][1] if not level]
+    assert busy_fall == [pytest.approx(43 * timing.CLOCK_NS)]
 
 
 def test_waveforms_and_pwl_of_one_row():

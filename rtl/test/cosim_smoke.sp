@@ -78,7 +78,7 @@ echo "clkc_ns = $&clkc_ns"
 echo "code = $&code"
 
 * q1 q2 q4 high with q3 low encodes to 3
-let ok = code eq 3 and abs(row_ns - 250) lt 1 and first_valid_ns gt 375 and first_valid_ns lt 392
+let ok = code eq 3 and abs(row_ns - 250) lt 1 and first_valid_ns gt 390 and first_valid_ns lt 408
 if ok eq 0
   echo "error: smoke figures out of range"
   quit 1

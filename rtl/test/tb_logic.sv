@@ -298,6 +298,10 @@ module tb_logic;
     #3 rst_n = 1'b1;
   endtask
 
+  task automatic check_held(input string where, input logic [2:0] code);
+    check(bin === code, $sformatf("%s: bin %b before valid, expected %b held", where, bin, code));
+  endtask
+
   task automatic check_code(input int burst, input int row, input bit silent, input logic [2:0] previous);
     int index;
     index = burst * 64 + row;
@@ -320,13 +324,15 @@ module tb_logic;
 
   // lead-in and rows of a burst; a silent burst is the power-on reset of the pixels
   // row cycle table: az c0 to c5, cin open c6 to c9, flush from the middle of c6, soft reset from
-  // the middle of c7 to the middle of c9, decision and row change in the middle of c15
+  // the middle of c7 to the middle of c9, decision and row change in the middle of c15, code of the
+  // row before at c1
   task automatic check_rows(input int burst, input bit held, input bit silent, input int wake_at = -1,
                             input bit held_wake = 1'b0, input bit follows = 1'b0, input int stop_at = -1);
     string      where;
-    logic [2:0] previous;
+    logic [2:0] previous, last_code;
     where = burst_name[burst];
     previous = bin;
+    last_code = bin;
 
     for (int n = 0; n < 8; n++) begin
       next_edge();
@@ -349,28 +355,34 @@ module tb_logic;
         end
         check_levels($sformatf("%s row %0d c%0d", where, row, c), 64'd1 << row,
                      c >= 7 && c <= 9, c != 7, c <= 5, c < 6 || c > 9, c != 15, 0,
-                     held || row >= 16, 1, c == 0 && row > 0 && !silent, c == 7);
+                     held || row >= 16, 1, c == 1 && row > 0 && !silent, c == 7);
         if (c == 0 && row > 0)
+          check_held($sformatf("%s row %0d c0", where, row), last_code);
+        if (c == 1 && row > 0) begin
           check_code(burst, row - 1, silent, previous);
+          if (!silent)
+            last_code = expected[burst * 64 + row - 1];
+        end
         if (row * 16 + c == stop_at)
           return;
 
         next_falling_edge();
         check_levels($sformatf("%s row %0d c%0d late", where, row, c), c == 15 ? NO_ROW : 64'd1 << row,
                      c >= 6 && c <= 8, c != 6, c <= 5 || c == 15, c < 6 || c > 9, c != 15, 0,
-                     held || row >= 16, 1, c == 0 && row > 0 && !silent, c == 6 || c == 15, c == 15);
+                     held || row >= 16, 1, c == 1 && row > 0 && !silent, c == 6 || c == 15, c == 15);
       end
   endtask
 
-  // the three edges after the last code; the clock stops unless wake is still high
+  // the edge of the last decision and the three after it; the clock stops unless wake is still high
   task automatic check_end(input int burst, input bit silent, input logic [2:0] previous, input bit stops = 1'b1);
     string where;
     where = burst_name[burst];
     next_edge();
-    check_levels({where, " end edge 0"}, NO_ROW, 0, 1, 1, 1, 1, 0, 1, 1, !silent);
-    check_code(burst, 63, silent, previous);
+    check_levels({where, " end edge 0"}, NO_ROW, 0, 1, 1, 1, 1, 0, 1, 1, 0);
+    check_held({where, " end edge 0"}, silent ? previous : expected[burst * 64 + 62]);
     next_edge();
-    check_levels({where, " end edge 1"}, NO_ROW, 0, 1, 1, 1, 1, 0, 0, 1, 0);
+    check_levels({where, " end edge 1"}, NO_ROW, 0, 1, 1, 1, 1, 0, 0, 1, !silent);
+    check_code(burst, 63, silent, previous);
     next_edge();
     check_levels({where, " end edge 2"}, NO_ROW, 0, 1, 0, 0, 0, 1, 0, 1, 0);
     next_edge();
@@ -397,38 +409,43 @@ module tb_logic;
   // encoder on its own, every decision word
   logic       encoder_clk = 1'b0;
   logic       encoder_rst_n;
-  logic       encoder_capture = 1'b0;
+  logic       encoder_load = 1'b0;
   logic [7:1] encoder_q;
   logic [2:0] encoder_bin;
 
   encoder encoder_only (
-    .clk     (encoder_clk),
-    .rst_n   (encoder_rst_n),
-    .capture (encoder_capture),
-    .q       (encoder_q),
-    .bin     (encoder_bin)
+    .clk   (encoder_clk),
+    .rst_n (encoder_rst_n),
+    .load  (encoder_load),
+    .q     (encoder_q),
+    .bin   (encoder_bin)
   );
 
-  task automatic encode(input logic [7:1] word, input bit capture);
+  task automatic encode(input logic [7:1] word, input bit load);
     encoder_q = word;
-    encoder_capture = capture;
+    encoder_load = load;
     #1 encoder_clk = 1'b1;
     #1 encoder_clk = 1'b0;
-    encoder_capture = 1'b0;
+    encoder_load = 1'b0;
   endtask
 
+  // Each word is taken on one edge and encoded on the next, while q already carries its complement,
+  // so a code formed from q as it stands shows.
   task automatic check_encoder;
     encoder_rst_n = 1'b0;
     #1 encoder_rst_n = 1'b1;
     for (int code = 0; code < 128; code++) begin
-      encode(7'(code), 1'b1);
+      encode(7'(code), 1'b0);
+      encode(~7'(code), 1'b1);
       check(encoder_bin === expected_code[code],
             $sformatf("encoder: q %b gave %b, expected %0d", 7'(code), encoder_bin, expected_code[code]));
     end
 
-    encode(7'b0000011, 1'b1);
+    encode(7'b0000011, 1'b0);
+    encode(7'b1111111, 1'b1);
     encode(7'b1111111, 1'b0);
-    check(encoder_bin === 3'd2, $sformatf("encoder: bin %b changed without capture", encoder_bin));
+    encode(7'b1111111, 1'b0);
+    check(encoder_bin === 3'd2, $sformatf("encoder: bin %b changed without load", encoder_bin));
   endtask
 
   initial begin

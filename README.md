@@ -43,6 +43,12 @@ CI misses is listed with its figure in `signoff/pending`.
 | Gain of the CDS amplifier | 3 | 2.950 | 2.904 | 2.948 | `cds_amp` |
 | Pixel gain over 0 to T2 (schematic) | | 0.795 | 0.741 | 0.778 | `pixel` |
 
+Since that commit the encoder registers the comparator outputs at the decision and loads `bin`
+one cycle later (Column logic, Burst), so the first row comes about 15.6 ns later than in the
+table. At tt, `signoff sim signoff/lynrow.toml wake` then read 390.7 ns with all four cases
+right, and `make column` decoded all 64 rows with 156.97 uW of active power. The other rows of
+the table have not been run again since that change.
+
 The column load of `cds_amp` is a 43 kohm resistor, which settles both samples of the CDS far
 better than a weak current source at tt and ff_hot, at the price of headroom at ss_cold
 (`doc/design_notes.rst`). The taps of the ladder are centred on the thresholds read at the three
