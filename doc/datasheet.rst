@@ -139,11 +139,13 @@ Timing
    * - Row
      - 16 cycles, 250 ns
    * - Burst of 64 rows, release to the fall of ``busy``
-     - BURST_CYCLES
+     - 1035 cycles (16.17 us)
    * - Power-on, release of ``rst_n`` to the fall of ``busy``
      - 1291 cycles (20.2 us), including a silent burst that resets every pixel
    * - First decision after the release
      - 23.5 cycles (367 ns)
+   * - Code of row r in ``bin``, from the release edge
+     - edge 25 + 16 r, with ``valid`` high for the following cycle
    * - First correct bin after 100 us of sleep, from the release
      - FIRST_ROW (``wake`` bench)
 
@@ -181,7 +183,49 @@ RESULTS_CURVES
 Model
 -----
 
-MODEL
+The column model (``lynrow/model.py``) turns a charge into the seven comparator decisions and a
+bin. A charge Q collected over a frame moves the pixel node down by dV_pix, found from
+
+.. code-block:: none
+
+   Q + I_dark * t_frame / q = (1/q) * integral of (C_diode + C_share(v) + C_read) dv
+                              over [V_reset - dV_pix, V_reset]
+
+C_share is the pixel's own share of the node with its row selected, read over the node's swing,
+and C_read what the follower adds as its source moves from its idle level to the column at the
+select. The follower's transfer F gives the column step, and the CDS stage moves OUT down from
+VREF,
+
+.. code-block:: none
+
+   dV_col = F(V_reset) - F(V_reset - dV_pix)
+   OUT    = VREF + V_az - A * dV_col + R(Q),    A = (Cs / Cf) * (1 - e_loop)
+
+where V_az is the auto-zero residue and R the amplify residue left at the decision. Comparator k
+reads high when OUT < T_k + V_os,k, with V_os,k its latch offset less the pedestal that its track
+switches leave as they open. Over a sleep the held bias droops and the amplifier returns at r
+times its current, so the part of the residue that a step leaves, a fraction e of the step, grows
+to e to the power r. The read noise is a Gaussian term in electrons at the input, and each
+comparator's own noise a Gaussian term in volts at its input, the kT/C of its sampling
+capacitance, both from a fixed seed. An encoder of the same rule as the logic's gives the bin.
+
+The parameters come from block runs that the ``model`` bench makes at the corner it is given
+(Column benches, model), and the bench compares the model's transitions with those of the
+one-pixel slice read in steps of 20 e- around each of them.
+
+MODEL_TABLE
+
+``make spectrum`` turns a Landau-shaped charge spectrum into a bin histogram with the model, for
+a 100 us frame. Its default is the seed-pixel charge of electrons from a 90Sr source reported in
+the thesis "Development of a CMOS pixel sensor for embedded space dosimeter with low weight and
+minimal power dissipation" (Y. Zhou, 2014), section 5.2.4: a most probable value of 371.6 e-, and
+99.95% of hits above 120 e-, which sets the scale of scipy's ``landau`` to 156.5 e-. Both are
+options of ``python3 -m lynrow.spectrum``.
+
+SPECTRUM_TABLE
+
+.. image:: spectrum.png
+   :alt: Bins of a Landau charge spectrum, model at tt
 
 Unmet rows
 ----------

@@ -68,13 +68,25 @@ next section are installed.
 | `make column` | The main job: installs the Python packages, builds the logic and the drawn core, runs the whole column at tt through power-on, a frame and a burst of the charge staircase, and prints each row's charge and bin |
 | `make test` | Installs the Python packages, builds everything, runs the pytest suite, then `signoff run` whole on each configuration in `signoff/`, and prints `signoff/pending` |
 
+Other targets serve design work and the datasheet. None of them is part of CI.
+
+| Command | What it does |
+|---|---|
+| `make model` | The model bench alone at tt |
+| `make spectrum` | The bins of a Landau charge spectrum through the model, from the parameters of the last model bench run, and `doc/spectrum.png` |
+| `make plots` | The datasheet's curves under `doc/`, from the results of the last whole `signoff run` of `signoff/lynrow.toml` |
+| `make logic-bench` | The self-checking logic bench and its reset test in Icarus |
+| `make flow` | The logic through the kit's OpenROAD flow (`doc/flow.rst`) |
+| `make crossings` | Every block bench at the two crossing corners (`doc/crossings.rst`) |
+
 `.ci/run` installs the system and Python packages and runs `make test` on a clean clone.
 
 ## Tools
 
 The project needs these tools on the path: `signoff`, ngspice 45 with XSPICE and its Icarus
-co-simulation (`ivlng`), Icarus Verilog, Yosys, make, Python 3 with numpy, scipy and pytest, and
-the SKY130 kit under `$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is the
+co-simulation (`ivlng`), Icarus Verilog, Yosys, Magic, OpenROAD with OpenROAD-flow-scripts under
+`$FLOW_HOME`, make, Python 3 with numpy, scipy, matplotlib and pytest, and the SKY130 kit under
+`$PDK_ROOT`. `signoff` is the project's sign-off. Its last line is the
 verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed
 is on the pending list `signoff/pending`.
 
@@ -83,14 +95,15 @@ is on the pending list `signoff/pending`.
 | Path | Contents |
 |---|---|
 | `spice/` | One block a file (`pixel`, `cds_amp`, `bias`, `ladder`, `strongarm_n`, `strongarm_p`), the column of 64 rows (`column.spice`, not a sign-off cell) and the co-simulated logic (`logic.spice`); the last two are written by `python3 -m lynrow.netlist` |
-| `rtl/` | Sequencer, encoder and row driver in SystemVerilog, with an Icarus testbench in `rtl/test/` |
+| `rtl/` | Sequencer, encoder and row driver in SystemVerilog, with the self-checking Icarus bench in `rtl/test/` |
+| `flow/` | The script, configuration and constraints that run the logic through the kit's OpenROAD flow |
 | `benches/` | ngspice decks, one a bench, and their includes; `full_form.toml` runs the whole-column forms of `threshold1` and `wake` |
-| `lynrow/` | Measurement code (readout of codes, staircase search, stimulus and netlist generators, settling deck generator, gm/ID tables, ladder sizing, crossings page) |
+| `lynrow/` | The column model and its bench, measurement code (readout of codes, staircase search, stimulus and netlist generators, settling deck generator, gm/ID tables, ladder sizing, crossings page, flow reports, leakage), the spectrum and the datasheet's plots |
 | `tests/` | pytest tests, with self-made inputs in `tests/cases/` |
 | `layout/` | The gdstk script of the drawn `cds_amp` core, its extraction with merged fingers for the benches (`make layout`) and the renderer of its picture |
 | `crossings/` | The configuration of the two crossing corners, run outside CI by `make crossings` |
 | `signoff/` | `lynrow.toml` (kind models), `cds_amp.toml` (kind analog, the drawn core), the locked limits and the pending list |
-| `doc/` | Design review, design notes and the manual pages of the blocks |
+| `doc/` | Datasheet, design review, design notes and the manual pages of the blocks |
 
 The gm/ID tables used for sizing are made by `make gmid` (`python3 -m lynrow.gmid`) into
 `build/gmid/` and are not committed. The stimulus includes under `benches/include/` are made by
@@ -131,8 +144,9 @@ extraction, the stability row and two planted faults) takes about 80 s more.
 
 ## Documents
 
+- `doc/datasheet.rst`: the reference manual of the IP, with its results, curves and model.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met on the way, with cause and fix.
-- `doc/cds_amp.rst`, `doc/strongarm.rst`, `doc/logic.rst`: manual pages of the blocks.
+- `doc/cds_amp.rst`, `doc/strongarm.rst`, `doc/logic.rst`, `doc/flow.rst`: manual pages of the blocks and of the logic's place and route.
 - `doc/crossings.rst`: every block bench at the two crossing corners, written by `make crossings`.
 - `doc/benches.rst`: manual page of the column benches, their reduced forms and the runs that compare them with the whole column.
