@@ -14,7 +14,7 @@ meas tran ivdd avg i(vdd) from=110.2u to=126u
 meas tran iref avg i(vref) from=110.2u to=126u
 meas tran vsupply avg v(vdd) from=110.2u to=126u
 meas tran ibias avg i(viref) from=110.2u to=126u
-let active_power_uw = (-ivdd*vsupply - iref*1.1 + ibias*vsupply)*1e6
-echo "active_power_uw = $&active_power_uw"
+let column_power_uw = (-ivdd*vsupply - iref*1.1 + ibias*vsupply)*1e6
+echo "column_power_uw = $&column_power_uw"
 .endc
 .end

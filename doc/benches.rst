@@ -282,8 +282,18 @@ falling halves take every step between neighbours in both directions.
 
 Every charge lies at least 25% from a threshold. ``lynrow.column_post`` counts the wrong and
 missing codes of the burst (``bin_errors``) and prints OUT minus the T1 tap 1 ns before the
-decision of a zero-charge row and of a 0.75 T1 row. ``active_power_uw`` counts VDD, VREF and
-IREF over the burst.
+decision of a zero-charge row and of a 0.75 T1 row.
+
+The deck prints ``column_power_uw``, the power drawn from VDD and VREF plus that of the current
+into IREF at the supply, averaged from 110.2 to 126 us, inside the burst. The logic runs in
+``d_cosim`` and draws nothing, so ``lynrow.column_post`` adds the switching power of the
+encoder and its code register at tt from ``build/leakage/encoder_power.txt``
+(``logic_power_uw``) and prints the sum as ``active_power_uw`` (Logic place and route, Switching
+power of the per-column logic). The shared sequencer is not counted. The script fails when that
+file is missing or cannot be read, and adds the same tt figure at every corner.
+In ``make column`` at tt, with the extracted ``cds_amp`` core and the other blocks as
+schematics, the column drew 156.97 uW and ``active_power_uw`` came to 194.22 uW with the logic's
+37.26 uW. That run read all 64 rows right.
 
 Measurement scripts
 -------------------
@@ -307,8 +317,10 @@ Measurement scripts
      - its own ``codes.txt`` (``valid``, ``q1`` to ``q7``)
      - ``t1_e`` to ``t7_e``, ``worst_error_pct``
    * - ``lynrow.column_post``
-     - ``codes.txt`` and ``analog.txt``
-     - ``rows_read``, ``bin_errors``, ``out_minus_t1_zero_mv``, ``out_minus_t1_t1_075_mv``
+     - ``codes.txt``, ``analog.txt``, ``column_power_uw`` in ``run.log`` and
+       ``build/leakage/encoder_power.txt``
+     - ``rows_read``, ``bin_errors``, ``out_minus_t1_zero_mv``, ``out_minus_t1_t1_075_mv``,
+       ``logic_power_uw``, ``active_power_uw``
 
 A script exits with an error when its table is missing or cannot be read, or when it finds a
 different number of rows than its bench reads. Its tests are in ``tests/`` with their

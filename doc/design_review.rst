@@ -6,7 +6,9 @@ headroom, range, stability and start-up at the worst corner with real loads, the
 the logic and the CPU time of the longest runs. Each fault below was shown with its failing
 case, and the plan was fixed before the blocks were drawn up. A second set of cases was taken
 from a later reading of the plan and the specification (entries L1 and L2), and a third from a
-complete sign-off run of the first column and a review of the changed plan (entries 11 to 18). The right-hand
+complete sign-off run of the first column and a review of the changed plan (entries 11 to 18).
+A fourth set came from a review of the power count and of the logic's constraints (entries 19
+and 20). The right-hand
 column names the bench, row or test that covers each fault and the figure it gave. All figures
 are from the schematic at the corner named, in the runs listed under `Runs`_.
 
@@ -192,9 +194,34 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
      - moderate
      - The budget is the column step at 1.15 T7 at ss_cold.
      - ``pixel`` prints ``column_step_v`` at every corner (entry 11).
+   * - 19
+     - tt, a burst. The encoder runs in ``d_cosim`` and draws nothing, while its ten registers
+       take every clock edge. OpenSTA on the routed logic at tt put the seven decision registers
+       at about 19.6 uW and 2.6 uW of clock-pin charge, so ``active_power_uw`` read about 30 uW
+       low.
+     - moderate
+     - ``lynrow.column_post`` adds the switching power of the encoder at tt, estimated from the
+       kit's Liberty for a clock through the whole burst and two transitions a row on every
+       other net.
+     - ``column`` at tt: 156.97 uW for the column and 37.26 uW for the logic, 194.22 uW in all.
+       ``make flow-power`` gives 34.14 uW for the encoder's cells against 33.38 uW of the
+       estimate without the clock-pin charge. Tests of ``lynrow.logic_power`` and
+       ``lynrow.column_post``.
+   * - 20
+     - Slow corner. The input delay of ``q`` assumes that ``clkc`` leaves the logic at most
+       3.34 ns after the falling edge (5.5 ns less 0.4 ns of buffer and 1.76 ns of comparator),
+       while the common output delay of 3.125 ns allowed ``clkc`` 4.59 ns. A slower ``clkc``
+       path would then pass timing with ``q`` late.
+     - moderate
+     - ``clkc`` has its own output delay of 4.3725 ns, and both delays are derived in the SDC
+       from one value.
+     - ``flow``: 0.33 ns of setup slack, on the ``clkc`` path at the slow corner, 0.18 ns of
+       hold slack and no violation.
 
 Runs
 ----
 
 The figures above come from single runs with ``signoff sim signoff/lynrow.toml BENCH --corner
-CORNER`` on the schematic. The CPU time of each run is in the README.
+CORNER`` on the schematic. The CPU time of each run is in the README. Entry 19 comes from ``make column`` with
+the extracted ``cds_amp`` core and the other blocks as schematics, and entry 20 from the routed
+layout of ``signoff sim signoff/lynrow.toml flow``.

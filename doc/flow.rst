@@ -81,15 +81,21 @@ and carried by the flow from step to step into the SDC of the final report.
      - ``q[7:1]``
      - 5.5 ns max, 1.0 ns min
    * - Output delay
-     - every output
+     - every output but ``clkc``
      - 3.125 ns max (20% of the period), 0 min
+   * - Output delay
+     - ``clkc``
+     - 4.3725 ns max, 0 min
 
 ``rst_n`` and ``wake`` come from chip logic on the same clock. ``q`` follows ``clkc``, which the
 logic launches at the falling edge in the middle of c15, and is taken into the decision register
-of the encoder at the rising edge that ends c15. At the slow corner ``clkc`` leaves the logic
-3.0 ns after the falling edge (the flow's own path to the port), the kit buffer of the column adds
-about 0.4 ns, and the slowest comparator in use settles 1.76 ns after its clock for a 1 mV input
-at ss_cold (``strongarm_p`` at T6, StrongARM comparators, Tap assignment). The outputs drive the kit buffers of the columns and the row drivers.
+of the encoder at the rising edge that ends c15. The input delay of ``q`` allows 3.34 ns from
+the falling edge to ``clkc`` at its port, about 0.4 ns for the kit buffer of the column, and
+1.76 ns for the slowest comparator in use to settle after its clock for a 1 mV input at ss_cold
+(``strongarm_p`` at T6, StrongARM comparators, Tap assignment). The output delay of ``clkc``
+holds the port to the same 3.34 ns, because it is half a period less 3.34 ns and the clock
+uncertainty. Both delays are derived in the SDC from one value (``clkc_launch``). The outputs
+drive the kit buffers of the columns and the row drivers.
 
 Figures
 -------
@@ -135,29 +141,31 @@ paths, cells and die below are those of the second run, because both write to
    * - Figure
      - Value
    * - ``setup_slack_ns``
-     - 0.48 ns (slow corner, ``armed`` register of the sequencer to ``sel[33]``)
+     - 0.33 ns (slow corner, ``armed`` register of the sequencer to ``clkc``)
    * - ``hold_slack_ns``
-     - 0.18 ns (fast corner, the ``bin[1]`` register through its own load multiplexer)
+     - 0.18 ns (fast corner, ``load`` register of the sequencer to ``valid``)
    * - ``violations``
      - 0 (no routing, antenna, slew, fanout or capacitance violation)
    * - Cells
-     - 680 without fill, 106 of them registers, 5,948 um2
+     - 681 without fill (140 tap cells), 106 of them registers, 5,943 um2
    * - Die
      - 108.1 um by 108.1 um
    * - CPU time
-     - 374 s with ``make flow`` and 342 s with ``signoff sim`` (6 min 15 s and 5 min 41 s wall,
-       one thread, ``/usr/bin/time -v``), with other simulations on the machine
+     - 409 s with ``make flow`` and 394 s with ``signoff sim`` (6 min 55 s and 6 min 35 s wall,
+       one thread, user and system time of ``/usr/bin/time -v``), with a column transient on
+       the machine during the second run
 
-About three quarters of the time goes to routing (global routing 98 s and detailed routing
-161 s of CPU in the second run).
+About three quarters of the time goes to routing (global routing 104 s and detailed routing
+202 s of CPU in the second run).
 
-The worst setup path leaves ``armed`` at the falling edge in the middle of c15 and drops the row
-select through the gate of all 64 ``sel`` outputs, within half a cycle and the output delay.
-``clkc`` takes the same path to its own port and has 1.55 ns of slack. The comparator inputs are
-no longer critical. ``q`` goes through its input buffer straight into the decision register of
-the encoder, with 2.33 ns of slack at the slow corner, and the encoder has a whole cycle from the
-decision register to ``bin`` (11.29 ns of slack). These three figures come from OpenSTA on the
-final netlist and parasitics of the same run, with the SDC of its last step.
+The worst setup path leaves ``armed`` at the falling edge in the middle of c15 and raises
+``clkc`` through the gate that also gates all 64 ``sel`` outputs, within half a cycle and the
+output delay of ``clkc``. ``clkc`` reaches its port 3.02 ns after the falling edge, with the late
+derate. The worst ``sel`` output has 0.46 ns of slack (``sel[33]``) under the common output
+delay. ``q`` goes through its input buffer straight into the decision register of
+the encoder, with 2.31 ns of slack at the slow corner, and the encoder has a whole cycle from
+the decision register to ``bin`` (11.33 ns of slack). These three figures come from OpenSTA on
+the final netlist and parasitics of the same run, with the SDC of its last step.
 
 Leakage of the per-column logic
 -------------------------------
@@ -190,6 +198,92 @@ then (0.2007 uA) the sleep current came to 1.3389 uA. The column's share does no
 encoder, so with the present 0.3275 uA the sum is 1.4657 uA. The ff_hot run has not been
 repeated since.
 
+Switching power of the per-column logic
+---------------------------------------
+
+The logic runs in ``d_cosim`` in the column benches and draws nothing there, so its switching
+power during a burst is estimated from the kit's ``sky130_fd_sc_hd__tt_025C_1v80.lib`` for the
+same mapped encoder as the leakage. ``make build`` writes it to
+``build/leakage/encoder_power.txt`` with ``python3 -m lynrow.logic_power``. Most of it is the
+clock, because all ten registers take every edge of it, while the data change at most once a
+row. The count assumes the following activity.
+
+- The clock net switches twice a cycle at 64 MHz through the whole burst, and reaches only clock
+  pins.
+- ``rst_n`` holds.
+- Every other net, inputs and outputs included, rises and falls once a row of 250 ns. The
+  comparator outputs, the decision register and the code change at most once a row, while the
+  ``load`` strobe rises and falls within one and the gates that it reaches can follow it. Glitches
+  within a cycle are not counted.
+
+Each transition of a net costs the internal energy of every pin on it and half of its
+capacitance charged at 1.8 V. The capacitance is the sum of the input pins on the net (the
+largest of ``capacitance``, ``rise_capacitance`` and ``fall_capacitance``), plus 20 fF on each
+output, the load that the constraints put on every output. Wire capacitance is not counted,
+because the netlist is not placed.
+
+The internal energy of a pin comes from its ``internal_power`` tables. Rise and fall are averaged
+point by point, because a net rises and falls in turn, and the largest average of the table is
+used, over its whole range of input transition (0.01 to 1.5 ns) and load (0.5 to 175 fF for an
+output). Linear interpolation never exceeds the largest table point, and the flow keeps every
+transition and load within these limits (no slew or capacitance violation), so the energy of
+each pin bounds that of the real case. Rise and fall are not bounded separately, because the kit's output tables split
+the energy between them and the fall is negative at a large load. Where a pin has several tables,
+one for each related pin or state, the largest counts. The script fails on a cell that is not in
+the Liberty, on a table that cannot be read or does not match its index, and on a clock net that
+reaches a data pin.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Value
+   * - Internal power of the ten clock pins
+     - 27.057 uW
+   * - Clock pin capacitance charged
+     - 3.880 uW
+   * - Data nets and outputs
+     - 6.319 uW
+   * - ``logic_power_uw``
+     - 37.256 uW
+
+``lynrow.column_post`` adds ``logic_power_uw`` to the column's own power and prints the sum as
+``active_power_uw`` (Column benches, column). It adds the same tt figure at every corner.
+
+The estimate was compared once with OpenSTA's ``report_power`` on the routed result of
+``make flow`` (``make flow-power``, outside CI). That run reads the tt Liberty and the extracted
+parasitics, gives the clock its two transitions a cycle and every input but ``rst_n`` two
+transitions a row, and lets OpenSTA carry the activity through the logic. It counts the ten
+registers of the encoder and the 27 gates between the decision and bin registers.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - OpenSTA
+     - Estimate
+   * - Registers, internal
+     - 28.136 uW
+     - 27.057 uW for the clock pins
+   * - Registers, switching of their outputs
+     - 2.261 uW
+     -
+   * - Gates, internal and switching
+     - 3.745 uW
+     -
+   * - Data nets and outputs
+     -
+     - 6.319 uW
+   * - Sum
+     - 34.142 uW
+     - 33.376 uW
+
+OpenSTA books the charge of the clock pins to the clock tree buffer that drives them, so the sum
+of the estimate leaves out its 3.880 uW. The internal power of the registers in OpenSTA also
+holds that of their data pins and outputs, which the estimate counts under data. OpenSTA's sum is
+0.77 uW higher, because the flow maps the encoder into more gates than ``make build`` (27
+against 21) and its nets carry wire capacitance, which the estimate leaves out.
+
 Use
 ---
 
@@ -203,7 +297,10 @@ Use
    * - ``signoff sim signoff/lynrow.toml flow``
      - runs the ``flow`` command bench once and judges its rows
    * - ``make leakage``
-     - remakes ``build/leakage/encoder.txt`` (part of ``make build``)
+     - remakes ``build/leakage/encoder.txt`` and ``build/leakage/encoder_power.txt`` (part of
+       ``make build``)
+   * - ``make flow-power``
+     - prints OpenSTA's power of the encoder at tt on the result of the last ``make flow``
 
 The ``flow`` bench has no corners of its own (``no_corners``), because the flow times the two
 Liberty corners itself and routing has no analog corner. signoff prints its rows at tt.

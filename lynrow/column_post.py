@@ -1,5 +1,6 @@
-"""Bin errors of the column bench, from the codes it wrote."""
+"""Bin errors and active power of the column bench, from the codes it wrote and its log."""
 
+import pathlib
 import sys
 
 from lynrow import readout, stimulus
@@ -7,6 +8,7 @@ from lynrow.design import THRESHOLDS_E
 
 NAMES = ["valid", "bin0", "bin1", "bin2"]
 ANALOG = ["clkc", "out", "t1"]
+POWER_FILE = pathlib.Path(__file__).resolve().parents[1] / "build/leakage/encoder_power.txt"
 
 
 def report(path, vdd, table=False):
@@ -46,6 +48,21 @@ def rows_with(charge_e, burst=-1):
     return [row for row, charge in enumerate(stimulus.bursts()[burst]) if abs(charge - charge_e) < 1e-6]
 
 
+def logic_power_uw(path=None):
+    """Switching power of the encoder and its code register during a burst, from make build."""
+    path = POWER_FILE if path is None else path
+    values = readout.figure_lines(path, ["liberty", "logic_power_uw"])
+    if not values["liberty"].startswith("sky130_fd_sc_hd__tt_") or not 0 < values["logic_power_uw"] < 1000:
+        raise readout.ReadoutError(f"{path}: unexpected {values}")
+    return values["logic_power_uw"]
+
+
+def active_power_uw(log_path, power_path=None):
+    """(logic power, power of column and logic), both in uW."""
+    logic = logic_power_uw(power_path)
+    return logic, readout.figure_lines(log_path, ["column_power_uw"])["column_power_uw"] + logic
+
+
 def main():
     args = readout.post_arguments(__doc__, ["--table"])
     try:
@@ -53,6 +70,9 @@ def main():
         rows = {"zero": rows_with(0.0)[0], "t1_075": rows_with(0.75 * THRESHOLDS_E[0])[0]}
         for name, value in out_minus_t1(args.dir / "analog.txt", args.vdd, rows).items():
             print(f"out_minus_t1_{name}_mv = {value:.2f}")
+        logic, active = active_power_uw(args.dir / "run.log")
+        print(f"logic_power_uw = {logic:.3f}")
+        print(f"active_power_uw = {active:.3f}")
     except readout.ReadoutError as error:
         print(f"column_post: {error}", file=sys.stderr)
         return 1

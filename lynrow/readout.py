@@ -3,6 +3,7 @@
 import argparse
 import os
 import pathlib
+import re
 import warnings
 
 import numpy as np
@@ -90,3 +91,24 @@ def post_arguments(description, extra=()):
     args = parser.parse_args()
     args.dir = pathlib.Path(args.dir)
     return args
+
+
+def figure_lines(path, names):
+    """Values of the named "name = value" lines of a log or build file, liberty kept as text."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise ReadoutError(f"{path}: no such file")
+    values = {}
+    for line in path.read_text(errors="replace").splitlines():
+        name = line.split("=")[0].strip()
+        if name not in names:
+            continue
+        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
+        try:
+            values[name] = match.group(2) if name == "liberty" else float(match.group(2))
+        except (AttributeError, ValueError) as error:
+            raise ReadoutError(f"{path}: unreadable line {line!r}") from error
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ReadoutError(f"{path}: no {', '.join(missing)}")
+    return values

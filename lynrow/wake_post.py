@@ -5,7 +5,6 @@ that sees wake.
 """
 
 import pathlib
-import re
 import sys
 
 from lynrow import readout, stimulus
@@ -40,29 +39,9 @@ def figure(cases):
     return max(delay if got == wanted else WRONG_NS for delay, got, wanted in cases)
 
 
-def _figure_lines(path, names):
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise readout.ReadoutError(f"{path}: no such file")
-    values = {}
-    for line in path.read_text(errors="replace").splitlines():
-        name = line.split("=")[0].strip()
-        if name not in names:
-            continue
-        match = re.fullmatch(r"\s*(\w+) = (\S+)\s*", line)
-        try:
-            values[name] = match.group(2) if name == "liberty" else float(match.group(2))
-        except (AttributeError, ValueError) as error:
-            raise readout.ReadoutError(f"{path}: unreadable line {line!r}") from error
-    missing = [name for name in names if name not in values]
-    if missing:
-        raise readout.ReadoutError(f"{path}: no {', '.join(missing)}")
-    return values
-
-
 def logic_leakage_ua(path=LEAKAGE_FILE):
     """Leakage of the encoder and its code register in the ff Liberty at 100 C, from make build."""
-    values = _figure_lines(path, ["liberty", "leakage_ua"])
+    values = readout.figure_lines(path, ["liberty", "leakage_ua"])
     if not values["liberty"].startswith("sky130_fd_sc_hd__ff_") or not 0 <= values["leakage_ua"] < 100:
         raise readout.ReadoutError(f"{path}: unexpected {values}")
     return values["leakage_ua"]
@@ -70,7 +49,7 @@ def logic_leakage_ua(path=LEAKAGE_FILE):
 
 def column_sleep_ua(log_path):
     """Sleep current of the column's supplies and references as the deck printed it."""
-    return _figure_lines(log_path, ["column_sleep_ua"])["column_sleep_ua"]
+    return readout.figure_lines(log_path, ["column_sleep_ua"])["column_sleep_ua"]
 
 
 def sleep_current_ua(log_path, leakage_path=LEAKAGE_FILE):

@@ -11,12 +11,18 @@ ENCODER_SYNTH := read_verilog -sv rtl/encoder.sv; synth -flatten -top encoder; \
 	dfflibmap $(DONT_USE) -liberty $(MAPPING_LIB); abc $(DONT_USE) -liberty $(MAPPING_LIB); \
 	opt_clean; stat -liberty $(MAPPING_LIB)
 
-.PHONY: flow leakage
+.PHONY: flow flow-power leakage
 
 flow:
 	flow/run.sh
 
-leakage: $(LEAKAGE_BUILD)/encoder.txt
+# tt power of the encoder on the result of the last make flow, outside CI
+FLOW_RESULTS := build/flow/orfs/results/sky130hd/lynrow_logic/base
+flow-power:
+	test -f $(FLOW_RESULTS)/6_final.odb || { echo "flow-power: no routed result, run make flow" >&2; exit 1; }
+	FLOW_RESULTS=$(FLOW_RESULTS) TT_LIBERTY=$(MAPPING_LIB) openroad -no_init -exit flow/power.tcl
+
+leakage: $(LEAKAGE_BUILD)/encoder.txt $(LEAKAGE_BUILD)/encoder_power.txt
 
 build: leakage
 
@@ -27,4 +33,11 @@ $(LEAKAGE_BUILD)/encoder.json: rtl/encoder.sv
 
 $(LEAKAGE_BUILD)/encoder.txt: $(LEAKAGE_BUILD)/encoder.json lynrow/leakage.py
 	$(PYTHON) -m lynrow.leakage --netlist $< --top encoder --liberty $(LEAKAGE_LIB) > $@.new
+	mv $@.new $@
+
+# switching power during a burst at tt, with the clock at 64 MHz, rst_n held, and every other net
+# rising and falling at most once a row (the load strobe does both within a row)
+$(LEAKAGE_BUILD)/encoder_power.txt: $(LEAKAGE_BUILD)/encoder.json lynrow/logic_power.py
+	$(PYTHON) -m lynrow.logic_power --netlist $< --top encoder --liberty $(MAPPING_LIB) \
+		--clock clk --clock-mhz 64 --static rst_n --row-ns 250 --row-transitions 2 --output-load-ff 20 > $@.new
 	mv $@.new $@

@@ -79,8 +79,32 @@ def test_out_minus_t1_missing_decision_fails(tmp_path):
         column_post.out_minus_t1(tmp_path / "analog.txt", VDD, {"zero": 3})
 
 
-def run_main(monkeypatch, folder):
+POWER = "tests/cases/logic_power"
+
+
+def test_active_power_adds_the_logic(tmp_path):
+    (tmp_path / "run.log").write_text("rows_read = 64\ncolumn_power_uw = 150.250\n")
+    logic, active = column_post.active_power_uw(tmp_path / "run.log", f"{POWER}/encoder_power.txt")
+    assert logic == pytest.approx(37.256)
+    assert active == pytest.approx(187.506)
+
+
+@pytest.mark.parametrize("name", ["missing.txt", "encoder_power_garbled.txt", "encoder_power_no_figure.txt",
+                                  "encoder_power_ff.txt"])
+def test_missing_or_garbled_logic_power_fails(name):
+    with pytest.raises(readout.ReadoutError):
+        column_post.logic_power_uw(f"{POWER}/{name}")
+
+
+def test_log_without_the_column_power_fails(tmp_path):
+    (tmp_path / "run.log").write_text("active_power_uw = 150.250\n")
+    with pytest.raises(readout.ReadoutError, match="no column_power_uw"):
+        column_post.active_power_uw(tmp_path / "run.log", f"{POWER}/encoder_power.txt")
+
+
+def run_main(monkeypatch, folder, power="encoder_power.txt"):
     monkeypatch.setattr("sys.argv", ["column_post", "--dir", str(folder), "--vdd", str(VDD)])
+    monkeypatch.setattr(column_post, "POWER_FILE", f"{POWER}/{power}")
     return column_post.main()
 
 
@@ -88,17 +112,28 @@ def test_main_prints_the_figures(tmp_path, monkeypatch, capsys):
     column_table(tmp_path / "codes.txt", flip=(0, 5))
     levels = [float(row) - 20.0 for row in range(stimulus.ROWS)]
     analog_table(tmp_path / "analog.txt", levels)
+    (tmp_path / "run.log").write_text("column_power_uw = 150.000\n")
     assert run_main(monkeypatch, tmp_path) == 0
     printed = capsys.readouterr().out.splitlines()
     zero, quarter = column_post.rows_with(0.0)[0], column_post.rows_with(0.75 * 673)[0]
     assert printed == ["rows_read = 64", "bin_errors = 1",
-                       f"out_minus_t1_zero_mv = {zero - 20.0:.2f}", f"out_minus_t1_t1_075_mv = {quarter - 20.0:.2f}"]
+                       f"out_minus_t1_zero_mv = {zero - 20.0:.2f}", f"out_minus_t1_t1_075_mv = {quarter - 20.0:.2f}",
+                       "logic_power_uw = 37.256", "active_power_uw = 187.256"]
 
 
 @pytest.mark.parametrize("analog", [None, "tests/cases/garbled_decisions.txt"])
 def test_main_fails_without_a_readable_analog_table(tmp_path, monkeypatch, capsys, analog):
     column_table(tmp_path / "codes.txt")
+    (tmp_path / "run.log").write_text("column_power_uw = 150.000\n")
     if analog:
         (tmp_path / "analog.txt").write_text(open(analog).read())
     assert run_main(monkeypatch, tmp_path) == 1
     assert "analog.txt" in capsys.readouterr().err
+
+
+def test_main_fails_without_the_logic_power(tmp_path, monkeypatch, capsys):
+    column_table(tmp_path / "codes.txt")
+    analog_table(tmp_path / "analog.txt", [5.0])
+    (tmp_path / "run.log").write_text("column_power_uw = 150.000\n")
+    assert run_main(monkeypatch, tmp_path, power="missing.txt") == 1
+    assert "missing.txt" in capsys.readouterr().err
