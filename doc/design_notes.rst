@@ -281,6 +281,15 @@ corners by about 90 e- more. It was not kept. With the T1 tap moved by 0.52 mV a
 change, the next run read row 17 as bin 7, so the case sits on the T7 comparator's trip point at
 ss_cold. The clean-clone CI runs read it as bin 7.
 
+After the encoder began to register the decisions a cycle before the bin, the logic's outputs
+changed at other times, the column took other time steps, and the clean-clone CI run of commit
+8a0307f read row 17 at ss_cold as bin 6 again. The T7 tap was then moved 2.5% closer to VREF
+(``T7_STEP_SCALE`` in ``lynrow/ladder.py``, segments of 55.07 and 182.85 um below T6), which takes
+about 10 mV of margin from 0.75 T7 at tt and ff_hot, where it had more than 12%, and gives it to
+1.25 T7 at ss_cold. ``signoff sim`` of ``column`` then decoded all 64 rows at ss_cold and at
+ff_hot, the slice read T7 at 17,450 e- at tt (model bench), and the fine staircase of the
+``thresholds`` bench at tt still read T7 between 0.85 and 0.9 of its target.
+
 Ladder ratio at the crossings
 -----------------------------
 

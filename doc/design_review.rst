@@ -7,8 +7,8 @@ the logic and the CPU time of the longest runs. Each fault below was shown with 
 case, and the plan was fixed before the blocks were drawn up. A second set of cases was taken
 from a later reading of the plan and the specification (entries L1 and L2), and a third from a
 complete sign-off run of the first column and a review of the changed plan (entries 11 to 18).
-A fourth set came from a review of the power count and of the logic's constraints (entries 19
-and 20). The right-hand
+A fourth set came from the logic's first place and route and a review of the change that
+followed it, which also looked at the power count and the logic's constraints (entries 19 to 21). The right-hand
 column names the bench, row or test that covers each fault and the figure it gave. All figures
 are from the schematic at the corner named, in the runs listed under `Runs`_.
 
@@ -217,6 +217,18 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
        from one value.
      - ``flow``: 0.33 ns of setup slack, on the ``clkc`` path at the slow corner, 0.18 ns of
        hold slack and no violation.
+   * - 21
+     - Slow corner, the routed logic. The encoder took ``q`` and registered the bubble-corrected
+       bin on the edge that ends c15, half a cycle after ``clkc`` rose, and the path from ``q``
+       missed setup by 0.51 ns with the 5% derate.
+     - serious
+     - ``q`` goes straight into a decision register on that edge, and ``bin`` and ``valid`` are
+       loaded from it one cycle later. The analog controls do not move.
+     - ``flow``: 2.31 ns of slack from ``q`` to the decision register. ``logic`` reads every row's
+       bin, ``valid`` and ``busy`` with 0 failures and 0 unknown outputs. The review worked the
+       end of a burst with 64 rows and with one, a wake held at the end of a burst, a reset in the
+       cycle between decision and load, the silent burst of the power-on and the comparator outputs
+       in sleep in Icarus and found each sound.
 
 Runs
 ----

@@ -144,11 +144,19 @@ def second_recentred_steps(measured=MEASURED_SECOND_E):
     return [recentred_step(index, step, measured) for index, step in enumerate(first_recentred_steps())]
 
 
+# T7 sits 2.5% lower than centred. At ss_cold a charge of 1.25 T7 read after twice T7 lies on
+# the T7 comparator's trip point (design notes), while 0.75 T7 keeps more than 12% at tt and ff_hot.
+T7_STEP_SCALE = 0.975
+
+
 def recentred_steps(measured=MEASURED_THIRD_E):
-    """T1 centred once more on its readings with the second recentring, the other taps kept."""
+    """T1 centred once more on its readings with the second recentring, T7 lowered for the decode
+    margin after a large charge at ss_cold, the other taps kept."""
     steps = second_recentred_steps()
-    return [recentred_step(index, step, measured) if all(measured[corner][index] is not None for corner in measured)
-            else step for index, step in enumerate(steps)]
+    steps = [recentred_step(index, step, measured) if all(measured[corner][index] is not None for corner in measured)
+             else step for index, step in enumerate(steps)]
+    steps[-1] *= T7_STEP_SCALE
+    return steps
 
 
 def segments_for_steps(steps, current, footer_ohm=0.0, vref=VREF):

@@ -8,8 +8,8 @@ xr2 T2 T3 VSS sky130_fd_pr__res_high_po w=1 l=6.64
 xr3 T3 T4 VSS sky130_fd_pr__res_high_po w=1 l=11.09
 xr4 T4 T5 VSS sky130_fd_pr__res_high_po w=1 l=22.58
 xr5 T5 T6 VSS sky130_fd_pr__res_high_po w=1 l=40.50
-xr6 T6 T7 VSS sky130_fd_pr__res_high_po w=1 l=59.00
-xr7 T7 FOOT VSS sky130_fd_pr__res_high_po w=1 l=178.92
+xr6 T6 T7 VSS sky130_fd_pr__res_high_po w=1 l=55.07
+xr7 T7 FOOT VSS sky130_fd_pr__res_high_po w=1 l=182.85
 
 * footer, about 300 ohm on, counted in the bottom segment
 xfooter FOOT ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
