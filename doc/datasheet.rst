@@ -147,7 +147,7 @@ Timing
    * - Code of row r in ``bin``, from the release edge
      - edge 25 + 16 r, with ``valid`` high for the following cycle
    * - First correct bin after 100 us of sleep, from the release
-     - FIRST_ROW (``wake`` bench)
+     - 390.7 ns at tt (``wake`` bench)
 
 Operating range
 ---------------
@@ -173,12 +173,139 @@ Operating range
 Results
 -------
 
-RESULTS
+The figures come from the clean-clone CI run of commit 4a59f5d (``.ci/run``, ``signoff run`` of
+``signoff/lynrow.toml`` and ``signoff/cds_amp.toml``), with the amplifier core drawn and
+extracted (capacitance only) and the other blocks as schematics. The row of the model compares
+the model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from
+the routed layout of the logic. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
+resistors and capacitors high) and ff_hot (ff, 1.98 V, 85 C, low). A dash marks a corner at which
+the row is not judged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 14 14 14 18
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench, source
+   * - Staircase decoded to its bins (64 rows, every charge 25% from a threshold)
+     - 0 wrong
+     - 0
+     - 0
+     - 0
+     - ``column``, extracted core
+   * - Worst threshold error against target
+     - 15%
+     - 12.54% (T1 at 756.9 e-)
+     - 100% (T1 above 1.2 T1)
+     - 17.54% (T1 at 555 e-, T7 at 15,465 e-)
+     - ``thresholds``, extracted core
+   * - Lowest threshold, mismatch sigma, 30 fixed-seed samples
+     - 120 e-
+     - 89.6 e-
+     - \-
+     - \-
+     - ``threshold1``, extracted core
+   * - Read noise, estimate from .noise and sampled kT/C (35 e- stretch)
+     - 50 e-
+     - 28.8 e-
+     - 24.6 e-
+     - 31.8 e-
+     - ``noise``, extracted core
+   * - First correct row after 100 us of sleep (500 ns stretch)
+     - 1000 ns
+     - 390.7 ns
+     - 390.7 ns
+     - 390.6 ns
+     - ``wake``, extracted core
+   * - Active power per column in a burst
+     - 260 uW
+     - 194.2 uW
+     - \-
+     - \-
+     - ``column``, extracted core, with 37.3 uW of the encoder's switching estimated from the kit's Liberty
+   * - Sleep current, every supply and reference
+     - 2 uA
+     - \-
+     - \-
+     - 1.465 uA
+     - ``wake``, extracted core, with 0.328 uA of the encoder's leakage from the kit's ff Liberty at 100 C
+   * - OTA phase margin, worse of the two CDS phases
+     - 60 deg
+     - 75.7 deg
+     - 76.3 deg
+     - 71.9 deg
+     - ``stability``, extracted core
+   * - CDS output at the decision against the same row settled
+     - 0.5 mV
+     - 6.23 mV
+     - 3.00 mV
+     - 4.11 mV
+     - ``settling``, extracted core
+   * - Column step at 1.15 T7 from the reset level
+     - 0.217 V
+     - \-
+     - 0.188 V
+     - \-
+     - ``pixel``, schematic
+   * - Model against transistors, worst code transition
+     - 40 e-
+     - 30 e-
+     - \-
+     - \-
+     - ``model``, model against the extracted core
+   * - Sequencer and encoder bench failures, unknown outputs after reset
+     - 0, 0
+     - 0, 0
+     - \-
+     - \-
+     - ``logic``, RTL
+   * - Worst setup and hold slack at the slow and fast corners with a 5% derate, routing violations
+     - 0 ns, 0 ns, 0
+     - 0.33 ns, 0.18 ns, 0
+     - \-
+     - \-
+     - ``flow``, routed logic
+
+With the same runs, the 30 samples of T1 spread from 579.8 to 996.6 e-, and T2 to T7 read within
+12.5% of their targets at tt and ss_cold. The read noise leaves out the latch noise of the
+comparators, and ngspice has no periodic noise analysis, so the figure is an estimate. The encoder's
+switching power is counted at its tt figure. Outside CI, ``signoff sim`` of ``column`` at ss_cold
+and ff_hot on the same tree gave 156.5 and 239.7 uW with that figure included.
 
 Curves
 ------
 
-RESULTS_CURVES
+The curves are made by ``make plots`` (``lynrow/plots.py``) from the run folders of the CI run
+named under Results, and each names its bench and corner in a footnote.
+
+OUT at the decision against the charge of the row, from the row run of the model bench at tt (the
+column slice read at row timing). The dotted lines are the seven targets.
+
+.. image:: out_against_charge.png
+   :alt: OUT against charge at tt
+
+The error of each threshold against its target at the three corners, read by the ``thresholds``
+bench on the whole column. A threshold is read as the geometric mean of the last charge that
+stays below it and the first above it on a staircase of 5% steps from 0.8 to 1.2 of its target.
+
+.. image:: thresholds_corners.png
+   :alt: Threshold errors over the corners
+
+The lowest threshold over 30 fixed-seed mismatch samples at tt (``threshold1`` slice, 22 rows of
+32 e- steps from 0.6 to 1.6 T1).
+
+.. image:: t1_mismatch.png
+   :alt: T1 over 30 mismatch samples
+
+The first row after 100 us of sleep at tt, for charges of 0.75 and 1.25 of T1 and of T7
+(``wake`` bench): the bin against time from the release.
+
+.. image:: wake_first_row.png
+   :alt: First row after a wake
 
 Model
 -----
@@ -186,7 +313,7 @@ Model
 The column model (``lynrow/model.py``) turns a charge into the seven comparator decisions and a
 bin. A charge Q collected over a frame moves the pixel node down by dV_pix, found from
 
-.. code-block:: none
+.. code-block:: text
 
    Q + I_dark * t_frame / q = (1/q) * integral of (C_diode + C_share(v) + C_read) dv
                               over [V_reset - dV_pix, V_reset]
@@ -196,7 +323,7 @@ and C_read what the follower adds as its source moves from its idle level to the
 select. The follower's transfer F gives the column step, and the CDS stage moves OUT down from
 VREF,
 
-.. code-block:: none
+.. code-block:: text
 
    dV_col = F(V_reset) - F(V_reset - dV_pix)
    OUT    = VREF + V_az - A * dV_col + R(Q),    A = (Cs / Cf) * (1 - e_loop)
@@ -213,7 +340,66 @@ The parameters come from block runs that the ``model`` bench makes at the corner
 (Column benches, model), and the bench compares the model's transitions with those of the
 one-pixel slice read in steps of 20 e- around each of them.
 
-MODEL_TABLE
+At tt in the same CI run the model's parameters and transitions were as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Value at tt
+   * - Reset level in a row
+     - 1.196 V
+   * - Node share with the row selected, at the reset level, and at read
+     - 1.28 fF, 0.70 fF
+   * - Follower gain at the reset level
+     - 0.795
+   * - Leakage at the node
+     - 2.4 fA
+   * - CDS gain, loop error
+     - 2.952, 1.61%
+   * - Auto-zero residue
+     - -1.29 mV
+   * - Amplify residue at the decision, zero charge to 1.25 T7
+     - -0.53 to +9.22 mV
+   * - Comparator offsets, T1 to T7
+     - +0.29, +0.14, +0.15, +0.13, +0.06, -0.27, +1.02 mV
+   * - Comparator noise, read noise
+     - 0.34 mV, 28.8 e-
+   * - Amplifier current after 100 us of sleep
+     - 1.009 of its value before
+
+.. list-table::
+   :header-rows: 1
+
+   * - Transition (e-)
+     - T1
+     - T2
+     - T3
+     - T4
+     - T5
+     - T6
+     - T7
+   * - Model
+     - 776.3
+     - 1,223.1
+     - 2,102.4
+     - 3,486.9
+     - 6,178.6
+     - 10,939.8
+     - 17,420.0
+   * - Transistors (slice)
+     - 766.2
+     - 1,213.1
+     - 2,112.3
+     - 3,496.9
+     - 6,188.5
+     - 10,929.8
+     - 17,450.0
+
+The transistor transitions are read in steps of 20 e-, so each lies within 10 e- of the value
+given, and the worst difference of 30 e- (T7) lies between 20 and 40 e-. The slice reads its rows
+within a few microseconds of a short sleep with no frame, so the model is evaluated with one row
+of leakage, and neither the pedestal of a frame nor the droop over a sleep enters the comparison.
 
 ``make spectrum`` turns a Landau-shaped charge spectrum into a bin histogram with the model, for
 a 100 us frame. Its default is the seed-pixel charge of electrons from a 90Sr source reported in
@@ -222,7 +408,49 @@ minimal power dissipation" (Y. Zhou, 2014), section 5.2.4: a most probable value
 99.95% of hits above 120 e-, which sets the scale of scipy's ``landau`` to 156.5 e-. Both are
 options of ``python3 -m lynrow.spectrum``.
 
-SPECTRUM_TABLE
+With the parameters of the same run at tt and 100,000 hits from seed 1, the histogram reads:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bin
+     - Charge (e-)
+     - Model, with noise
+     - Ideal thresholds
+   * - 0
+     - 0 to 673
+     - 71.52%
+     - 64.73%
+   * - 1
+     - 673 to 1,172
+     - 14.23%
+     - 20.18%
+   * - 2
+     - 1,172 to 2,040
+     - 7.59%
+     - 8.16%
+   * - 3
+     - 2,040 to 3,553
+     - 3.20%
+     - 3.54%
+   * - 4
+     - 3,553 to 6,186
+     - 1.63%
+     - 1.57%
+   * - 5
+     - 6,186 to 10,771
+     - 0.85%
+     - 0.83%
+   * - 6
+     - 10,771 to 18,754
+     - 0.37%
+     - 0.42%
+   * - 7
+     - above 18,754
+     - 0.60%
+     - 0.56%
+
+T1 at 776 e- in the model, 15% above its target, moves about 7% of the hits from bin 1 to bin 0.
 
 .. image:: spectrum.png
    :alt: Bins of a Landau charge spectrum, model at tt
@@ -230,4 +458,21 @@ SPECTRUM_TABLE
 Unmet rows
 ----------
 
-UNMET
+These rows miss in the CI run named under Results and stand in ``signoff/pending``. Each was
+tried three times, and the attempts are recorded in the design notes.
+
+- Threshold error. T1 spreads about 250 e- (37% of its target) between ss_cold and ff_hot, mostly
+  through the frame pedestal at ff_hot (184 e- over 100 us) and the lower pixel gain at ss_cold.
+  T1 is placed for equal decode margins at the two ends and misses 15% at ss_cold and ff_hot. T7
+  sits 2.5% below its centred tap, for the decode margin of 1.25 T7 read after twice T7 at
+  ss_cold, and the fine staircase now reads it below 0.85 of its target at ff_hot.
+- CDS settling. The CDS output at the decision differs from the same row settled by up to 6.2 mV,
+  worst at 1.25 T7, against 0.5 mV. The taps are centred on the thresholds read at row timing,
+  which include it, and the model carries it as its amplify residue.
+- Column headroom. The column step at 1.15 T7 at ss_cold is 0.188 V against 0.217 V, because the
+  column load is a resistor, chosen for the settling of both samples. The taps are moved for the
+  lower gain, and every row still decodes at ss_cold.
+
+``signoff/pending`` also lists the stability row of the drawn core, which is met but whose bench
+loads have no layout yet, and three figures of the crossing corners outside CI
+(``doc/crossings.rst``).

@@ -19,44 +19,43 @@ through sleep, so the first row after a wake is biased before the bias mirror ha
 
 ## Results
 
-The figures below come from single runs of `signoff sim signoff/lynrow.toml BENCH --corner C`
-on commit ea710a6, with the `cds_amp` core drawn and extracted (capacitance only, Magic's
+The figures below come from the clean-clone CI run of commit 4a59f5d (`.ci/run`, `signoff run`
+of both configurations), with the `cds_amp` core drawn and extracted (capacitance only, Magic's
 extraction with its fingers merged and its capacitors sorted) and the other blocks as
-schematics. Rows marked schematic come from runs made before the core was given its layout.
-The clean-clone runs of `.ci/run` named under CPU time gave the same figures for the rows they
-run. The two gain rows and the column step at tt and ff_hot come from runs outside CI. What
-CI misses is listed with its figure in `signoff/pending`.
+schematics. The two gain rows come from single runs of `signoff sim signoff/lynrow.toml BENCH
+--corner C` outside CI on commit ea710a6. What CI misses is listed with its figure in
+`signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
 | Staircase decoded to its bins | 0 wrong | 0 of 64 | 0 of 64 | 0 of 64 | `column` |
-| Active power per column | 260 uW | 157.0 uW | 119.3 uW | 202.4 uW | `column` |
-| Worst threshold error | 15% | 17.5% (T1 at 790.6 e-) | 100%: T1 above 1.2 T1 | 17.5% (T1 at 555 e-) | `thresholds` |
-| Worst error of T2 to T7 | | 12.5% (T7 at 16,403 e-) | 12.5% (T7 at 21,093 e-) | 12.5% (T2 at 1,025.1 e-, T7) | `thresholds` |
+| Active power per column, with the encoder's switching | 260 uW | 194.2 uW | | | `column` |
+| Worst threshold error | 15% | 12.5% (T1 at 756.9 e-) | 100%: T1 above 1.2 T1 | 17.5% (T1 at 555 e-, T7 at 15,465 e-) | `thresholds` |
+| Worst error of T2 to T7 | | 12.5% (T7 at 16,403 e-) | 12.5% (T3 at 2,294 e-) | 17.5% (T7) | `thresholds` |
 | Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 89.6 e- (579.8 to 996.6 e-) | | | `threshold1` |
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 28.8 e- | 24.6 e- | 31.8 e- | `noise` |
-| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 375 ns, all four cases | 375 ns | 375 ns | `wake` |
-| Sleep current, every supply and reference | 2 uA at ff_hot | 0.006 uA | 0.0001 uA | 1.14 uA, logic leakage not included | `wake` |
+| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 390.7 ns, all four cases | 390.7 ns | 390.6 ns | `wake` |
+| Sleep current, every supply and reference and the encoder's leakage | 2 uA at ff_hot | | | 1.465 uA | `wake` |
 | OTA phase margin, worse of both phases | 60 deg | 75.7 deg | 76.3 deg | 71.9 deg | `stability` |
 | CDS output settling at the decision, worst of zero, 1.25 T1, 1.25 T7 | 0.5 mV | 6.23 mV | 3.00 mV | 4.11 mV | `settling` |
-| Column step at 1.15 T7 (schematic) | 0.217 V at ss_cold | 0.225 V | 0.188 V | 0.226 V | `pixel` |
+| Column step at 1.15 T7 (schematic) | 0.217 V at ss_cold | | 0.188 V | | `pixel` |
+| Model against transistors, worst code transition | 40 e- | 30 e- | | | `model` |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` |
+| Setup and hold slack at the slow and fast corners with a 5% derate, routing violations | 0 ns, 0 ns, 0 | 0.33 ns, 0.18 ns, 0 | | | `flow` |
 | Gain of the CDS amplifier | 3 | 2.950 | 2.904 | 2.948 | `cds_amp` |
 | Pixel gain over 0 to T2 (schematic) | | 0.795 | 0.741 | 0.778 | `pixel` |
-
-Since that commit the encoder registers the comparator outputs at the decision and loads `bin`
-one cycle later (Column logic, Burst), so the first row comes about 15.6 ns later than in the
-table. At tt, `signoff sim signoff/lynrow.toml wake` then read 390.7 ns with all four cases
-right, and `make column` decoded all 64 rows with 156.97 uW of active power. The other rows of
-the table have not been run again since that change.
 
 The column load of `cds_amp` is a 43 kohm resistor, which settles both samples of the CDS far
 better than a weak current source at tt and ff_hot, at the price of headroom at ss_cold
 (`doc/design_notes.rst`). The taps of the ladder are centred on the thresholds read at the three
 corners. T1 spreads over about 250 e- (37% of T1) between ss_cold and ff_hot, mostly through the
-frame pedestal at ff_hot and the lower pixel gain at ss_cold, so it misses 15% at every corner
-and is placed for equal decode margins at the two ends. The read-noise estimate leaves out the
-latch noise of the comparators. The crossings of the specification's ranges are recorded in
-`doc/crossings.rst` (`make crossings`).
+frame pedestal at ff_hot and the lower pixel gain at ss_cold, so it misses 15% at ss_cold and
+ff_hot and is placed for equal decode margins at the two ends. T7 sits 2.5% below its centred tap
+so that 1.25 T7 read after twice T7 decodes at ss_cold, and the fine staircase then reads it below
+0.85 of its target at ff_hot. The encoder's switching power (37.3 uW, from the kit's tt Liberty) is
+added to the column's own 157.0 uW, and its leakage at ff and 100 C (0.328 uA) to the sleep
+current. The read-noise estimate leaves out the latch noise of the comparators. The crossings of
+the specification's ranges are recorded in `doc/crossings.rst` (`make crossings`).
 
 ## Use
 
@@ -73,7 +72,7 @@ Other targets serve design work and the datasheet. None of them is part of CI.
 | Command | What it does |
 |---|---|
 | `make model` | The model bench alone at tt |
-| `make spectrum` | The bins of a Landau charge spectrum through the model, from the parameters of the last model bench run, and `doc/spectrum.png` |
+| `make spectrum` | The bins of a Landau charge spectrum through the model, with the parameters of the model bench in the last whole `signoff run`, and `doc/spectrum.png` |
 | `make plots` | The datasheet's curves under `doc/`, from the results of the last whole `signoff run` of `signoff/lynrow.toml` |
 | `make logic-bench` | The self-checking logic bench and its reset test in Icarus |
 | `make flow` | The logic through the kit's OpenROAD flow (`doc/flow.rst`) |
@@ -112,35 +111,40 @@ generators are committed with their outputs, and tests check that they agree.
 
 ## CPU time
 
-`.ci/run` was timed with `/usr/bin/time -v` on a fresh clone of commit de8c1da (`git clone`,
-empty `HOME`, `CI=true`) on the 8 cores of this machine: exit 0, 32.3 minutes, 119.8 CPU
-minutes (7,126 s user and 61 s system), within the budget of 150. `make test` runs at most four
-simulations at a time (`SIGNOFF_JOBS`). With eight at a time the same benches took 116.3 to
-159.7 CPU minutes in five runs, because the runs slow each other down: a `threshold1` sample
-takes 54 s alone and 65 to 113 s among seven others. Every run gave the same figures. The table
-gives each bench's simulated span and the wall time of its runs in the timed run, taken from the
-files of each run folder. Every run is a single ngspice thread, so its CPU time is at most its
-wall time. The two full forms run from `benches/full_form.toml` and are not part of CI
-(`doc/benches.rst`); their times are single runs at tt.
+`.ci/run` was timed with `/usr/bin/time -v` on a fresh clone of commit 4a59f5d (`git clone`,
+empty `HOME`, `CI=true`) on the 8 cores of this machine, with nothing else running: exit 0, 40.7
+minutes, 141.9 CPU minutes (8,427 s user and 85 s system), within the budget of 150. `make test`
+runs at most four simulations at a time (`SIGNOFF_JOBS`). With eight at a time the same benches
+took up to a third more CPU time, because the runs slow each other down: a `threshold1` sample
+takes 54 s alone and 65 to 113 s among seven others. The run before it (commit 8a0307f), made
+while other simulations shared the machine, took 150.5 CPU minutes. The table gives each bench's
+simulated span and the wall time of its runs in the timed run, taken from the files of each run
+folder. Every run is a single ngspice thread, so its CPU time is at most its wall time. The two
+full forms run from `benches/full_form.toml` and are not part of CI (`doc/benches.rst`); their
+times are single runs at tt.
 
 | Bench | Simulated | Wall time in CI |
 |---|---|---|
-| `pixel` | 100 us, .op and .ac | 4 s (ss_cold only) |
-| `noise` | .noise, two outputs | 3 to 5 s a corner |
-| `stability` | .ac and 1.62 us | 13 to 16 s a corner |
-| `settling` | eight rows, four of them with 2 us phases, 19 us | 1.4 min a corner |
-| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 1.1 to 1.2 min a corner |
-| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 30.3 min for the 30 mismatch samples, at most 96 s each |
-| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 12.1 to 12.7 min a corner |
-| `column` | power-on, a frame and a burst, 127 us | 13.0 to 13.5 min a corner |
+| `pixel` | 100 us, .op and .ac | 6 s (ss_cold only) |
+| `noise` | .noise, two outputs | 3 to 4 s a corner |
+| `stability` | .ac and 1.62 us | 16 to 17 s a corner |
+| `settling` | eight rows, four of them with 2 us phases, 19 us | 2.1 to 2.3 min a corner |
+| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 1.4 min a corner |
+| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 34.1 min for the 30 mismatch samples, at most 79 s each |
+| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 12.4 to 13.3 min a corner |
+| `column` | power-on, a frame and a burst, 127 us | 12.3 to 13.0 min a corner |
+| `model` | six block runs (the row run on the column slice, 18 rows at row timing and 18 stretched, 25.6 us), then the slice with 49 rows | 5.2 min at tt |
+| `logic` | Icarus, 55,755 checks | 4 s |
+| `flow` | the kit's OpenROAD flow on the logic, synthesis to the final report | 5.8 min |
+| faults of `signoff/lynrow.toml` | the encoder fault on `logic`, the ladder fault on `wake` at three corners | 178 s |
 | `threshold1_column`, full form | power-on, a burst, 100 us of sleep and 22 rows, 143.7 us | 17.5 min with 32 rows (schematic) |
 | `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min (schematic) |
 
-The longest single run is a `column` run of 13.5 minutes, under the 20 minutes of the budget. On
-a machine of 2 cores the same CPU time takes about an hour, inside the 120 minutes of CI. A burst
-of 64 rows costs about 20,000 time points on the whole column, and `thresholds` and `column` run
-two of them, counting the silent burst of the power-on. `signoff/cds_amp.toml` (DRC, LVS,
-extraction, the stability row and two planted faults) takes about 80 s more.
+The longest single run is a `thresholds` run of 13.3 minutes, under the 20 minutes of the budget.
+On a machine of 2 cores the same CPU time takes about 75 minutes, inside the 120 minutes of CI. A
+burst of 64 rows costs about 20,000 time points on the whole column, and `thresholds` and
+`column` run two of them, counting the silent burst of the power-on. `signoff/cds_amp.toml` (DRC,
+LVS, extraction, the stability row and two planted faults) takes about 80 s more.
 
 ## Documents
 
