@@ -174,7 +174,8 @@ Results
 -------
 
 The figures come from the clean-clone CI run of commit 4a59f5d (``.ci/run``, ``signoff run`` of
-``signoff/lynrow.toml`` and ``signoff/cds_amp.toml``), with the amplifier core drawn and
+``signoff/lynrow.toml`` and ``signoff/cds_amp.toml``), and the run of commit d831ab4 gave the same
+figures, with the amplifier core drawn and
 extracted (capacitance only) and the other blocks as schematics. The row of the model compares
 the model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from
 the routed layout of the logic. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C,

@@ -117,7 +117,9 @@ minutes, 141.9 CPU minutes (8,427 s user and 85 s system), within the budget of 
 runs at most four simulations at a time (`SIGNOFF_JOBS`). With eight at a time the same benches
 took up to a third more CPU time, because the runs slow each other down: a `threshold1` sample
 takes 54 s alone and 65 to 113 s among seven others. The run before it (commit 8a0307f), made
-while other simulations shared the machine, took 150.5 CPU minutes. The table gives each bench's
+while other simulations shared the machine, took 150.5 CPU minutes. The run of commit d831ab4,
+which changed only documents, plots and the pending list, gave the same `values.csv` in 39.6
+minutes and 139.5 CPU minutes (8,288 s user and 84 s system). The table gives each bench's
 simulated span and the wall time of its runs in the timed run, taken from the files of each run
 folder. Every run is a single ngspice thread, so its CPU time is at most its wall time. The two
 full forms run from `benches/full_form.toml` and are not part of CI (`doc/benches.rst`); their
