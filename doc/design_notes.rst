@@ -334,3 +334,17 @@ with the maximum time step alone, which is the size of the disagreement. All sev
 then agreed within the window's resolution, and the worst difference reads 30 e- at T7 (model
 bench at tt, 4.5 CPU minutes). The agreement holds only while the row run and the slice step in
 the same way, so a change to the slice's solver settings must be made in both.
+
+Setup of the comparator decisions in the routed logic
+-----------------------------------------------------
+
+The first run of the kit's OpenROAD flow on the logic (``flow`` bench, slow corner with the 5%
+derate) missed setup by 0.51 ns from ``q[2]`` to the ``bin[0]`` register. The comparators decide
+after ``clkc`` leaves the logic on the falling edge in c15, so ``q`` arrives 5.5 ns into the half
+cycle, and the input buffer, the bubble correction, the encoding and the load multiplexer took
+3.2 ns more before the rising edge that ends c15. Two tighter synthesis targets left -0.51 and
+-0.59 ns, and the flow's own repair stopped at -0.41 ns. ``q`` now goes straight into a decision
+register on that edge, and ``bin`` and ``valid`` are loaded from it one cycle later, with every
+analog control where it was (Column logic, Burst). The same bench then gave 0.48 ns of setup
+slack, and 0.33 ns once the output delay of ``clkc`` was tied to the input delay of ``q``; the
+first row after a wake moved from 375 to 390.7 ns (``wake`` bench, extracted core, every corner).
