@@ -275,7 +275,8 @@ With the same runs, the 30 samples of T1 spread from 579.8 to 996.6 e-, and T2 t
 12.5% of their targets at tt and ss_cold. The read noise leaves out the latch noise of the
 comparators, and ngspice has no periodic noise analysis, so the figure is an estimate. The encoder's
 switching power is counted at its tt figure. Outside CI, ``signoff sim`` of ``column`` at ss_cold
-and ff_hot on the same tree gave 156.5 and 239.7 uW with that figure included.
+and ff_hot on the tree of commit 4a59f5d gave 156.5 and 239.7 uW with that figure included
+(extracted core, other blocks schematic).
 
 Curves
 ------

@@ -235,5 +235,6 @@ Runs
 
 The figures above come from single runs with ``signoff sim signoff/lynrow.toml BENCH --corner
 CORNER`` on the schematic. The CPU time of each run is in the README. Entry 19 comes from ``make column`` with
-the extracted ``cds_amp`` core and the other blocks as schematics, and entry 20 from the routed
-layout of ``signoff sim signoff/lynrow.toml flow``.
+the extracted ``cds_amp`` core and the other blocks as schematics, entry 20 from the routed
+layout of ``signoff sim signoff/lynrow.toml flow``, and entry 21 from the ``flow`` and ``logic``
+benches of the clean-clone CI run of commit 4a59f5d (routed layout, and the RTL in Icarus).
