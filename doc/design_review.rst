@@ -224,7 +224,8 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
      - serious
      - ``q`` goes straight into a decision register on that edge, and ``bin`` and ``valid`` are
        loaded from it one cycle later. The analog controls do not move.
-     - ``flow``: 2.31 ns of slack from ``q`` to the decision register. ``logic`` reads every row's
+     - ``flow``: 0.33 ns of worst setup slack, and 2.31 ns from ``q`` to the decision register in
+       an OpenSTA session on the same routed result. ``logic`` reads every row's
        bin, ``valid`` and ``busy`` with 0 failures and 0 unknown outputs. The review worked the
        end of a burst with 64 rows and with one, a wake held at the end of a burst, a reset in the
        cycle between decision and load, the silent burst of the power-on and the comparator outputs
@@ -237,4 +238,5 @@ The figures above come from single runs with ``signoff sim signoff/lynrow.toml B
 CORNER`` on the schematic. The CPU time of each run is in the README. Entry 19 comes from ``make column`` with
 the extracted ``cds_amp`` core and the other blocks as schematics, entry 20 from the routed
 layout of ``signoff sim signoff/lynrow.toml flow``, and entry 21 from the ``flow`` and ``logic``
-benches of the clean-clone CI run of commit 4a59f5d (routed layout, and the RTL in Icarus).
+benches of the clean-clone CI run of commit 4a59f5d (routed layout, and the RTL in Icarus), with
+the path slack from OpenSTA on the routed result of ``make flow`` on the same sources.
