@@ -67,8 +67,8 @@ xrstbbuf rstb_l 0 0 vdd vdd rstb sky130_fd_sc_hd__buf_2
 xvrdbbuf vrdb_l 0 0 vdd vdd vrdb sky130_fd_sc_hd__buf_2
 xpixa vdd 0 rsta vrda sela pixa far pixel
 xpixb vdd 0 rstb vrdb selb pixb far pixel
-cdiodea pixa 0 10.82f
-cdiodeb pixb 0 10.82f
+cdiodea pixa 0 10.44f
+cdiodeb pixb 0 10.44f
 iphoto pixb 0 pwl(0 0 {tpha} 0 {tpha+10n} {iph} {tphb} {iph} {tphb+10n} 0)
 
 * 3.2 mm of column wire, 2 kohm and 0.6 pf in eight sections

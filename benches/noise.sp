@@ -1,7 +1,7 @@
 lynrow read noise estimate from .noise and sampled kt/c
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .options gmin=1e-15 sparse
-.param cdiode=10.82f
+.param cdiode=10.44f
 
 vdd vdd 0 {vdd}
 vref refsrc 0 {1.1 + 0}

@@ -45,7 +45,7 @@ vtrk trk 0 {vdd}
 * node by about 0.25 V, which takes OUT to the bottom of its swing
 vpixsrc pixsrc 0 {vdd - 0.6}
 rpix pixsrc pix 1e12
-cdiode pix 0 10.82f
+cdiode pix 0 10.44f
 ipix 0 pix pulse(0 50n 920n 1n 1n 58n 1)
 xpix vdd 0 0 vdd vdd pix far pixel
 rw1 far w1 250

@@ -40,7 +40,7 @@ multiply it: ``threshold1`` runs a slice of the column with its controls from so
 
 Every bench starts from a supply ramp of 1 us, releases ``rst_n`` at 1.2 us and takes its
 supplies, VREF and IREF from ``benches/include/supplies.spice``. A charge is a current pulse
-into the pixel node, which carries a fixed 10.82 fF for the collection diode. The stimulus
+into the pixel node, which carries a fixed 10.44 fF for the collection diode. The stimulus
 includes under ``benches/include`` are written by ``python3 -m lynrow.stimulus`` and the slice
 netlist by ``python3 -m lynrow.netlist``. Tests check that the committed files agree with both.
 

@@ -18,7 +18,7 @@ from lynrow import model, readout, settling, staircase, stimulus, timing
 from lynrow.design import ELECTRON, THRESHOLDS_E, VREF
 
 BOLTZMANN = 1.380649e-23
-DIODE_F = 10.82e-15
+DIODE_F = 10.44e-15
 UNIT_RATIO = 3.0
 PIXEL_LEVELS = 17
 PIXEL_LEVEL_STEP_V = 0.025

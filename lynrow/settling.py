@@ -150,7 +150,7 @@ def circuit(rows, title, includes, inject_before_ns=INJECT_BEFORE_NS):
     lines += ["",
               "* pixel at the far end of the column",
               "xpixel vdd 0 rst vrd sel pix far pixel",
-              "cdiode pix 0 10.82f",
+              "cdiode pix 0 10.44f",
               f"icharge pix 0 pwl({charge_pwl(rows, inject_before_ns)})",
               "",
               "* 3.2 mm of column wire in eight sections, and the select junctions of the idle rows"]

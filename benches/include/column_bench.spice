@@ -3,7 +3,7 @@
 .include $ROOT/benches/include/chip_clock.spice
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .options gmin=1e-15 method=gear klu
-.param cdiode=10.82f
+.param cdiode=10.44f
 .include $ROOT/benches/include/supplies.spice
 
 * chip clock, reset and wake
