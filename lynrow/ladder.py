@@ -159,6 +159,11 @@ def recentred_steps(measured=MEASURED_THIRD_E):
     return steps
 
 
+def design_steps():
+    """Steps below VREF from which the committed segments are sized."""
+    return recentred_steps()
+
+
 def segments_for_steps(steps, current, footer_ohm=0.0, vref=VREF):
     """Resistances from VREF down for taps the given steps below VREF."""
     nodes = np.concatenate([[vref], vref - np.asarray(steps), [0.0]])

@@ -213,23 +213,23 @@ class Column:
             trip = trip + comparator_noise
         return [bool(out < level) for level in trip]
 
+    def charge_at_e(self, level_v, frame_s=0.0, after_sleep=False, name="a comparator"):
+        """Charge at which OUT falls to level_v; 0 where it already lies below."""
+        top = self.node_charge_e(self._span) - self.dark_e(frame_s)
+
+        def margin(charge):
+            return self.out_v(charge, frame_s, after_sleep) - level_v
+
+        if margin(0.0) <= 0:
+            return 0.0
+        if margin(top) > 0:
+            raise ModelError(f"{name} does not turn within the pixel's range")
+        return optimize.brentq(margin, 0.0, top, xtol=0.01)
+
     def transitions_e(self, frame_s=0.0, after_sleep=False):
         """Charge at which each comparator turns high."""
-        found = []
-        top = self.node_charge_e(self._span) - self.dark_e(frame_s)
-        for k in range(COMPARATORS):
-            level = self.p.taps_v[k] + self.p.offsets_v[k]
-
-            def margin(charge):
-                return self.out_v(charge, frame_s, after_sleep) - level
-
-            if margin(0.0) <= 0:
-                found.append(0.0)
-            elif margin(top) > 0:
-                raise ModelError(f"comparator {k + 1} does not turn within the pixel's range")
-            else:
-                found.append(optimize.brentq(margin, 0.0, top, xtol=0.01))
-        return found
+        return [self.charge_at_e(self.p.taps_v[k] + self.p.offsets_v[k], frame_s, after_sleep, f"comparator {k + 1}")
+                for k in range(COMPARATORS)]
 
     def out_slope_v_per_e(self, charge_e, frame_s=0.0):
         delta = max(1.0, 0.01 * charge_e)
