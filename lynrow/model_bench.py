@@ -14,8 +14,8 @@ import sys
 
 import numpy as np
 
-from lynrow import model, readout, settling, staircase, stimulus, timing
-from lynrow.design import ELECTRON, THRESHOLDS_E, VREF
+from lynrow import model, readout, staircase, stimulus, timing
+from lynrow.design import CLOCK_NS, ELECTRON, THRESHOLDS_E, VREF
 
 BOLTZMANN = 1.380649e-23
 DIODE_F = 10.44e-15
@@ -29,7 +29,7 @@ RESIDUE_STRETCHED_NS = 500.0
 # rows one logic delay after the chip clock's edges, which fall 20 ps after each multiple of its
 # period, charge pulses as in the slice, and the slice's own solver settings, so that the row run
 # and the slice take the same time steps
-ROW_START_NS = 20 * settling.CLOCK_NS + 0.02 + timing.LOGIC_DELAY_NS
+ROW_START_NS = 20 * CLOCK_NS + 0.02 + timing.LOGIC_DELAY_NS
 # rows back to back as in a burst, each charge arriving just after the row before drops the pixel
 ROW_INJECT_BEFORE_NS = 7.3
 OFFSET_PASSES = 10
@@ -189,16 +189,104 @@ def row_pixel_terms(data, row):
     return pixel
 
 
+# Row run of the cds block: rows of a fixed layout at row timing, then the same charges with both
+# sample phases stretched. Taken over from the first settling bench; the model's agreement with
+# the slice was reached with these rows, so they stay as they were.
+ROW_AZ_CYCLES = 6
+ROW_AMPLIFY_CYCLES = 5
+ROW_EDGE_NS = 0.1
+
+
+class Row:
+    def __init__(self, start, az_ns, amplify_ns, charge):
+        self.start = start
+        self.az = az_ns
+        self.amplify = amplify_ns
+        self.charge = charge
+
+    @property
+    def open(self):
+        return self.start + self.az
+
+    @property
+    def decision(self):
+        return self.open + 4 * CLOCK_NS + self.amplify
+
+    @property
+    def end(self):
+        return self.decision + CLOCK_NS
+
+
+def schedule(charges, stretched_ns, gap_ns, start_ns):
+    """A warm-up row and the charges at row timing, then a spacer and the same charges stretched."""
+    normal = (ROW_AZ_CYCLES * CLOCK_NS, ROW_AMPLIFY_CYCLES * CLOCK_NS)
+    stretched = (stretched_ns, stretched_ns)
+    plan = [(normal, 0.0)] + [(normal, charge) for charge in charges]
+    plan += [(stretched, 0.0)] + [(stretched, charge) for charge in charges]
+    rows = []
+    start = start_ns
+    for (az_ns, amplify_ns), charge in plan:
+        row = Row(start, az_ns, amplify_ns, charge)
+        rows.append(row)
+        start = row.end + gap_ns
+    return rows
+
+
+def pulses(intervals, high, low):
+    """PWL text of a signal that is high over each (on, off) interval, in ns; touching intervals merge."""
+    merged = []
+    for on, off in sorted(intervals):
+        if merged and on <= merged[-1][1] + ROW_EDGE_NS:
+            merged[-1] = (merged[-1][0], max(off, merged[-1][1]))
+        else:
+            merged.append((on, off))
+    points = [(0.0, low)]
+    for on, off in merged:
+        points += [(on, low), (on + ROW_EDGE_NS, high), (off, high), (off + ROW_EDGE_NS, low)]
+    return " ".join(f"{time:.4f}n {level}" for time, level in points)
+
+
+def controls(rows):
+    """Control intervals; between rows the column stays clamped in auto-zero, as from the middle of c15 on."""
+    half = CLOCK_NS / 2
+    following = [row.start for row in rows[1:]] + [rows[-1].end]
+    late = [(row.decision + half, start) for row, start in zip(rows, following)]
+    lead = [(rows[0].start - half, rows[0].start)]
+    flush = [(row.open + half, row.open + 3 * half) for row in rows]
+    return {
+        "clamp": lead + late + flush,
+        "az": lead + [(row.start, row.open) for row in rows] + late,
+        "cinn": [(row.open, row.open + 4 * CLOCK_NS) for row in rows],
+        "trkn": [(row.decision, row.end) for row in rows],
+        "clkc": [(row.decision + half, row.end) for row in rows],
+        "sel": [(row.start, row.decision + half) for row in rows],
+        "rst": [(row.open + half, row.open + 7 * half) for row in rows],
+        "vrdn": flush,
+    }
+
+
+def charge_pwl(rows, before_ns, rise_ns, flat_ns):
+    points = [(0.0, 0.0)]
+    for row in rows:
+        if row.charge == 0.0:
+            continue
+        current = row.charge * ELECTRON / ((flat_ns + rise_ns) * 1e-9)
+        start = row.start - before_ns
+        points += [(start, 0.0), (start + rise_ns, current), (start + rise_ns + flat_ns, current),
+                   (start + 2 * rise_ns + flat_ns, 0.0)]
+    return " ".join(f"{time:.4f}n {value:.6e}" for time, value in points)
+
+
 def cds_deck(runner):
     """The amplifier on its column, the slice of the column benches, read at row timing and again
     with both samples stretched to half a microsecond."""
     # each charge is read twice and the second read is taken, so that every judged row follows a
     # row of its own charge, as in a fine staircase
     twice = [charge for charge in RESIDUE_CHARGES_E for _ in range(2)]
-    rows = settling.schedule(charges=twice, stretched_ns=RESIDUE_STRETCHED_NS, gap_ns=0.0, start_ns=ROW_START_NS)
+    rows = schedule(charges=twice, stretched_ns=RESIDUE_STRETCHED_NS, gap_ns=0.0, start_ns=ROW_START_NS)
     count = len(twice)
     normal, stretched = rows[2:1 + count:2], rows[3 + count::2]
-    signals = settling.controls(rows)
+    signals = controls(rows)
     lines = runner.prologue("lynrow model block: cds amplifier on its column, residues and settled gain")
     lines += [".include $ROOT/spice/column.spice", ".include $ROOT/benches/include/column_slice.spice",
               ".include $ROOT/benches/include/chip_clock.spice", LIBRARY,
@@ -210,14 +298,14 @@ def cds_deck(runner):
     for name in ("clamp", "az", "cinn", "trkn", "clkc"):
         high, low = ("0", "{vdd}") if name in inverted else ("{vdd}", "0")
         net = inverted.get(name, name)
-        lines += [f"v{net} {net}s 0 pwl({settling.pulses(signals[name], high, low)})", f"r{net} {net}s {net}l 1k"]
+        lines += [f"v{net} {net}s 0 pwl({pulses(signals[name], high, low)})", f"r{net} {net}s {net}l 1k"]
     lines += ["vpd pdl 0 0", "vhold holdl 0 {vdd}", "", "* row lines"]
     for name in ("sel", "rst", "vrdn"):
         high, low = ("0", "{vdd}") if name == "vrdn" else ("{vdd}", "0")
         net = "vrd" if name == "vrdn" else name
-        lines.append(f"v{net} {net} 0 pwl({settling.pulses(signals[name], high, low)})")
+        lines.append(f"v{net} {net} 0 pwl({pulses(signals[name], high, low)})")
     lines += [f"cdiode pix 0 {DIODE_F}",
-              f"icharge pix 0 pwl({settling.charge_pwl(rows, ROW_INJECT_BEFORE_NS, stimulus.SLICE_RISE_NS, stimulus.SLICE_FLAT_NS)})",
+              f"icharge pix 0 pwl({charge_pwl(rows, ROW_INJECT_BEFORE_NS, stimulus.SLICE_RISE_NS, stimulus.SLICE_FLAT_NS)})",
               "xslice vdd 0 vrefa vrefl iref sel rst vrd clampl azl cinl trkl clkcl pdl holdl "
               "q1 q2 q3 q4 q5 q6 q7 pix column_slice",
               "", "* the chip clock drives nothing but its edges, on which the slice takes its steps",
@@ -230,7 +318,7 @@ def cds_deck(runner):
     for k in range(1, model.COMPARATORS + 1):
         row = normal[k]
         track = row.decision - BEFORE_TRACK_NS
-        clock = row.decision + settling.CLOCK_NS / 2 - BEFORE_CLOCK_NS
+        clock = row.decision + CLOCK_NS / 2 - BEFORE_CLOCK_NS
         lines += [f"meas tran held_n{k} find v(xslice.xcmp{k}.sample_n) at={clock:.4f}n",
                   f"meas tran held_p{k} find v(xslice.xcmp{k}.sample_p) at={clock:.4f}n",
                   f"meas tran open_out{k} find v(xslice.out) at={track:.4f}n",
