@@ -208,8 +208,8 @@ which the stability bench probes.
 X runs on metal 3 between the gate lines of the auto-zero switch and of its dummy, which swing in
 opposite directions when ``AZ`` opens. The extraction gives 1.07 and 1.05 fF from the two lines to
 X, so their charges cancel on X. With X beside the switch's line alone (1.74 against 0.53 fF) OUT
-sat 8.5 mV below ``VREF`` at zero charge at tt, against 1.9 mV now (``settling`` bench at tt,
-extracted core, ``signoff sim`` before and after the change).
+sat 8.5 mV below ``VREF`` at zero charge at tt, against 1.9 mV after the change (first form of
+the ``settling`` bench at tt, extracted core, ``signoff sim`` before and after the change).
 
 Sign-off of the drawn core is ``signoff run signoff/cds_amp.toml``: Magic and KLayout DRC,
 netgen LVS, extraction with capacitance only, and the ``ota_stability`` row on the extracted
@@ -426,33 +426,90 @@ at each corner with the resistive column load, before the layout key was given t
      - 299.3
 
 The settling of the CDS output over the whole row is measured by the ``settling`` bench
-(``benches/settling.sp``, written by ``python3 -m lynrow.settling``). It reads zero charge,
-1.25 T1 and 1.25 T7 on a pixel at the far end of the column line at the sequencer's row timing,
-and again with both sample phases stretched to 2 us, and prints the difference of OUT at the
-decision. The table gives the schematic figures of ``signoff sim`` at each corner.
+(``benches/settling.sp``, written by ``python3 -m lynrow.settling``). It runs the column slice of
+the ``threshold1`` bench (``column_slice``: the far pixel on the distributed column wire, the
+select devices of the idle rows, the control buffers, ``bias``, ``cds_amp``, the ladder and the
+seven comparators) with its controls from PWL sources that follow ``lynrow/timing.py``, each
+change 1 ns after its clock edge with a 50 ps edge, through 1 kohm into its kit buffer. The
+chip clock runs beside it for its breakpoints, as in ``threshold1``.
+
+The slice is powered on as the one-row build does, so that the held bias is refreshed, then
+sleeps 1.9 us and runs a burst from sleep. Its rows follow one another at the sequencer's
+timing, with the half-cycle clamp of column and Cs plate between them, and all of them lie
+before row 16, so ``hold`` is low and the amplifier runs on its hold capacitors. Row 0 is not
+judged. Zero charge, 1.25 T1 and 1.25 T7 are each read once after a row of zero charge and once
+after a row of twice T7. Each charge arrives just after the row before drops the pixel.
+
+The reference of each charge is a later row of the same burst in which the last cycle of the
+auto-zero and the last cycle of the amplify phase are each held 128 cycles (2 us) longer. The
+flush and the soft reset keep their length, because they set the pixel's reset level, and the
+clamp keeps its half cycle, so that the stretched charge sees as much dark current as a row at
+timing. The chip clock stops inside the two long cycles only. The reference row follows
+another stretched row. The bench reads OUT where the source of TRK starts to fall, before the
+buffered TRK opens the track switches.
 
 .. list-table::
    :header-rows: 1
 
-   * - Charge
-     - ss_cold (mV)
-     - tt (mV)
-     - ff_hot (mV)
-   * - zero
-     - -1.70
-     - -0.24
-     - +0.18
-   * - 1.25 T1
-     - -1.18
-     - 0.00
-     - +0.27
-   * - 1.25 T7
-     - +2.05
-     - +5.61
-     - +3.29
+   * - Figure
+     - Meaning
+   * - ``error_CASE_mv``
+     - OUT of the case minus the stretched OUT of its charge, for ``zero``, ``t1`` (1.25 T1) and
+       ``t7`` (1.25 T7), each ``after_zero`` and ``after_2t7``
+   * - ``settling_error_mv``
+     - largest magnitude of the six, judged by row ``cds_settling``
+   * - ``settled_zero_v``, ``settled_t1_v``, ``settled_t7_v``
+     - stretched OUT of each charge
+   * - ``out_step_t7_v``
+     - ``settled_zero_v`` minus ``settled_t7_v``
+   * - ``reference_history_mv``
+     - stretched zero after a row of twice T7 at timing, minus stretched zero after a stretched
+       zero
 
-The budget is 0.5 mV. At 1.25 T7 the residue is the amplifier's own, which slews OUT by 0.7 V
-after CIN closes and still moves about 0.1 mV/ns at the decision.
+The table gives the figures on the extracted core (``signoff sim signoff/lynrow.toml settling
+--corner C`` on commit 4fa0799).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - tt (mV)
+     - ss_cold (mV)
+     - ff_hot (mV)
+   * - zero after zero
+     - -0.50
+     - -2.40
+     - -0.17
+   * - zero after twice T7
+     - -0.10
+     - -1.05
+     - -0.11
+   * - 1.25 T1 after zero
+     - -0.22
+     - -1.78
+     - -0.02
+   * - 1.25 T1 after twice T7
+     - +0.21
+     - -0.42
+     - +0.04
+   * - 1.25 T7 after zero
+     - +7.36
+     - +18.35
+     - +4.59
+   * - 1.25 T7 after twice T7
+     - +10.79
+     - +48.65
+     - +4.86
+
+``out_step_t7_v`` is 0.675, 0.569 and 0.678 V and ``reference_history_mv`` 0.001, -0.002 and
+0.029 at tt, ss_cold and ff_hot. The budget is 0.5 mV. At 1.25 T7 half to two thirds of the error at
+tt and ff_hot is the amplifier's own, whose OUT still falls 0.3 to 0.5 mV/ns at the read. At
+ss_cold the column adds most of it: after twice T7 the column still stands 10.8 mV above its
+settled level at the end of the auto-zero, because the follower is nearly off there and the
+43 kohm load alone pulls it down (design notes).
+
+The deck runs with ``reltol`` 1e-5 and trtol 1, since OUT of a 1.25 T7 row moves by more than
+1 mV between looser tolerances. It takes 0.7 CPU minutes a corner.
 
 Benches
 -------

@@ -240,12 +240,12 @@ the row is not judged.
      - 76.3 deg
      - 71.9 deg
      - ``stability``, extracted core
-   * - CDS output at the decision against the same row settled
+   * - CDS output before the track switches open against the same charge settled
      - 0.5 mV
-     - 6.23 mV
-     - 3.00 mV
-     - 4.11 mV
-     - ``settling``, extracted core
+     - 10.79 mV
+     - 48.65 mV
+     - 4.86 mV
+     - ``settling``, extracted core, ``signoff sim`` on commit 4fa0799
    * - Column step at 1.15 T7 from the reset level
      - 0.217 V
      - \-
@@ -468,9 +468,13 @@ tried three times, and the attempts are recorded in the design notes.
   T1 is placed for equal decode margins at the two ends and misses 15% at ss_cold and ff_hot. T7
   sits 2.5% below its centred tap, for the decode margin of 1.25 T7 read after twice T7 at
   ss_cold, and the fine staircase now reads it below 0.85 of its target at ff_hot.
-- CDS settling. The CDS output at the decision differs from the same row settled by up to 6.2 mV,
-  worst at 1.25 T7, against 0.5 mV. The taps are centred on the thresholds read at row timing,
-  which include it, and the model carries it as its amplify residue.
+- CDS settling. Read in back-to-back rows at the sequencer's timing on the held bias, the CDS
+  output before the track switches open differs from the same charge settled by up to 10.8, 48.7
+  and 4.9 mV at tt, ss_cold and ff_hot, worst at 1.25 T7 after twice T7, against 0.5 mV. Zero
+  charge reads up to 2.4 mV low at ss_cold. At tt and ff_hot half to two thirds of the 1.25 T7
+  error is the amplifier's own settling, and at ss_cold most of it is the column at the signal
+  sample. The taps are centred on the thresholds read at row timing, which include it, and the
+  model carries it as its amplify residue.
 - Column headroom. The column step at 1.15 T7 at ss_cold is 0.188 V against 0.217 V, because the
   column load is a resistor, chosen for the settling of both samples. The taps are moved for the
   lower gain, and every row still decodes at ss_cold.

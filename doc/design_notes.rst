@@ -348,3 +348,145 @@ register on that edge, and ``bin`` and ``valid`` are loaded from it one cycle la
 analog control where it was (Column logic, Burst). The same bench then gave 0.48 ns of setup
 slack, and 0.33 ns once the output delay of ``clkc`` was tied to the input delay of ``q``; the
 first row after a wake moved from 375 to 390.7 ns (``wake`` bench, extracted core, every corner).
+
+Settling read at the sequencer's timing
+---------------------------------------
+
+The first ``settling`` bench read each charge on a rested column. Its rows were 208 ns apart with
+column and Cs plate clamped in auto-zero, ``hold`` was tied high and the column wire was lumped.
+In a burst the rows follow one another with half a cycle of clamp, and rows 0 to 15 after a
+sleep run on the held bias. In the ``column`` run at ss_cold zero charge read 1.4 mV higher after
+twice T7 than after 505 e-, which the rested row could not show. The bench now runs the column
+slice at the sequencer's timing (``doc/cds_amp.rst``, Measured figures) and reads zero, 1.25 T1
+and 1.25 T7 each after a row of zero and after a row of twice T7.
+
+On the extracted core (``signoff sim signoff/lynrow.toml settling --corner C`` on commit 4fa0799)
+the worst case is 1.25 T7 after twice T7 at every corner, 10.79, 48.65 and 4.86 mV at tt, ss_cold
+and ff_hot, against 6.23, 3.00 and 4.11 mV from the first bench. Zero charge reads -2.40 mV at
+ss_cold after zero and -1.05 mV after twice T7, the 1.4 mV of the ``column`` bench. A copy of the
+deck that wrote OUT and the column at each corner showed where the 1.25 T7 error comes from.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 1.25 T7 after
+     - Column at the signal sample
+     - Column at the reset sample
+     - OUT error
+     - OUT slope at the read
+   * - zero, tt
+     - -0.15 mV
+     - -0.98 mV
+     - +7.36 mV
+     - -0.51 mV/ns
+   * - twice T7, tt
+     - +0.76 mV
+     - -0.98 mV
+     - +10.79 mV
+     - -0.51 mV/ns
+   * - zero, ss_cold
+     - +1.03 mV
+     - -2.51 mV
+     - +18.35 mV
+     - -0.72 mV/ns
+   * - twice T7, ss_cold
+     - +10.76 mV
+     - -2.36 mV
+     - +48.65 mV
+     - -0.68 mV/ns
+   * - zero, ff_hot
+     - 0.00 mV
+     - -0.46 mV
+     - +4.59 mV
+     - -0.34 mV/ns
+   * - twice T7, ff_hot
+     - +0.07 mV
+     - -0.46 mV
+     - +4.86 mV
+     - -0.34 mV/ns
+
+Column levels are against the stretched row. Three times the column's shortfall accounts for a
+third to a half of the OUT error at tt and ff_hot, and the rest is the amplifier's own settling of
+its 0.57 to 0.68 V step, which no column load can shorten. At ss_cold the column accounts for 58%
+of the error after zero and 81% after twice T7. There the signal sample of 1.25 T7 lies near 44 mV, where the follower is nearly off and only the 43 kohm load pulls the column down. After
+twice T7 the amplifier's return to ``VREF`` lifts the released column through Cs, and six cycles
+of auto-zero leave 10.8 mV of it.
+
+Three things were needed for a reference that holds to a few tens of microvolts.
+
+- Tolerances. OUT of a 1.25 T7 row moved by up to 1.7 mV between ``reltol`` 1e-3 and 1e-6, and
+  the six errors by up to 0.75 mV between 1e-4 and 1e-5 (tt). With ``reltol`` 1e-5 and
+  trtol 1 every error lies within 0.014 mV of ``reltol`` 1e-6 with trtol 7, at every corner.
+  Zero and 1.25 T1 moved by 0.08 mV at most over the same settings (ss_cold, ``reltol`` 1e-3).
+- Clock steps in the stretched rows. In a copy of the deck (``reltol`` 1e-3) whose clock stayed
+  off through the flush and the soft reset of a stretched zero, that row read 14 mV low at
+  ss_cold. The clock now stops only inside the two long cycles. With the clock on throughout, every row read
+  the same to the printed digits.
+- Length and history. With 4 us in place of 2 us the three references moved by at most 0.05 mV
+  (ff_hot). A stretched row read after a row of twice T7 at timing differs from the same row
+  after a stretched one by at most 0.04 mV for zero and 1.25 T1 and 0.12 mV for 1.25 T7 (ff_hot).
+  The last is the soft-reset lag of the pixel, whose reset level sits 0.04 mV lower after the
+  large charge, and not a settling.
+
+These runs were made with copies of the deck on the tree of commit 4fa0799, extracted core, one
+run a corner. The bench takes 0.67 to 0.73 CPU minutes a corner.
+
+Column load over the rebuilt bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The loads were tried again on the rebuilt bench. Each trial changed the load in
+``spice/cds_amp.spice`` of a copy of the tree of commit 4fa0799 and ran ``signoff sim
+signoff/lynrow.toml settling pixel --corner C --schematic``. The schematic is used because the
+drawn core has only the resistor. A unit is a copy of the bias diode (nfet, w 4 l 1, gate on the
+held ``VBN``), about 1 uA in saturation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Load
+     - ``settling_error_mv``, tt / ss_cold / ff_hot
+     - ``pixel_gain``, tt / ss_cold / ff_hot
+     - ``column_step_v`` at ss_cold
+   * - 43 kohm (the present load)
+     - 9.00 / 44.40 / 3.75
+     - 0.797 / 0.749 / 0.770
+     - 0.195 V
+   * - 3 units alone
+     - 79.56 / 72.43 / 45.17
+     - 0.868 / 0.854 / 0.845
+     - 0.234 V
+   * - 57 kohm (60 um) and 1 unit
+     - 12.28 / 49.64 / 4.71
+     - 0.806 / 0.769 / 0.780
+     - 0.205 V
+   * - 43 kohm and 1 unit
+     - 8.07 / 35.00 / 3.56
+     - 0.799 / 0.760 / 0.771
+     - 0.201 V
+   * - 43 kohm and 2 units
+     - 7.33 / 22.65 / 3.36
+     - 0.801 / 0.767 / 0.771
+     - 0.203 V
+   * - 43 kohm and 4 units
+     - 6.19 / 10.44 / 3.04
+     - 0.805 / 0.779 / 0.772
+     - 0.204 V
+   * - 43 kohm and 6 units
+     - 5.40 / 6.91 / 2.75
+     - 0.807 / 0.786 / 0.772
+     - 0.201 V
+
+The current source alone misses by 12.7 to 21.6 mV at zero charge, as before. A sink in parallel with
+the 43 kohm resistor is better on both counts. It adds the current that the resistor lacks at a
+low column, where the follower is nearly off, so the signal sample of 1.25 T7 at ss_cold settles
+far better, and the follower's current varies less over the corners, so the gain is higher and
+flatter. With 4 units the worst zero-charge error at ss_cold falls from -2.01 to -0.60 mV and
+the gain spread over the corners from 0.048 to 0.033. With 6 units the column step at 1.15 T7
+falls again, the frame pedestal of the ``pixel`` bench turns negative (-7.9 e- at tt,
+-11.3 e- at ss_cold), and the read noise rises from 30.4 to 32.0 e- at tt (``noise`` bench,
+schematic), against 30.9 e- with 2 units. No load tried settles 1.25 T7 within 0.5 mV at any
+corner, because of the amplifier's own share.
+
+The resistor alone stays in this change. The sink needs its place in the drawn core, and the taps
+are centred on thresholds read with the resistor alone, so adopting 2 to 4 units takes the layout,
+LVS, the extracted runs and a new centring of the taps.

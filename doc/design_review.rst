@@ -151,9 +151,11 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
      - serious
      - Settling of the CDS output judged against the same row with both samples stretched.
        AZ opens, then CIN, and the flush clamp closes half a cycle later.
-     - ``settling`` at ss_cold, tt and ff_hot: -1.70, -0.24 and +0.18 mV at zero charge,
-       -1.18, 0.00 and +0.27 mV at 1.25 T1, +2.05, +5.61 and +3.29 mV at 1.25 T7, against
-       0.5 mV; row ``cds_settling`` is pending.
+     - ``settling``, back-to-back rows at the sequencer's timing, each charge after zero and
+       after twice T7, at ss_cold, tt and ff_hot (extracted core, commit 4fa0799): down to
+       -2.40, -0.50 and -0.17 mV at zero charge, -1.78, -0.22 and +0.04 mV at 1.25 T1,
+       +48.65, +10.79 and +4.86 mV at 1.25 T7, against 0.5 mV; row ``cds_settling`` is
+       pending.
    * - 13
      - ss_cold, first burst after power-on. Zero charge reads 48 and 96 mV above the T1 tap,
        because the power-on flush left the pixels unlike a burst reset.

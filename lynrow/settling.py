@@ -54,7 +54,7 @@ PLAN = (
 )
 
 # OUT of a row of 1.25 T7 moved by up to 1.6 mV between reltol 1e-4 and 1e-5, and its error by up
-# to 0.6 mV. With reltol 1e-5 and trtol 1 the six errors lie within 0.03 mV of those with reltol
+# to 0.75 mV. With reltol 1e-5 and trtol 1 the six errors lie within 0.02 mV of those with reltol
 # 1e-6 and trtol 7 at every corner.
 RELTOL = 1e-5
 TRTOL = 1

@@ -23,7 +23,8 @@ The figures below come from the clean-clone CI run of commit 4a59f5d (`.ci/run`,
 of both configurations), with the `cds_amp` core drawn and extracted (capacitance only, Magic's
 extraction with its fingers merged and its capacitors sorted) and the other blocks as
 schematics. The two gain rows come from single runs of `signoff sim signoff/lynrow.toml BENCH
---corner C` outside CI on commit ea710a6. What CI misses is listed with its figure in
+--corner C` outside CI on commit ea710a6, and the settling row from single runs of the rebuilt
+`settling` bench on commit 4fa0799. What CI misses is listed with its figure in
 `signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -37,7 +38,7 @@ schematics. The two gain rows come from single runs of `signoff sim signoff/lynr
 | First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 390.7 ns, all four cases | 390.7 ns | 390.6 ns | `wake` |
 | Sleep current, every supply and reference and the encoder's leakage | 2 uA at ff_hot | | | 1.465 uA | `wake` |
 | OTA phase margin, worse of both phases | 60 deg | 75.7 deg | 76.3 deg | 71.9 deg | `stability` |
-| CDS output settling at the decision, worst of zero, 1.25 T1, 1.25 T7 | 0.5 mV | 6.23 mV | 3.00 mV | 4.11 mV | `settling` |
+| CDS output settling before the track switches open, worst of zero, 1.25 T1, 1.25 T7, each after zero and after twice T7 | 0.5 mV | 10.79 mV | 48.65 mV | 4.86 mV | `settling` |
 | Column step at 1.15 T7 (schematic) | 0.217 V at ss_cold | | 0.188 V | | `pixel` |
 | Model against transistors, worst code transition | 40 e- | 30 e- | | | `model` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` |
@@ -130,7 +131,7 @@ times are single runs at tt.
 | `pixel` | 100 us, .op and .ac | 6 s (ss_cold only) |
 | `noise` | .noise, two outputs | 3 to 4 s a corner |
 | `stability` | .ac and 1.62 us | 16 to 17 s a corner |
-| `settling` | eight rows, four of them with 2 us phases, 19 us | 2.1 to 2.3 min a corner |
+| `settling` | slice: power-on of a one-row build, 1.9 us of sleep, 11 rows at the sequencer's timing and 4 rows with two 2 us phases, 27.4 us | 40 to 44 s a corner (single runs on commit 4fa0799, not yet timed in CI) |
 | `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 1.4 min a corner |
 | `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 34.1 min for the 30 mismatch samples, at most 79 s each |
 | `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 12.4 to 13.3 min a corner |
