@@ -1,7 +1,7 @@
 """Writes the repetitive netlists of the column: the co-simulated logic and the 64-row column.
 
-``python3 -m lynrow.netlist`` rewrites spice/logic.spice, spice/column.spice and the logic
-instances under benches/include. A test checks that the committed files agree with it.
+``python3 -m lynrow.netlist`` rewrites spice/logic.spice, spice/column.spice, the logic
+instances and the column slices under benches/include. A test checks that the committed files agree with it.
 """
 
 import argparse
@@ -163,10 +163,19 @@ def column_instance():
 # idle rows of the slice in groups of nine, each group hung at its middle row
 SLICE_GROUP = 9
 
+# the decode slice reads four pixels, and its 60 idle rows are hung ten at a time
+DECODE_ROWS = 4
+DECODE_GROUP = 10
 
-def slice_ports():
-    return (["VDD", "VSS", "VREFA", "VREFL", "IREF", "SEL", "RST", "VRD", "CLAMPL", "AZL", "CINL", "TRKL",
-             "CLKCL", "PDL", "HOLDL"] + [f"Q{k}" for k in range(1, 8)] + ["PIX"])
+
+def slice_ports(read_rows=1):
+    if read_rows == 1:
+        lines, pixels = ["SEL", "RST", "VRD"], ["PIX"]
+    else:
+        lines = [f"{name}{row}" for name in ("SEL", "RST", "VRD") for row in range(read_rows)]
+        pixels = [f"PIX{row}" for row in range(read_rows)]
+    return (["VDD", "VSS", "VREFA", "VREFL", "IREF"] + lines + ["CLAMPL", "AZL", "CINL", "TRKL", "CLKCL", "PDL",
+                                                               "HOLDL"] + [f"Q{k}" for k in range(1, 8)] + pixels)
 
 
 PIXEL_SCHEMATIC = pathlib.Path(__file__).resolve().parents[1] / "spice/pixel.spice"
@@ -187,31 +196,41 @@ def select_device(schematic=PIXEL_SCHEMATIC):
     raise ValueError(f"{schematic} has no xselect device")
 
 
-def slice_netlist():
-    """One pixel of the column in row 0, and the select devices of the 63 idle rows on the wire.
+def slice_netlist(name="column_slice", read_rows=1, group=SLICE_GROUP):
+    """The pixels of rows 0 to read_rows - 1 at the far end of the column, each with its own row
+    lines, and the select devices of the idle rows on the wire.
 
     Uses the row subcircuit of spice/column.spice, which the deck must include too.
     """
+    idle = ROWS - read_rows
+    if not 0 < read_rows < ROWS or idle % group:
+        raise ValueError(f"{idle} idle rows do not split into groups of {group}")
+    ports = slice_ports(read_rows)
     text = [HEADER.rstrip()]
-    text.append(wrap(slice_ports(), ".subckt column_slice"))
+    text.append(wrap(ports, f".subckt {name}"))
     text.append("")
-    text.append("* the read pixel in row 0, at the far end of the column")
-    text.append("xrow0 VDD VSS SEL RST VRD col0 col1 PIX row")
+    if read_rows == 1:
+        text.append("* the read pixel in row 0, at the far end of the column")
+        text.append("xrow0 VDD VSS SEL RST VRD col0 col1 PIX row")
+    else:
+        text.append(f"* the read pixels in rows 0 to {read_rows - 1}, at the far end of the column")
+        for row in range(read_rows):
+            text.append(f"xrow{row} VDD VSS SEL{row} RST{row} VRD{row} col{row} col{row + 1} PIX{row} row")
     text.append("")
     text.append("* wire of the idle rows, 50 um each as in the row subcircuit")
-    for index in range(1, ROWS):
+    for index in range(read_rows, ROWS):
         following = "COL" if index == ROWS - 1 else f"col{index + 1}"
         text.append(f"rwire{index} col{index} {following} 45")
         text.append(f"cwire{index} col{index} VSS 9f")
     text.append("")
-    text.append(f"* idle rows 1 to {ROWS - 1} in groups of {SLICE_GROUP}: the select devices on their")
+    text.append(f"* idle rows {read_rows} to {ROWS - 1} in groups of {group}: the select devices on their")
     text.append("* grounded row lines; the drain on VDD keeps each off, as its follower does in the column")
     device = " ".join(select_device())
-    for group in range((ROWS - 1) // SLICE_GROUP):
-        middle = 1 + group * SLICE_GROUP + SLICE_GROUP // 2
-        text.append(f"rsel{group} idle{group} VSS {ROW_DRIVER_OHM / SLICE_GROUP:.1f}")
-        text.append(f"csel{group} idle{group} VSS {ROW_WIRE_F * SLICE_GROUP:g}")
-        text.append(f"xselect{group} VDD idle{group} col{middle} VSS {device} mult={SLICE_GROUP} m={SLICE_GROUP}")
+    for index in range(idle // group):
+        middle = read_rows + index * group + group // 2
+        text.append(f"rsel{index} idle{index} VSS {ROW_DRIVER_OHM / group:.1f}")
+        text.append(f"csel{index} idle{index} VSS {ROW_WIRE_F * group:g}")
+        text.append(f"xselect{index} VDD idle{index} col{middle} VSS {device} mult={group} m={group}")
     text.append("")
     text.append(COLUMN_BODY)
     return "\n".join(text) + "\n"
@@ -226,6 +245,7 @@ def outputs():
         "benches/include/logic_short.spice": HEADER + "* logic built with a short burst, see mk/rtl.mk\n"
         + logic_instance("lynrow_logic_short.vvp") + "\n",
         "benches/include/column_slice.spice": slice_netlist(),
+        "benches/include/decode_slice.spice": slice_netlist("decode_slice", DECODE_ROWS, DECODE_GROUP),
     }
 
 

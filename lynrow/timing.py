@@ -5,6 +5,8 @@ logic's output delay and the edges of its output bridges. tests/test_timing.py c
 against the RTL in Icarus.
 """
 
+import re
+
 CLOCK_NS = 15.625
 HALF_NS = CLOCK_NS / 2
 SETTLE_CYCLES = 256
@@ -106,18 +108,19 @@ def code_edges(rows):
     return [edge + 1 for edge in decision_edges(rows)]
 
 
-def lines(levels):
-    """Row lines of the one pixel of a slice, which is selected in every row."""
-    selected = levels["row"] is not None
+def lines(levels, row=None):
+    """Row lines of the pixel in the given row, as the row driver gates them, or of the one pixel of
+    a slice, which is selected in every row."""
+    selected = levels["row"] is not None if row is None else levels["row"] == row
     return {"sel": int(selected), "rst": int(levels["rst"] and selected), "vrd": int(levels["vrd"] or not selected)}
 
 
 def waveforms(segments, names):
     """Initial level and level changes (time in ns, level) of each name over segments.
 
-    A segment is (time of its first rising edge in ns, halves). A name is a control of SIGNALS
-    or a row line of the slice pixel (sel, rst_line, vrd_line). Before the first segment every
-    name has its reset level.
+    A segment is (time of its first rising edge in ns, halves). A name is a control of SIGNALS,
+    a row line of the slice pixel (sel, rst_line, vrd_line) or the row line of the pixel in a given
+    row (sel2, rst_line2, vrd_line2). Before the first segment every name has its reset level.
     """
     result = {}
     for name in names:
@@ -134,8 +137,10 @@ def waveforms(segments, names):
 
 
 def _level(levels, name):
-    if name in ("sel", "rst_line", "vrd_line"):
-        return lines(levels)[name.removesuffix("_line")]
+    match = re.fullmatch(r"(sel|rst_line|vrd_line)(\d*)", name)
+    if match:
+        row = int(match.group(2)) if match.group(2) else None
+        return lines(levels, row)[match.group(1).removesuffix("_line")]
     return levels[name]
 
 
