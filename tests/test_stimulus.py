@@ -1,5 +1,6 @@
 import pathlib
 
+import numpy as np
 import pytest
 
 from lynrow import design, stimulus, timing
@@ -122,3 +123,102 @@ def test_slice_clock_runs_in_every_row():
     for edge_us in (stimulus.SLICE_FIRST_EDGE_US, stimulus.SLICE_RELEASE_US):
         cycles = (edge_us - stimulus.CLOCK_PHASE_US) / cycle
         assert cycles == pytest.approx(round(cycles), abs=1e-6)
+
+
+def test_decode_frames_decode_to_their_bins_with_a_quarter_of_margin():
+    assert stimulus.decode_expected_bins() == [[0, 0, 1, 1], [2, 0, 1, 0]]
+    for frame in stimulus.DECODE_FRAMES:
+        for charge in frame:
+            for threshold in design.THRESHOLDS_E:
+                assert abs(charge - threshold) >= 0.25 * threshold - 1e-9
+
+
+def decode_waves(frames, names):
+    return timing.waveforms(stimulus.decode_segments(frames), names)
+
+
+def test_each_decode_pixel_is_reset_and_read_in_its_own_row():
+    cycle = timing.CLOCK_NS
+    power_on_release = (stimulus.SLICE_FIRST_EDGE_US * 1e3 + timing.SETTLE_CYCLES * cycle)
+    releases = [power_on_release] + [release * 1e3 for release in stimulus.decode_releases_us(2)]
+    names = [f"{line}{row}" for row in range(4) for line in ("sel", "rst_line")]
+    waves = decode_waves(2, names)
+    for row in range(4):
+        rises = [time for time, level in waves[f"sel{row}"][1] if level]
+        assert rises == [pytest.approx(release + (timing.LEAD_CYCLES + 16 * row) * cycle) for release in releases]
+        resets = [time for time, level in waves[f"rst_line{row}"][1] if level]
+        assert resets == [pytest.approx(rise + 6.5 * cycle) for rise in rises]
+
+
+def test_decode_bursts_follow_100_us_of_sleep_with_the_clock_stopped():
+    cycle_us = timing.CLOCK_NS * 1e-3
+    waves = decode_waves(2, ["pd", "busy"])
+    busy_falls = [time * 1e-3 for time, level in waves["busy"][1] if not level]
+    releases = stimulus.decode_releases_us(2)
+    assert len(busy_falls) == 3
+    for fall, release in zip(busy_falls, releases):
+        assert 100.0 <= release - fall < 100.1
+    spans = stimulus.decode_clock_us(2)
+    for (_, end), (start, _) in zip(spans, spans[1:]):
+        assert start - end > 100.0 - 1e-9
+    assert spans[0][0] == pytest.approx(stimulus.SLICE_FIRST_EDGE_US + (timing.SETTLE_CYCLES - 0.5) * cycle_us)
+    decisions = stimulus.decode_decision_us(2)
+    for frame, (release, (start, end)) in enumerate(zip(releases, spans[1:])):
+        assert start == pytest.approx(release - 0.5 * cycle_us)
+        assert decisions[4 * frame + 3] < end < release + 80 * cycle_us
+    # edges on the chip clock: whole cycles plus its phase
+    for edge_us in releases:
+        cycles = (edge_us - stimulus.CLOCK_PHASE_US) / cycle_us
+        assert cycles == pytest.approx(round(cycles), abs=1e-6)
+
+
+def test_decode_decisions_end_each_row():
+    cycle_us = timing.CLOCK_NS * 1e-3
+    releases = stimulus.decode_releases_us(2)
+    decisions = stimulus.decode_decision_us(2)
+    assert decisions == [pytest.approx(release + (8 + 16 * (row + 1)) * cycle_us)
+                         for release in releases for row in range(4)]
+    power_on = stimulus.decode_power_on_decision_us()
+    assert len(power_on) == 4 and power_on[-1] < releases[0] - 100.0
+
+
+def pulse_charges_e(text, node):
+    line = next(line for line in text.splitlines() if line.startswith(f"icharge") and f" {node} " in line)
+    values = [float(word) for word in line[line.index("pwl(") + 4:-1].split()]
+    times, currents = np.array(values[0::2]), np.array(values[1::2])
+    starts = [index for index in range(1, len(times)) if currents[index] > 0 and currents[index - 1] == 0]
+    charges = []
+    for start in starts:
+        span = slice(start - 1, start + 3)
+        charges.append((times[span][0], np.trapezoid(currents[span], times[span]) / design.ELECTRON))
+    return charges
+
+
+def test_decode_charges_arrive_in_the_sleep_on_their_own_pixels():
+    text = stimulus.decode_stimulus()
+    releases = stimulus.decode_releases_us(2)
+    for row in range(4):
+        pulses = pulse_charges_e(text, f"pix{row}")
+        wanted = [frame[row] for frame in stimulus.DECODE_FRAMES]
+        assert [charge for _, charge in pulses] == pytest.approx([value for value in wanted if value > 0], rel=1e-3)
+        for start, _ in pulses:
+            assert any(release - 60.0 < start * 1e6 < release - 40.0 for release in releases)
+    assert [line.split()[:3] for line in text.splitlines() if line.startswith("cdiode")] == [
+        [f"cdiode{row}", f"pix{row}", "0"] for row in range(4)]
+    assert ".csparam tstop=" in text
+
+
+def test_decode_stimulus_rejects_a_frame_of_three():
+    with pytest.raises(ValueError, match="4 charges"):
+        stimulus.decode_stimulus(((0.0, 500.0, 900.0),))
+    with pytest.raises(ValueError):
+        stimulus.decode_stimulus(())
+
+
+def test_decode_staircase_rises_across_t1_in_reading_order():
+    frames = stimulus.decode_staircase()
+    charges = [charge for frame in frames for charge in frame]
+    assert len(frames) == 5 and all(len(frame) == 4 for frame in frames)
+    assert charges[0] == pytest.approx(0.8 * 673) and charges[-1] == pytest.approx(1.4 * 673)
+    steps = np.diff(charges)
+    assert np.allclose(steps, steps[0]) and steps[0] == pytest.approx(0.6 * 673 / 19)

@@ -39,7 +39,7 @@ def model_levels(rows, bursts):
     return [{name: levels[name] for name in timing.SIGNALS} for levels in halves]
 
 
-@pytest.mark.parametrize("rows, bursts", [(1, 2), (64, 1)])
+@pytest.mark.parametrize("rows, bursts", [(1, 2), (4, 2), (64, 1)])
 def test_cycle_table_matches_the_rtl(tmp_path, rows, bursts):
     printed = icarus_levels(tmp_path, rows, bursts)
     expected = model_levels(rows, bursts)
@@ -91,3 +91,29 @@ def test_waveforms_and_pwl_of_one_row():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
     rise = times[levels.index(1.8)]
     assert rise == pytest.approx((100.0 + 23.5 * timing.CLOCK_NS + timing.LOGIC_DELAY_NS + timing.EDGE_NS) * 1e-9)
+
+
+def test_row_lines_of_a_pixel_follow_the_row_driver():
+    levels = {"row": 2, "rst": 1, "vrd": 0}
+    assert timing.lines(levels, 2) == {"sel": 1, "rst": 1, "vrd": 0}
+    assert timing.lines(levels, 1) == {"sel": 0, "rst": 0, "vrd": 1}
+    assert timing.lines({"row": None, "rst": 1, "vrd": 0}, 0) == {"sel": 0, "rst": 0, "vrd": 1}
+    # the one pixel of a slice is selected in every row
+    assert timing.lines(levels) == {"sel": 1, "rst": 1, "vrd": 0}
+
+
+def test_each_pixel_of_a_burst_is_selected_in_its_own_row():
+    found = timing.waveforms([(0.0, timing.burst(4))], ["sel0", "sel3", "rst_line3", "vrd_line1"])
+    row_ns = timing.ROW_CYCLES * timing.CLOCK_NS
+    lead_ns = timing.LEAD_CYCLES * timing.CLOCK_NS
+    for row, name in ((0, "sel0"), (3, "sel3")):
+        initial, changes = found[name]
+        assert initial == 0
+        assert changes == [(pytest.approx(lead_ns + row * row_ns), 1),
+                           (pytest.approx(lead_ns + (row + 1) * row_ns - timing.HALF_NS), 0)]
+    rst_rise, rst_fall = found["rst_line3"][1]
+    assert rst_rise[0] == pytest.approx(lead_ns + 3 * row_ns + 6.5 * timing.CLOCK_NS)
+    assert rst_fall[0] - rst_rise[0] == pytest.approx(3 * timing.CLOCK_NS)
+    # vrd of a deselected pixel stays high through the flush of the others
+    flush = [time for time, level in found["vrd_line1"][1] if not level]
+    assert flush == [pytest.approx(lead_ns + row_ns + 6.5 * timing.CLOCK_NS)]
