@@ -1,13 +1,13 @@
 Column benches
 ==============
 
-Four benches judge the column as a whole: ``threshold1``, ``wake``, ``thresholds`` and
-``column``. Each runs the column at transistor level with the kit models and the kit's
-``sky130_fd_sc_hd`` control buffers. Two of them run the whole 64-row column with the
-co-simulated logic. The other two run a reduced form, because a whole-column transient costs
+Five benches judge the column as a whole: ``threshold1``, ``decode_mismatch``, ``wake``,
+``thresholds`` and ``column``. Each runs the column at transistor level with the kit models and
+the kit's ``sky130_fd_sc_hd`` control buffers. Two of them run the whole 64-row column with the
+co-simulated logic. The other three run a reduced form, because a whole-column transient costs
 about 20 s of CPU a simulated microsecond of burst at tt and the mismatch samples and corners
-multiply it: ``threshold1`` runs a slice of the column with its controls from sources, and
-``wake`` runs the whole column with a logic build whose bursts are one row long.
+multiply it: ``threshold1`` and ``decode_mismatch`` run a slice of the column with its controls
+from sources, and ``wake`` runs the whole column with a logic build whose bursts are one row long.
 
 .. list-table::
    :header-rows: 1
@@ -22,6 +22,12 @@ multiply it: ``threshold1`` runs a slice of the column with its controls from so
      - sources at the sequencer's timing
      - power-on of a one-row build, 1.9 us of sleep, 22 rows of a burst
      - ``t1_e``
+   * - ``decode_mismatch``
+     - four pixels in rows 0 to 3, the column wire and the select devices of 60 idle rows
+     - sources at the sequencer's timing
+     - power-on of a four-row build, then two frames of 100 us of sleep, each followed by a
+       four-row burst
+     - ``bin_errors``
    * - ``wake``
      - 64 rows
      - one-row build (``lynrow_logic_short.vvp``)
@@ -42,7 +48,7 @@ Every bench starts from a supply ramp of 1 us, releases ``rst_n`` at 1.2 us and 
 supplies, VREF and IREF from ``benches/include/supplies.spice``. A charge is a current pulse
 into the pixel node, which carries a fixed 10.44 fF for the collection diode. The stimulus
 includes under ``benches/include`` are written by ``python3 -m lynrow.stimulus`` and the slice
-netlist by ``python3 -m lynrow.netlist``. Tests check that the committed files agree with both.
+netlists by ``python3 -m lynrow.netlist``. Tests check that the committed files agree with both.
 
 With the 64-row build the power-on lasts 1292 cycles (20.2 us) from ``rst_n``: 256 cycles of
 settle time, a silent burst that resets every pixel, and the end sequence. With the one-row
@@ -150,6 +156,109 @@ Compared with the whole column
    and on the staircase from 0.05 T1 they gave 285.5 e- and 319.2 e-, one step apart. The
    control edges of the co-simulated logic, measured in ngspice, fall within 0.01 cycle of
    those of the sources. The resistive load has since settled the column line far faster.
+
+decode_mismatch
+---------------
+
+``benches/decode_mismatch.sp`` reads charges near T1 and T2 on mismatch samples, which the
+``decode`` row of the ``column`` bench runs without. Four pixels of a slice integrate a whole
+frame before each read. The power-on of a four-row build (256 settle cycles, a silent burst of the
+four rows and the end sequence) resets each pixel in its own row. The column then sleeps 100 us
+with ``pd`` high and the clock stopped, the charges arrive as 14 ns current pulses in the middle
+of the sleep, and a burst of the four rows reads them. A second sleep and burst follow, so that
+the pixels of the second frame were last reset in a judged burst, as in use. Each read comes
+101.2 us after the pixel's reset.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frame
+     - Row 0
+     - Row 1
+     - Row 2
+     - Row 3
+   * - 1
+     - zero
+     - 0.75 T1
+     - 1.25 T1
+     - 0.75 T2
+   * - 2
+     - 1.25 T2
+     - 0.75 T1
+     - 1.25 T1
+     - zero
+
+The bins are 0, 0, 1, 1 and 2, 0, 1, 0. ``lynrow.decode_mismatch`` finds the falls of the
+buffered ``CLKC`` and takes the seven decisions 1 ns before each, as ``lynrow.threshold1`` does.
+It fails the run unless there are exactly 12 falls, each 0.5 to 4 ns after its decision edge,
+and unless every latch output lies below 0.2 or above 0.8 of the supply at the read. It drops
+the four decisions of the power-on, encodes each row with the encoder's bubble rule
+(``encode`` in ``lynrow/model.py``), prints every row with its decisions and bin, and prints
+``bin_errors``, the number of rows whose bin differs from that of its charge. The row
+``decode_mismatch`` runs 10 fixed-seed samples at each of ss_cold and ff_hot, and every sample
+must read every row right. ``make decode-mismatch`` runs 30 samples at each of the two corners
+into ``build/decode``.
+
+The slice (``decode_slice`` in ``benches/include/decode_slice.spice``) is written by the same
+generator as ``column_slice``. Each read pixel is a ``row`` subcircuit with its own three row
+lines, driven from sources through the row subcircuit's 2.5 kohm and 5 fF, and each is selected,
+reset and flushed only in its own row, as ``rtl/row_driver.sv`` gates the lines. The 60 idle rows
+are 60 sections of wire and the select devices in groups of ten (``m=10``). The deck runs the
+chip clock for its breakpoints in the rows of the power-on and in the bursts, as
+``threshold1`` does, and steps the sleeps with a largest time step of 1 us.
+
+The followers and reset devices of the idle rows, the positions of the idle rows and the
+co-simulated logic are left out as in the ``threshold1`` slice. The slice also leaves out the
+following.
+
+- The refresh of the held bias. ``hold`` closes at row 16, which a four-row burst never reaches,
+  so the held bias is refreshed only at power-on, and the second frame is read 200 us after it.
+- The other 60 pixels and their charges. The first row of each burst follows the lead-in and
+  every later row follows another pixel of the slice, whose charge sets where OUT returns from.
+- The 64-row power-on. The silent burst of the four-row build resets each pixel with the same
+  row cycle, after the same 256 settle cycles.
+
+The runs below are on the extracted core. Every sample that misses reads a T1 comparator low
+where it must read high, so 1.25 T1 reads bin 0 in both frames, and on the samples with three
+wrong rows 0.75 T2 (879 e-, bin 1) reads bin 0 as well. The only other miss is 1.25 T2 read as
+bin 1 on sample 28 at ss_cold. Without mismatch every row reads right at both corners
+(``--samples 0`` on commit 9ac9ede). A sample costs about 9 s of CPU.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - ss_cold
+     - ff_hot
+   * - 10 samples (``signoff sim signoff/lynrow.toml decode_mismatch --corner C --samples 10``
+       on commit 9ac9ede)
+     - samples 1 (3 rows) and 9 (2 rows)
+     - sample 1 (3 rows)
+   * - 30 samples (``make decode-mismatch`` on commit f912d84)
+     - samples 1, 17, 19, 23 and 30 (3 rows), 9 (2 rows) and 28 (1 row)
+     - samples 1 (3 rows), 19 and 23 (2 rows)
+
+Compared with the whole column
+   ``benches/decode_staircase.sp`` reads the same slice with a staircase of 20 charges rising
+   from 0.8 to 1.4 of T1 (21.2 e- a step), four a burst over five frames, each burst after 100 us
+   of sleep (``decode_staircase`` in ``lynrow/stimulus.py``). ``lynrow.decode_mismatch
+   --staircase`` prints ``t1_e`` by the rule of ``threshold1`` on ``q1``. It runs from
+   ``benches/full_form.toml`` (``make decode-staircase``) and is not part of CI. The
+   ``thresholds`` bench reads T1 on the whole column from rows 0 to 8 of a burst after 100 us
+   of sleep, 0.8 to 1.2 of T1 in steps of 0.05.
+
+   At tt without mismatch, on the extracted core, the slice read T1 at 761.5 e- (``signoff sim
+   benches/full_form.toml decode_staircase --corner tt`` on commit 4a7ad1e) and the whole column
+   at 790.6 e-, between its rows at 774.0 and 807.6 e- (``signoff sim signoff/lynrow.toml
+   thresholds --corner tt`` on commit 9ac9ede). Copies of both staircases with finer steps, not
+   kept in the repository and run on the tree of commit f912d84, narrowed the two figures. The
+   slice from 1.10 to 1.20 of T1 in 20 steps read 763.3 e-, and the whole column with rows 0 to
+   8 from 1.10 to 1.20 of T1 read 778.1 e-. The slice therefore reads T1 about 15 e- (2% of T1)
+   below the whole column, against a mismatch sigma of about 90 e-. The whole column's own T1
+   depends on the row that reads it. With its rows 0 to 8 from 1.15 to 1.20 of T1, the first row
+   after the wake read 773.9 e- high, while the fifth row of the run above read 774.0 e- low.
+   The same staircase on the slice read 782.7 e- at ss_cold and 719.0 e- at ff_hot (``signoff
+   sim`` on commit 9ac9ede), where the whole column was not run for this comparison.
 
 wake
 ----
@@ -308,6 +417,9 @@ Measurement scripts
      - ``decisions.txt`` (``CLKC``, ``q1``) of the slice, or ``codes.txt`` (``valid``,
        ``q1``) with ``--column``
      - ``t1_e``
+   * - ``lynrow.decode_mismatch``
+     - ``decisions.txt`` (``CLKC``, ``q1`` to ``q7``) of the decode slice
+     - ``bin_errors``, or ``t1_e`` with ``--staircase``
    * - ``lynrow.wake_post``
      - ``codes.txt`` (``busy``, ``valid``, ``bin``), the whole-burst schedule with ``--column``,
        ``column_sleep_ua`` in ``run.log`` and ``build/leakage/encoder.txt``

@@ -198,6 +198,13 @@ the row is not judged.
      - 0
      - 0
      - ``column``, extracted core
+   * - Zero, 0.75 and 1.25 of T1 and T2 decoded after a frame, on each of 10 fixed-seed mismatch
+       samples
+     - 0 wrong
+     - \-
+     - 3 wrong on sample 1, 2 on sample 9
+     - 3 wrong on sample 1
+     - ``decode_mismatch``, extracted core, ``signoff sim`` outside CI on commit 9ac9ede
    * - Worst threshold error against target
      - 15%
      - 12.54% (T1 at 756.9 e-)

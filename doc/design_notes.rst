@@ -348,3 +348,22 @@ register on that edge, and ``bin`` and ``valid`` are loaded from it one cycle la
 analog control where it was (Column logic, Burst). The same bench then gave 0.48 ns of setup
 slack, and 0.33 ns once the output delay of ``clkc`` was tied to the input delay of ``q``; the
 first row after a wake moved from 375 to 390.7 ns (``wake`` bench, extracted core, every corner).
+
+Decode of T1 over mismatch
+--------------------------
+
+The ``decode_mismatch`` bench (extracted core, ``signoff sim`` with 10 samples at each corner on
+commit 9ac9ede) read 1.25 T1 as bin 0 on 2 of 10 samples at ss_cold and on 1 of 10 at ff_hot,
+and 7 and 3 of 30 samples missed with ``make decode-mismatch``. Every sample decodes without
+mismatch. T1's mismatch sigma is about 85 to 90 e- (``threshold1``), while the slice reads the
+nominal T1 at 782.7 e- at ss_cold and 719.0 e- at ff_hot (``decode_staircase``), 58 and 122 e-
+below 1.25 T1 (841 e-) and 278 and 214 e- above 0.75 T1 (505 e-). Since the enclosed reset
+device the frame pedestal no longer pulls T1 down at ff_hot, so the T1 tap, placed for equal
+margins with the larger pedestal, now leaves both corners high, and a sample whose T1 comparator
+sits about one sigma high misreads 1.25 T1 at ss_cold. The same seeds miss at both corners, and
+sample 1 misses at tt as well (``--corner tt --samples 10`` on commit f912d84), so the draws that put T1 high do so at every corner.
+
+Not fixed yet. Auto-zeroed preamplifiers ahead of the T1 and T2 comparators are to cut the
+sigma. A T1 tap moved down by about 80 e- would leave a worst margin of about 135 e- at both
+corners, and would have to be checked with the ``thresholds`` and ``column`` benches at every
+corner.

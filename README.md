@@ -23,7 +23,8 @@ The figures below come from the clean-clone CI run of commit 4a59f5d (`.ci/run`,
 of both configurations), with the `cds_amp` core drawn and extracted (capacitance only, Magic's
 extraction with its fingers merged and its capacitors sorted) and the other blocks as
 schematics. The two gain rows come from single runs of `signoff sim signoff/lynrow.toml BENCH
---corner C` outside CI on commit ea710a6. What CI misses is listed with its figure in
+--corner C` outside CI on commit ea710a6, and the decode row over mismatch from `signoff sim
+signoff/lynrow.toml decode_mismatch --corner C --samples 10` on commit 9ac9ede, extracted core. What CI misses is listed with its figure in
 `signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
@@ -32,6 +33,7 @@ schematics. The two gain rows come from single runs of `signoff sim signoff/lynr
 | Active power per column, with the encoder's switching | 260 uW | 194.2 uW | | | `column` |
 | Worst threshold error | 15% | 12.5% (T1 at 756.9 e-) | 100%: T1 above 1.2 T1 | 17.5% (T1 at 555 e-, T7 at 15,465 e-) | `thresholds` |
 | Worst error of T2 to T7 | | 12.5% (T7 at 16,403 e-) | 12.5% (T3 at 2,294 e-) | 17.5% (T7) | `thresholds` |
+| Zero, 0.75 and 1.25 of T1 and T2 decoded after a frame, 10 fixed-seed mismatch samples | 0 wrong on every sample | | 3 wrong on sample 1, 2 on sample 9 | 3 wrong on sample 1 | `decode_mismatch` |
 | Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 89.6 e- (579.8 to 996.6 e-) | | | `threshold1` |
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 28.8 e- | 24.6 e- | 31.8 e- | `noise` |
 | First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 390.7 ns, all four cases | 390.7 ns | 390.6 ns | `wake` |
@@ -77,6 +79,8 @@ Other targets serve design work and the datasheet. None of them is part of CI.
 | `make logic-bench` | The self-checking logic bench and its reset test in Icarus |
 | `make flow` | The logic through the kit's OpenROAD flow (`doc/flow.rst`) |
 | `make crossings` | Every block bench at the two crossing corners (`doc/crossings.rst`) |
+| `make decode-mismatch` | The `decode_mismatch` bench with 30 fixed-seed samples at each of ss_cold and ff_hot, into `build/decode/`; it fails when a sample misreads a row |
+| `make decode-staircase` | T1 of the decode slice from a fine staircase at tt, to set against the `thresholds` bench (`doc/benches.rst`) |
 
 `.ci/run` installs the system and Python packages and runs `make test` on a clean clone.
 
@@ -96,7 +100,7 @@ is on the pending list `signoff/pending`.
 | `spice/` | One block a file (`pixel`, `cds_amp`, `bias`, `ladder`, `strongarm_n`, `strongarm_p`), the column of 64 rows (`column.spice`, not a sign-off cell) and the co-simulated logic (`logic.spice`); the last two are written by `python3 -m lynrow.netlist` |
 | `rtl/` | Sequencer, encoder and row driver in SystemVerilog, with the self-checking Icarus bench in `rtl/test/` |
 | `flow/` | The script, configuration and constraints that run the logic through the kit's OpenROAD flow |
-| `benches/` | ngspice decks, one a bench, and their includes; `full_form.toml` runs the whole-column forms of `threshold1` and `wake` |
+| `benches/` | ngspice decks, one a bench, and their includes; `full_form.toml` runs the whole-column forms of `threshold1` and `wake` and the staircase form of the decode slice |
 | `lynrow/` | The column model and its bench, measurement code (readout of codes, staircase search, stimulus and netlist generators, settling deck generator, gm/ID tables, ladder sizing, crossings page, flow reports, leakage), the spectrum and the datasheet's plots |
 | `tests/` | pytest tests, with self-made inputs in `tests/cases/` |
 | `layout/` | The gdstk script of the drawn `cds_amp` core, its extraction with merged fingers for the benches (`make layout`) and the renderer of its picture |
@@ -121,9 +125,11 @@ while other simulations shared the machine, took 150.5 CPU minutes. The run of c
 which changed only documents, plots and the pending list, gave the same `values.csv` in 39.6
 minutes and 139.5 CPU minutes (8,288 s user and 84 s system). The table gives each bench's
 simulated span and the wall time of its runs in the timed run, taken from the files of each run
-folder. Every run is a single ngspice thread, so its CPU time is at most its wall time. The two
-full forms run from `benches/full_form.toml` and are not part of CI (`doc/benches.rst`); their
-times are single runs at tt.
+folder. Every run is a single ngspice thread, so its CPU time is at most its wall time. The
+three full forms run from `benches/full_form.toml` and are not part of CI (`doc/benches.rst`);
+their times are single runs at tt. The `decode_mismatch` row came after the timed runs and adds
+about 3.1 CPU minutes, about 145 in all. `make decode-mismatch`, outside CI, took 8.7 CPU minutes
+(524 s user and system, 4.6 minutes of wall time with two runs at a time) on commit f912d84.
 
 | Bench | Simulated | Wall time in CI |
 |---|---|---|
@@ -133,6 +139,7 @@ times are single runs at tt.
 | `settling` | eight rows, four of them with 2 us phases, 19 us | 2.1 to 2.3 min a corner |
 | `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 1.4 min a corner |
 | `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 34.1 min for the 30 mismatch samples, at most 79 s each |
+| `decode_mismatch` | slice of four pixels: power-on of a four-row build, then twice 100 us of sleep and a four-row burst, 208.7 us | not yet in a timed CI run; 3.1 CPU minutes for the 20 samples with `signoff sim -j 1` on commit 9ac9ede, about 9 s each |
 | `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 12.4 to 13.3 min a corner |
 | `column` | power-on, a frame and a burst, 127 us | 12.3 to 13.0 min a corner |
 | `model` | six block runs (the row run on the column slice, 18 rows at row timing and 18 stretched, 25.6 us), then the slice with 49 rows | 5.2 min at tt |
@@ -141,6 +148,7 @@ times are single runs at tt.
 | faults of `signoff/lynrow.toml` | the encoder fault on `logic`, the ladder fault on `wake` at three corners | 178 s |
 | `threshold1_column`, full form | power-on, a burst, 100 us of sleep and 22 rows, 143.7 us | 17.5 min with 32 rows (schematic) |
 | `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min (schematic) |
+| `decode_staircase`, full form | the decode slice with five frames of 100 us, 512.3 us | 18.6 CPU s (extracted core) |
 
 The longest single run is a `thresholds` run of 13.3 minutes, under the 20 minutes of the budget.
 On a machine of 2 cores the same CPU time takes about 75 minutes, inside the 120 minutes of CI. A
