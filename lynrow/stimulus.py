@@ -28,7 +28,8 @@ THRESHOLD1_ROWS = 22
 # threshold1 slice: the controls come from sources whose edges fall on the rising edges of the
 # chip clock (k * 15.625 ns + 20 ps), as in the co-simulated column
 CLOCK_PHASE_US = 2e-5
-SLICE_FIRST_EDGE_US = 78 * CLOCK_NS * 1e-3 + CLOCK_PHASE_US
+SLICE_FIRST_EDGE_CYCLES = 78
+SLICE_FIRST_EDGE_US = SLICE_FIRST_EDGE_CYCLES * CLOCK_NS * 1e-3 + CLOCK_PHASE_US
 SLICE_RELEASE_US = 480 * CLOCK_NS * 1e-3 + CLOCK_PHASE_US
 SLICE_FIRST_INJECT_US = 7.0
 SLICE_INJECT_DELAY_NS = 0.5
@@ -212,7 +213,7 @@ def decode_releases_us(frames):
     """Release edge of each judged burst, 100 us of sleep after the end of the power-on or burst
     before it, on the chip clock."""
     cycle = CLOCK_NS * 1e-3
-    first = 78 + DECODE_POWER_ON_CYCLES + SLEEP_CYCLES
+    first = SLICE_FIRST_EDGE_CYCLES + DECODE_POWER_ON_CYCLES + SLEEP_CYCLES
     spacing = DECODE_BURST_CYCLES + SLEEP_CYCLES
     return [(first + index * spacing) * cycle + CLOCK_PHASE_US for index in range(frames)]
 

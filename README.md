@@ -24,8 +24,9 @@ of both configurations), with the `cds_amp` core drawn and extracted (capacitanc
 extraction with its fingers merged and its capacitors sorted) and the other blocks as
 schematics. The two gain rows come from single runs of `signoff sim signoff/lynrow.toml BENCH
 --corner C` outside CI on commit ea710a6, and the decode row over mismatch from `signoff sim
-signoff/lynrow.toml decode_mismatch --corner C --samples 10` on commit 9ac9ede, extracted core. What CI misses is listed with its figure in
-`signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives every row with its source.
+signoff/lynrow.toml decode_mismatch --corner C --samples 10` on commit 9ac9ede, extracted core.
+What CI misses is listed with its figure in `signoff/pending`, and the datasheet
+(`doc/datasheet.rst`) gives every row with its source.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench |
 |---|---|---|---|---|---|
