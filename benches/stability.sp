@@ -68,10 +68,12 @@ cw8 col 0 75f
 xbias vdd 0 iref pd vbn vbp vcn vcp bias
 xa vdd 0 col out vref az cin pd hold 0 vbn vbp vcn vcp cds_amp
 
-* comparators tracking, as in the column
+* comparators tracking, T1 and T2 behind their preamplifiers, as in the column
 xladder vdd vref 0 pd t1 t2 t3 t4 t5 t6 t7 ladder
-xcmp1 vdd 0 0 trk t1 out q1 strongarm_n
-xcmp2 vdd 0 0 trk t2 out q2 strongarm_n
+xpre1 vdd 0 pd az vref t1 out outp1 outn1 preamp
+xpre2 vdd 0 pd az vref t2 out outp2 outn2 preamp
+xcmp1 vdd 0 0 trk outp1 outn1 q1 strongarm_n
+xcmp2 vdd 0 0 trk outp2 outn2 q2 strongarm_n
 xcmp3 vdd 0 0 trk t3 out q3 strongarm_n
 xcmp4 vdd 0 0 trk t4 out q4 strongarm_n
 xcmp5 vdd 0 0 trk t5 out q5 strongarm_n

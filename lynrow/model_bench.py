@@ -38,6 +38,9 @@ BEFORE_TRACK_NS = 0.3
 # the sample nodes are read just before the comparator clock rises
 BEFORE_CLOCK_NS = 0.2
 OFFSET_SPAN_V = 0.032
+# comparators behind a preamplifier, whose offset is searched over a whole row with its zero
+PREAMPLIFIED = (1, 2)
+DIRECT = tuple(k for k in range(1, 8) if k not in PREAMPLIFIED)
 WINDOW_OFFSETS_E = (-60.0, -40.0, -20.0, 0.0, 20.0, 40.0, 60.0)
 # the slice reads a pixel reset in the row before, so its charge sees one row of leakage
 SLICE_FRAME_S = 250e-9
@@ -223,11 +226,11 @@ def cds_deck(runner):
               "", "* the chip clock drives nothing but its edges, on which the slice takes its steps",
               "vclockon clockon 0 {vdd}", "xclock clockon 0 clk chip_clock",
               "", ".control", "set num_threads=1", "set xtrtol=7", "save v(xslice.out) v(xslice.col) v(vrefa) " +
-              " ".join(f"v(xslice.t{k}) v(xslice.xcmp{k}.sample_p) v(xslice.xcmp{k}.sample_n)"
-                       for k in range(1, model.COMPARATORS + 1)),
+              " ".join(f"v(xslice.t{k}) v(xslice.xcmp{k}.sample_p) v(xslice.xcmp{k}.sample_n)" for k in DIRECT),
               f"tran 1n {rows[-1].end + 20.0:.1f}n 0 100n"]
-    # pedestal of comparator k's track switches, in the row whose charge is its threshold
-    for k in range(1, model.COMPARATORS + 1):
+    # pedestal of comparator k's track switches, in the row whose charge is its threshold; a
+    # preamplified comparator tracks its own held nodes, which its block run already contains
+    for k in DIRECT:
         row = normal[k]
         track = row.decision - BEFORE_TRACK_NS
         clock = row.decision + settling.CLOCK_NS / 2 - BEFORE_CLOCK_NS
@@ -260,8 +263,14 @@ def cds_parameters(found):
            "charges_e": list(RESIDUE_CHARGES_E), "residue_v": (fast - settled).tolist()}
     row = {"charges_e": list(RESIDUE_CHARGES_E), "column_steps_v": steps.tolist(), "out_v": fast.tolist(),
            "column_reset_v": float(reset.mean()),
-           "pedestals_v": need(found, [f"pedestal{k}_v" for k in range(1, model.COMPARATORS + 1)], "cds")}
+           "pedestals_v": pedestals(found)}
     return cds, row
+
+
+def pedestals(found):
+    """Track-switch pedestal of each comparator on OUT, none for a preamplified one."""
+    direct = dict(zip(DIRECT, need(found, [f"pedestal{k}_v" for k in DIRECT], "cds")))
+    return [direct.get(k, 0.0) for k in range(1, model.COMPARATORS + 1)]
 
 
 def ladder_deck(runner):
@@ -280,9 +289,9 @@ def ladder_parameters(found):
 
 
 def comparator_deck(runner, taps):
-    """Latch offsets: each comparator tracks its tap and OUT, both steady, and decides once, and a
-    bisection on OUT finds the difference at which it turns. An AC run while tracking gives its
-    input capacitance. What its track switches leave as they open in the column comes from the
+    """Latch offsets: each comparator on OUT tracks its tap and OUT, both steady, and decides once,
+    and a bisection on OUT finds the difference at which it turns. An AC run while tracking gives
+    its input capacitance. What its track switches leave as they open in the column comes from the
     row run."""
     lines = runner.prologue("lynrow model block: comparator offsets at the taps")
     lines += [LIBRARY, ".options gmin=1e-15", "vdd vdd 0 {vdd}",
@@ -290,7 +299,8 @@ def comparator_deck(runner, taps):
               "vtrk trk_in 0 pulse({vdd} 0 7.8125n 100p 100p 15.5250n 62.5n)",
               "xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
               "xtrk trk_in 0 0 vdd vdd trk sky130_fd_sc_hd__buf_2"]
-    for k, tap in enumerate(taps, start=1):
+    for k in DIRECT:
+        tap = taps[k - 1]
         kind = "strongarm_n" if k <= 5 else "strongarm_p"
         lines += [f"vtap{k} tapsrc{k} 0 {tap:.6f}", f"rtap{k} tapsrc{k} tap{k} 20k", f"ctap{k} tap{k} 0 0.25p",
                   f"vout{k} outsrc{k} 0 dc {tap:.6f} ac 1", f"rout{k} outsrc{k} outw{k} 5k", f"cout{k} outw{k} 0 0.3p",
@@ -298,37 +308,77 @@ def comparator_deck(runner, taps):
                   f"x{k} vdd 0 clk trk tap{k} out{k} q{k} {kind}", f"cq{k} q{k} 0 5f"]
     lines += [".control", "set num_threads=1", "op",
               "ac lin 1 1meg 1meg"]
-    for k in range(1, model.COMPARATORS + 1):
+    for k in DIRECT:
         lines += [f"let input{k} = mag(i(vsense{k}))/(2*3.14159265358979*1e6*mag(v(out{k})))",
                   f'echo "input{k}_f = $&input{k}"']
-    for k in range(1, model.COMPARATORS + 1):
-        lines += [f"set bottom{k} = {-OFFSET_SPAN_V}", f"set top{k} = {OFFSET_SPAN_V}"]
-    # vectors made right after destroy all live in the const plot, which the next run still sees
-    lines.append("foreach pass " + " ".join(str(index) for index in range(1, OFFSET_PASSES + 1)))
-    lines.append("  destroy all")
-    for k, tap in enumerate(taps, start=1):
-        lines += [f"  let trial{k} = ($bottom{k} + $top{k})/2", f"  let level{k} = {tap:.6f} + trial{k}",
-                  f"  alter vout{k} dc = $&level{k}"]
-    lines += ["  tran 20p 23.4375n 0 3n", "  let half = v(vdd)[0]/2"]
-    for k in range(1, model.COMPARATORS + 1):
-        lines += [f"  let qv{k} = v(q{k})", f"  let last{k} = qv{k}[length(qv{k}) - 1]",
-                  f"  if last{k} gt half", f"    set bottom{k} = $&trial{k}", "  else",
-                  f"    set top{k} = $&trial{k}", "  end"]
-    lines.append("end")
-    for k in range(1, model.COMPARATORS + 1):
-        lines += [f"let offset{k} = ($bottom{k} + $top{k})/2", f'echo "offset{k}_v = $&offset{k}"']
+    lines += bisection(taps, DIRECT, "  tran 20p 23.4375n 0 3n")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
+def preamp_deck(runner, taps):
+    """Offsets of the preamplified comparators: a row from the start of the zero to the
+    decision, with the tap and OUT steady, and the same bisection on OUT. Controls come through
+    the column's kit buffers one logic delay after the chip clock's edges, as in the slice."""
+    cycle = settling.CLOCK_NS
+    delay = timing.LOGIC_DELAY_NS
+    zero_ends = 6 * cycle + delay
+    track_ends = 15 * cycle + delay
+    clock_rises = 15.5 * cycle + delay
+    lines = runner.prologue("lynrow model block: preamplified comparator offsets at the taps")
+    lines += [LIBRARY, ".options gmin=1e-15", "vdd vdd 0 {vdd}",
+              f"vrefsrc refsrc 0 {VREF}", "rref refsrc vref 10", "cref vref 0 100p",
+              f"vaz az_in 0 pwl(0 {{vdd}} {zero_ends:.4f}n {{vdd}} {zero_ends + 0.05:.4f}n 0)",
+              f"vtrk trk_in 0 pwl(0 {{vdd}} {track_ends:.4f}n {{vdd}} {track_ends + 0.05:.4f}n 0)",
+              f"vclk clk_in 0 pwl(0 0 {clock_rises:.4f}n 0 {clock_rises + 0.05:.4f}n {{vdd}})",
+              "raz az_in azl 1k", "rtrk trk_in trkl 1k", "rclk clk_in clkl 1k",
+              "xazbuf azl 0 0 vdd vdd az sky130_fd_sc_hd__buf_2",
+              "xtrkbuf trkl 0 0 vdd vdd trk sky130_fd_sc_hd__buf_4",
+              "xclkbuf clkl 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4"]
+    for k in PREAMPLIFIED:
+        tap = taps[k - 1]
+        lines += [f"vtap{k} tapsrc{k} 0 {tap:.6f}", f"rtap{k} tapsrc{k} tap{k} 20k", f"ctap{k} tap{k} 0 0.25p",
+                  f"vout{k} outsrc{k} 0 {tap:.6f}", f"rout{k} outsrc{k} out{k} 5k", f"cout{k} out{k} 0 0.3p",
+                  f"xpre{k} vdd 0 0 az vref tap{k} out{k} outp{k} outn{k} preamp",
+                  f"x{k} vdd 0 clk trk outp{k} outn{k} q{k} strongarm_n", f"cq{k} q{k} 0 5f"]
+    lines += [".control", "set num_threads=1"]
+    lines += bisection(taps, PREAMPLIFIED, f"  tran 20p {clock_rises + cycle / 2 - 0.2:.4f}n 0 1n")
+    lines += [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def bisection(taps, comparators, run):
+    """Control lines that halve each comparator's interval on the last q of every run."""
+    lines = []
+    for k in comparators:
+        lines += [f"set bottom{k} = {-OFFSET_SPAN_V}", f"set top{k} = {OFFSET_SPAN_V}"]
+    # vectors made right after destroy all live in the const plot, which the next run still sees
+    lines.append("foreach pass " + " ".join(str(index) for index in range(1, OFFSET_PASSES + 1)))
+    lines.append("  destroy all")
+    for k in comparators:
+        lines += [f"  let trial{k} = ($bottom{k} + $top{k})/2", f"  let level{k} = {taps[k - 1]:.6f} + trial{k}",
+                  f"  alter vout{k} dc = $&level{k}"]
+    lines += [run, "  let half = v(vdd)[0]/2"]
+    for k in comparators:
+        lines += [f"  let qv{k} = v(q{k})", f"  let last{k} = qv{k}[length(qv{k}) - 1]",
+                  f"  if last{k} gt half", f"    set bottom{k} = $&trial{k}", "  else",
+                  f"    set top{k} = $&trial{k}", "  end"]
+    lines.append("end")
+    for k in comparators:
+        lines += [f"let offset{k} = ($bottom{k} + $top{k})/2", f'echo "offset{k}_v = $&offset{k}"']
+    return lines
+
+
 def comparator_parameters(found, celsius):
+    """Offsets of all comparators, from the direct and the preamplified block runs together."""
     offsets = need(found, [f"offset{k}_v" for k in range(1, model.COMPARATORS + 1)], "comparators")
-    inputs = need(found, [f"input{k}_f" for k in range(1, model.COMPARATORS + 1)], "comparators")
+    inputs = need(found, [f"input{k}_f" for k in DIRECT], "comparators")
     kelvin = 273.15 + celsius
     for value in offsets:
         if abs(value) > OFFSET_SPAN_V * (1 - 0.5 ** OFFSET_PASSES) - 1e-6:
             raise BenchError(f"comparators: an offset of {value * 1e3:.1f} mV sits at the end of the search")
-    # both inputs sample kT/C; the smaller capacitance counts
+    # both inputs of a comparator on OUT sample kT/C; the smaller capacitance counts, and the
+    # preamplified ones, whose own noise is in the read noise, are quieter at OUT
     noise = math.sqrt(2 * BOLTZMANN * kelvin / min(inputs))
     return {"offsets_v": offsets, "noise_v": noise}
 
@@ -441,7 +491,8 @@ def parameters_from_blocks(runner, corner, celsius):
     found, _ = runner.run("ladder", ladder_deck(runner))
     data["ladder"] = ladder_parameters(found)
     found, _ = runner.run("comparators", comparator_deck(runner, data["ladder"]["taps_v"]))
-    data["comparators"] = comparator_parameters(found, celsius)
+    preamplified, _ = runner.run("preamps", preamp_deck(runner, data["ladder"]["taps_v"]))
+    data["comparators"] = comparator_parameters({**found, **preamplified}, celsius)
     found, _ = runner.run("pixel", pixel_deck(runner))
     data["pixel"] = pixel_parameters(found)
     found, _ = runner.run("cds", cds_deck(runner))

@@ -126,9 +126,13 @@ xbias VDD VSS IREF PD VBN VBP VCN VCP bias
 xamp VDD VSS COL OUT VREFA AZ CIN PD HOLD FLUSH VBN VBP VCN VCP cds_amp
 xladder VDD VREFL VSS PD T1 T2 T3 T4 T5 T6 T7 ladder
 
-* comparators, n type on T1 to T5, p type on T6 and T7
-xcmp1 VDD VSS CLKC TRK T1 OUT Q1 strongarm_n
-xcmp2 VDD VSS CLKC TRK T2 OUT Q2 strongarm_n
+* preamplifiers on T1 and T2, zeroed while AZ is high
+xpre1 VDD VSS PD AZ VREFA T1 OUT OUTP1 OUTN1 preamp
+xpre2 VDD VSS PD AZ VREFA T2 OUT OUTP2 OUTN2 preamp
+
+* comparators, n type on T1 to T5, p type on T6 and T7, T1 and T2 behind their preamplifiers
+xcmp1 VDD VSS CLKC TRK OUTP1 OUTN1 Q1 strongarm_n
+xcmp2 VDD VSS CLKC TRK OUTP2 OUTN2 Q2 strongarm_n
 xcmp3 VDD VSS CLKC TRK T3 OUT Q3 strongarm_n
 xcmp4 VDD VSS CLKC TRK T4 OUT Q4 strongarm_n
 xcmp5 VDD VSS CLKC TRK T5 OUT Q5 strongarm_n

@@ -166,11 +166,15 @@ def circuit(rows, title, includes, inject_before_ns=INJECT_BEFORE_NS):
               "xbias vdd 0 iref pd vbn vbp vcn vcp bias",
               "xamp vdd 0 col out vref az cin pd hold flush vbn vbp vcn vcp cds_amp",
               "",
-              "* comparator load as in the column",
+              "* comparator load as in the column, T1 and T2 behind their preamplifiers",
               "xladder vdd vref 0 pd t1 t2 t3 t4 t5 t6 t7 ladder"]
     for index in range(1, 8):
         kind = "strongarm_n" if index <= 5 else "strongarm_p"
-        lines.append(f"xcmp{index} vdd 0 clkc trk t{index} out q{index} {kind}")
+        if index <= 2:
+            lines.append(f"xpre{index} vdd 0 pd az vref t{index} out outp{index} outn{index} preamp")
+            lines.append(f"xcmp{index} vdd 0 clkc trk outp{index} outn{index} q{index} {kind}")
+        else:
+            lines.append(f"xcmp{index} vdd 0 clkc trk t{index} out q{index} {kind}")
     lines.append("cwire out 0 20f")
     return lines
 

@@ -64,6 +64,47 @@ def test_comparator_offsets_and_noise():
         model_bench.comparator_parameters(found, 27.0)
 
 
+def test_preamplified_comparators_have_no_pedestal_on_out():
+    found = {f"pedestal{k}_v": -1e-4 * k for k in model_bench.DIRECT}
+    values = model_bench.pedestals(found)
+    assert values[0] == 0.0 and values[1] == 0.0
+    assert values[2] == pytest.approx(-3e-4) and values[6] == pytest.approx(-7e-4)
+    del found["pedestal3_v"]
+    with pytest.raises(model_bench.BenchError, match="pedestal3_v"):
+        model_bench.pedestals(found)
+
+
+def test_offsets_of_both_block_runs_are_merged_and_a_missing_run_fails():
+    direct = {f"offset{k}_v": 1e-4 * k for k in model_bench.DIRECT}
+    direct.update({f"input{k}_f": 80e-15 for k in model_bench.DIRECT})
+    preamplified = {"offset1_v": -2e-4, "offset2_v": 5e-5}
+    result = model_bench.comparator_parameters({**direct, **preamplified}, 27.0)
+    assert result["offsets_v"][:3] == pytest.approx([-2e-4, 5e-5, 3e-4])
+    with pytest.raises(model_bench.BenchError, match="offset1_v"):
+        model_bench.comparator_parameters(direct, 27.0)
+
+
+class FakeRunner(model_bench.Runner):
+    def __init__(self):
+        super().__init__("unused", "header.spice", "netlist.spice", ".")
+
+
+def test_preamp_deck_runs_a_row_for_each_preamplified_comparator():
+    taps = [1.077, 1.060, 1.031, 0.979, 0.889, 0.733, 0.461]
+    deck = model_bench.preamp_deck(FakeRunner(), taps)
+    assert "xpre1 vdd 0 0 az vref tap1 out1 outp1 outn1 preamp" in deck
+    assert "x2 vdd 0 clk trk outp2 outn2 q2 strongarm_n" in deck
+    assert "vout2 outsrc2 0 1.060000" in deck
+    assert "xpre3" not in deck and "offset3_v" not in deck
+    # the zero ends at c6, the track switches open at c15 and the latch fires at c15.5, each one
+    # logic delay after its clock edge
+    assert "94.7500n {vdd} 94.8000n 0)" in deck
+    assert "vtrk trk_in 0 pwl(0 {vdd} 235.3750n" in deck
+    assert "vclk clk_in 0 pwl(0 0 243.1875n" in deck
+    direct = model_bench.comparator_deck(FakeRunner(), taps)
+    assert "x1 vdd" not in direct and "x3 vdd 0 clk trk tap3 out3 q3 strongarm_n" in direct
+
+
 def test_hold_current_ratio_in_both_directions():
     assert model_bench.hold_parameters({"before_a": 40e-6, "after_a": 38e-6})["current_ratio"] == pytest.approx(0.95)
     assert model_bench.hold_parameters({"before_a": 38e-6, "after_a": 40e-6})["current_ratio"] == pytest.approx(40 / 38)
