@@ -72,7 +72,7 @@ cqbare qbare 0 5f
 
 .control
 set num_threads=1
-save v(vdd) i(vpre) v(q) v(qbare) v(outp) v(outn) v(xpre.da) v(xpre.db)
+save v(vdd) i(vpre) v(q) v(qbare) v(outp) v(outn) v(xpre.da) v(xpre.db) v(xpre.tail)
 tran 20p 2752n 0 1n
 linearize
 let supply = v(vdd)[0]
@@ -119,6 +119,13 @@ let held_gain = (held[5] - held[7])/2m
 let residue_mv = 1e3*held[6]/held_gain
 let memory_mv = 1e3*(held[3] - held[1])/held_gain
 let settling_mv = 1e3*(held[8] - held[10])/held_gain
+* least drain to source voltage of the input pair over every row, the low end included
+let pair_vds = v(xpre.da) - v(xpre.tail)
+let other_vds = v(xpre.db) - v(xpre.tail)
+let pair_vds_v = vecmin(pair_vds)
+if vecmin(other_vds) lt pair_vds_v
+  let pair_vds_v = vecmin(other_vds)
+end
 let current = -i(vpre)
 let current_ua = 1e6*mean(current[floor(period/h),floor(11*period/h)])
 let power_uw = supply*current_ua
@@ -128,6 +135,7 @@ echo "held_gain = $&held_gain"
 echo "residue_mv = $&residue_mv"
 echo "memory_mv = $&memory_mv"
 echo "settling_mv = $&settling_mv"
+echo "pair_vds_v = $&pair_vds_v"
 echo "current_ua = $&current_ua"
 echo "power_uw = $&power_uw"
 

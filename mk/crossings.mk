@@ -1,6 +1,6 @@
 CROSSINGS_CONFIG := crossings/crossings.toml
 CROSSINGS_CORNERS := ff_hot_1v62 ss_cold_rc_low
-CROSSINGS_BENCHES := pixel ladder bias noise stability strongarm cds_amp
+CROSSINGS_BENCHES := pixel ladder bias noise stability strongarm preamp cds_amp
 CROSSINGS_DIR := build/crossings
 CROSSINGS_RUNS := $(foreach corner,$(CROSSINGS_CORNERS),$(foreach bench,$(CROSSINGS_BENCHES),$(CROSSINGS_DIR)/$(corner)/$(bench).status))
 
