@@ -75,8 +75,9 @@ The slice (``column_slice`` in ``benches/include/column_slice.spice``) contains 
        nine (``m=9``) on the middle row of each group, gate on a grounded row line, drain on
        VDD
    * - column body
-     - the control buffers, ``bias``, ``cds_amp``, ``ladder``, the seven comparators and the
-       output wire, from the same generator text as ``spice/column.spice``
+     - the control buffers, ``bias``, ``cds_amp``, ``ladder``, the preamplifiers of T1 and T2,
+       the seven comparators and the output wire, from the same generator text as
+       ``spice/column.spice``
 
 The controls come from PWL sources written by ``lynrow/timing.py``, which holds the level of
 every sequencer output in each half cycle. Each change reaches its source 1 ns after its clock
@@ -218,7 +219,7 @@ model
 -----
 
 ``python3 -m lynrow.model_bench`` is a command bench, run at tt. It makes every run it needs in its
-own folder through signoff's header and netlists, and shares nothing with another bench. Six
+own folder through signoff's header and netlists, and shares nothing with another bench. Seven
 block runs give the parameters of the column model (``lynrow/model.py``), which it writes to
 ``parameters.json``:
 
@@ -232,8 +233,13 @@ block runs give the parameters of the column model (``lynrow/model.py``), which 
      - the ladder from VREF through 10 ohm, operating point
      - the seven taps
    * - ``comparators``
-     - seven comparators at their taps, OUT steady through 5 kohm, a bisection of ten steps
+     - the five comparators on OUT at their taps, OUT steady through 5 kohm, a bisection of ten
+       steps
      - latch offsets, input capacitance
+   * - ``preamps``
+     - the T1 and T2 comparators behind their preamplifiers, tap and OUT steady, a bisection of
+       ten rows, each from the start of the zero to the decision
+     - offsets of the preamplified comparators
    * - ``pixel``
      - a flushed reset and a 100 us frame, then a held copy swept over 0.4 V with .op and .ac
      - leakage at the node, follower transfer, node share
@@ -241,7 +247,7 @@ block runs give the parameters of the column model (``lynrow/model.py``), which 
      - the column slice read at row timing and with both samples stretched to 0.5 us, at zero, each
        threshold and 1.25 T7, each charge twice
      - settled gain, auto-zero residue, amplify residue at the decision, column steps and reset
-       level, the pedestal of each comparator's track switches
+       level, the pedestal of the track switches of each comparator on OUT
    * - ``hold``
      - bias and amplifier, a refresh, then 100 us of sleep
      - the amplifier current after the sleep against before it

@@ -335,6 +335,11 @@ then agreed within the window's resolution, and the worst difference reads 30 e-
 bench at tt, 4.5 CPU minutes). The agreement holds only while the row run and the slice step in
 the same way, so a change to the slice's solver settings must be made in both.
 
+On commit 01b0ebf, with the enclosed reset device, the same bench read 50 e- at T7 and missed the
+row (``signoff sim signoff/lynrow.toml model --corner tt``). With the preamplifiers, which take
+two sampling capacitors off OUT, it read 30 e- at T7 again (tree of commit f326982). T1 to T6 agreed
+within 10 e- in both runs, so the T7 agreement moves by a step of the window with the load on OUT.
+
 Setup of the comparator decisions in the routed logic
 -----------------------------------------------------
 
@@ -348,3 +353,35 @@ register on that edge, and ``bin`` and ``valid`` are loaded from it one cycle la
 analog control where it was (Column logic, Burst). The same bench then gave 0.48 ns of setup
 slack, and 0.33 ns once the output delay of ``clkc`` was tied to the input delay of ``q``; the
 first row after a wake moved from 375 to 390.7 ns (``wake`` bench, extracted core, every corner).
+
+Mismatch of the lowest threshold
+--------------------------------
+
+Over 30 fixed-seed samples of the ``threshold1`` slice at tt, T1 had a sigma of 89.6 e-, about
+2.8 mV at OUT, against the specification's 120 e- and a goal of 50 e-. The amplifier's own offset
+at OUT is only 0.81 mV sigma (``az_residue_mv`` over 10 samples of the ``cds_amp`` bench at tt,
+``signoff sim`` on commit 01b0ebf), so the comparator made most of it: the ``strongarm`` bench
+reads 2.41 mV sigma for ``strongarm_n``, of which its 12/0.5 um input pair alone accounts for
+about 1.9 mV. A pair sized for 1 mV would need sampling capacitors near 360 fF for the same
+kickback, nearly twice the load on OUT. A series capacitor at the comparator's OUT input would
+attenuate the signal and raise the comparator's share.
+
+The T1 and T2 comparators now sit behind auto-zeroed preamplifiers (``doc/preamp.rst``), which
+divide the comparator's offset by a gain of 3.9 at its inputs and store their own offset in every
+row. The offset of the preamplified comparator has a sigma of 0.70 mV against 2.43 mV for the bare
+comparator (30 samples of the ``preamp`` bench at tt), and the slice over 10 samples reads T1 with
+a sigma of 34.0 e- against 80.0 e- without the preamplifiers (``signoff sim`` on commit f326982
+and on commit 01b0ebf). The two cost 30.1 uW of the column's power at tt. What remains is mostly
+the amplifier's offset.
+
+Noise of the preamplifier's held nodes
+--------------------------------------
+
+The first noise estimate of the T1 preamplifier added three ``.noise`` figures as if they were
+independent: the comparator's sampling capacitors while it tracks, ``OUTP`` minus ``OUTN`` while
+the hold switches are closed (981 uV), and the share of the preamplifier's outputs that the held
+nodes follow after the zero. It gave 10.9 e- at OUT at tt. The hold switches' own noise reaches
+the held nodes and, through the series capacitors, the outputs, so it was counted twice. What the
+held nodes keep when the zero ends is their difference less that share of the outputs, and the
+noise bench now reads it through a probe of exactly that (733 uV). The preamplifier's term came to
+8.0 e- at tt, below the 10.4 e- of a comparator's sampling capacitors on OUT.

@@ -258,8 +258,9 @@ testbench, with one cell of each type on a copy of OUT, OUT dips by about 8 mV a
 about 9 mV, and both are back within 1 mV 7.8 ns later. With seven cells on OUT the dip of OUT is
 larger, and the amplifier and the ladder must settle from it within the track phase.
 
-Each comparator loads OUT with its sampling capacitor, about 72 fF for ``strongarm_n`` and 64 fF for
-``strongarm_p``. The capacitors are larger than kT/C alone requires because the kickback must stay
+Each comparator on OUT loads it with its sampling capacitor, about 72 fF for ``strongarm_n`` and
+64 fF for ``strongarm_p``. The T1 and T2 cells sit behind preamplifiers (``doc/preamp.rst``) and
+track the preamplifiers' held outputs in place of their tap and OUT. The capacitors are larger than kT/C alone requires because the kickback must stay
 below 0.3 mV at the sizes that the offset needs.
 
 Testbench

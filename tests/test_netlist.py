@@ -34,6 +34,21 @@ def test_instances_have_as_many_nodes_as_ports():
     assert len(netlist.column_instance().replace("\n+", " ").split()) - 2 == len(ports)
 
 
+def test_t1_and_t2_comparators_decide_on_their_preamplifiers():
+    lines = {line.split()[0]: line.split() for line in netlist.COLUMN_BODY.splitlines()
+             if line.startswith("x")}
+    preamp_ports = (ROOT / "spice/preamp.spice").read_text().split("\n.subckt preamp ")[1].splitlines()[0].split()
+    assert preamp_ports == ["VDD", "VSS", "PD", "AZ", "VREF", "TAP", "OUT", "OUTP", "OUTN"]
+    for k in (1, 2):
+        preamp = dict(zip(preamp_ports, lines[f"xpre{k}"][1:-1]))
+        assert preamp["TAP"] == f"T{k}" and preamp["OUT"] == "OUT" and preamp["AZ"] == "AZ"
+        # strongarm ports VDD VSS CLK TRK INP INN Q, INP rising with the tap above OUT
+        assert lines[f"xcmp{k}"][5:7] == [preamp["OUTP"], preamp["OUTN"]]
+    for k in range(3, 8):
+        assert lines[f"xcmp{k}"][5:7] == [f"T{k}", "OUT"]
+    assert "xpre3" not in lines
+
+
 CASE = ROOT / "tests" / "cases" / "netlist"
 
 

@@ -4,7 +4,8 @@ Lynrow is a duty-cycled pixel column readout for SKY130. It sorts the charge of 
 monolithic dosimeter into eight energy bins, with thresholds from 673 to 18,754 electrons, and
 it wakes from sleep to a correct first row within 1 us. A 3T pixel drives the column line, a
 switched-capacitor CDS amplifier with a gain of 3 takes the correlated double sample, and seven
-StrongARM comparators compare its output with the taps of a `res_high_po` ladder. The column
+StrongARM comparators compare its output with the taps of a `res_high_po` ladder, the two lowest
+behind auto-zeroed preamplifiers. The column
 reads a burst of 64 rows at 4 M rows/s every 100 us. Its bias voltages are held on capacitors
 through sleep, so the first row after a wake is biased before the bias mirror has settled.
 
@@ -93,7 +94,7 @@ is on the pending list `signoff/pending`.
 
 | Path | Contents |
 |---|---|
-| `spice/` | One block a file (`pixel`, `cds_amp`, `bias`, `ladder`, `strongarm_n`, `strongarm_p`), the column of 64 rows (`column.spice`, not a sign-off cell) and the co-simulated logic (`logic.spice`); the last two are written by `python3 -m lynrow.netlist` |
+| `spice/` | One block a file (`pixel`, `cds_amp`, `bias`, `ladder`, `preamp`, `strongarm_n`, `strongarm_p`), the column of 64 rows (`column.spice`, not a sign-off cell) and the co-simulated logic (`logic.spice`); the last two are written by `python3 -m lynrow.netlist` |
 | `rtl/` | Sequencer, encoder and row driver in SystemVerilog, with the self-checking Icarus bench in `rtl/test/` |
 | `flow/` | The script, configuration and constraints that run the logic through the kit's OpenROAD flow |
 | `benches/` | ngspice decks, one a bench, and their includes; `full_form.toml` runs the whole-column forms of `threshold1` and `wake` |
@@ -153,6 +154,6 @@ LVS, extraction, the stability row and two planted faults) takes about 80 s more
 - `doc/datasheet.rst`: the reference manual of the IP, with its results, curves and model.
 - `doc/design_review.rst`: the faults found in the plan, their fixes and the runs that cover them.
 - `doc/design_notes.rst`: each design failure met on the way, with cause and fix.
-- `doc/cds_amp.rst`, `doc/strongarm.rst`, `doc/logic.rst`, `doc/flow.rst`: manual pages of the blocks and of the logic's place and route.
+- `doc/cds_amp.rst`, `doc/preamp.rst`, `doc/strongarm.rst`, `doc/logic.rst`, `doc/flow.rst`: manual pages of the blocks and of the logic's place and route.
 - `doc/crossings.rst`: every block bench at the two crossing corners, written by `make crossings`.
 - `doc/benches.rst`: manual page of the column benches, their reduced forms and the runs that compare them with the whole column.
