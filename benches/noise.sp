@@ -55,7 +55,7 @@ rbiasn outna vref 1g
 xprezero vdd 0 pd vdd vref t1 quiet outpz outnz preamp
 xcmpzero vdd 0 0 vdd outpz outnz qz strongarm_n
 * probe of what the held nodes keep when the zero ends, their difference less the share of the
-* preamplifier's that they follow afterwards; its gain is set to that share below
+* preamplifier's outputs that they follow afterwards; its gain is set to that share below
 eheldpair heldpair 0 outpz outnz 1
 eheld held heldpair xprezero.da xprezero.db 0.5
 
