@@ -58,7 +58,7 @@ ROWS = [
     ("hold_p", "p", ["xhcn@1.0", "xhcnd@4.56", "xhcpp", "xhldp", "xhlddp", "xpdbp", "xazbp", "xazdp",
                      "xcinbp", "xcindp"]),
     ("tail", "n", ["xtail.0@3.6", "xtail.1", "xtail.2"]),
-    ("sink", "n", ["xtsw@1.0", "xtail.3@3.6", "xssw@23.4", "xclamp", "xcin"]),
+    ("sink", "n", ["xtsw@1.0", "xtail.3@3.6", "xssw@23.4", "xclamp", "xcin", "xisink"]),
     ("pair", "n", ["xin1.0@7.0", "xin2.0", "xin2.1", "xin1.1"]),
     ("mirror", "n", ["xma@1.0", "xna", "xnb", "xmb"]),
     ("cascode", "p", ["xca@1.0", "xswa.0", "xswa.1", "xswb.0@22.6", "xswb.1", "xcb", "xaz", "xazd"]),
@@ -535,7 +535,7 @@ def main():
     T("VBP", 6.5, [("xhbp", "d")], ys=[3.0])
     T("VCP", 8.4, [("xhcpn", "d"), ("xhcpp", "d")])
     nb = T("nb", 3.45, [("xhbn", "s"), ("xhbnd", "s"), ("xhbnd", "d"), ("xtail.0", "g"), ("xtail.1", "g"),
-                        ("xtail.2", "g"), ("xtail.3", "g")], ys=[2.5])
+                        ("xtail.2", "g"), ("xtail.3", "g")], ys=[2.5, 20.9])
     cn = T("cn", 4.26, [("xhcn", "s"), ("xhcnd", "s"), ("xhcnd", "d"), ("xna", "g"), ("xnb", "g")], ys=[0.6])
     T("pb", 7.7, [("xhbp", "s")], ys=[8.6])
     pb = T("pb", 22.15, [("xsa.%d" % k, "g") for k in range(5)] + [("xsb.%d" % k, "g") for k in range(5)],
@@ -589,8 +589,11 @@ def main():
     T("td", 17.0, [("xtail.0", "d"), ("xtail.1", "d"), ("xtail.2", "d"), ("xtail.3", "d"), ("xtsw", "s")])
     T("tail", 1.2, [("xtsw", "d"), ("xin1.0", "s"), ("xin2.0", "s"), ("xin2.1", "s"), ("xin1.1", "s")])
     T("sk", 23.1, [("xssw", "s")], ys=[18.5])
+    T("sk", 33.6, [("xisink", "d")], ys=[18.5])
     T("sk", sk_x, [], ys=[0.8, 18.5])
-    J("sk", 18.5, [23.1, sk_x])
+    J("sk", 18.5, [23.1, 33.6, sk_x])
+    T("nb", 32.8, [("xisink", "g")], ys=[20.9])
+    J("nb", 20.9, [nb, 32.8])
     T("COL", 27.7, [("xssw", "d"), ("xclamp", "d"), ("xcin", "d")], ys=[17.2])
     T("FLUSH", 26.6, [("xclamp", "g")], ys=[19.3])
     ci = T("ci", 30.2, [("xcin", "s")], ys=[array_y - 2.4])

@@ -97,11 +97,14 @@ xaz OUT azb x VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.5
 xazd x azd x VDD sky130_fd_pr__pfet_01v8_lvt w=2.85 l=0.35 ad=0.827 as=0.827 pd=6.28 ps=6.28
 
 * column load
-* A resistor, not a current source. Its current follows the column level (13 ua at tt, 5 ua at
-* ss_cold), so the follower settles both samples to 0.2 mv at the column at tt and ff_hot and to
-* 0.6 mv at ss_cold, where a 3 ua current source left 4 to 9 mv over corners.
+* The resistor's current follows the column level (13 ua at tt, 5 ua at ss_cold), which settles
+* both samples far better than a current source alone. The sink beside it adds the current that the
+* resistor lacks on a low column, where the follower is nearly off.
 xsink sk VSS VSS sky130_fd_pr__res_high_po w=0.35 l=45
-* power switch, a few mv at 13 ua
+* four units of the bias diode, about 4 ua; one draw, since its mismatch only moves the follower's
+* level, which the cds takes out
+xisink sk nb VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 mult=4 m=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* power switch, a few mv at 17 ua
 xssw COL pdb sk VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * column clamp, about 400 ohm
