@@ -3,8 +3,8 @@ CDS amplifier and bias mirror
 
 The CDS amplifier ``cds_amp`` samples the column of the selected pixel at its signal level and
 again after the pixel reset, and moves ``OUT`` down from ``VREF`` by three times the rise of the
-column between the two. It contains the switched-capacitor stage with its OTA, the column current
-sink, the held gates of its bias and the inverters for its control inputs. The bias mirror
+column between the two. It contains the switched-capacitor stage with its OTA, the column load,
+the held gates of its bias and the inverters for its control inputs. The bias mirror
 ``bias`` derives the four bias gate voltages from a 1 uA reference current. Both cells are
 hand-written SPICE for SKY130 (``spice/cds_amp.spice`` and ``spice/bias.spice``).
 
@@ -91,11 +91,45 @@ load. All of them open when ``PD`` is high. They sit on the drain side, so their
 change the mirrored currents. The held gates keep their voltage, so current flows as soon as
 ``PD`` falls.
 
-The column load is a ``res_high_po`` resistor of 43 kohm (w 0.35 um, l 45 um), which carries
-13 uA at tt and 5 uA at ss_cold. A resistor gives the follower more current where the column sits
-high, at tt and ff_hot, where the settling time needs it, and less at ss_cold, where the
-headroom needs it. It loads no bias line. The pixel gain is 0.79 at tt and 0.74 at ss_cold
-(``pixel`` bench).
+The column load is a ``res_high_po`` resistor of 43 kohm with a current sink in parallel, both
+behind the power switch ``xssw``. The resistor gives the follower more current where the column
+sits high, at tt and ff_hot, where the settling time needs it, and less at ss_cold, where the
+headroom needs it. At ss_cold a large charge leaves the column near 44 mV at the signal sample,
+where the follower is nearly off and the resistor alone pulls the column down with about 1 uA
+(design notes). The sink adds that current. It is four copies of the bias diode on the held
+``VBN``, about 4 uA in saturation. Its mismatch only moves the operating point of the follower,
+which the CDS cancels, so the four units are one instance.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Type
+     - Size (um)
+     - Gate
+   * - resistor ``xsink``
+     - ``res_high_po``
+     - 0.35/45, 43 kohm
+     -
+   * - sink ``xisink``
+     - ``nfet_01v8``
+     - 4 units of 4/1
+     - held ``VBN``
+   * - power switch ``xssw``
+     - ``nfet_01v8``
+     - 2/0.15
+     - ``PD`` inverted
+   * - clamp ``xclamp``
+     - ``nfet_01v8``
+     - 2/0.15
+     - ``FLUSH``
+
+The load draws 15.5 uA at tt, 8.0 uA at ss_cold and 24.6 uA at ff_hot, 3.5, 3.1 and 3.7 uA more
+than the resistor alone, whose current falls with the lower column. The OTA current does not
+change to the printed digits. The pixel gain is 0.805, 0.779 and 0.772 at tt, ss_cold and ff_hot,
+against 0.797, 0.749 and 0.770 with the resistor alone. These figures come from the ``cds_amp``
+and ``pixel`` benches on the extracted core (``signoff sim signoff/lynrow.toml BENCH --corner C``
+on commit 93eb409, and on commit a55264c for the resistor alone).
 
 While ``FLUSH`` is high a 2/0.15 um clamp pulls the column to ground. The sequencer raises it for
 one cycle in the middle of each row, while the pixel is flushed, and from the decision in the
@@ -174,16 +208,17 @@ The core is drawn by ``layout/cds_amp.py`` in gdstk (``make layout`` writes
 ``build/layout/cds_amp.gds``). Every device is a cell from the PDK's Magic generators, and the
 script reads the widths, lengths and multipliers from ``spice/cds_amp.spice`` when it runs.
 Each transistor has its own guard ring. Devices of 0.15 um length are split into single-finger
-parts, the input pair is split into four parts in the order xin1, xin2, xin2, xin1, and the tail
-and the folding sources keep one finger a unit. The cell fills the 50 um column pitch and is
-223.6 um tall (11,180 um\ :sup:`2`).
+parts, the input pair is split into four parts in the order xin1, xin2, xin2, xin1, and the tail,
+the sink and the folding sources keep one finger a unit. The cell fills the 50 um column pitch
+and is 223.6 um tall (11,180 um\ :sup:`2`).
 
 .. image:: cds_amp_layout.png
 
 From the bottom up the cell contains the four hold capacitors (two rows of two, the ``VSS``
-pair on the left), the column load, the hold switches with the seven control inverters, the tail
-and column switches, the input pair, the output mirror with the nfet cascodes, the pfet cascodes
-with the power and auto-zero switches, five rows of folding sources, and the array of Cs and Cf.
+pair on the left), the load resistor, the hold switches with the seven control inverters, the
+tail and column switches with the column sink, the input pair, the output mirror with the nfet
+cascodes, the pfet cascodes with the power and auto-zero switches, five rows of folding
+sources, and the array of Cs and Cf.
 
 The column load ``xsink`` is a single straight ``res_high_po`` of 0.35 by 45 um from the kit's
 generator for that width (``res_high_po_0p35``), laid along the cell just above the hold
@@ -193,6 +228,11 @@ of that row. Its right end reaches ``sk`` on metal 3 along the right edge and th
 jumper to the power switch ``xssw``. The resistor marker (rpm) runs from edge to edge of the
 pitch, so the loads of neighbouring columns share one marker. Two separate markers would be
 0.44 um apart, under the 0.84 um of rule rpm.2.
+
+The sink ``xisink`` is one device of four 4/1 um fingers at the right end of the switch row,
+beside the input switch, so the row keeps its height. Its sources and body join the ``VSS`` rail
+of the row. Its drain reaches the ``sk`` jumper on metal 3, and its gate reaches ``nb`` on a
+metal 4 jumper from the track that feeds the tail gates at the left edge.
 
 The array is three columns of eight ``cap_mim_m3_1`` units of 12.1 um. The middle column holds,
 from the bottom, a dummy, Cs, Cs, Cf, two dummies, Cs and a dummy, so the centroid of Cs falls on
@@ -217,12 +257,16 @@ core at the three corners. Two planted faults are judged there. One wires the to
 the Cf side of the array, which LVS refuses. The other takes the gate of the input switch
 ``xcin`` from the first ``CIN`` inverter (``cinb``) instead of the second, in both the schematic
 and the layout. The switch is then open while ``CIN`` is high and Cs no longer loads X, so the
-auto-zero loop crosses over at 54.8 MHz instead of 39.3 MHz at tt. The phase margin on the
-extracted core falls to 62.2 deg at tt and 55.5 deg at ff_hot, which fails the
-``ota_stability`` row.
+auto-zero loop crosses over at 54.8 MHz instead of 38.5 MHz at tt. The phase margin on the
+extracted core falls to 62.3 deg at tt and 55.5 deg at ff_hot, which fails the
+``ota_stability`` row (``signoff run signoff/cds_amp.toml`` on commit 93eb409).
 
-The figures of the stability bench on the extracted core come from
-``signoff sim signoff/cds_amp.toml stability`` at each corner, with capacitance-only extraction.
+The figures of the stability bench on the extracted core come from ``signoff sim
+signoff/lynrow.toml stability --corner C`` on commit 93eb409, and ``signoff run
+signoff/cds_amp.toml`` gives the same phase margins. The column sink raises the current of the
+follower and so stiffens the column that Cs sees through the input switch in the auto-zero
+phase. Against the resistor alone (the same runs on commit a55264c) the auto-zero crossover falls by 0.6 to 1.2 MHz and the
+phase margin rises by 0.7 to 1.9 deg.
 
 .. list-table::
    :header-rows: 1
@@ -232,25 +276,25 @@ The figures of the stability bench on the extracted core come from
      - ss_cold
      - ff_hot
    * - ``phase_margin_deg``
-     - 75.7
-     - 76.3
-     - 71.8
+     - 76.8
+     - 78.2
+     - 73.6
    * - ``pm_az_deg``
-     - 75.7
-     - 76.3
-     - 71.8
+     - 76.8
+     - 78.2
+     - 73.6
    * - ``pm_amp_deg``
-     - 102.9
-     - 104.3
-     - 100.7
+     - 101.8
+     - 103.7
+     - 99.9
    * - ``ugf_mhz``
-     - 19.2
-     - 21.7
-     - 18.3
+     - 18.0
+     - 19.5
+     - 17.1
    * - ``ugf_az_mhz``
-     - 39.3
-     - 39.9
-     - 39.2
+     - 38.5
+     - 38.7
+     - 38.1
    * - ``offset_mv``
      - -0.33
      - -0.43
@@ -327,9 +371,9 @@ Ports
 Measured figures
 ----------------
 
-All figures come from the schematics at the three corners (tt at 1.8 V and 27 C, ss_cold at
-1.62 V and -40 C, ff_hot at 1.98 V and 85 C), from ``signoff sim signoff/lynrow.toml BENCH``
-at each corner with the resistive column load, before the layout key was given to the core.
+The figures come from the extracted core at the three corners (tt at 1.8 V and 27 C, ss_cold at
+1.62 V and -40 C, ff_hot at 1.98 V and 85 C), from ``signoff sim signoff/lynrow.toml BENCH
+--corner C`` on commit 93eb409. The stability figures are given under Layout.
 
 .. list-table::
    :header-rows: 1
@@ -341,59 +385,29 @@ at each corner with the resistive column load, before the layout key was given t
      - ff_hot
    * - ``gain``
      - ``cds_amp``
-     - 2.980
-     - 2.937
-     - 2.981
+     - 2.950
+     - 2.940
+     - 2.947
    * - ``az_residue_mv``
      - ``cds_amp``
-     - -0.11
-     - -0.14
-     - -0.10
+     - -1.38
+     - -1.02
+     - -1.72
    * - ``ota_current_ua``
      - ``cds_amp``
-     - 56.6
-     - 52.4
-     - 59.4
+     - 56.8
+     - 52.6
+     - 59.5
    * - ``sink_current_ua``
      - ``cds_amp``
-     - 11.6
-     - 4.49
-     - 20.4
+     - 15.5
+     - 7.97
+     - 24.6
    * - ``col_step_v``
      - ``cds_amp``
-     - 0.182
-     - 0.138
-     - 0.185
-   * - ``phase_margin_deg``
-     - ``stability``
-     - 78.6
-     - 79.6
-     - 74.0
-   * - ``pm_az_deg``
-     - ``stability``
-     - 78.6
-     - 79.6
-     - 74.0
-   * - ``pm_amp_deg``
-     - ``stability``
-     - 104.4
-     - 106.4
-     - 102.3
-   * - ``ugf_mhz``
-     - ``stability``
-     - 20.5
-     - 23.3
-     - 19.6
-   * - ``ugf_az_mhz``
-     - ``stability``
-     - 42.7
-     - 43.4
-     - 42.5
-   * - ``offset_mv``
-     - ``stability``
-     - -0.39
-     - -0.49
-     - -0.36
+     - 0.184
+     - 0.165
+     - 0.183
    * - ``total_current_ua``
      - ``bias``
      - 6.01
@@ -401,29 +415,33 @@ at each corner with the resistive column load, before the layout key was given t
      - 6.24
    * - ``settle_ns``
      - ``bias``
-     - 73
-     - 76
-     - 68
+     - 74
+     - 77
+     - 70
    * - ``settle_loaded_ns``
      - ``bias``
-     - 2704
-     - 3384
-     - 2335
+     - 2458
+     - 2720
+     - 2387
    * - ``hold_step_mv``
      - ``bias``
-     - 0.18
-     - 0.29
-     - 0.17
+     - 1.63
+     - 1.39
+     - 1.76
    * - ``droop_mv``
      - ``bias``
      - 0.01
      - 0.00
-     - 0.86
+     - 0.79
    * - ``sleep_current_na``
      - ``bias``
      - 1.8
      - 0.0
-     - 299.3
+     - 305.1
+
+Against the resistor alone (the same runs on commit a55264c) the sink raises ``gain`` at ss_cold
+from 2.911 to 2.940 and ``col_step_v`` from 0.142 to 0.165 V, and moves ``az_residue_mv`` up by
+0.06 to 0.09 mV. The bias figures move by less than 2% (``settle_loaded_ns`` by 22 to 47 ns).
 
 The settling of the CDS output over the whole row is measured by the ``settling`` bench
 (``benches/settling.sp``, written by ``python3 -m lynrow.settling``). It runs the column slice of
@@ -467,7 +485,7 @@ buffered TRK opens the track switches.
        zero
 
 The table gives the figures on the extracted core (``signoff sim signoff/lynrow.toml settling
---corner C`` on commit 4fa0799).
+--corner C`` on commit 93eb409).
 
 .. list-table::
    :header-rows: 1
@@ -477,39 +495,41 @@ The table gives the figures on the extracted core (``signoff sim signoff/lynrow.
      - ss_cold (mV)
      - ff_hot (mV)
    * - zero after zero
-     - -0.50
-     - -2.40
-     - -0.17
+     - -0.29
+     - -0.73
+     - -0.13
    * - zero after twice T7
      - -0.10
-     - -1.05
-     - -0.11
+     - -0.36
+     - -0.09
    * - 1.25 T1 after zero
-     - -0.22
-     - -1.78
-     - -0.02
+     - -0.08
+     - -0.33
+     - -0.01
    * - 1.25 T1 after twice T7
-     - +0.21
-     - -0.42
-     - +0.04
+     - +0.13
+     - +0.07
+     - +0.02
    * - 1.25 T7 after zero
-     - +7.36
-     - +18.35
-     - +4.59
+     - +6.10
+     - +9.68
+     - +3.71
    * - 1.25 T7 after twice T7
-     - +10.79
-     - +48.65
-     - +4.86
+     - +7.32
+     - +11.95
+     - +3.88
 
-``out_step_t7_v`` is 0.675, 0.569 and 0.678 V and ``reference_history_mv`` 0.001, -0.002 and
-0.029 at tt, ss_cold and ff_hot. The budget is 0.5 mV. At 1.25 T7 half to two thirds of the error at
-tt and ff_hot is the amplifier's own, whose OUT still falls 0.3 to 0.5 mV/ns at the read. At
-ss_cold the column adds most of it: after twice T7 the column still stands 10.8 mV above its
-settled level at the end of the auto-zero, because the follower is nearly off there and the
-43 kohm load alone pulls it down (design notes).
+``out_step_t7_v`` is 0.685, 0.561 and 0.679 V and ``reference_history_mv`` 0.000, 0.001 and
+0.029 at tt, ss_cold and ff_hot. The budget is 0.5 mV. With the resistor alone (the same runs on
+commit a55264c) the worst case, 1.25 T7 after twice T7, read 10.79, 48.65 and 4.86 mV, and zero
+charge down to -2.40 mV at ss_cold. The sink takes most of the column's share at ss_cold, where
+the follower is nearly off at the signal sample of a large charge. What is left at tt and ff_hot
+is about the amplifier's own share found with the resistor alone, whose OUT still falls 0.3 to
+0.5 mV/ns at the read (design notes).
 
 The deck runs with ``reltol`` 1e-5 and trtol 1, since OUT of a 1.25 T7 row moves by more than
-1 mV between looser tolerances. It takes 0.7 CPU minutes a corner.
+1 mV between looser tolerances. It takes 0.5 to 0.6 CPU minutes a corner (runs on commit
+93eb409).
 
 Benches
 -------
@@ -550,7 +570,7 @@ The stimulus on ``VREF`` also reaches X through the gate capacitance of the inpu
 their common source, a path that the loop itself never sees. The method therefore reads a few
 degrees above a loop break at the gate of the input device on X (Middlebrook's double injection,
 which needs an edited netlist and so cannot run on the extracted core). Both were run on the
-schematic at each corner:
+schematic at each corner, with the resistor alone as the column load:
 
 .. list-table::
    :header-rows: 1

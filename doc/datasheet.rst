@@ -474,10 +474,13 @@ tried three times, and the attempts are recorded in the design notes.
   charge reads up to 2.4 mV low at ss_cold. At tt and ff_hot half to two thirds of the 1.25 T7
   error is the amplifier's own settling, and at ss_cold most of it is the column at the signal
   sample. The taps are centred on the thresholds read at row timing, which include it, and the
-  model carries it as its amplify residue.
+  model carries it as its amplify residue. The column sink added beside the resistor since those
+  runs brings the worst case to 7.32, 11.95 and 3.88 mV (``settling``, extracted core,
+  ``signoff sim`` on commit 93eb409).
 - Column headroom. The column step at 1.15 T7 at ss_cold is 0.188 V against 0.217 V, because the
-  column load is a resistor, chosen for the settling of both samples. The taps are moved for the
-  lower gain, and every row still decodes at ss_cold.
+  column load was then a resistor alone, chosen for the settling of both samples. The taps are
+  moved for the lower gain, and every row still decodes at ss_cold. With the sink beside the
+  resistor the step is 0.204 V (``pixel``, extracted core, ``signoff sim`` on commit 93eb409).
 
 ``signoff/pending`` also lists the stability row of the drawn core, which is met but whose bench
 loads have no layout yet, and three figures of the crossing corners outside CI

@@ -487,6 +487,67 @@ falls again, the frame pedestal of the ``pixel`` bench turns negative (-7.9 e- a
 schematic), against 30.9 e- with 2 units. No load tried settles 1.25 T7 within 0.5 mV at any
 corner, because of the amplifier's own share.
 
-The resistor alone stays in this change. The sink needs its place in the drawn core, and the taps
-are centred on thresholds read with the resistor alone, so adopting 2 to 4 units takes the layout,
-LVS, the extracted runs and a new centring of the taps.
+The resistor alone was kept at first, because the drawn core had no sink and the taps were
+centred on thresholds read with the resistor alone.
+
+The load is now the resistor with 4 units beside it (``xisink``). The sink is drawn at the right
+end of the switch row, the core keeps its size, and ``signoff run signoff/cds_amp.toml`` passes
+DRC and LVS and catches both planted faults. The table gives the extracted core with the sink
+(``signoff sim signoff/lynrow.toml BENCH --corner C`` on commit 93eb409) and, in parentheses,
+the same runs on commit a55264c with the resistor alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``settling_error_mv``
+     - 7.32 (10.79)
+     - 11.95 (48.65)
+     - 3.88 (4.86)
+   * - zero charge, worse of the two cases (mV)
+     - -0.29 (-0.50)
+     - -0.73 (-2.40)
+     - -0.13 (-0.17)
+   * - ``pixel_gain``
+     - 0.805 (0.797)
+     - 0.779 (0.749)
+     - 0.772 (0.770)
+   * - ``column_step_v`` (V)
+     - 0.230 (0.226)
+     - 0.204 (0.195)
+     - 0.227 (0.226)
+   * - ``frame_pedestal_e``
+     - 3.7 (7.8)
+     - -1.8 (7.9)
+     - 57.1 (57.7)
+   * - ``image_lag_e``
+     - -4.9 (3.4)
+     - -5.2 (0.3)
+     - -2.3 (0.1)
+   * - ``read_noise_e``
+     - 29.7 (28.8)
+     - 25.5 (24.6)
+     - 32.7 (31.8)
+   * - ``phase_margin_deg``
+     - 76.8 (75.8)
+     - 78.2 (76.3)
+     - 73.6 (72.9)
+   * - ``az_residue_mv``
+     - -1.38 (-1.43)
+     - -1.02 (-1.12)
+     - -1.72 (-1.78)
+   * - ``sink_current_ua``
+     - 15.5 (12.0)
+     - 7.97 (4.87)
+     - 24.6 (20.9)
+
+The pixel figures match the trial on the schematic, and the settling errors read 0.8 to 1.5 mV
+higher, as they did with the resistor alone (10.79 against 9.00 mV at tt). The OTA current does
+not change, and the droop of the held bias moves by at most 0.001 mV. The read noise rises by
+about 1 e-, all of it in the column term of the ``noise`` bench. The pedestal at ff_hot stays under its 60 e- limit. Rows ``cds_settling`` (1.25
+T7 at every corner) and ``column_headroom`` (0.204 V against 0.217 V) still miss. The taps were
+not centred again, and the ``thresholds``, ``column`` and ``wake`` benches have not yet been run
+with the sink.

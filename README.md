@@ -47,9 +47,12 @@ schematics. The two gain rows come from single runs of `signoff sim signoff/lynr
 | Pixel gain over 0 to T2 (schematic) | | 0.795 | 0.741 | 0.778 | `pixel` |
 
 The column load of `cds_amp` is a 43 kohm resistor, which settles both samples of the CDS far
-better than a weak current source at tt and ff_hot, at the price of headroom at ss_cold
-(`doc/design_notes.rst`). The taps of the ladder are centred on the thresholds read at the three
-corners. T1 spreads over about 250 e- (37% of T1) between ss_cold and ff_hot, mostly through the
+better than a weak current source at tt and ff_hot, at the price of headroom at ss_cold, with a
+sink of four bias-diode units (about 4 uA) beside it. The sink was added after the runs of the
+table. On the extracted core it brings the worst settling error to 7.32, 11.95 and 3.88 mV, the
+pixel gain to 0.805, 0.779 and 0.772 and the column step at ss_cold to 0.204 V (single runs of
+`signoff sim` on commit 93eb409, `doc/design_notes.rst`). The taps of the ladder are centred on
+the thresholds read at the three corners with the resistor alone. T1 spreads over about 250 e- (37% of T1) between ss_cold and ff_hot, mostly through the
 frame pedestal at ff_hot and the lower pixel gain at ss_cold, so it misses 15% at ss_cold and
 ff_hot and is placed for equal decode margins at the two ends. T7 sits 2.5% below its centred tap
 so that 1.25 T7 read after twice T7 decodes at ss_cold, and the fine staircase then reads it below
