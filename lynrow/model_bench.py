@@ -14,7 +14,7 @@ import sys
 
 import numpy as np
 
-from lynrow import model, readout, staircase, stimulus, timing
+from lynrow import ladder, model, readout, staircase, stimulus, terms, timing
 from lynrow.design import CLOCK_NS, ELECTRON, THRESHOLDS_E, VREF
 
 BOLTZMANN = 1.380649e-23
@@ -377,16 +377,19 @@ def ladder_parameters(found):
 
 
 def comparator_deck(runner, taps):
-    """Latch offsets: each comparator on OUT tracks its tap and OUT, both steady, and decides once,
-    and a bisection on OUT finds the difference at which it turns. An AC run while tracking gives
-    its input capacitance. What its track switches leave as they open in the column comes from the
-    row run."""
+    """Latch offsets: each comparator on OUT tracks its tap and OUT, both steady, and decides three
+    times, and a bisection on OUT finds the difference at which the last decision turns. An AC run
+    while tracking gives its input capacitance. What its track switches leave as they open in the
+    column comes from the row run."""
     lines = runner.prologue("lynrow model block: comparator offsets at the taps")
+    # Clock and track reach the cells as in the column, through 1 kohm into a buf_4 with 50 ps
+    # edges. From a bare buf_2 the p type at ff_hot decided at random within 30 mV (design notes).
     lines += [LIBRARY, ".options gmin=1e-15", "vdd vdd 0 {vdd}",
-              "vclk clk_in 0 pulse(0 {vdd} 15.625n 100p 100p 7.7125n 62.5n)",
-              "vtrk trk_in 0 pulse({vdd} 0 7.8125n 100p 100p 15.5250n 62.5n)",
-              "xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_2",
-              "xtrk trk_in 0 0 vdd vdd trk sky130_fd_sc_hd__buf_2"]
+              "vclk clk_src 0 pulse(0 {vdd} 15.625n 50p 50p 7.7625n 62.5n)",
+              "vtrk trk_src 0 pulse({vdd} 0 7.8125n 50p 50p 15.5750n 62.5n)",
+              "rclk clk_src clk_in 1k", "rtrk trk_src trk_in 1k",
+              "xclk clk_in 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4",
+              "xtrk trk_in 0 0 vdd vdd trk sky130_fd_sc_hd__buf_4"]
     for k in DIRECT:
         tap = taps[k - 1]
         kind = "strongarm_n" if k <= 5 else "strongarm_p"
@@ -394,12 +397,18 @@ def comparator_deck(runner, taps):
                   f"vout{k} outsrc{k} 0 dc {tap:.6f} ac 1", f"rout{k} outsrc{k} outw{k} 5k", f"cout{k} outw{k} 0 0.3p",
                   f"vsense{k} outw{k} out{k} 0",
                   f"x{k} vdd 0 clk trk tap{k} out{k} q{k} {kind}", f"cq{k} q{k} 0 5f"]
+    # the two preamplified comparators load clock and track as in the column
+    for k in range(1, model.COMPARATORS + 1):
+        if k not in DIRECT:
+            lines += [f"xload{k} vdd 0 clk trk vref_load vref_load qload{k} strongarm_n", f"cqload{k} qload{k} 0 5f"]
+    lines += [f"vload vref_load 0 {VREF}"]
     lines += [".control", "set num_threads=1", "op",
               "ac lin 1 1meg 1meg"]
     for k in DIRECT:
         lines += [f"let input{k} = mag(i(vsense{k}))/(2*3.14159265358979*1e6*mag(v(out{k})))",
                   f'echo "input{k}_f = $&input{k}"']
-    lines += bisection(taps, DIRECT, "  tran 20p 23.4375n 0 3n")
+    # the set-reset latch holds no state after the operating point, so the third decision counts
+    lines += bisection(taps, DIRECT, "  tran 20p 148.4375n 0 3n")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -596,11 +605,22 @@ def parameters_from_blocks(runner, corner, celsius):
     return model.Parameters(data)
 
 
+def print_terms(parameters):
+    """Transitions after a frame and a sleep, as the column reads a burst, and their terms."""
+    rows = terms.split(parameters, ladder.design_steps())
+    for k, row in enumerate(rows, start=1):
+        print(f"t{k}_e = {row['transition_e']:.1f}")
+        for term in terms.TERMS:
+            print(f"t{k}_{term}_e = {row[f'{term}_e']:.1f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "build/model"))
     parser.add_argument("--parameters", help="reuse a parameter file instead of the block runs (while designing)")
     parser.add_argument("--offsets", help="comma-separated window offsets in e- (while designing)")
+    parser.add_argument("--terms", action="store_true",
+                        help="block runs only, then each threshold's error split by term over a frame")
     args = parser.parse_args()
     folder = pathlib.Path(args.dir)
     folder.mkdir(parents=True, exist_ok=True)
@@ -616,6 +636,9 @@ def main():
         else:
             parameters = parameters_from_blocks(runner, corner, float(os.environ["SIGNOFF_TEMP"]))
         model.save(parameters, folder / "parameters.json")
+        if args.terms:
+            print_terms(parameters)
+            return 0
         column = model.Column(parameters)
         predicted = column.transitions_e(SLICE_FRAME_S)
         charges = window_charges(predicted)
