@@ -10,9 +10,9 @@ import textwrap
 import tomllib
 
 from lynrow.design import VREF
-from lynrow.ladder import recentred_steps
+from lynrow.ladder import design_steps
 
-DESIGN_TAPS = tuple(VREF - step for step in recentred_steps())
+DESIGN_TAPS = tuple(VREF - step for step in design_steps())
 REFERENCE_OHM = 10.0
 TAPS = 7
 OFFSET_BUDGET_MV = 2.5
@@ -329,8 +329,8 @@ def render(runs, judgements, corners, commit, modified, command, config):
         "A figure is held to its row of the specification in ``signoff/lynrow.limits.toml`` or to the "
         "budget of its block in the Blocks table of the Lynrow architecture. A stretch row gates nothing. "
         "The ladder's ``ratio_error_pct`` is computed here from the printed taps (``t1_v`` to ``t7_v``). "
-        "It is the worst error of a tap's division ratio against the taps of ``python3 -m lynrow.ladder "
-        f"--recentred``, taken from the ladder top, which lies below {VREF:.2f} V by the drop of the "
+        "It is the worst error of a tap's division ratio against the taps of ``python3 -m lynrow.ladder``, "
+        f"taken from the ladder top, which lies below {VREF:.2f} V by the drop of the "
         f"{REFERENCE_OHM:g} ohm reference source (``iref``). The comparator offset comes from a run without "
         "mismatch and is only its systematic part, so it is held to the "
         f"{OFFSET_BUDGET_MV:g} mV of the sigma budget.")

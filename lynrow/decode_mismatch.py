@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from lynrow import model, readout, staircase, stimulus
+from lynrow.design import THRESHOLDS_E
 from lynrow.netlist import DECODE_ROWS
 
 NAMES = ["clkc"] + [f"q{k}" for k in range(1, 8)]
@@ -48,6 +49,34 @@ def decisions(path, vdd, frames):
     return [rows[index:index + DECODE_ROWS] for index in range(0, len(rows), DECODE_ROWS)]
 
 
+MARGIN_NAMES = ["clkc", "outp1", "outn1", "outp2", "outn2"]
+
+# the preamplifier outputs are read this long before the buffered comparator clock rises
+BEFORE_CLOCK_S = 0.5e-9
+
+
+def margins(path, vdd, frames, thresholds=THRESHOLDS_E[:2]):
+    """Worst margin in volts of each preamplified comparator over the judged rows: its input
+    difference just before the latch fires, positive where the row's charge lies on the side the
+    difference says."""
+    time, vectors = readout.load_wrdata(path, MARGIN_NAMES)
+    rises = readout.rising_edges(time, vectors["clkc"], vdd / 2)
+    charges = [charge for frame in frames for charge in frame]
+    power_on = len(stimulus.decode_power_on_decision_us())
+    if len(rises) != power_on + len(charges):
+        raise readout.ReadoutError(f"{path}: {len(rises)} comparator clocks, expected {power_on + len(charges)}")
+    rises = rises[power_on:]
+    worst = []
+    for k, threshold in enumerate(thresholds, start=1):
+        found = []
+        for charge, rise in zip(charges, rises):
+            difference = float(readout.sample(time, vectors[f"outp{k}"], rise - BEFORE_CLOCK_S)
+                               - readout.sample(time, vectors[f"outn{k}"], rise - BEFORE_CLOCK_S))
+            found.append(difference if charge > threshold else -difference)
+        worst.append(min(found))
+    return worst
+
+
 def codes(frame_decisions):
     return [[model.encode(row) for row in frame] for frame in frame_decisions]
 
@@ -85,11 +114,14 @@ def main():
         frame_decisions = decisions(path, args.vdd, len(frames))
         errors = report(frame_decisions, frames)
         value = threshold(frame_decisions, frames, path) if args.staircase else None
+        worst = None if args.staircase else margins(args.dir / "margins.txt", args.vdd, frames)
     except readout.ReadoutError as error:
         print(f"decode_mismatch: {error}", file=sys.stderr)
         return 1
     if value is None:
         print(f"bin_errors = {errors}")
+        for k, margin in enumerate(worst, start=1):
+            print(f"t{k}_margin_mv = {1e3 * margin:.3f}")
     else:
         print(f"t1_e = {value:.1f}")
     return 0

@@ -1,15 +1,15 @@
 * threshold ladder hung from vref
 .subckt ladder VDD VREF VSS PD T1 T2 T3 T4 T5 T6 T7
 
-* segments, w=1 res_high_po, lengths from python3 -m lynrow.ladder --recentred --footer 300
-xr0 VREF T1 VSS sky130_fd_pr__res_high_po w=1 l=6.38
-xr1 T1 T2 VSS sky130_fd_pr__res_high_po w=1 l=2.75
-xr2 T2 T3 VSS sky130_fd_pr__res_high_po w=1 l=6.64
-xr3 T3 T4 VSS sky130_fd_pr__res_high_po w=1 l=11.09
-xr4 T4 T5 VSS sky130_fd_pr__res_high_po w=1 l=22.58
-xr5 T5 T6 VSS sky130_fd_pr__res_high_po w=1 l=40.50
-xr6 T6 T7 VSS sky130_fd_pr__res_high_po w=1 l=55.07
-xr7 T7 FOOT VSS sky130_fd_pr__res_high_po w=1 l=182.85
+* segments, w=1 res_high_po, lengths from python3 -m lynrow.ladder
+xr0 VREF T1 VSS sky130_fd_pr__res_high_po w=1 l=5.38
+xr1 T1 T2 VSS sky130_fd_pr__res_high_po w=1 l=3.17
+xr2 T2 T3 VSS sky130_fd_pr__res_high_po w=1 l=6.57
+xr3 T3 T4 VSS sky130_fd_pr__res_high_po w=1 l=11.97
+xr4 T4 T5 VSS sky130_fd_pr__res_high_po w=1 l=21.46
+xr5 T5 T6 VSS sky130_fd_pr__res_high_po w=1 l=38.37
+xr6 T6 T7 VSS sky130_fd_pr__res_high_po w=1 l=64.09
+xr7 T7 FOOT VSS sky130_fd_pr__res_high_po w=1 l=176.86
 
 * footer, about 300 ohm on, counted in the bottom segment
 xfooter FOOT ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -137,9 +137,11 @@ def test_main_prints_bin_errors(tmp_path, monkeypatch, capsys):
     rows[2] = THERMOMETER[0]
     decisions_table(tmp_path / "decisions.txt", rows)
     monkeypatch.setattr("sys.argv", ["decode_mismatch", "--dir", str(tmp_path), "--vdd", str(VDD)])
+    assert decode_mismatch.main() == 1
+    margins_table(tmp_path / "margins.txt", right_differences(0.012))
     assert decode_mismatch.main() == 0
     printed = capsys.readouterr().out.splitlines()
-    assert printed[-1] == "bin_errors = 1"
+    assert printed[-3:] == ["bin_errors = 1", "t1_margin_mv = 12.000", "t2_margin_mv = 12.000"]
     assert printed[2].endswith("bin 0 (expected 1)  wrong")
 
 
@@ -168,3 +170,56 @@ def test_main_fails_on_a_short_run(tmp_path, monkeypatch, capsys):
     assert decode_mismatch.main() == 1
     printed = capsys.readouterr()
     assert "8 decisions, expected 12" in printed.err and "bin_errors" not in printed.out
+
+
+def margins_table(path, differences, frames=2):
+    """clkc and the two preamplifier output pairs; differences holds (t1, t2) of every judged row,
+    held from half a cycle before each rise of clkc. The power-on rows hold 0.5 V of the wrong sign
+    on both, so an off-by-one read shows."""
+    edges = [edge * 1e-6 for edge in stimulus.decode_power_on_decision_us() + stimulus.decode_decision_us(frames)]
+    rows = [(-0.5, -0.5)] * 4 + list(differences)
+    clkc, signals = [], [[] for _ in range(4)]
+    for edge, (first, second) in zip(edges, rows, strict=True):
+        rise = edge - HALF + 1e-9
+        clkc += [(rise, VDD), (edge + 1.2e-9, 0.0)]
+        for index, value in enumerate((first, second)):
+            signals[2 * index].append((rise - HALF, 1.1 + value / 2))
+            signals[2 * index + 1].append((rise - HALF, 1.1 - value / 2))
+    step_table(path, edges[-1] + 20e-9, [clkc, *signals])
+
+
+def right_differences(size=0.02):
+    """Differences of the right sign for every row: positive where the charge lies above the
+    threshold of comparator 1 or 2."""
+    t1, t2 = 673, 1172
+    return [(size if charge > t1 else -size, size if charge > t2 else -size)
+            for frame in stimulus.DECODE_FRAMES for charge in frame]
+
+
+def test_margins_read_the_smallest_right_difference(tmp_path):
+    differences = right_differences()
+    differences[2] = (0.004, differences[2][1])
+    differences[6] = (differences[6][0], -0.007)
+    margins_table(tmp_path / "margins.txt", differences)
+    worst = decode_mismatch.margins(tmp_path / "margins.txt", VDD, stimulus.DECODE_FRAMES)
+    assert worst == pytest.approx([0.004, 0.007], abs=1e-5)
+
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_a_wrong_sign_is_the_worst_margin_in_either_row(tmp_path, order):
+    differences = right_differences()
+    first, second = order
+    differences[first] = (+0.003, differences[first][1])
+    differences[second] = (+0.009, differences[second][1])
+    margins_table(tmp_path / "margins.txt", differences)
+    worst = decode_mismatch.margins(tmp_path / "margins.txt", VDD, stimulus.DECODE_FRAMES)
+    # row 1 holds 0.75 T1, below the threshold, so a positive difference there is wrong by its size
+    assert worst[0] == pytest.approx(-0.003 if first == 1 else -0.009, abs=1e-5)
+
+
+def test_margins_need_every_clock(tmp_path):
+    margins_table(tmp_path / "margins.txt", right_differences(), frames=2)
+    with pytest.raises(readout.ReadoutError):
+        decode_mismatch.margins(tmp_path / "margins.txt", VDD, stimulus.DECODE_FRAMES[:1])
+    with pytest.raises(readout.ReadoutError):
+        decode_mismatch.margins(tmp_path / "missing.txt", VDD, stimulus.DECODE_FRAMES)

@@ -28,58 +28,28 @@ def test_offset_moves_every_tap_down():
     assert np.allclose(ladder.tap_voltages(gain=2.58) - shifted, 0.002)
 
 
-def test_centred_step_balances_the_worst_two_corners():
-    for index in (0, 3, 6):
-        errors = ladder.centred_errors(ladder.centred_step(index), index)
-        assert max(errors.values()) == pytest.approx(-min(errors.values()), abs=1e-6)
-
-
-def test_pedestal_lowers_the_threshold_by_its_charge(monkeypatch):
-    step = 0.023
-    with_pedestal = ladder.threshold_at(step, 0, "ff_hot")
-    monkeypatch.setitem(ladder.PEDESTAL_E, "ff_hot", 0.0)
-    assert ladder.threshold_at(step, 0, "ff_hot") - with_pedestal == pytest.approx(184.0)
-
-
-def test_low_zero_reading_lowers_the_threshold(monkeypatch):
-    step = 0.023
-    before = ladder.threshold_at(step, 0, "tt")
-    monkeypatch.setitem(ladder.ZERO_ERROR_V, "tt", -1.24e-3)
-    volts_per_electron = ladder.ELECTRON / ladder.NODE_CAP * ladder.PIXEL_GAIN["tt"][0] * ladder.CDS_GAIN
-    assert before - ladder.threshold_at(step, 0, "tt") == pytest.approx(1e-3 / volts_per_electron)
-
-
-def test_threshold_scales_with_the_step():
-    assert ladder.threshold_at(0.050, 2, "tt") > 1.9 * ladder.threshold_at(0.025, 2, "tt")
-    assert ladder.threshold_at(0.050, 2, "tt") < 2.1 * ladder.threshold_at(0.025, 2, "tt")
-
-
-def test_segments_for_steps_reach_ground():
-    steps = [ladder.centred_step(index) for index in range(7)]
-    values = ladder.segments_for_steps(steps, current=10e-6)
-    assert values.sum() * 10e-6 == pytest.approx(1.10)
+def test_design_steps_rise_and_reach_ground():
+    steps = ladder.design_steps()
+    assert len(steps) == 7 and all(later > earlier for earlier, later in zip(steps, steps[1:]))
+    values = ladder.segments_for_steps(steps, current=10e-6, footer_ohm=300.0)
+    assert (values.sum() + 300.0) * 10e-6 == pytest.approx(1.10)
     assert np.all(values > 0)
 
 
-def test_anchor_corner_lands_on_target():
-    step = ladder.centred_step(0)
-    moved = ladder.recentred_step(0, step, anchor="tt")
-    shift = (moved - step) / ladder.volts_per_electron(0, "tt")
-    assert ladder.MEASURED_E["tt"][0] + shift == pytest.approx(673.0)
+def test_footer_comes_out_of_the_bottom_segment():
+    steps = ladder.design_steps()
+    plain = ladder.segments_for_steps(steps, 10e-6)
+    footed = ladder.segments_for_steps(steps, 10e-6, 300.0)
+    assert plain[-1] - footed[-1] == pytest.approx(300.0)
+    assert np.allclose(plain[:-1], footed[:-1])
 
 
-def test_recentred_errors_balance_in_either_order():
-    measured = {"tt": (0, 0, 0, 3000, 0, 0, 0), "ss_cold": (0, 0, 0, 4000, 0, 0, 0), "ff_hot": (0, 0, 0, 3300, 0, 0, 0)}
-    swapped = {"tt": measured["ss_cold"], "ss_cold": measured["tt"], "ff_hot": measured["ff_hot"]}
-    for table in (measured, swapped):
-        step = ladder.recentred_step(3, 0.1, table)
-        errors = [(table[corner][3] + (step - 0.1) / ladder.volts_per_electron(3, corner)) / 3553 - 1
-                  for corner in table]
-        assert max(errors) == pytest.approx(-min(errors), abs=1e-6)
+def test_balanced_finds_the_crossing():
+    assert ladder.balanced(lambda x: x - 0.3, 0.0, 1.0) == pytest.approx(0.3, abs=1e-9)
+    assert ladder.balanced(lambda x: 2 * x - 1.5, 0.0, 1.0) == pytest.approx(0.75, abs=1e-9)
 
 
-def test_committed_ladder_follows_the_recentred_taps():
+def test_committed_ladder_follows_the_design_steps():
     text = (pathlib.Path(__file__).resolve().parents[1] / "spice" / "ladder.spice").read_text()
     lengths = [float(line.split("l=")[1]) for line in text.splitlines() if line.startswith("xr")]
-    values = ladder.segments_for_steps(ladder.recentred_steps(), 10e-6, 300.0)
-    assert lengths == [round(ladder.segment_length(value), 2) for value in values]
+    assert lengths == ladder.committed_lengths()
