@@ -179,7 +179,8 @@ settling error of 1.25 T7 and the 0.5 mV of zero charge at ss_cold remain misses
 Thresholds over the corners
 ---------------------------
 
-The taps were first centred from a model of each corner (``python3 -m lynrow.ladder --centred``):
+The taps were first centred from a model of each corner (``python3 -m lynrow.ladder --centred`` of
+commit db325af, as are the other functions of ``lynrow.ladder`` named in this section):
 the pixel gain to each threshold from the ``pixel`` bench, the zero-charge residue of the
 ``settling`` bench and the frame pedestal of the ``pixel`` bench (184 e- at ff_hot). The model
 put every threshold within 12% at every corner. The ``thresholds`` bench on the extracted core
@@ -284,7 +285,7 @@ ss_cold. The clean-clone CI runs read it as bin 7.
 After the encoder began to register the decisions a cycle before the bin, the logic's outputs
 changed at other times, the column took other time steps, and the clean-clone CI run of commit
 8a0307f read row 17 at ss_cold as bin 6 again. The T7 tap was then moved 2.5% closer to VREF
-(``T7_STEP_SCALE`` in ``lynrow/ladder.py``, segments of 55.07 and 182.85 um below T6), which takes
+(``T7_STEP_SCALE`` in ``lynrow/ladder.py`` of commit db325af, segments of 55.07 and 182.85 um below T6), which takes
 about 10 mV of margin from 0.75 T7 at tt and ff_hot, where it had more than 12%, and gives it to
 1.25 T7 at ss_cold. ``signoff sim`` of ``column`` then decoded all 64 rows at ss_cold and at
 ff_hot, the slice read T7 at 17,450 e- at tt (model bench), and the fine staircase of the
@@ -353,6 +354,52 @@ register on that edge, and ``bin`` and ``valid`` are loaded from it one cycle la
 analog control where it was (Column logic, Burst). The same bench then gave 0.48 ns of setup
 slack, and 0.33 ns once the output delay of ``clkc`` was tied to the input delay of ``q``; the
 first row after a wake moved from 375 to 390.7 ns (``wake`` bench, extracted core, every corner).
+
+Dark pedestal of the reset drain
+--------------------------------
+
+The frame pedestal of the ``pixel`` bench was 184 e- at ff_hot, 27% of T1, and 1.3 e- at tt, so
+temperature alone moved T1 by more than any tap placement could absorb. 177 e- of it came from
+the node-side junction of the reset device, a minimum drain of w 0.42 um whose 1.0 um of
+field-oxide edge leaks about 174 of its 287 fA at ff and 85 C. The reset device is now
+enclosed: a 0.15 um poly ring around a one-contact inner drain (0.29 by 0.29 um) on the node, w
+1.76 um and l 0.15 um, with the inner drain's pd equal to w because it has no field edge.
+``signoff sim signoff/lynrow.toml pixel`` on commit 01b0ebf (schematic pixel, extracted core)
+reads the frame pedestal at 57.7, 7.8 and 7.9 e- at ff_hot, tt and ss_cold, where the part that
+does not follow temperature is the larger gate overlap. The pixel's own share of the node rose
+from 1.28 to 1.65 fF at tt, so the bench diode went from 10.82 to 10.44 fF to keep the node at
+12 fF, and the soft-reset level at ss_cold rose 29 mV to 0.953 V. The row ``pixel_pedestal``
+holds the pedestal under 60 e-, and the planted fault ``reset_ring_on_node.patch``, the ring
+connected with its outer diffusion on the node, fails it at ff_hot.
+
+With the enclosed device alone and the taps of commit db325af, ``thresholds`` read T1 at 790.6,
+790.6 and 723.3 e- at tt, ss_cold and ff_hot (``signoff sim`` on commit 01b0ebf), against 790.6,
+above 808 and 555 e- before. T1 now spread over 67 e- instead of about 250 e-.
+
+Image lag in the pixel bench
+----------------------------
+
+The first image-lag figure of the ``pixel`` bench, the reset level after a frame of twice T7
+against the one after a dark frame, read -74, -29 and -83 e- at tt, ss_cold and ff_hot. The
+bench held the column clamp (``FLUSH``) low, while the sequencer clamps the column for the whole
+flush, so the column rose from the bright signal level during the soft reset and lifted the
+node, the lag that the clamp was put in for (Soft-reset lag). The bench now drives ``FLUSH`` for
+each flush as the sequencer does, and the lag reads 3.4, 0.3 and 0.1 e- (same runs).
+
+Comparator offsets in the model's block run
+-------------------------------------------
+
+Run at ss_cold and ff_hot for the centring of the taps, the model's comparator block gave latch
+offsets of 10.3 and 21.5 mV for the p type on T6 and T7 at ff_hot and 5.4 mV for the n type on T3
+at ss_cold, against under 1 mV at tt. The block took one decision from an operating point, where
+the set-reset latch holds no state, and a copy of its deck gave -23.3 mV for the same comparator
+with only an ``echo`` added. It now takes three decisions of 62.5 ns and keeps the last, with
+clock and track through 1 kohm into a ``buf_4`` loaded by seven comparators, as in the column.
+The n types then read under 0.3 mV at tt and ff_hot. The p types did not: at ff_hot they decide
+at random up to about 20 mV from balance, while the ``strongarm`` bench, with its clock from a
+``buf_2``, reports no error. A fine trace showed the sampled difference of the p type collapsing
+from 30 mV to 1.5 mV through the input pair's capacitance as its drains rose, so the decision
+followed small differences of the clock edge. This is a fault of the p-type cell.
 
 Settling read at the sequencer's timing
 ---------------------------------------
@@ -492,61 +539,6 @@ falls again, the frame pedestal of the ``pixel`` bench turns negative (-7.9 e- a
 schematic), against 30.9 e- with 2 units. No load tried settles 1.25 T7 within 0.5 mV at any
 corner, because of the amplifier's own share.
 
-The resistor alone stays in this change. The sink needs its place in the drawn core, and the taps
-are centred on thresholds read with the resistor alone, so adopting 2 to 4 units takes the layout,
-LVS, the extracted runs and a new centring of the taps.
-
-Decode of T1 over mismatch
---------------------------
-
-The ``decode_mismatch`` bench (extracted core, ``signoff sim`` with 10 samples at each corner on
-commit 9ac9ede) read 1.25 T1 as bin 0 on 2 of 10 samples at ss_cold and on 1 of 10 at ff_hot,
-and 7 and 3 of 30 samples missed with ``make decode-mismatch``. Every sample decodes without
-mismatch. T1's mismatch sigma is about 85 to 90 e- (``threshold1``), while the slice reads the
-nominal T1 at 782.7 e- at ss_cold and 719.0 e- at ff_hot (``decode_staircase``), 58 and 122 e-
-below 1.25 T1 (841 e-) and 278 and 214 e- above 0.75 T1 (505 e-). Since the enclosed reset
-device the frame pedestal no longer pulls T1 down at ff_hot, so the T1 tap, placed for equal
-margins with the larger pedestal, now leaves both corners high, and a sample whose T1 comparator
-sits about one sigma high misreads 1.25 T1 at ss_cold. The same seeds miss at both corners, and
-sample 1 misses at tt as well (``--corner tt --samples 10`` on commit f912d84), so the draws that put T1 high do so at every corner.
-
-Not fixed yet. Auto-zeroed preamplifiers ahead of the T1 and T2 comparators are to cut the
-sigma. A T1 tap moved down by about 80 e- would leave a worst margin of about 135 e- at both
-corners, and would have to be checked with the ``thresholds`` and ``column`` benches at every
-corner.
-
-Mismatch of the lowest threshold
---------------------------------
-
-Over 30 fixed-seed samples of the ``threshold1`` slice at tt, T1 had a sigma of 89.6 e-, about
-2.8 mV at OUT, against the specification's 120 e- and a goal of 50 e-. The amplifier's own offset
-at OUT is only 0.81 mV sigma (``az_residue_mv`` over 10 samples of the ``cds_amp`` bench at tt,
-``signoff sim`` on commit 01b0ebf), so the comparator made most of it: the ``strongarm`` bench
-reads 2.41 mV sigma for ``strongarm_n``, of which its 12/0.5 um input pair alone accounts for
-about 1.9 mV. A pair sized for 1 mV would need sampling capacitors near 360 fF for the same
-kickback, nearly twice the load on OUT. A series capacitor at the comparator's OUT input would
-attenuate the signal and raise the comparator's share.
-
-The T1 and T2 comparators now sit behind auto-zeroed preamplifiers (``doc/preamp.rst``), which
-divide the comparator's offset by a gain of 3.9 at its inputs and store their own offset in every
-row. The offset of the preamplified comparator has a sigma of 0.70 mV against 2.43 mV for the bare
-comparator (30 samples of the ``preamp`` bench at tt), and the slice over 10 samples reads T1 with
-a sigma of 34.0 e- against 80.0 e- without the preamplifiers (``signoff sim`` on commit f326982
-and on commit 01b0ebf). The two cost 30.1 uW of the column's power at tt. What remains is mostly
-the amplifier's offset.
-
-Noise of the preamplifier's held nodes
---------------------------------------
-
-The first noise estimate of the T1 preamplifier added three ``.noise`` figures as if they were
-independent: the comparator's sampling capacitors while it tracks, ``OUTP`` minus ``OUTN`` while
-the hold switches are closed (981 uV), and the share of the preamplifier's outputs that the held
-nodes follow after the zero. It gave 10.9 e- at OUT at tt. The hold switches' own noise reaches
-the held nodes and, through the series capacitors, the outputs, so it was counted twice. What the
-held nodes keep when the zero ends is their difference less that share of the outputs, and the
-noise bench now reads it through a probe of exactly that (733 uV). The preamplifier's term came to
-8.0 e- at tt, below the 10.4 e- of a comparator's sampling capacitors on OUT.
-
 The resistor alone was kept at first, because the drawn core had no sink and the taps were
 centred on thresholds read with the resistor alone.
 
@@ -611,3 +603,54 @@ about 1 e-, all of it in the column term of the ``noise`` bench. The pedestal at
 T7 at every corner) and ``column_headroom`` (0.204 V against 0.217 V) still miss. The taps were
 not centred again, and the ``thresholds``, ``column`` and ``wake`` benches have not yet been run
 with the sink.
+
+Decode of T1 over mismatch
+--------------------------
+
+The ``decode_mismatch`` bench (extracted core, ``signoff sim`` with 10 samples at each corner on
+commit 9ac9ede) read 1.25 T1 as bin 0 on 2 of 10 samples at ss_cold and on 1 of 10 at ff_hot,
+and 7 and 3 of 30 samples missed with ``make decode-mismatch``. Every sample decodes without
+mismatch. T1's mismatch sigma is about 85 to 90 e- (``threshold1``), while the slice reads the
+nominal T1 at 782.7 e- at ss_cold and 719.0 e- at ff_hot (``decode_staircase``), 58 and 122 e-
+below 1.25 T1 (841 e-) and 278 and 214 e- above 0.75 T1 (505 e-). Since the enclosed reset
+device the frame pedestal no longer pulls T1 down at ff_hot, so the T1 tap, placed for equal
+margins with the larger pedestal, now leaves both corners high, and a sample whose T1 comparator
+sits about one sigma high misreads 1.25 T1 at ss_cold. The same seeds miss at both corners, and
+sample 1 misses at tt as well (``--corner tt --samples 10`` on commit f912d84), so the draws that put T1 high do so at every corner.
+
+Not fixed yet. Auto-zeroed preamplifiers ahead of the T1 and T2 comparators are to cut the
+sigma. A T1 tap moved down by about 80 e- would leave a worst margin of about 135 e- at both
+corners, and would have to be checked with the ``thresholds`` and ``column`` benches at every
+corner.
+
+Mismatch of the lowest threshold
+--------------------------------
+
+Over 30 fixed-seed samples of the ``threshold1`` slice at tt, T1 had a sigma of 89.6 e-, about
+2.8 mV at OUT, against the specification's 120 e- and a goal of 50 e-. The amplifier's own offset
+at OUT is only 0.81 mV sigma (``az_residue_mv`` over 10 samples of the ``cds_amp`` bench at tt,
+``signoff sim`` on commit 01b0ebf), so the comparator made most of it: the ``strongarm`` bench
+reads 2.41 mV sigma for ``strongarm_n``, of which its 12/0.5 um input pair alone accounts for
+about 1.9 mV. A pair sized for 1 mV would need sampling capacitors near 360 fF for the same
+kickback, nearly twice the load on OUT. A series capacitor at the comparator's OUT input would
+attenuate the signal and raise the comparator's share.
+
+The T1 and T2 comparators now sit behind auto-zeroed preamplifiers (``doc/preamp.rst``), which
+divide the comparator's offset by a gain of 3.9 at its inputs and store their own offset in every
+row. The offset of the preamplified comparator has a sigma of 0.70 mV against 2.43 mV for the bare
+comparator (30 samples of the ``preamp`` bench at tt), and the slice over 10 samples reads T1 with
+a sigma of 34.0 e- against 80.0 e- without the preamplifiers (``signoff sim`` on commit f326982
+and on commit 01b0ebf). The two cost 30.1 uW of the column's power at tt. What remains is mostly
+the amplifier's offset.
+
+Noise of the preamplifier's held nodes
+--------------------------------------
+
+The first noise estimate of the T1 preamplifier added three ``.noise`` figures as if they were
+independent: the comparator's sampling capacitors while it tracks, ``OUTP`` minus ``OUTN`` while
+the hold switches are closed (981 uV), and the share of the preamplifier's outputs that the held
+nodes follow after the zero. It gave 10.9 e- at OUT at tt. The hold switches' own noise reaches
+the held nodes and, through the series capacitors, the outputs, so it was counted twice. What the
+held nodes keep when the zero ends is their difference less that share of the outputs, and the
+noise bench now reads it through a probe of exactly that (733 uV). The preamplifier's term came to
+8.0 e- at tt, below the 10.4 e- of a comparator's sampling capacitors on OUT.
