@@ -1,10 +1,15 @@
 StrongARM comparators, both input types at every ladder tap
-.options gmin=1e-15
+* chgtol below the few fC of charge on the latch nodes: at its default of 10 fC the step control
+* let the latch regenerate in two or three 70 ps steps at ff_hot, and the trapezoidal steps then
+* chose the decision up to 20 mV from balance (design notes)
+.options gmin=1e-15 chgtol=1e-16
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param t1=1.077 t2=1.060 t3=1.031 t4=0.979 t5=0.889 t6=0.733 t7=0.461
-.param step=1m low=0.3 high=1.1
-.param period=62.5n edge=100p
+* T3 to T6 as in the column, T1 near the preamplifier outputs, T2, T5 and T7 at the ends of
+* the ranges that the two types serve
+.param t1=1.090 t2=1.060 t3=1.037 t4=0.997 t5=0.900 t6=0.784 t7=0.461
+.param step=1m wide=3m low=0.3 high=1.1
+.param period=62.5n edge=100p clock_edge=50p
 
 * supplies, the t1 n cell and the t6 p cell on their own
 vdd vdd 0 {vdd}
@@ -12,14 +17,19 @@ vdd_n1 vdd_n1 0 {vdd}
 vdd_p6 vdd_p6 0 {vdd}
 vdd_drive vdd_drive 0 {vdd}
 
-* clock and track, one kit buffer for each group of seven cells
+* clock and track as in the column, 1 kohm into a buf_4 for each group of seven cells
+* Group a holds the column's cells (n at T1 to T5, p at T6 and T7), group b the other type at each tap.
 * Every 62.5 ns TRK falls at 7.8 ns, CLK is high from 15.6 to 23.4 ns and TRK rises as CLK falls.
-vclk clk_in 0 pulse(0 {vdd} 15.625n {edge} {edge} 7.7125n {period})
-vtrk trk_in 0 pulse({vdd} 0 7.8125n {edge} {edge} 15.5250n {period})
-xclk_n clk_in 0 0 vdd_drive vdd_drive clk_n sky130_fd_sc_hd__buf_2
-xclk_p clk_in 0 0 vdd_drive vdd_drive clk_p sky130_fd_sc_hd__buf_2
-xtrk_n trk_in 0 0 vdd_drive vdd_drive trk_n sky130_fd_sc_hd__buf_2
-xtrk_p trk_in 0 0 vdd_drive vdd_drive trk_p sky130_fd_sc_hd__buf_2
+vclk clk_src 0 pulse(0 {vdd} 15.625n {clock_edge} {clock_edge} 7.7625n {period})
+vtrk trk_src 0 pulse({vdd} 0 7.8125n {clock_edge} {clock_edge} 15.5750n {period})
+rclk_a clk_src clk_in_a 1k
+rclk_b clk_src clk_in_b 1k
+rtrk_a trk_src trk_in_a 1k
+rtrk_b trk_src trk_in_b 1k
+xclk_a clk_in_a 0 0 vdd_drive vdd_drive clk_a sky130_fd_sc_hd__buf_4
+xclk_b clk_in_b 0 0 vdd_drive vdd_drive clk_b sky130_fd_sc_hd__buf_4
+xtrk_a trk_in_a 0 0 vdd_drive vdd_drive trk_a sky130_fd_sc_hd__buf_4
+xtrk_b trk_in_b 0 0 vdd_drive vdd_drive trk_b sky130_fd_sc_hd__buf_4
 
 * ladder taps
 vtap1 tap_src1 0 {t1}
@@ -45,17 +55,19 @@ ctap6 tap6 0 0.25p
 ctap7 tap7 0 0.25p
 
 * amplifier output, one copy for each tap
-* OUT moves 7.8 ns after TRK rises. Around its tap it goes 1 mV above, twice 1 mV below,
-* twice 1 mV above, to the low and high ends of the range, and 1 mV below again.
+* OUT moves 7.8 ns after TRK rises and then stays for whole decisions. Around its tap it sits
+* 1 mV above for three decisions, 1 mV below for three, 3 mV above for two, 3 mV below for two,
+* then at the low and high ends of the range, 1 mV below and 1 mV above.
 * vtrim1 and vtrim6 shift the first level during the offset search.
-.param s1={1*period - 31.25n} s2={2*period - 31.25n} s3={3*period - 31.25n} s4={4*period - 31.25n} s5={5*period - 31.25n} s6={6*period - 31.25n} s7={7*period - 31.25n}
-vout1 out_src1 trim1 pwl(0 {t1+step} {s1} {t1+step} {s1+edge} {t1-step} {s2} {t1-step} {s2+edge} {t1-step} {s3} {t1-step} {s3+edge} {t1+step} {s4} {t1+step} {s4+edge} {t1+step} {s5} {t1+step} {s5+edge} {low} {s6} {low} {s6+edge} {high} {s7} {high} {s7+edge} {t1-step})
-vout2 out_src2 0 pwl(0 {t2+step} {s1} {t2+step} {s1+edge} {t2-step} {s2} {t2-step} {s2+edge} {t2-step} {s3} {t2-step} {s3+edge} {t2+step} {s4} {t2+step} {s4+edge} {t2+step} {s5} {t2+step} {s5+edge} {low} {s6} {low} {s6+edge} {high} {s7} {high} {s7+edge} {t2-step})
-vout3 out_src3 0 pwl(0 {t3+step} {s1} {t3+step} {s1+edge} {t3-step} {s2} {t3-step} {s2+edge} {t3-step} {s3} {t3-step} {s3+edge} {t3+step} {s4} {t3+step} {s4+edge} {t3+step} {s5} {t3+step} {s5+edge} {low} {s6} {low} {s6+edge} {high} {s7} {high} {s7+edge} {t3-step})
-vout4 out_src4 0 pwl(0 {t4+step} {s1} {t4+step} {s1+edge} {t4-step} {s2} {t4-step} {s2+edge} {t4-step} {s3} {t4-step} {s3+edge} {t4+step} {s4} {t4+step} {s4+edge} {t4+step} {s5} {t4+step} {s5+edge} {low} {s6} {low} {s6+edge} {high} {s7} {high} {s7+edge} {t4-step})
-vout5 out_src5 0 pwl(0 {t5+step} {s1} {t5+step} {s1+edge} {t5-step} {s2} {t5-step} {s2+edge} {t5-step} {s3} {t5-step} {s3+edge} {t5+step} {s4} {t5+step} {s4+edge} {t5+step} {s5} {t5+step} {s5+edge} {low} {s6} {low} {s6+edge} {high} {s7} {high} {s7+edge} {t5-step})
-vout6 out_src6 trim6 pwl(0 {t6+step} {s1} {t6+step} {s1+edge} {t6-step} {s2} {t6-step} {s2+edge} {t6-step} {s3} {t6-step} {s3+edge} {t6+step} {s4} {t6+step} {s4+edge} {t6+step} {s5} {t6+step} {s5+edge} {low} {s6} {low} {s6+edge} {high} {s7} {high} {s7+edge} {t6-step})
-vout7 out_src7 0 pwl(0 {t7+step} {s1} {t7+step} {s1+edge} {t7-step} {s2} {t7-step} {s2+edge} {t7-step} {s3} {t7-step} {s3+edge} {t7+step} {s4} {t7+step} {s4+edge} {t7+step} {s5} {t7+step} {s5+edge} {low} {s6} {low} {s6+edge} {high} {s7} {high} {s7+edge} {t7-step})
+.param s3={3*period - 31.25n} s6={6*period - 31.25n} s8={8*period - 31.25n} s10={10*period - 31.25n}
+.param s11={11*period - 31.25n} s12={12*period - 31.25n} s13={13*period - 31.25n}
+vout1 out_src1 trim1 pwl(0 {t1+step} {s3} {t1+step} {s3+edge} {t1-step} {s6} {t1-step} {s6+edge} {t1+wide} {s8} {t1+wide} {s8+edge} {t1-wide} {s10} {t1-wide} {s10+edge} {low} {s11} {low} {s11+edge} {high} {s12} {high} {s12+edge} {t1-step} {s13} {t1-step} {s13+edge} {t1+step})
+vout2 out_src2 0 pwl(0 {t2+step} {s3} {t2+step} {s3+edge} {t2-step} {s6} {t2-step} {s6+edge} {t2+wide} {s8} {t2+wide} {s8+edge} {t2-wide} {s10} {t2-wide} {s10+edge} {low} {s11} {low} {s11+edge} {high} {s12} {high} {s12+edge} {t2-step} {s13} {t2-step} {s13+edge} {t2+step})
+vout3 out_src3 0 pwl(0 {t3+step} {s3} {t3+step} {s3+edge} {t3-step} {s6} {t3-step} {s6+edge} {t3+wide} {s8} {t3+wide} {s8+edge} {t3-wide} {s10} {t3-wide} {s10+edge} {low} {s11} {low} {s11+edge} {high} {s12} {high} {s12+edge} {t3-step} {s13} {t3-step} {s13+edge} {t3+step})
+vout4 out_src4 0 pwl(0 {t4+step} {s3} {t4+step} {s3+edge} {t4-step} {s6} {t4-step} {s6+edge} {t4+wide} {s8} {t4+wide} {s8+edge} {t4-wide} {s10} {t4-wide} {s10+edge} {low} {s11} {low} {s11+edge} {high} {s12} {high} {s12+edge} {t4-step} {s13} {t4-step} {s13+edge} {t4+step})
+vout5 out_src5 0 pwl(0 {t5+step} {s3} {t5+step} {s3+edge} {t5-step} {s6} {t5-step} {s6+edge} {t5+wide} {s8} {t5+wide} {s8+edge} {t5-wide} {s10} {t5-wide} {s10+edge} {low} {s11} {low} {s11+edge} {high} {s12} {high} {s12+edge} {t5-step} {s13} {t5-step} {s13+edge} {t5+step})
+vout6 out_src6 trim6 pwl(0 {t6+step} {s3} {t6+step} {s3+edge} {t6-step} {s6} {t6-step} {s6+edge} {t6+wide} {s8} {t6+wide} {s8+edge} {t6-wide} {s10} {t6-wide} {s10+edge} {low} {s11} {low} {s11+edge} {high} {s12} {high} {s12+edge} {t6-step} {s13} {t6-step} {s13+edge} {t6+step})
+vout7 out_src7 0 pwl(0 {t7+step} {s3} {t7+step} {s3+edge} {t7-step} {s6} {t7-step} {s6+edge} {t7+wide} {s8} {t7+wide} {s8+edge} {t7-wide} {s10} {t7-wide} {s10+edge} {low} {s11} {low} {s11+edge} {high} {s12} {high} {s12+edge} {t7-step} {s13} {t7-step} {s13+edge} {t7+step})
 vtrim1 trim1 0 0
 vtrim6 trim6 0 0
 rout1 out_src1 out1 5k
@@ -74,20 +86,20 @@ cout6 out6 0 0.3p
 cout7 out7 0 0.3p
 
 * comparators
-xn1 vdd_n1 0 clk_n trk_n tap1 out1 qn1 strongarm_n
-xn2 vdd 0 clk_n trk_n tap2 out2 qn2 strongarm_n
-xn3 vdd 0 clk_n trk_n tap3 out3 qn3 strongarm_n
-xn4 vdd 0 clk_n trk_n tap4 out4 qn4 strongarm_n
-xn5 vdd 0 clk_n trk_n tap5 out5 qn5 strongarm_n
-xn6 vdd 0 clk_n trk_n tap6 out6 qn6 strongarm_n
-xn7 vdd 0 clk_n trk_n tap7 out7 qn7 strongarm_n
-xp1 vdd 0 clk_p trk_p tap1 out1 qp1 strongarm_p
-xp2 vdd 0 clk_p trk_p tap2 out2 qp2 strongarm_p
-xp3 vdd 0 clk_p trk_p tap3 out3 qp3 strongarm_p
-xp4 vdd 0 clk_p trk_p tap4 out4 qp4 strongarm_p
-xp5 vdd 0 clk_p trk_p tap5 out5 qp5 strongarm_p
-xp6 vdd_p6 0 clk_p trk_p tap6 out6 qp6 strongarm_p
-xp7 vdd 0 clk_p trk_p tap7 out7 qp7 strongarm_p
+xn1 vdd_n1 0 clk_a trk_a tap1 out1 qn1 strongarm_n
+xn2 vdd 0 clk_a trk_a tap2 out2 qn2 strongarm_n
+xn3 vdd 0 clk_a trk_a tap3 out3 qn3 strongarm_n
+xn4 vdd 0 clk_a trk_a tap4 out4 qn4 strongarm_n
+xn5 vdd 0 clk_a trk_a tap5 out5 qn5 strongarm_n
+xn6 vdd 0 clk_b trk_b tap6 out6 qn6 strongarm_n
+xn7 vdd 0 clk_b trk_b tap7 out7 qn7 strongarm_n
+xp1 vdd 0 clk_b trk_b tap1 out1 qp1 strongarm_p
+xp2 vdd 0 clk_b trk_b tap2 out2 qp2 strongarm_p
+xp3 vdd 0 clk_b trk_b tap3 out3 qp3 strongarm_p
+xp4 vdd 0 clk_b trk_b tap4 out4 qp4 strongarm_p
+xp5 vdd 0 clk_b trk_b tap5 out5 qp5 strongarm_p
+xp6 vdd_p6 0 clk_a trk_a tap6 out6 qp6 strongarm_p
+xp7 vdd 0 clk_a trk_a tap7 out7 qp7 strongarm_p
 
 * logic input on every q
 .model logic_in adc_bridge(in_low={0.3*vdd} in_high={0.7*vdd})
@@ -110,11 +122,15 @@ cqp7 qp7 0 5f
 
 .control
 set num_threads=1
-save v(vdd) i(vdd_n1) i(vdd_p6) v(clk_n) v(clk_p)
+save v(vdd) i(vdd_n1) i(vdd_p6) v(clk_a) v(clk_b)
 save v(qn1) v(qn2) v(qn3) v(qn4) v(qn5) v(qn6) v(qn7)
 save v(qp1) v(qp2) v(qp3) v(qp4) v(qp5) v(qp6) v(qp7)
-save v(xn1.sample_p) v(xn1.sample_n) v(xp6.sample_p) v(xp6.sample_n)
-tran 20p 500n 0 3n
+save v(xn1.sample_p) v(xn1.sample_n) v(xn2.sample_p) v(xn2.sample_n) v(xn3.sample_p) v(xn3.sample_n)
+save v(xn4.sample_p) v(xn4.sample_n) v(xn5.sample_p) v(xn5.sample_n) v(xn6.sample_p) v(xn6.sample_n)
+save v(xn7.sample_p) v(xn7.sample_n) v(xp1.sample_p) v(xp1.sample_n) v(xp2.sample_p) v(xp2.sample_n)
+save v(xp3.sample_p) v(xp3.sample_n) v(xp4.sample_p) v(xp4.sample_n) v(xp5.sample_p) v(xp5.sample_n)
+save v(xp6.sample_p) v(xp6.sample_n) v(xp7.sample_p) v(xp7.sample_n)
+tran 20p 875n 0 3n
 linearize
 let supply = v(vdd)[0]
 let half = supply/2
@@ -122,27 +138,45 @@ let h = time[1] - time[0]
 let period = 62.5n
 let clk_rise = 15.625n
 let clk_fall = 23.4375n
-let expected = vector(8)
-let expected[0] = 0
-let expected[1] = 1
-let expected[2] = 1
-let expected[3] = 0
-let expected[4] = 0
-let expected[5] = 1
-let expected[6] = 0
-let expected[7] = 1
+let decisions = 14
 
-* every tap: wrong decisions, worst settling after CLK at 1 mV and over the range
-* Settling is the time q spends on the wrong side of half supply while CLK is high, so a glitch counts too.
+* expected q of each decision, and its kind: 0 first after the operating point, 1 at 1 mV,
+* 3 at 3 mV, 9 at an end of the range
+compose expected values 0 0 0 1 1 1 0 0 1 1 1 0 1 0
+compose kind values 0 1 1 1 1 1 3 3 3 3 9 9 1 1
+
+* every cell at every tap: wrong decisions, settling after CLK, kickback
+* Settling is the time q spends on the wrong side of half supply while CLK is high, so a glitch
+* counts too. Kickback is the change of sample_p - sample_n over the high CLK phase at 1 mV.
+* The summary of each type covers the taps it serves in the column (group a).
 foreach type n p
-  let clock = v(clk_$type) lt half
+  strcmp other $type p
+  let served_errors = 0
+  let served_delay = 0
+  let served_kick = 0
   foreach tap 1 2 3 4 5 6 7
+    let served = 0
+    if $other = 0
+      if $tap gt 5
+        let served = 1
+      end
+    else
+      if $tap lt 6
+        let served = 1
+      end
+    end
+    let clock = v(clk_b) lt half
+    if served eq 1
+      let clock = v(clk_a) lt half
+    end
     let q = v(q$type$tap)
+    let difference = v(x{$type}{$tap}.sample_p) - v(x{$type}{$tap}.sample_n)
     let errors = 0
     let delay = 0
     let range_delay = 0
+    let kick = 0
     let k = 0
-    while k < 8
+    while k < decisions
       let first = floor((k*period + clk_rise - 0.5n)/h)
       let last = floor((k*period + clk_fall)/h)
       let got = q[last] gt half
@@ -154,35 +188,47 @@ foreach type n p
         let wrong = q gt half
       end
       let settle = (mean(wrong[first,last]) - mean(clock[first,last]))*(last - first)*h
-      if k gt 0
-        if k eq 5 or k eq 6
-          if settle gt range_delay
-            let range_delay = settle
-          end
-        else
-          if settle gt delay
-            let delay = settle
-          end
+      if kind[k] eq 9
+        if settle gt range_delay
+          let range_delay = settle
+        end
+      end
+      if kind[k] eq 1
+        if settle gt delay
+          let delay = settle
+        end
+        let disturbance = abs(difference[last] - difference[first])
+        if disturbance gt kick
+          let kick = disturbance
         end
       end
       let k = k + 1
     end
     let delay_ns = delay*1e9
     let range_delay_ns = range_delay*1e9
+    let kick_mv = kick*1e3
     echo "{$type}_t{$tap}_errors = $&errors"
     echo "{$type}_t{$tap}_delay_ns = $&delay_ns"
     echo "{$type}_t{$tap}_range_delay_ns = $&range_delay_ns"
-    strcmp upper $type$tap n1
-    strcmp lower $type$tap p6
-    if $upper = 0 or $lower = 0
-      echo "{$type}_errors = $&errors"
-      echo "{$type}_delay_ns = $&delay_ns"
+    echo "{$type}_t{$tap}_kickback_mv = $&kick_mv"
+    if served eq 1
+      let served_errors = served_errors + errors
+      if delay gt served_delay
+        let served_delay = delay
+      end
+      if kick gt served_kick
+        let served_kick = kick
+      end
     end
   end
+  let served_delay_ns = served_delay*1e9
+  let served_kick_mv = served_kick*1e3
+  echo "{$type}_errors = $&served_errors"
+  echo "{$type}_delay_ns = $&served_delay_ns"
+  echo "{$type}_kickback_mv = $&served_kick_mv"
 end
 
-* t1 n cell and t6 p cell at 1 mV: kickback, hold of q, energy
-* Kickback is the change of sample_p - sample_n from just before CLK rises to just before it falls.
+* t1 n cell and t6 p cell: hold of q, energy
 foreach type n p
   set cell = {$type}6
   strcmp same $type n
@@ -190,25 +236,13 @@ foreach type n p
     set cell = {$type}1
   end
   let q = v(q$cell)
-  let difference = v(x{$cell}.sample_p) - v(x{$cell}.sample_n)
-  let kick = 0
-  foreach k 1 2 3 4 7
-    let first = floor(($k*period + clk_rise - 0.5n)/h)
-    let last = floor(($k*period + clk_fall)/h)
-    let disturbance = abs(difference[last] - difference[first])
-    if disturbance gt kick
-      let kick = disturbance
-    end
-  end
-  let high_part = q[floor((period + clk_fall + 1n)/h),floor((3*period + clk_rise)/h)]
-  let low_part = q[floor((3*period + clk_fall + 1n)/h),floor((5*period + clk_rise)/h)]
+  let low_part = q[floor((clk_fall + 1n)/h),floor((2*period + clk_rise)/h)]
+  let high_part = q[floor((3*period + clk_fall + 1n)/h),floor((5*period + clk_rise)/h)]
   let hold = supply - vecmin(high_part)
   if vecmax(low_part) gt hold
     let hold = vecmax(low_part)
   end
-  let kick_mv = kick*1e3
   let hold_mv = hold*1e3
-  echo "{$type}_kickback_mv = $&kick_mv"
   echo "{$type}_hold_mv = $&hold_mv"
 
   let current = -i(vdd_$cell)

@@ -45,6 +45,11 @@ WINDOW_OFFSETS_E = (-60.0, -40.0, -20.0, 0.0, 20.0, 40.0, 60.0)
 # the slice reads a pixel reset in the row before, so its charge sees one row of leakage
 SLICE_FRAME_S = 250e-9
 LIBRARY = ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+# Every deck with a comparator sets the charge tolerance below the few fC on its latch nodes. At
+# the default of 10 fC the steps stretched over the whole regeneration at ff_hot and the offsets
+# came out up to 19 mV off (design notes).
+LATCH_OPTIONS = ".options gmin=1e-15 chgtol=1e-16"
+SLICE_OPTIONS = ".options gmin=1e-15 method=gear klu chgtol=1e-16"
 SPICEINIT = staircase.SPICEINIT
 FIGURE = re.compile(r"^([a-z][a-z0-9_]*) = (\S+)\s*$")
 
@@ -293,7 +298,7 @@ def cds_deck(runner):
     lines = runner.prologue("lynrow model block: cds amplifier on its column, residues and settled gain")
     lines += [".include $ROOT/spice/column.spice", ".include $ROOT/benches/include/column_slice.spice",
               ".include $ROOT/benches/include/chip_clock.spice", LIBRARY,
-              ".options gmin=1e-15 method=gear klu", "", "vdd vdd 0 {vdd}",
+              SLICE_OPTIONS, "", "vdd vdd 0 {vdd}",
               f"vrefsrc refsrc 0 {VREF}", "rref refsrc vref 10", "cref vref 0 100p",
               "rrefa vref vrefa 5", "rrefl vref vrefl 5", MIRROR.replace("iref pgate", "irefout pgate"),
               "viref irefout iref 0", "", "* column controls at the sequencer's timing, through 1 kohm"]
@@ -382,9 +387,8 @@ def comparator_deck(runner, taps):
     while tracking gives its input capacitance. What its track switches leave as they open in the
     column comes from the row run."""
     lines = runner.prologue("lynrow model block: comparator offsets at the taps")
-    # Clock and track reach the cells as in the column, through 1 kohm into a buf_4 with 50 ps
-    # edges. From a bare buf_2 the p type at ff_hot decided at random within 30 mV (design notes).
-    lines += [LIBRARY, ".options gmin=1e-15", "vdd vdd 0 {vdd}",
+    # clock and track reach the cells as in the column, through 1 kohm into a buf_4 with 50 ps edges
+    lines += [LIBRARY, LATCH_OPTIONS, "vdd vdd 0 {vdd}",
               "vclk clk_src 0 pulse(0 {vdd} 15.625n 50p 50p 7.7625n 62.5n)",
               "vtrk trk_src 0 pulse({vdd} 0 7.8125n 50p 50p 15.5750n 62.5n)",
               "rclk clk_src clk_in 1k", "rtrk trk_src trk_in 1k",
@@ -423,7 +427,7 @@ def preamp_deck(runner, taps):
     track_ends = 15 * cycle + delay
     clock_rises = 15.5 * cycle + delay
     lines = runner.prologue("lynrow model block: preamplified comparator offsets at the taps")
-    lines += [LIBRARY, ".options gmin=1e-15", "vdd vdd 0 {vdd}",
+    lines += [LIBRARY, LATCH_OPTIONS, "vdd vdd 0 {vdd}",
               f"vrefsrc refsrc 0 {VREF}", "rref refsrc vref 10", "cref vref 0 100p",
               f"vaz az_in 0 pwl(0 {{vdd}} {zero_ends:.4f}n {{vdd}} {zero_ends + 0.05:.4f}n 0)",
               f"vtrk trk_in 0 pwl(0 {{vdd}} {track_ends:.4f}n {{vdd}} {track_ends + 0.05:.4f}n 0)",
@@ -537,7 +541,7 @@ def slice_deck(runner, stimulus_file, rows):
     lines = runner.prologue("lynrow model bench: one pixel of the column read across every transition")
     lines += [".include $ROOT/spice/column.spice", ".include $ROOT/benches/include/column_slice.spice",
               ".include $ROOT/benches/include/chip_clock.spice", LIBRARY,
-              ".options gmin=1e-15 method=gear klu", f".param cdiode={DIODE_F}",
+              SLICE_OPTIONS, f".param cdiode={DIODE_F}",
               ".include $ROOT/benches/include/supplies.spice", f".include {stimulus_file}",
               "xslice vdd 0 vrefa vrefl iref sel rst vrd clampl azl cinl trkl clkcl pdl holdl "
               "q1 q2 q3 q4 q5 q6 q7 pix column_slice",

@@ -145,3 +145,27 @@ def test_a_transition_outside_its_window_gives_no_figure():
     found = model_bench.transistor_transitions(charges, decisions)
     assert found == [None] * 7
     assert model_bench.compare(centres, found) is None
+
+
+def charge_tolerance(deck):
+    for line in deck.splitlines():
+        words = line.lower().split()
+        if words and words[0] == ".options":
+            for word in words[1:]:
+                if word.startswith("chgtol="):
+                    return float(word.split("=")[1])
+    return None
+
+
+def test_every_deck_with_a_comparator_resolves_the_regeneration():
+    taps = [1.077, 1.060, 1.031, 0.979, 0.889, 0.733, 0.461]
+    runner = FakeRunner()
+    decks = [model_bench.comparator_deck(runner, taps), model_bench.preamp_deck(runner, taps),
+             model_bench.cds_deck(runner), model_bench.slice_deck(runner, "stimulus.spice", 49)]
+    for deck in decks:
+        tolerance = charge_tolerance(deck)
+        assert tolerance is not None and tolerance <= 1e-16
+    # the row run and the slice must take the same time steps
+    assert charge_tolerance(decks[2]) == charge_tolerance(decks[3])
+    assert "method=gear" in decks[2] and "method=gear" in decks[3]
+    assert charge_tolerance(".options gmin=1e-15\n") is None
