@@ -611,3 +611,122 @@ about 1 e-, all of it in the column term of the ``noise`` bench. The pedestal at
 T7 at every corner) and ``column_headroom`` (0.204 V against 0.217 V) still miss. The taps were
 not centred again, and the ``thresholds``, ``column`` and ``wake`` benches have not yet been run
 with the sink.
+
+Comparator decisions near balance at ff_hot
+-------------------------------------------
+
+The comparator block of the model bench, run on its own at ff_hot with the column's clock drive
+(1 kohm into a ``buf_4`` with 50 ps edges, seven cells on each buffer) and steady inputs, read
+``strongarm_p`` on T7 and T6 wrong up to 20 mV from balance over three decisions of 62.5 ns, and
+``strongarm_n`` on T3 and T4 turned its third decision at 1 mV. At tt every comparator decided
+right at 1 mV. A trace of one wrong decision, at 30 mV, showed the outputs of the p type leading
+the right way 0.1 ns into the evaluation (0.337 V against 0.302 V) and then regenerating the other
+way, while the held difference on the sampling capacitors swung from -27 mV to +2 mV and back.
+
+The cause is the step control of the transient and not the cell. ngspice bounds the truncation
+error of each device charge by reltol times the larger of the charge and ``chgtol``, and the
+default ``chgtol`` of 10 fC lies above the few fC on the internal latch nodes. At ff_hot the latch
+regenerates within about 0.1 ns, and the solver crossed that in three steps of 65 to 75 ps, where
+a converged run takes about 40 steps of 5 ps. The error of those steps lands on the floating
+sampling nodes, and the decision then follows the steps, which change with the clock edge, the
+load on the shared lines and the previous decision. In the converged trace the held difference
+stays at -31 mV up to the decision and settles at -23 mV, the quarter of the input that the
+kickback takes, and the p type decides right.
+
+The table gives the block deck at ff_hot with OUT at 1, 3 and 10 mV on either side of each tap
+from T3 to T7, three decisions each (90 decisions, cells from the netlists of a ``signoff sim``
+model run at ff_hot, schematic). The n type has its own share. With the p types replaced by n
+cells, the n type read 9 of its 54 decisions wrong with the default settings and none with
+``chgtol`` at 1e-16 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Solver settings
+     - Wrong decisions
+     - CPU time
+   * - Default (trapezoidal, reltol 1e-3, ``chgtol`` 10 fC, maximum step 3 ns)
+     - 20 (16 p, 4 n)
+     - 5.1 s
+   * - Gear integration
+     - 10 (p)
+     - 4.6 s
+   * - ``trtol`` 1
+     - 2 (p)
+     - 2.8 s
+   * - reltol 1e-4
+     - 0
+     - 3.8 s
+   * - ``chgtol`` 1e-16 C
+     - 0
+     - 3.1 s
+   * - reltol 1e-5, ``chgtol`` 10 fC, maximum step 20 ps
+     - 0
+     - 21.4 s
+
+The bisection of the block deck gave the offsets below. ``chgtol`` at 1e-16 C agrees with the run
+at reltol 1e-5 and a 20 ps maximum step within 0.25 mV and costs a fifth of its CPU time (7.6 s
+against 38 s at ff_hot).
+
+.. list-table:: Latch offsets of the comparator block (mV)
+   :header-rows: 1
+
+   * - Run
+     - T3
+     - T4
+     - T5
+     - T6
+     - T7
+   * - ff_hot, default
+     - 1.28
+     - 1.28
+     - -0.03
+     - 4.72
+     - 19.28
+   * - ff_hot, ``chgtol`` 1e-16 C
+     - 0.16
+     - 0.16
+     - 0.16
+     - -0.16
+     - 0.03
+   * - ff_hot, reltol 1e-5 and 20 ps
+     - 0.16
+     - 0.16
+     - 0.16
+     - 0.09
+     - 0.03
+   * - tt, default
+     - 0.16
+     - 0.09
+     - 0.16
+     - -0.22
+     - -0.28
+   * - tt, ``chgtol`` 1e-16 C
+     - 0.16
+     - 0.16
+     - 0.16
+     - 0.03
+     - 0.03
+
+No device was changed. Every deck of the model bench that holds a comparator (the comparator and
+preamplifier blocks, the row run and the slice) and the StrongARM testbench set ``chgtol`` to
+1e-16 C. The model bench at tt then reads 30 e- at T3 and T7 (``signoff sim signoff/lynrow.toml
+model --corner tt`` on commit 0510bf5, extracted core, 79 s of CPU time), as on commit cd3ce59
+(30 e-, 60 s). The model's transitions move by up to 34 e- (T7 at 16,999 against 17,033 e-),
+mostly through the row run. With the tolerance in the two block decks alone the same bench read
+50 e- at T7, because the slice's decisions kept the step error of the old settings.
+
+The StrongARM testbench now drives clock and track as the column does and holds OUT at 1 and 3 mV
+from each level for two or three decisions in a row (StrongARM comparators, Testbench). It
+decides every served tap right at tt, ss_cold and ff_hot (commit 0510bf5, 13 to 20 s of CPU time a
+run). With the default ``chgtol`` at ff_hot it read the p cells at 0.997 and 0.900 V wrong once
+each and moved the T6 offset from -0.19 to -0.31 mV, but its served taps happened to decide right
+(6.6 s). The testbench therefore does not fail reliably on solver error by itself, and the
+tolerance in the deck is what guards against it.
+
+The column benches (``column``, ``thresholds``, ``threshold1``, ``settling``, ``decode_mismatch``,
+``wake``) integrate with gear at the default ``chgtol`` and a maximum step of 100 ns or 1 us, and
+were not changed. In the block deck at those settings the p type read 9 of 180 decisions wrong
+within 3 mV of balance at ff_hot and 1 of 120 at 1 mV at tt (T7). That is well below the rows of
+the fine staircase in ``thresholds`` (5% of the target, about 17 mV of OUT at T6 and 30 mV at T7),
+and every staircase read monotonic at all three corners on commit cd3ce59.

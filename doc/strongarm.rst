@@ -80,15 +80,15 @@ Tap assignment
 --------------
 
 Neither type spans the whole range at ss_cold. The table gives the worst time from the rising CLK
-edge to a settled Q for a 1 mV input at each tap, from the ``n_tK_delay_ns`` and
-``p_tK_delay_ns`` figures of the testbench. A dash marks a tap where the cell decided wrongly.
-The budget is 5 ns at ss_cold.
+edge to a settled Q for a 1 mV input at each level of the testbench, from the ``n_tK_delay_ns``
+and ``p_tK_delay_ns`` figures. A dash marks a level where the cell decided wrongly. The budget is
+5 ns at ss_cold.
 
 .. list-table:: Delay at 1 mV (ns)
    :header-rows: 1
 
-   * - Tap
-     - Level (V)
+   * - Level
+     - Voltage (V)
      - n, tt
      - n, ss_cold
      - n, ff_hot
@@ -96,73 +96,77 @@ The budget is 5 ns at ss_cold.
      - p, ss_cold
      - p, ff_hot
    * - T1
-     - 1.077
+     - 1.090
      - 0.58
-     - 0.96
+     - 0.88
      - 0.46
-     - 1.02
+     - 1.04
      - \-
      - 0.48
    * - T2
      - 1.060
-     - 0.60
-     - 0.96
+     - 0.58
+     - 0.90
      - 0.48
-     - 0.96
+     - 0.94
      - \-
      - 0.48
    * - T3
-     - 1.031
-     - 0.62
-     - 0.98
-     - 0.50
-     - 0.90
+     - 1.037
+     - 0.60
+     - 0.92
+     - 0.48
+     - 0.88
      - \-
      - 0.46
    * - T4
-     - 0.979
-     - 0.68
-     - 1.06
-     - 0.56
-     - 0.80
+     - 0.997
+     - 0.64
+     - 0.96
+     - 0.52
+     - 0.82
      - \-
      - 0.44
    * - T5
-     - 0.889
-     - 0.88
-     - 1.38
-     - 0.72
+     - 0.900
+     - 0.84
+     - 1.22
+     - 0.68
      - 0.70
-     - 3.71
+     - 4.15
      - 0.42
    * - T6
-     - 0.733
-     - 2.75
-     - 6.50
-     - 1.86
-     - 0.60
-     - 1.76
-     - 0.38
+     - 0.784
+     - 1.68
+     - 3.13
+     - 1.24
+     - 0.64
+     - 2.00
+     - 0.42
    * - T7
      - 0.461
      - \-
      - \-
      - \-
-     - 0.54
-     - 1.34
-     - 0.36
+     - 0.56
+     - 1.32
+     - 0.38
 
 ``strongarm_n`` must serve T1 to T4 and ``strongarm_p`` must serve T6 and T7. Both cells work at T5
-at every corner. ``strongarm_n`` is the better choice there, because it settles in 1.4 ns at
-ss_cold against 3.7 ns and its offset sigma is a third of the pfet cell's. Every cell also decides
+at every corner. ``strongarm_n`` is the better choice there, because it settles in 1.2 ns at
+ss_cold against 4.2 ns and its offset sigma is a third of the pfet cell's. Every cell also decides
 correctly when OUT is at 0.3 V or 1.1 V, the ends of its range.
 
 Performance
 -----------
 
-All figures are simulated on the schematic with ``benches/strongarm.sp``. The 1 mV figures are
-taken on the T1 cell of ``strongarm_n`` and on the T6 cell of ``strongarm_p``. The offset sigma
-comes from 30 mismatch samples at tt.
+All figures are simulated on the schematic with ``benches/strongarm.sp`` (``signoff sim
+signoff/lynrow.toml strongarm --corner C`` on commit 0510bf5). The error, delay and kickback
+figures cover the taps that each type serves in the column, T1 to T5 for ``strongarm_n`` and T6
+and T7 for ``strongarm_p``. The hold, energy, power and offset figures are taken on the T1 cell of
+``strongarm_n`` and on the T6 cell of ``strongarm_p``. The offset sigma comes from 30 mismatch
+samples at tt with the former testbench (clock and track from a ``buf_2``, default charge
+tolerance) and has not been measured again.
 
 .. list-table::
    :header-rows: 1
@@ -175,7 +179,7 @@ comes from 30 mismatch samples at tt.
      - p, tt
      - p, ss_cold
      - p, ff_hot
-   * - Wrong decisions at 1 mV (``*_errors``)
+   * - Wrong decisions, 14 at each served tap (``*_errors``)
      -
      - 0
      - 0
@@ -183,46 +187,46 @@ comes from 30 mismatch samples at tt.
      - 0
      - 0
      - 0
-   * - Delay at 1 mV (``*_delay_ns``)
+   * - Delay at 1 mV, worst served tap (``*_delay_ns``)
      - ns
-     - 0.58
-     - 0.96
-     - 0.46
-     - 0.60
-     - 1.76
-     - 0.38
-   * - Kickback (``*_kickback_mv``)
+     - 0.84
+     - 1.22
+     - 0.68
+     - 0.64
+     - 2.00
+     - 0.42
+   * - Kickback at 1 mV, worst served tap (``*_kickback_mv``)
      - mV
      - 0.28
      - 0.25
-     - 0.27
+     - 0.29
      - 0.24
-     - 0.15
+     - 0.20
      - 0.32
    * - Q disturbance while holding (``*_hold_mv``)
      - mV
-     - 5.9
-     - 4.6
-     - 7.3
-     - 33
-     - 20
-     - 36
+     - 6.3
+     - 4.8
+     - 7.4
+     - 35.9
+     - 23.7
+     - 36.3
    * - Energy per decision (``*_energy_fj``)
      - fJ
-     - 237
-     - 192
-     - 312
-     - 208
-     - 133
-     - 339
+     - 232
+     - 188
+     - 302
+     - 199
+     - 126
+     - 325
    * - Power at 4 M decisions/s (``*_power_uw``)
      - uW
-     - 1.02
+     - 1.11
      - 0.82
-     - 1.56
-     - 0.85
-     - 0.55
-     - 1.64
+     - 1.52
+     - 0.87
+     - 0.50
+     - 1.61
    * - Offset without mismatch (``*_offset_mv``)
      - mV
      - -0.06
@@ -247,6 +251,9 @@ set by the kickback limit. Kickback is the change of the difference of the
 two sampled nodes over the evaluation phase, at 1 mV input. It grows with the input (about a
 quarter of it), so it reduces the effective input but never reverses it. While the latch
 regenerates, the difference swings by a few millivolts and returns, after the decision is taken.
+The kickback of ``strongarm_p`` at T6 is 0.32 mV at ff_hot, above the 0.3 mV budget by about the
+same amount as with the former testbench. It is not reduced, because a larger sampling capacitor
+would add to the load on OUT.
 
 Notes
 -----
@@ -266,14 +273,55 @@ below 0.3 mV at the sizes that the offset needs.
 Testbench
 ---------
 
-``benches/strongarm.sp`` places one cell of each type at every tap. Each tap is driven through
-20 kOhm with 0.25 pF, and OUT through 5 kOhm with 0.3 pF, one copy per tap. CLK and TRK come from
-``sky130_fd_sc_hd__buf_2`` cells, and each Q drives an ``adc_bridge`` with 5 fF. Every 62.5 ns the
-cells track, decide and reset. OUT visits 1 mV above and below each tap (twice in a row each, to
-check that Q holds) and the two ends of its range. A bisection over the first decision then finds
-the offset of the T1 and T6 cells. Run it with::
+``benches/strongarm.sp`` places one cell of each type at each of seven levels. T3, T4 and T6 are
+the column's taps, T1 lies near the preamplifier outputs, and T2, T5 and T7 mark the ends of the
+ranges that the two types serve. Each level is driven through 20 kOhm with 0.25 pF, and OUT
+through 5 kOhm with 0.3 pF, one copy per level. CLK and TRK reach the cells as in the column,
+from sources with 50 ps edges through 1 kOhm into a ``sky130_fd_sc_hd__buf_4``. Each buffer
+drives a group of seven cells. Group a holds the column's assignment (``strongarm_n`` at T1 to T5,
+``strongarm_p`` at T6 and T7) and group b the other type at each level. Each Q drives an
+``adc_bridge`` with 5 fF.
+
+Every 62.5 ns the cells track, decide and reset. OUT stays at each level for whole decisions, so a
+decision that follows the clock edge or the one before is counted as an error.
+
+.. list-table:: Decisions
+   :header-rows: 1
+
+   * - Decisions
+     - OUT against the level
+     - Expected Q
+   * - 1 to 3
+     - 1 mV above
+     - 0
+   * - 4 to 6
+     - 1 mV below
+     - 1
+   * - 7 and 8
+     - 3 mV above
+     - 0
+   * - 9 and 10
+     - 3 mV below
+     - 1
+   * - 11
+     - 0.3 V
+     - 1
+   * - 12
+     - 1.1 V
+     - 0
+   * - 13
+     - 1 mV below
+     - 1
+   * - 14
+     - 1 mV above
+     - 0
+
+A bisection over the first decision then finds the offset of the T1 and T6 cells. The deck sets
+``chgtol`` to 1e-16 C. With the default of 10 fC the step control crossed the regeneration of the
+latch in a few steps at ff_hot and the decisions followed the steps (Design notes, Comparator
+decisions near balance at ff_hot). Run it with::
 
    signoff sim signoff/lynrow.toml strongarm --corner tt
    signoff sim signoff/lynrow.toml strongarm --corner tt --samples 30 -j 2
 
-A run takes about 40 s of CPU time.
+A run takes 13 to 20 s of CPU time.
