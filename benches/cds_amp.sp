@@ -1,5 +1,7 @@
 cds_amp step response, gain and auto-zero residue
-.options gmin=1e-15 method=gear reltol=1e-4
+* chgtol below the few fC on the latch nodes, which the default step control crosses in two or
+* three steps at ff_hot and so decides near balance by its steps (design notes)
+.options gmin=1e-15 method=gear reltol=1e-4 chgtol=1e-16
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * row timing

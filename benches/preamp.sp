@@ -1,5 +1,7 @@
 Preamplifier ahead of a StrongARM comparator at the T1 tap, row timing
-.options gmin=1e-15
+* chgtol below the few fC on the latch nodes, which the default step control crosses in two or
+* three steps at ff_hot and so decides near balance by its steps (design notes)
+.options gmin=1e-15 chgtol=1e-16
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param t1=1.077 low=0.3 high=1.1

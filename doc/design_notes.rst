@@ -395,11 +395,10 @@ at ss_cold, against under 1 mV at tt. The block took one decision from an operat
 the set-reset latch holds no state, and a copy of its deck gave -23.3 mV for the same comparator
 with only an ``echo`` added. It now takes three decisions of 62.5 ns and keeps the last, with
 clock and track through 1 kohm into a ``buf_4`` loaded by seven comparators, as in the column.
-The n types then read under 0.3 mV at tt and ff_hot. The p types did not: at ff_hot they decide
-at random up to about 20 mV from balance, while the ``strongarm`` bench, with its clock from a
-``buf_2``, reports no error. A fine trace showed the sampled difference of the p type collapsing
-from 30 mV to 1.5 mV through the input pair's capacitance as its drains rose, so the decision
-followed small differences of the clock edge. This is a fault of the p-type cell.
+The p types still decided at random up to about 20 mV from balance at ff_hot, while the
+``strongarm`` bench reported no error. The cause lay in the solver's charge tolerance and not in
+the cell (Comparator decisions near balance at ff_hot), and every deck that holds a comparator
+now sets ``chgtol`` to 1e-16 C.
 
 Settling read at the sequencer's timing
 ---------------------------------------

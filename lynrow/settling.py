@@ -280,7 +280,7 @@ def circuit(rows):
              ".include $ROOT/benches/include/column_slice.spice",
              ".include $ROOT/benches/include/chip_clock.spice",
              ".include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice",
-             f".options gmin=1e-15 method=gear klu reltol={RELTOL}",
+             f".options gmin=1e-15 method=gear klu reltol={RELTOL} chgtol=1e-16",
              ".include $ROOT/benches/include/supplies.spice",
              "",
              "* power-on of the one-row build, a sleep, and a burst from sleep with hold low; the",
