@@ -1,8 +1,8 @@
 """Segment lengths of the res_high_po ladder.
 
 The tap of threshold k sits a step D_k below VREF. With a single conversion gain
-D_k = gain * charge_k * q / C. The committed taps use the steps of STEPS_V, centred over the
-corners from the column model's terms. A segment of width w and length l is 325 ohm/sq over
+D_k = gain * charge_k * q / C. The committed taps are centred over the corners from the column
+model's terms, then moved by the thresholds the transistors read with them. A segment of width w and length l is 325 ohm/sq over
 (l + 0.247) plus one contact head of 345.8 ohm um over (w + 0.156), as in the kit's model.
 """
 
@@ -19,8 +19,18 @@ CURRENT = 10e-6
 FOOTER_OHM = 300.0
 
 # Steps below VREF, in volts, from python3 -m lynrow.terms --centre on the three corners of make
-# terms (model bench block runs on the extracted core).
-STEPS_V = (21.286e-3, 35.385e-3, 60.559e-3, 103.286e-3, 176.893e-3, 305.526e-3, 517.831e-3)
+# terms (model bench block runs on the extracted core, commit cd3ce59).
+MODEL_STEPS_V = (21.286e-3, 35.385e-3, 60.559e-3, 103.286e-3, 176.893e-3, 305.526e-3, 517.831e-3)
+
+# Thresholds read with the model's steps, as shares of their targets: two staircases interleaved
+# at 1.25% from 0.9 to 1.11 of each target, and T7 at tt and ff_hot from 0.78 to 0.98, on the
+# thresholds bench's netlists of the signoff run of commit 907fed4 (design notes). The model puts
+# T4 to T7 3 to 5% higher than the whole column reads them.
+READ_WITH_MODEL_STEPS = {
+    "tt": (0.994, 0.969, 0.969, 0.944, 0.931, 0.919, 0.892),
+    "ss_cold": (1.044, 1.031, 1.019, 1.006, 0.981, 0.981, 0.981),
+    "ff_hot": (0.931, 0.944, 0.956, 0.956, 0.944, 0.931, 0.892),
+}
 
 
 def segment_resistance(length, width=WIDTH):
@@ -49,9 +59,19 @@ def balanced(spread, low, high, steps=100):
     return 0.5 * (low + high)
 
 
+def read_scales(readings=READ_WITH_MODEL_STEPS):
+    """Factor on each step that puts the highest and the lowest reading equally far from its
+    target, a threshold moving in proportion to its step."""
+    scales = []
+    for k in range(len(THRESHOLDS_E)):
+        values = [corner[k] for corner in readings.values()]
+        scales.append(2.0 / (max(values) + min(values)))
+    return scales
+
+
 def design_steps():
     """Steps below VREF from which the committed segments are sized."""
-    return list(STEPS_V)
+    return [step * scale for step, scale in zip(MODEL_STEPS_V, read_scales())]
 
 
 def segments_for_steps(steps, current, footer_ohm=0.0, vref=VREF):

@@ -53,3 +53,14 @@ def test_committed_ladder_follows_the_design_steps():
     text = (pathlib.Path(__file__).resolve().parents[1] / "spice" / "ladder.spice").read_text()
     lengths = [float(line.split("l=")[1]) for line in text.splitlines() if line.startswith("xr")]
     assert lengths == ladder.committed_lengths()
+
+
+def test_read_scales_balance_the_extreme_readings_in_either_order():
+    readings = {"tt": (1.0,) * 7, "ss_cold": (1.10,) + (1.0,) * 6, "ff_hot": (0.90,) + (0.80,) * 6}
+    swapped = {"tt": readings["ff_hot"], "ss_cold": readings["tt"], "ff_hot": readings["ss_cold"]}
+    for table in (readings, swapped):
+        scales = ladder.read_scales(table)
+        assert scales[0] == pytest.approx(1.0)
+        assert scales[3] == pytest.approx(2 / 1.8)
+        moved = [value * scales[3] for value in (1.0, 0.80)]
+        assert max(moved) - 1 == pytest.approx(1 - min(moved))
