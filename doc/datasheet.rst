@@ -168,7 +168,7 @@ Operating range
    * - Frame between bursts
      - 100 us
    * - Pixel node
-     - 12 fF at tt, the collection diode 10.82 fF
+     - 12 fF at tt, the collection diode 10.44 fF
 
 Results
 -------

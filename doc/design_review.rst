@@ -8,7 +8,9 @@ case, and the plan was fixed before the blocks were drawn up. A second set of ca
 from a later reading of the plan and the specification (entries L1 and L2), and a third from a
 complete sign-off run of the first column and a review of the changed plan (entries 11 to 18).
 A fourth set came from the logic's first place and route and a review of the change that
-followed it, which also looked at the power count and the logic's constraints (entries 19 to 21). The right-hand
+followed it, which also looked at the power count and the logic's constraints (entries 19 to 21). A fifth set
+came from a reading of the drawn column's runs over corners and mismatch and a review of the plan
+changed for them (entries 22 to 32). The right-hand
 column names the bench, row or test that covers each fault and the figure it gave. All figures
 are from the schematic at the corner named, in the runs listed under `Runs`_.
 
@@ -96,9 +98,10 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
      - serious
      - The collection diode is a fixed bench capacitance that brings the node to 12 fF at tt.
        The pixel's own share stays under 2 fF.
-     - ``pixel`` prints the pixel's own share of the node by .ac: 1.18 fF at tt, 1.27 fF at
-       ss_cold, 1.16 fF at ff_hot, so the bench capacitance is 10.82 fF and the conversion
-       gain moves by 0.9%.
+     - ``pixel`` prints the pixel's own share of the node by .ac. With the enclosed reset device
+       it is 1.65 fF at tt, 1.79 fF at ss_cold and 1.59 fF at ff_hot (``signoff sim`` on
+       commit 01b0ebf), so the bench capacitance is 10.44 fF and the conversion gain moves by
+       1.7%.
    * - 10
      - A bisection costs eight transients a sample, and 100 us of sleep with the clock running
        costs five decode runs.
@@ -232,6 +235,90 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
        end of a burst with 64 rows and with one, a wake held at the end of a burst, a reset in the
        cycle between decision and load, the silent burst of the power-on and the comparator outputs
        in sleep in Icarus and found each sound.
+   * - 22
+     - ss_cold, 1.25 T1, and ff_hot, 0.75 T1. OUT stood 0.3 to 1.9 mV beyond the T1 tap at the
+       decision while T1's mismatch sigma was about 2.8 mV at OUT, so about a third of columns
+       would misread a charge near T1. The decode row ran without mismatch.
+     - serious
+     - The enclosed reset device (entry 24), auto-zeroed preamplifiers ahead of the T1 and T2
+       comparators, and the taps centred from the model's terms and the thresholds read.
+     - Row ``decode_mismatch``: zero, 0.75 and 1.25 of T1 and T2 after a 100 us frame on four
+       pixels of a slice, 10 fixed-seed samples at each of ss_cold and ff_hot, 0 wrong rows;
+       worst T1 margin at the comparator inputs 11.05 and 3.42 mV. ``threshold1_sigma``: 42.9 e-
+       over 30 samples at tt. ``make decode-mismatch`` runs 30 samples (README).
+   * - 23
+     - ss_cold, T7. The 43 kohm column load let the follower's current follow the column, so the
+       pixel gain read 0.740 at ss_cold against 0.795 at tt, and T7 read 20,155 e- at ss_cold
+       and 15,465 e- at ff_hot.
+     - serious
+     - Four units of the bias diode sink beside the resistor, drawn in the core: gain 0.805,
+       0.779 and 0.772 at tt, ss_cold and ff_hot.
+     - ``pixel`` at every corner; ``thresholds``: T7 at 18,279, 20,155 and 18,279 e- (-2.5,
+       +7.5 and -2.5%).
+   * - 24
+     - ff_hot, a frame. 177 of the 184 e- of dark pedestal came from the field-oxide edge of the
+       reset device's node junction, 18 e- at 60 C and 1.3 e- at 27 C.
+     - serious
+     - Enclosed reset device, its inner drain on the node with pd equal to w in every netlist.
+     - Row ``pixel_pedestal``: 57.1 e- at ff_hot, 3.7 e- at tt. Planted fault
+       ``reset_ring_on_node.patch`` (the ring's outer diffusion on the node) fails it.
+   * - 25
+     - Every corner. The settling bench read a rested row with ``HOLD`` high, while the
+       sequencer runs rows back to back with a half-cycle clamp on the held bias.
+     - serious
+     - The bench runs the column slice at the sequencer's timing on the held bias and reads
+       zero, 1.25 T1 and 1.25 T7 after a zero-charge row and after twice T7.
+     - Row ``cds_settling``: 3.80, 7.33 and 1.81 mV at tt, ss_cold and ff_hot, worst at 1.25 T7
+       after twice T7, against 0.5 mV, pending. Zero charge and 1.25 T1 read within 0.68 mV.
+   * - 26
+     - ff_hot. The ``threshold1`` slice reads 7.5 us after its start and leaves out the frame
+       pedestal.
+     - moderate
+     - The slice judged at ss_cold and ff_hot integrates a full frame; ``threshold1`` stays at tt,
+       where the pedestal is 3.7 e-.
+     - Row ``decode_mismatch`` (entry 22).
+   * - 27
+     - ff_hot, 100 us of sleep. No row guarded the droop of the held gates.
+     - moderate
+     - A row of the project's own on the ``bias`` bench.
+     - Row ``bias_droop``: 0.785 mV at ff_hot, against 2 mV.
+   * - 28
+     - Every corner, zero charge. A comparator reference taken after CIN opens keeps about
+       1.3 fC that CIN takes back before the decision, about 120 e-.
+     - serious
+     - No series reference was built. The amplifier's own offset at OUT is 0.81 mV sigma against
+       about 2.4 mV of the comparator (``cds_amp`` and ``strongarm`` at tt, 10 samples), and a
+       series capacitor attenuates OUT ahead of the comparator, so it would raise the
+       comparator's share. The preamplifiers store their offset against their own tap while AZ
+       is high, and their input joins OUT only after the amplifier's auto-zero switch has opened.
+     - ``preamp`` bench: zero residue under 0.003 mV at every corner. ``model_agreement``:
+       30 e- at tt.
+   * - 29
+     - Every corner. Neither the weak current source nor the resistor met gain and settling
+       together.
+     - serious
+     - The sink beside the resistor (entry 23), better on both on the rebuilt bench.
+     - ``settling`` and ``pixel`` (entries 23 and 25); five recorded attempts in the design notes.
+   * - 30
+     - CI. 60 slice samples with four frames each would add 45 to 84 CPU minutes.
+     - serious
+     - Four pixels of a slice, two frames and two short bursts a sample, 10 samples at each of
+       ss_cold and ff_hot in CI and 30 as a make target.
+     - About 9 CPU s a sample; ``.ci/run`` timed on a clean clone (README).
+   * - 31
+     - tt. Comparators sized for 1 mV nearly double OUT's load, and restoring the settling needs
+       about 1.9 times the amplifier's current, about 290 uW.
+     - serious
+     - Preamplifiers with resistor tails and loads, 15.2 uW each at tt, whose input gates
+       replace two sampling capacitors on OUT.
+     - Row ``active_power``: 231.4 uW at tt against 260 uW. ``threshold1_sigma``: 42.9 e-.
+   * - 32
+     - A wake held through power-on starts a second burst, and taking wake on its rising edge
+       alone can deadlock.
+     - serious
+     - Not built in this change: the request latch and its logic bench cases belong to the
+       logic's next change.
+     - None yet; the logic bench runs as before (``logic_failures`` 0).
 
 Runs
 ----
@@ -241,4 +328,6 @@ CORNER`` on the schematic. The CPU time of each run is in the README. Entry 19 c
 the extracted ``cds_amp`` core and the other blocks as schematics, entry 20 from the routed
 layout of ``signoff sim signoff/lynrow.toml flow``, and entry 21 from the ``flow`` and ``logic``
 benches of the clean-clone CI run of commit 4a59f5d (routed layout, and the RTL in Icarus), with
-the path slack from OpenSTA on the routed result of ``make flow`` on the same sources.
+the path slack from OpenSTA on the routed result of ``make flow`` on the same sources. Entries 22 to 31 come from ``signoff run signoff/lynrow.toml``
+on commit ba062c5, with the ``cds_amp`` core drawn and extracted and the other blocks as
+schematics, and from the block runs named in each entry.
