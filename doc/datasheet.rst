@@ -3,10 +3,12 @@ Lynrow pixel column readout
 
 Lynrow is the readout of one pixel column of a monolithic dosimeter on SKY130. It sorts the
 charge of each hit into one of eight bins with thresholds from 673 to 18,754 e-, reading a burst
-of 64 rows every 100 us and sleeping between bursts. A 3T pixel drives the column line. A
-switched-capacitor CDS amplifier with a gain of 3 takes the correlated double sample, and seven
-StrongARM comparators compare its output with the taps of a ``res_high_po`` ladder hung from
-VREF. An encoder removes lone bubbles and registers the 3-bit bin. The bias voltages are held on
+of 64 rows every 100 us and sleeping between bursts. A 3T pixel, whose reset device is enclosed
+so that its drain on the node has no field-oxide edge, drives the column line into a resistive
+load with a small current sink beside it. A switched-capacitor CDS amplifier with a gain of 3
+takes the correlated double sample, and seven StrongARM comparators compare its output with the
+taps of a ``res_high_po`` ladder hung from VREF. The two lowest comparators sit behind
+auto-zeroed preamplifiers, which store their own offset in every row. An encoder removes lone bubbles and registers the 3-bit bin. The bias voltages are held on
 capacitors through sleep, so the first row after a wake is read correctly within 1 us of the
 release. There is no trim.
 
@@ -173,9 +175,8 @@ Operating range
 Results
 -------
 
-The figures come from the clean-clone CI run of commit 4a59f5d (``.ci/run``, ``signoff run`` of
-``signoff/lynrow.toml`` and ``signoff/cds_amp.toml``), and the run of commit d831ab4 gave the same
-figures, with the amplifier core drawn and
+The figures come from ``signoff run`` of ``signoff/lynrow.toml`` and ``signoff/cds_amp.toml`` on
+commit ba062c5, with the amplifier core drawn and
 extracted (capacitance only) and the other blocks as schematics. The row of the model compares
 the model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from
 the routed layout of the logic. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
@@ -202,36 +203,36 @@ the row is not judged.
        samples
      - 0 wrong
      - \-
-     - 3 wrong on sample 1, 2 on sample 9
-     - 3 wrong on sample 1
-     - ``decode_mismatch``, extracted core, ``signoff sim`` outside CI on commit 9ac9ede
+     - 0
+     - 0
+     - ``decode_mismatch``, extracted core
    * - Worst threshold error against target
      - 15%
-     - 12.54% (T1 at 756.9 e-)
-     - 100% (T1 above 1.2 T1)
-     - 17.54% (T1 at 555 e-, T7 at 15,465 e-)
+     - 2.53%
+     - 7.47% (T1 at 723.3 e-, T7 at 20,155 e-)
+     - 7.53% (T1 at 622.3 e-)
      - ``thresholds``, extracted core
    * - Lowest threshold, mismatch sigma, 30 fixed-seed samples
      - 120 e-
-     - 89.6 e-
+     - 42.9 e-
      - \-
      - \-
      - ``threshold1``, extracted core
    * - Read noise, estimate from .noise and sampled kT/C (35 e- stretch)
      - 50 e-
-     - 28.8 e-
-     - 24.6 e-
-     - 31.8 e-
+     - 31.3 e-
+     - 26.8 e-
+     - 34.6 e-
      - ``noise``, extracted core
    * - First correct row after 100 us of sleep (500 ns stretch)
      - 1000 ns
-     - 390.7 ns
-     - 390.7 ns
      - 390.6 ns
+     - 390.6 ns
+     - 390.7 ns
      - ``wake``, extracted core
    * - Active power per column in a burst
      - 260 uW
-     - 194.2 uW
+     - 231.4 uW
      - \-
      - \-
      - ``column``, extracted core, with 37.3 uW of the encoder's switching estimated from the kit's Liberty
@@ -239,26 +240,38 @@ the row is not judged.
      - 2 uA
      - \-
      - \-
-     - 1.465 uA
+     - 1.888 uA
      - ``wake``, extracted core, with 0.328 uA of the encoder's leakage from the kit's ff Liberty at 100 C
    * - OTA phase margin, worse of the two CDS phases
      - 60 deg
-     - 75.7 deg
-     - 76.3 deg
-     - 71.9 deg
+     - 74.8 deg
+     - 75.9 deg
+     - 72.0 deg
      - ``stability``, extracted core
+   * - Dark pedestal of the pixel node over a 100 us frame
+     - 60 e-
+     - 3.7 e-
+     - -1.8 e-
+     - 57.1 e-
+     - ``pixel``, schematic pixel with the extracted core as its load
+   * - Droop of the held bias gates over 100 us of sleep
+     - 2 mV
+     - \-
+     - \-
+     - 0.785 mV
+     - ``bias``, extracted core
    * - CDS output before the track switches open against the same charge settled
      - 0.5 mV
-     - 10.79 mV
-     - 48.65 mV
-     - 4.86 mV
-     - ``settling``, extracted core, ``signoff sim`` on commit 4fa0799
+     - 3.80 mV
+     - 7.33 mV
+     - 1.81 mV
+     - ``settling``, extracted core
    * - Column step at 1.15 T7 from the reset level
      - 0.217 V
      - \-
-     - 0.188 V
+     - 0.204 V
      - \-
-     - ``pixel``, schematic
+     - ``pixel``, schematic pixel with the extracted core as its load
    * - Model against transistors, worst code transition
      - 40 e-
      - 30 e-
@@ -278,18 +291,19 @@ the row is not judged.
      - \-
      - ``flow``, routed logic
 
-With the same runs, the 30 samples of T1 spread from 579.8 to 996.6 e-, and T2 to T7 read within
-12.5% of their targets at tt and ss_cold. The read noise leaves out the latch noise of the
-comparators, and ngspice has no periodic noise analysis, so the figure is an estimate. The encoder's
-switching power is counted at its tt figure. Outside CI, ``signoff sim`` of ``column`` at ss_cold
-and ff_hot on the tree of commit 4a59f5d gave 156.5 and 239.7 uW with that figure included
-(extracted core, other blocks schematic).
+With the same runs, the 30 samples of T1 spread from 579.8 to 740.1 e- with a mean of 667.5 e-,
+and every threshold reads within 7.5% of its target at every corner. On the mismatch samples the
+T1 comparator's worst margin at its inputs is 11.05 mV at ss_cold and 3.42 mV at ff_hot. The read
+noise leaves out the latch noise of the comparators, and ngspice has no periodic noise analysis,
+so the figure is an estimate. The encoder's switching power is counted at its tt figure. The
+``column`` bench of the same run, whose power is judged at tt alone, gave 184.3 and 288.7 uW at
+ss_cold and ff_hot with that figure included.
 
 Curves
 ------
 
-The curves are made by ``make plots`` (``lynrow/plots.py``) from the run folders of the CI run
-named under Results, and each names its bench and corner in a footnote.
+The curves are made by ``make plots`` (``lynrow/plots.py``) from the run folders of the
+``signoff run`` named under Results, and each names its bench and corner in a footnote.
 
 OUT at the decision against the charge of the row, from the row run of the model bench at tt (the
 column slice read at row timing). The dotted lines are the seven targets.
@@ -349,7 +363,7 @@ The parameters come from block runs that the ``model`` bench makes at the corner
 (Column benches, model), and the bench compares the model's transitions with those of the
 one-pixel slice read in steps of 20 e- around each of them.
 
-At tt in the same CI run the model's parameters and transitions were as follows.
+At tt in the same run the model's parameters and transitions were as follows.
 
 .. list-table::
    :header-rows: 1
@@ -357,23 +371,23 @@ At tt in the same CI run the model's parameters and transitions were as follows.
    * - Parameter
      - Value at tt
    * - Reset level in a row
-     - 1.196 V
+     - 1.206 V
    * - Node share with the row selected, at the reset level, and at read
-     - 1.28 fF, 0.70 fF
+     - 1.65 fF, 0.71 fF
    * - Follower gain at the reset level
-     - 0.795
+     - 0.803
    * - Leakage at the node
-     - 2.4 fA
+     - 6.0 fA
    * - CDS gain, loop error
-     - 2.952, 1.61%
+     - 2.952, 1.62%
    * - Auto-zero residue
-     - -1.29 mV
+     - -1.30 mV
    * - Amplify residue at the decision, zero charge to 1.25 T7
-     - -0.53 to +9.22 mV
+     - -0.08 to +4.78 mV
    * - Comparator offsets, T1 to T7
-     - +0.29, +0.14, +0.15, +0.13, +0.06, -0.27, +1.02 mV
+     - -0.03, -0.03, +0.41, +0.39, +0.33, +0.18, +0.46 mV (T1 and T2 through their preamplifiers)
    * - Comparator noise, read noise
-     - 0.34 mV, 28.8 e-
+     - 0.34 mV, 31.3 e-
    * - Amplifier current after 100 us of sleep
      - 1.009 of its value before
 
@@ -389,24 +403,24 @@ At tt in the same CI run the model's parameters and transitions were as follows.
      - T6
      - T7
    * - Model
-     - 776.3
-     - 1,223.1
-     - 2,102.4
-     - 3,486.9
-     - 6,178.6
-     - 10,939.8
-     - 17,420.0
+     - 687.5
+     - 1,172.7
+     - 2,024.2
+     - 3,541.5
+     - 6,240.5
+     - 10,922.4
+     - 18,888.6
    * - Transistors (slice)
-     - 766.2
-     - 1,213.1
-     - 2,112.3
-     - 3,496.9
-     - 6,188.5
-     - 10,929.8
-     - 17,450.0
+     - 677.4
+     - 1,162.7
+     - 1,994.2
+     - 3,551.5
+     - 6,250.4
+     - 10,932.4
+     - 18,918.6
 
 The transistor transitions are read in steps of 20 e-, so each lies within 10 e- of the value
-given, and the worst difference of 30 e- (T7) lies between 20 and 40 e-. The slice reads its rows
+given, and the worst difference of 30 e- (T3 and T7) lies between 20 and 40 e-. The slice reads its rows
 within a few microseconds of a short sleep with no frame, so the model is evaluated with one row
 of leakage, and neither the pedestal of a frame nor the droop over a sleep enters the comparison.
 
@@ -428,38 +442,38 @@ With the parameters of the same run at tt and 100,000 hits from seed 1, the hist
      - Ideal thresholds
    * - 0
      - 0 to 673
-     - 71.52%
+     - 65.48%
      - 64.73%
    * - 1
      - 673 to 1,172
-     - 14.23%
+     - 19.32%
      - 20.18%
    * - 2
      - 1,172 to 2,040
-     - 7.59%
+     - 8.17%
      - 8.16%
    * - 3
      - 2,040 to 3,553
-     - 3.20%
+     - 3.63%
      - 3.54%
    * - 4
      - 3,553 to 6,186
-     - 1.63%
+     - 1.60%
      - 1.57%
    * - 5
      - 6,186 to 10,771
-     - 0.85%
+     - 0.82%
      - 0.83%
    * - 6
      - 10,771 to 18,754
-     - 0.37%
+     - 0.41%
      - 0.42%
    * - 7
      - above 18,754
-     - 0.60%
+     - 0.56%
      - 0.56%
 
-T1 at 776 e- in the model, 15% above its target, moves about 7% of the hits from bin 1 to bin 0.
+T1 at 687.5 e- in the model, 2% above its target, moves about 0.8% of the hits from bin 1 to bin 0.
 
 .. image:: spectrum.png
    :alt: Bins of a Landau charge spectrum, model at tt
@@ -467,28 +481,20 @@ T1 at 776 e- in the model, 15% above its target, moves about 7% of the hits from
 Unmet rows
 ----------
 
-These rows miss in the CI run named under Results and stand in ``signoff/pending``. Each was
-tried three times, and the attempts are recorded in the design notes.
+These rows miss in the run named under Results and stand in ``signoff/pending``. The attempts
+are recorded in the design notes.
 
-- Threshold error. T1 spreads about 250 e- (37% of its target) between ss_cold and ff_hot, mostly
-  through the frame pedestal at ff_hot (184 e- over 100 us) and the lower pixel gain at ss_cold.
-  T1 is placed for equal decode margins at the two ends and misses 15% at ss_cold and ff_hot. T7
-  sits 2.5% below its centred tap, for the decode margin of 1.25 T7 read after twice T7 at
-  ss_cold, and the fine staircase now reads it below 0.85 of its target at ff_hot.
 - CDS settling. Read in back-to-back rows at the sequencer's timing on the held bias, the CDS
-  output before the track switches open differs from the same charge settled by up to 10.8, 48.7
-  and 4.9 mV at tt, ss_cold and ff_hot, worst at 1.25 T7 after twice T7, against 0.5 mV. Zero
-  charge reads up to 2.4 mV low at ss_cold. At tt and ff_hot half to two thirds of the 1.25 T7
-  error is the amplifier's own settling, and at ss_cold most of it is the column at the signal
-  sample. The taps are centred on the thresholds read at row timing, which include it, and the
-  model carries it as its amplify residue. The column sink added beside the resistor since those
-  runs brings the worst case to 7.32, 11.95 and 3.88 mV (``settling``, extracted core,
-  ``signoff sim`` on commit 93eb409).
-- Column headroom. The column step at 1.15 T7 at ss_cold is 0.188 V against 0.217 V, because the
-  column load was then a resistor alone, chosen for the settling of both samples. The taps are
-  moved for the lower gain, and every row still decodes at ss_cold. With the sink beside the
-  resistor the step is 0.204 V (``pixel``, extracted core, ``signoff sim`` on commit 93eb409).
+  output before the track switches open differs from the same charge settled by up to 3.80, 7.33
+  and 1.81 mV at tt, ss_cold and ff_hot, worst at 1.25 T7 after twice T7, against 0.5 mV. Zero
+  charge and 1.25 T1 read within 0.68 mV. What is left at 1.25 T7 is mostly the amplifier's own
+  settling of its 0.56 to 0.69 V step. The taps are centred on the thresholds read at row timing,
+  which include it, and the model carries it as its amplify residue.
+- Column headroom. The column step at 1.15 T7 at ss_cold is 0.204 V against 0.217 V, because the
+  resistive column load, chosen for the settling of both samples, leaves the follower a pixel
+  gain of 0.779 there. The taps are centred for the gain the column has, T7 reads 20,155 e-
+  (+7.5%) at ss_cold, and every row decodes there.
 
 ``signoff/pending`` also lists the stability row of the drawn core, which is met but whose bench
-loads have no layout yet, and three figures of the crossing corners outside CI
+loads have no layout yet, and the figures of the crossing corners outside CI
 (``doc/crossings.rst``).

@@ -20,50 +20,50 @@ through sleep, so the first row after a wake is biased before the bias mirror ha
 
 ## Results
 
-The figures below come from the clean-clone CI run of commit 4a59f5d (`.ci/run`, `signoff run`
-of both configurations), with the `cds_amp` core drawn and extracted (capacitance only, Magic's
-extraction with its fingers merged and its capacitors sorted) and the other blocks as
-schematics. The two gain rows come from single runs of `signoff sim signoff/lynrow.toml BENCH
---corner C` outside CI on commit ea710a6, the settling row from single runs of the rebuilt
-`settling` bench on commit 4fa0799, and the decode row over mismatch from `signoff sim
-signoff/lynrow.toml decode_mismatch --corner C --samples 10` on commit 9ac9ede, extracted core.
-What CI misses is listed with its figure in `signoff/pending`, and the datasheet
-(`doc/datasheet.rst`) gives every row with its source.
+The figures below come from `signoff run` of `signoff/lynrow.toml` and `signoff/cds_amp.toml` on
+commit ba062c5, with the `cds_amp` core drawn and extracted (capacitance only, Magic's extraction
+with its fingers merged and its capacitors sorted) and the other blocks as schematics. The pixel
+gain comes from the same run's `pixel` bench and the amplifier's gain from single runs of
+`signoff sim signoff/lynrow.toml cds_amp --corner C` on the same commit. What misses is listed with its
+figure in `signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives every row with its
+source. `make pytest` runs the quick tests alone.
 
-| Row | Limit | tt | ss_cold | ff_hot | Bench |
-|---|---|---|---|---|---|
-| Staircase decoded to its bins | 0 wrong | 0 of 64 | 0 of 64 | 0 of 64 | `column` |
-| Active power per column, with the encoder's switching | 260 uW | 194.2 uW | | | `column` |
-| Worst threshold error | 15% | 12.5% (T1 at 756.9 e-) | 100%: T1 above 1.2 T1 | 17.5% (T1 at 555 e-, T7 at 15,465 e-) | `thresholds` |
-| Worst error of T2 to T7 | | 12.5% (T7 at 16,403 e-) | 12.5% (T3 at 2,294 e-) | 17.5% (T7) | `thresholds` |
-| Zero, 0.75 and 1.25 of T1 and T2 decoded after a frame, 10 fixed-seed mismatch samples | 0 wrong on every sample | | 3 wrong on sample 1, 2 on sample 9 | 3 wrong on sample 1 | `decode_mismatch` |
-| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- | 89.6 e- (579.8 to 996.6 e-) | | | `threshold1` |
-| Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 28.8 e- | 24.6 e- | 31.8 e- | `noise` |
-| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 390.7 ns, all four cases | 390.7 ns | 390.6 ns | `wake` |
-| Sleep current, every supply and reference and the encoder's leakage | 2 uA at ff_hot | | | 1.465 uA | `wake` |
-| OTA phase margin, worse of both phases | 60 deg | 75.7 deg | 76.3 deg | 71.9 deg | `stability` |
-| CDS output settling before the track switches open, worst of zero, 1.25 T1, 1.25 T7, each after zero and after twice T7 | 0.5 mV | 10.79 mV | 48.65 mV | 4.86 mV | `settling` |
-| Column step at 1.15 T7 (schematic) | 0.217 V at ss_cold | | 0.188 V | | `pixel` |
-| Model against transistors, worst code transition | 40 e- | 30 e- | | | `model` |
-| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` |
-| Setup and hold slack at the slow and fast corners with a 5% derate, routing violations | 0 ns, 0 ns, 0 | 0.33 ns, 0.18 ns, 0 | | | `flow` |
-| Gain of the CDS amplifier | 3 | 2.950 | 2.904 | 2.948 | `cds_amp` |
-| Pixel gain over 0 to T2 (schematic) | | 0.795 | 0.741 | 0.778 | `pixel` |
+| Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
+|---|---|---|---|---|---|---|
+| Staircase decoded to its bins | 0 wrong | 0 of 64 | 0 of 64 | 0 of 64 | `column` | met |
+| Worst threshold error | 15% | 2.5% | 7.5% (T1 at 723.3 e-, T7 at 20,155 e-) | 7.5% (T1 at 622.3 e-) | `thresholds` | met |
+| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- (goal 50 e-) | 42.9 e- (579.8 to 740.1 e-) | | | `threshold1` | met |
+| Zero, 0.75 and 1.25 of T1 and T2 decoded after a frame, 10 fixed-seed mismatch samples | 0 wrong on every sample | | 0 (worst T1 margin 11.05 mV) | 0 (worst T1 margin 3.42 mV) | `decode_mismatch` | met |
+| Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 31.3 e- | 26.8 e- | 34.6 e- | `noise` | met |
+| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 390.6 ns, all four cases | 390.6 ns | 390.7 ns | `wake` | met |
+| Active power per column, with the encoder's switching | 260 uW | 231.4 uW | | | `column` | met |
+| Sleep current, every supply and reference and the encoder's leakage | 2 uA at ff_hot | | | 1.888 uA | `wake` | met |
+| OTA phase margin, worse of both phases | 60 deg | 74.8 deg | 75.9 deg | 72.0 deg | `stability` | met |
+| Model against transistors, worst code transition | 40 e- | 30 e- | | | `model` | met |
+| Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
+| Setup and hold slack at the slow and fast corners with a 5% derate, routing violations | 0 ns, 0 ns, 0 | 0.33 ns, 0.18 ns, 0 | | | `flow` | met |
+| Dark pedestal of the pixel node over a 100 us frame | 60 e- | 3.7 e- | -1.8 e- | 57.1 e- | `pixel` | met |
+| Droop of the held bias gates over 100 us of sleep | 2 mV at ff_hot | | | 0.785 mV | `bias` | met |
+| CDS output settling before the track switches open, worst of zero, 1.25 T1, 1.25 T7, each after zero and after twice T7 | 0.5 mV | 3.80 mV | 7.33 mV | 1.81 mV | `settling` | missed |
+| Column step at 1.15 T7 | 0.217 V at ss_cold | | 0.204 V | | `pixel` | missed |
+| Gain of the CDS amplifier | 3 | 2.950 | 2.940 | 2.947 | `cds_amp` | |
+| Pixel gain over 0 to T2 | | 0.805 | 0.779 | 0.772 | `pixel` | |
 
-The column load of `cds_amp` is a 43 kohm resistor, which settles both samples of the CDS far
-better than a weak current source at tt and ff_hot, at the price of headroom at ss_cold, with a
-sink of four bias-diode units (about 4 uA) beside it. The sink was added after the runs of the
-table. On the extracted core it brings the worst settling error to 7.32, 11.95 and 3.88 mV, the
-pixel gain to 0.805, 0.779 and 0.772 and the column step at ss_cold to 0.204 V (single runs of
-`signoff sim` on commit 93eb409, `doc/design_notes.rst`). The taps of the ladder are centred on
-the thresholds read at the three corners with the resistor alone. T1 spreads over about 250 e- (37% of T1) between ss_cold and ff_hot, mostly through the
-frame pedestal at ff_hot and the lower pixel gain at ss_cold, so it misses 15% at ss_cold and
-ff_hot and is placed for equal decode margins at the two ends. T7 sits 2.5% below its centred tap
-so that 1.25 T7 read after twice T7 decodes at ss_cold, and the fine staircase then reads it below
-0.85 of its target at ff_hot. The encoder's switching power (37.3 uW, from the kit's tt Liberty) is
-added to the column's own 157.0 uW, and its leakage at ff and 100 C (0.328 uA) to the sleep
-current. The read-noise estimate leaves out the latch noise of the comparators. The crossings of
-the specification's ranges are recorded in `doc/crossings.rst` (`make crossings`).
+The pixel's reset device is enclosed, its one-contact inner drain on the node, so the dark
+pedestal of a frame at ff_hot is 57 e- rather than 184 e-. The column load of `cds_amp` is a
+43 kohm resistor with a sink of four bias-diode units (about 4 uA) beside it, which settles both
+samples of the CDS and keeps the pixel gain within 0.772 to 0.805 over the corners. The T1 and T2
+comparators sit behind auto-zeroed preamplifiers (`doc/preamp.rst`), which store their own
+offset in every row and divide the comparator's by about 3.9, so T1's mismatch sigma is 42.9 e-
+against 89.6 e- without them. The taps of the ladder are centred over the corners from the
+column model's terms and then moved by the thresholds the transistors read (`doc/design_notes.rst`).
+The settling row misses at 1.25 T7, where the amplifier still slews its 0.56 to 0.69 V step at
+the read, and the column step misses at ss_cold, where the resistive load leaves the follower a
+lower gain; every row decodes at every corner. The encoder's switching power (37.3 uW, from the
+kit's tt Liberty) is added to the column's own 194.1 uW, and its leakage at ff and 100 C
+(0.328 uA) to the sleep current. The read-noise estimate leaves out the latch noise of the
+comparators. The crossings of the specification's ranges are recorded in `doc/crossings.rst`
+(`make crossings`).
 
 ## Use
 
@@ -80,6 +80,7 @@ Other targets serve design work and the datasheet. None of them is part of CI.
 | Command | What it does |
 |---|---|
 | `make model` | The model bench alone at tt |
+| `make terms` | The model's block runs at every corner, each threshold's error split by term, and the taps centred from them, into `build/terms/` |
 | `make spectrum` | The bins of a Landau charge spectrum through the model, with the parameters of the model bench in the last whole `signoff run`, and `doc/spectrum.png` |
 | `make plots` | The datasheet's curves under `doc/`, from the results of the last whole `signoff run` of `signoff/lynrow.toml` |
 | `make logic-bench` | The self-checking logic bench and its reset test in Icarus |
@@ -106,8 +107,8 @@ is on the pending list `signoff/pending`.
 | `spice/` | One block a file (`pixel`, `cds_amp`, `bias`, `ladder`, `preamp`, `strongarm_n`, `strongarm_p`), the column of 64 rows (`column.spice`, not a sign-off cell) and the co-simulated logic (`logic.spice`); the last two are written by `python3 -m lynrow.netlist` |
 | `rtl/` | Sequencer, encoder and row driver in SystemVerilog, with the self-checking Icarus bench in `rtl/test/` |
 | `flow/` | The script, configuration and constraints that run the logic through the kit's OpenROAD flow |
-| `benches/` | ngspice decks, one a bench, and their includes; `full_form.toml` runs the whole-column forms of `threshold1` and `wake` and the staircase form of the decode slice |
-| `lynrow/` | The column model and its bench, measurement code (readout of codes, staircase search, stimulus and netlist generators, settling deck generator, gm/ID tables, ladder sizing, crossings page, flow reports, leakage), the spectrum and the datasheet's plots |
+| `benches/` | ngspice decks, one a bench, and their includes; `full_form.toml` runs the whole-column forms of `threshold1` and `wake`, the staircase form of the decode slice and the model's terms at any corner |
+| `lynrow/` | The column model, its bench and its terms, measurement code (readout of codes, staircase search, stimulus and netlist generators, settling deck generator, gm/ID tables, ladder sizing, crossings page, flow reports, leakage), the spectrum and the datasheet's plots |
 | `tests/` | pytest tests, with self-made inputs in `tests/cases/` |
 | `layout/` | The gdstk script of the drawn `cds_amp` core, its extraction with merged fingers for the benches (`make layout`) and the renderer of its picture |
 | `crossings/` | The configuration of the two crossing corners, run outside CI by `make crossings` |
