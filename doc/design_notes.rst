@@ -610,6 +610,13 @@ commit ba062c5). The bench also prints each preamplified comparator's worst marg
 ``t1_margin_mv`` and ``t2_margin_mv``, an analog figure that shows the mismatch acting on every
 sample.
 
+``make decode-mismatch`` (30 samples at each corner, commit 7018747) also decoded every row. The
+least T1 margin there was -0.59 mV at ff_hot. Sample 20 puts T1 at about 0.745 of its target,
+2.8 sigma below the corner's mean of 622 e-, and reads 0.75 T1 right through the comparator's own
+offset. T1 lies 5.7% on either side of its target at ss_cold and ff_hot, and the frame pedestal
+at ff_hot (57 e-) is most of that spread, so a lower T1 sigma or a smaller pedestal is what would
+restore the margin.
+
 Mismatch of the lowest threshold
 --------------------------------
 

@@ -134,9 +134,12 @@ minutes and 139.5 CPU minutes (8,288 s user and 84 s system). The table gives ea
 simulated span and the wall time of its runs in the timed run, taken from the files of each run
 folder. Every run is a single ngspice thread, so its CPU time is at most its wall time. The
 three full forms run from `benches/full_form.toml` and are not part of CI (`doc/benches.rst`);
-their times are single runs at tt. The `decode_mismatch` row came after the timed runs and adds
-about 3.1 CPU minutes, about 145 in all. `make decode-mismatch`, outside CI, took 8.7 CPU minutes
-(524 s user and system, 4.6 minutes of wall time with two runs at a time) on commit f912d84.
+their times are single runs at tt. `make decode-mismatch`, outside CI, read every row of every one of 30 samples right at ss_cold and at
+ff_hot (commit 7018747). The least T1 margin at the comparator inputs was 7.23 mV at ss_cold
+and -0.59 mV at ff_hot, where sample 20 puts T1 at about 0.745 of its target: its preamplifier
+output lies 0.4 to 0.6 mV on the wrong side for 0.75 T1, and the comparator's own offset reads the
+row right. The T1 spread over the corners (the frame pedestal of 57 e- at ff_hot and the gain
+at ss_cold) leaves no margin at that end of the mismatch.
 
 | Bench | Simulated | Wall time in CI |
 |---|---|---|
