@@ -219,7 +219,9 @@ following.
 - The 64-row power-on. The silent burst of the four-row build resets each pixel with the same
   row cycle, after the same 256 settle cycles.
 
-The runs below are on the extracted core. Every sample that misses reads a T1 comparator low
+The runs below are on the extracted core. Since the preamplifiers ahead of T1 and T2 and the
+centred taps, every row reads right on every sample at both corners. Before them, every sample
+that missed read a T1 comparator low
 where it must read high, so 1.25 T1 reads bin 0 in both frames, and on the samples with three
 wrong rows 0.75 T2 (879 e-, bin 1) reads bin 0 as well. The only other miss is 1.25 T2 read as
 bin 1 on sample 28 at ss_cold. Without mismatch every row reads right at both corners
@@ -238,6 +240,12 @@ bin 1 on sample 28 at ss_cold. Without mismatch every row reads right at both co
    * - 30 samples (``make decode-mismatch`` on commit f912d84)
      - samples 1, 17, 19, 23 and 30 (3 rows), 9 (2 rows) and 28 (1 row)
      - samples 1 (3 rows), 19 and 23 (2 rows)
+   * - 10 samples, ``signoff run`` of commit ba062c5, with the preamplifiers and centred taps
+     - none (least T1 margin 11.05 mV)
+     - none (least T1 margin 3.42 mV)
+   * - 30 samples, ``make decode-mismatch`` on commit 7018747
+     - none (least T1 margin 7.23 mV)
+     - none (least T1 margin -0.59 mV on sample 20, read right by the comparator's offset)
 
 Compared with the whole column
    ``benches/decode_staircase.sp`` reads the same slice with a staircase of 20 charges rising
@@ -260,6 +268,10 @@ Compared with the whole column
    after the wake read 773.9 e- high, while the fifth row of the run above read 774.0 e- low.
    The same staircase on the slice read 782.7 e- at ss_cold and 719.0 e- at ff_hot (``signoff
    sim`` on commit 9ac9ede), where the whole column was not run for this comparison.
+
+   With the preamplifiers and the centred taps the slice reads T1 at 676.5 e- at tt
+   (``make decode-staircase`` on commit 3320df7), and the whole column between its rows at 673.0
+   and 706.7 e- (``thresholds`` in the ``signoff run`` of commit ba062c5).
 
 wake
 ----
