@@ -300,3 +300,9 @@ single rows then finds the offset of the preamplified comparator and, on a copy 
    signoff sim signoff/lynrow.toml preamp --corner tt --samples 30 -j 2
 
 A run takes 5 to 7 s of CPU time, and 30 samples with ``-j 2`` take 2.4 CPU minutes.
+
+The planted fault ``tests/faults/preamp_zero_on_out.patch`` wires the switch that joins ``B`` to
+the tap during the zero to ``OUT`` instead. The zero then stores the whole step from ``VREF`` to the
+tap, both preamplified comparators turn near zero charge, and the ``wake`` row fails on its T1
+cases (``signoff sim signoff/lynrow.toml wake --corner tt`` on a patched copy of commit ee84ac4
+read 0.75 and 1.25 T1 in the wrong bin).
