@@ -122,49 +122,47 @@ generators are committed with their outputs, and tests check that they agree.
 
 ## CPU time
 
-`.ci/run` was timed with `/usr/bin/time -v` on a fresh clone of commit 4a59f5d (`git clone`,
-empty `HOME`, `CI=true`) on the 8 cores of this machine, with nothing else running: exit 0, 40.7
-minutes, 141.9 CPU minutes (8,427 s user and 85 s system), within the budget of 150. `make test`
-runs at most four simulations at a time (`SIGNOFF_JOBS`). With eight at a time the same benches
-took up to a third more CPU time, because the runs slow each other down: a `threshold1` sample
-takes 54 s alone and 65 to 113 s among seven others. The run before it (commit 8a0307f), made
-while other simulations shared the machine, took 150.5 CPU minutes. The run of commit d831ab4,
-which changed only documents, plots and the pending list, gave the same `values.csv` in 39.6
-minutes and 139.5 CPU minutes (8,288 s user and 84 s system). The table gives each bench's
-simulated span and the wall time of its runs in the timed run, taken from the files of each run
-folder. Every run is a single ngspice thread, so its CPU time is at most its wall time. The
-three full forms run from `benches/full_form.toml` and are not part of CI (`doc/benches.rst`);
-their times are single runs at tt. `make decode-mismatch`, outside CI, read every row of every one of 30 samples right at ss_cold and at
-ff_hot (commit 7018747). The least T1 margin at the comparator inputs was 7.23 mV at ss_cold
-and -0.59 mV at ff_hot, where sample 20 puts T1 at about 0.745 of its target: its preamplifier
-output lies 0.4 to 0.6 mV on the wrong side for 0.75 T1, and the comparator's own offset reads the
-row right. The T1 spread over the corners (the frame pedestal of 57 e- at ff_hot and the gain
-at ss_cold) leaves no margin at that end of the mismatch.
+`.ci/run` was timed with `/usr/bin/time -v` on a fresh clone of commit ee84ac4 (`git clone`, an
+empty `HOME` and an otherwise empty environment, `CI=true`) on the 8 cores of this machine: exit 0,
+32.9 minutes of wall time, 120.5 CPU minutes (7,164 s user and 67 s system), within the budget of
+150. Both configurations ended SIGNOFF OPEN with only pending items open, and `values.csv` equals
+that of the `signoff run` named under Results. `make test` runs at most four simulations at a time
+(`SIGNOFF_JOBS`), because more slow each other down. The table gives each bench's simulated span
+and the wall time of each of its runs in that CI run, from the files of its run folders. Every
+run is a single ngspice thread, so its CPU time is at most its wall time. The later planted fault
+on the preamplifier reruns `wake` at the three corners, about 150 s more.
 
-| Bench | Simulated | Wall time in CI |
+The `ngspice` on this machine's path runs a faster build of ngspice 45 in design sessions and the
+stock build in CI, and gives the same figures with both. Times quoted elsewhere in the documents
+for single `signoff sim` runs come from the faster build and are about a third of those in CI.
+
+| Bench | Simulated | Wall time of a run in CI |
 |---|---|---|
-| `pixel` | 100 us, .op and .ac | 6 s (ss_cold only) |
-| `noise` | .noise, two outputs | 3 to 4 s a corner |
-| `stability` | .ac and 1.62 us | 16 to 17 s a corner |
-| `settling` | slice: power-on of a one-row build, 1.9 us of sleep, 11 rows at the sequencer's timing and 4 rows with two 2 us phases, 27.4 us | 40 to 44 s a corner (single runs on commit 4fa0799, not yet timed in CI) |
-| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 1.4 min a corner |
-| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 34.1 min for the 30 mismatch samples, at most 79 s each |
-| `decode_mismatch` | slice of four pixels: power-on of a four-row build, then twice 100 us of sleep and a four-row burst, 208.7 us | not yet in a timed CI run; 3.1 CPU minutes for the 20 samples with `signoff sim -j 1` on commit 9ac9ede, about 9 s each |
-| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 12.4 to 13.3 min a corner |
-| `column` | power-on, a frame and a burst, 127 us | 12.3 to 13.0 min a corner |
-| `model` | six block runs (the row run on the column slice, 18 rows at row timing and 18 stretched, 25.6 us), then the slice with 49 rows | 5.2 min at tt |
-| `logic` | Icarus, 55,755 checks | 4 s |
-| `flow` | the kit's OpenROAD flow on the logic, synthesis to the final report | 5.8 min |
-| faults of `signoff/lynrow.toml` | the encoder fault on `logic`, the ladder fault on `wake` at three corners | 178 s |
-| `threshold1_column`, full form | power-on, a burst, 100 us of sleep and 22 rows, 143.7 us | 17.5 min with 32 rows (schematic) |
-| `wake_column`, full form | power-on, three bursts and four sleeps of 100 us, and a first row, 470.6 us | 29.9 min (schematic) |
-| `decode_staircase`, full form | the decode slice with five frames of 100 us, 512.3 us | 18.6 CPU s (extracted core) |
+| `pixel` | 100.9 us, .op and .ac | 2 to 3 s |
+| `noise` | .noise, two outputs | 1 to 5 s |
+| `stability` | .ac and 1.62 us | 8 to 11 s |
+| `bias` | 115.1 us, at ff_hot only | 1 s |
+| `settling` | slice: power-on of a one-row build, 1.9 us of sleep, 11 rows at the sequencer's timing and 4 rows with two 2 us phases, 27.4 us | 4.8 to 5.4 min |
+| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 47 to 50 s |
+| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 51 to 56 s a sample, 26.7 min for the 30 |
+| `decode_mismatch` | slice of four pixels: power-on of a four-row build, then twice 100 us of sleep and a four-row burst, 208.7 us | 34 to 42 s a sample, 12.6 min for the 20 |
+| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 8.2 to 8.8 min |
+| `column` | power-on, a frame and a burst, 127 us | 8.3 to 9.1 min |
+| `model` | seven block runs (the row run on the column slice, 18 rows at row timing and 18 stretched, 25.6 us), then the slice with 49 rows | 3.9 min at tt |
+| `logic` | Icarus, 55,755 checks | 2 s |
+| `flow` | the kit's OpenROAD flow on the logic, synthesis to the final report | 2.3 min |
+| faults of `signoff/lynrow.toml` | the pixel fault on `pixel`, the encoder fault on `logic` and the ladder fault on `wake`, each at three corners | 137 s |
+| pytest | 373 tests | 37 s |
+| `signoff/cds_amp.toml` | DRC, LVS, extraction, the stability row and two planted faults | about 80 s |
 
-The longest single run is a `thresholds` run of 13.3 minutes, under the 20 minutes of the budget.
-On a machine of 2 cores the same CPU time takes about 75 minutes, inside the 120 minutes of CI. A
-burst of 64 rows costs about 20,000 time points on the whole column, and `thresholds` and
-`column` run two of them, counting the silent burst of the power-on. `signoff/cds_amp.toml` (DRC,
-LVS, extraction, the stability row and two planted faults) takes about 80 s more.
+The longest single run is a `column` run of 9.1 minutes, under the 20 minutes of the budget. On a
+machine of 2 cores the same CPU time takes about an hour, inside the 120 minutes of CI. A burst
+of 64 rows costs about 20,000 time points on the whole column, and `thresholds` and `column` run
+two of them, counting the silent burst of the power-on. `settling` reads its references with a
+relative tolerance of 1e-5 and a charge tolerance below the latch nodes, which makes it the
+costliest short bench. Outside CI, `make decode-mismatch` runs 30 samples at each of two corners
+and `make terms` the model's block runs at three. The full forms run from
+`benches/full_form.toml` and are not part of CI (`doc/benches.rst`).
 
 ## Documents
 
