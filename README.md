@@ -24,7 +24,8 @@ The figures below come from `signoff run` of `signoff/lynrow.toml` and `signoff/
 commit ba062c5, with the `cds_amp` core drawn and extracted (capacitance only, Magic's extraction
 with its fingers merged and its capacitors sorted) and the other blocks as schematics. The pixel
 gain comes from the same run's `pixel` bench and the amplifier's gain from single runs of
-`signoff sim signoff/lynrow.toml cds_amp --corner C` on the same commit. What misses is listed with its
+`signoff sim signoff/lynrow.toml cds_amp --corner C` on commit 0104bd0, whose circuits are those of
+ba062c5. What misses is listed with its
 figure in `signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives every row with its
 source. `make pytest` runs the quick tests alone.
 
