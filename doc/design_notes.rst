@@ -1016,3 +1016,14 @@ and T7 follow the readings rather than the model.
      - -101
      - +10
      - +344
+
+Droop row at the crossing corners
+---------------------------------
+
+The first ``make crossings`` after the ``bias_droop`` row came in stopped on the ``bias`` run at
+ss_cold_rc_low. Away from ff_hot the held gates droop by a few microvolts (0.0025 mV there), and
+signoff takes a figure that small against a 2 mV limit for one printed without its unit's prefix,
+so it judged the row as not measured and the run failed. The droop is printed in mV at every
+corner, so the ``bias`` bench now lists ``droop_mv`` under ``as_printed``, as ``wake`` does for
+its sleep current, and the next ``make crossings`` (commit 7018747) ran ``bias`` at both crossings.
+

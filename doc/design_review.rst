@@ -304,8 +304,8 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
      - serious
      - Four pixels of a slice, two frames and two short bursts a sample, 10 samples at each of
        ss_cold and ff_hot in CI and 30 as a make target.
-     - 34 to 42 s a sample and 12.6 minutes for the 20 in the clean-clone CI run of commit
-       ee84ac4, 120.5 CPU minutes in all (README).
+     - 34 to 42 s a sample and 12.4 minutes for the 20 in the clean-clone CI run of commit
+       8ba83c2, 127.8 CPU minutes in all (README).
    * - 31
      - tt. Comparators sized for 1 mV nearly double OUT's load, and restoring the settling needs
        about 1.9 times the amplifier's current, about 290 uW.

@@ -123,15 +123,14 @@ generators are committed with their outputs, and tests check that they agree.
 
 ## CPU time
 
-`.ci/run` was timed with `/usr/bin/time -v` on a fresh clone of commit ee84ac4 (`git clone`, an
+`.ci/run` was timed with `/usr/bin/time -v` on a fresh clone of commit 8ba83c2 (`git clone`, an
 empty `HOME` and an otherwise empty environment, `CI=true`) on the 8 cores of this machine: exit 0,
-32.9 minutes of wall time, 120.5 CPU minutes (7,164 s user and 67 s system), within the budget of
+34.1 minutes of wall time, 127.8 CPU minutes (7,594 s user and 72 s system), within the budget of
 150. Both configurations ended SIGNOFF OPEN with only pending items open, and `values.csv` equals
 that of the `signoff run` named under Results. `make test` runs at most four simulations at a time
 (`SIGNOFF_JOBS`), because more slow each other down. The table gives each bench's simulated span
 and the wall time of each of its runs in that CI run, from the files of its run folders. Every
-run is a single ngspice thread, so its CPU time is at most its wall time. The later planted fault
-on the preamplifier reruns `wake` at the three corners, about 150 s more.
+run is a single ngspice thread, so its CPU time is at most its wall time.
 
 The `ngspice` on this machine's path runs a faster build of ngspice 45 in design sessions and the
 stock build in CI, and gives the same figures with both. Times quoted elsewhere in the documents
@@ -140,23 +139,23 @@ for single `signoff sim` runs come from the faster build and are about a third o
 | Bench | Simulated | Wall time of a run in CI |
 |---|---|---|
 | `pixel` | 100.9 us, .op and .ac | 2 to 3 s |
-| `noise` | .noise, two outputs | 1 to 5 s |
-| `stability` | .ac and 1.62 us | 8 to 11 s |
-| `bias` | 115.1 us, at ff_hot only | 1 s |
-| `settling` | slice: power-on of a one-row build, 1.9 us of sleep, 11 rows at the sequencer's timing and 4 rows with two 2 us phases, 27.4 us | 4.8 to 5.4 min |
-| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 47 to 50 s |
-| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 51 to 56 s a sample, 26.7 min for the 30 |
-| `decode_mismatch` | slice of four pixels: power-on of a four-row build, then twice 100 us of sleep and a four-row burst, 208.7 us | 34 to 42 s a sample, 12.6 min for the 20 |
-| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 8.2 to 8.8 min |
-| `column` | power-on, a frame and a burst, 127 us | 8.3 to 9.1 min |
-| `model` | seven block runs (the row run on the column slice, 18 rows at row timing and 18 stretched, 25.6 us), then the slice with 49 rows | 3.9 min at tt |
-| `logic` | Icarus, 55,755 checks | 2 s |
-| `flow` | the kit's OpenROAD flow on the logic, synthesis to the final report | 2.3 min |
-| faults of `signoff/lynrow.toml` | the pixel fault on `pixel`, the encoder fault on `logic` and the ladder fault on `wake`, each at three corners | 137 s |
-| pytest | 373 tests | 37 s |
+| `noise` | .noise, two outputs | 2 to 5 s |
+| `stability` | .ac and 1.62 us | 8 to 10 s |
+| `bias` | 115.1 us, at ff_hot only | 2 s |
+| `settling` | slice: power-on of a one-row build, 1.9 us of sleep, 11 rows at the sequencer's timing and 4 rows with two 2 us phases, 27.4 us | 5.0 to 5.5 min |
+| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 43 to 51 s |
+| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 53 to 88 s a sample, 29.5 min for the 30 |
+| `decode_mismatch` | slice of four pixels: power-on of a four-row build, then twice 100 us of sleep and a four-row burst, 208.7 us | 34 to 42 s a sample, 12.4 min for the 20 |
+| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 7.7 to 10.4 min |
+| `column` | power-on, a frame and a burst, 127 us | 7.8 to 8.8 min |
+| `model` | seven block runs (the row run on the column slice, 18 rows at row timing and 18 stretched, 25.6 us), then the slice with 49 rows | 4.0 min at tt |
+| `logic` | Icarus, 55,755 checks | 1 s |
+| `flow` | the kit's OpenROAD flow on the logic, synthesis to the final report | 2.2 min |
+| faults of `signoff/lynrow.toml` | the pixel fault on `pixel`, the encoder fault on `logic`, and the ladder and preamplifier faults on `wake`, each at three corners | 151 s |
+| pytest | 373 tests | 38 s |
 | `signoff/cds_amp.toml` | DRC, LVS, extraction, the stability row and two planted faults | about 80 s |
 
-The longest single run is a `column` run of 9.1 minutes, under the 20 minutes of the budget. On a
+The longest single run is a `thresholds` run of 10.4 minutes, under the 20 minutes of the budget. On a
 machine of 2 cores the same CPU time takes about an hour, inside the 120 minutes of CI. A burst
 of 64 rows costs about 20,000 time points on the whole column, and `thresholds` and `column` run
 two of them, counting the silent burst of the power-on. `settling` reads its references with a
