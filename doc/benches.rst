@@ -3,11 +3,13 @@ Column benches
 
 Five benches judge the column as a whole: ``threshold1``, ``decode_mismatch``, ``wake``,
 ``thresholds`` and ``column``. Each runs the column at transistor level with the kit models and
-the kit's ``sky130_fd_sc_hd`` control buffers. Two of them run the whole 64-row column with the
-co-simulated logic. The other three run a reduced form, because a whole-column transient costs
+the kit's ``sky130_fd_sc_hd`` control buffers. ``column`` runs the whole 64-row column with the
+co-simulated logic. The other four run a reduced form, because a whole-column transient costs
 about 20 s of CPU a simulated microsecond of burst at tt and the mismatch samples and corners
 multiply it: ``threshold1`` and ``decode_mismatch`` run a slice of the column with its controls
-from sources, and ``wake`` runs the whole column with a logic build whose bursts are one row long.
+from sources, ``wake`` runs the whole column with a logic build whose bursts are one row long,
+and ``thresholds`` the whole column with a build whose bursts of 18 rows read nine rows at each
+end of the column.
 
 .. list-table::
    :header-rows: 1
@@ -35,9 +37,9 @@ from sources, and ``wake`` runs the whole column with a logic build whose bursts
      - ``first_row_ns``, ``sleep_current_ua``
    * - ``thresholds``
      - 64 rows
-     - 64-row build
-     - power-on, 100 us of sleep, one judged burst
-     - ``t1_e`` to ``t7_e``, ``worst_error_pct``
+     - 18-row build (``lynrow_logic_ends.vvp``), its rows 9 to 17 wired to rows 55 to 63
+     - power-on, then seven 18-row bursts, each after 100 us of sleep
+     - ``t1_far_e`` to ``t7_far_e``, ``t1_near_e`` to ``t7_near_e``, ``worst_error_pct``
    * - ``column``
      - 64 rows
      - 64-row build
@@ -52,7 +54,9 @@ netlists by ``python3 -m lynrow.netlist``. Tests check that the committed files 
 
 With the 64-row build the power-on lasts 1292 cycles (20.2 us) from ``rst_n``: 256 cycles of
 settle time, a silent burst that resets every pixel, and the end sequence. With the one-row
-build it lasts 284 cycles (4.4 us), and only the pixel of row 0 is reset.
+build it lasts 284 cycles (4.4 us), and only the pixel of row 0 is reset. With the 18-row build
+it lasts 556 cycles (8.7 us) and resets the 18 pixels that the build reads. The other pixels keep
+their nodes near ground from the supply ramp, and their followers stay off.
 
 The whole-column benches simulate sleep with a largest time step of 1 us, because nothing but
 the held bias moves while the clock is stopped. The time steps of a burst are set by the clock
@@ -325,16 +329,24 @@ thresholds
 
 ``python3 -m lynrow.staircase`` is a command bench. It writes one deck through
 ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with the project includes pasted in and ``$ROOT``
-expanded, runs it in ``$SIGNOFF_DIR`` and reads the codes back. The run powers the column on,
-sleeps 100 us while the charges arrive and reads one burst. Rows 0 to 62 hold seven groups of
-nine charges, 0.8 to 1.2 of each target in steps of 0.05, in the order T1 to T7, and row 63
-holds no charge. Every pixel was last reset by the silent burst of the power-on.
+expanded, runs it in ``$SIGNOFF_DIR`` and reads the codes back.
 
-Comparator k is judged on its own group only, by the same rule as ``threshold1``.
-``worst_error_pct`` is the largest error against the target, and a threshold that its group
-does not cross counts as 100%. Such a threshold gets no ``tK_e`` line and a note on standard
-error. A run that fails, or a burst that does not give exactly 64 codes after the wake, makes
-the bench exit with an error.
+A threshold depends on the row's place on the column wire, so every threshold is read at both
+ends. The logic is built with bursts of 18 rows (``benches/include/logic_ends.spice``). Its rows
+0 to 8 drive rows 0 to 8 at the far end of the column, its rows 9 to 17 drive rows 55 to 63 beside
+the amplifier, and its idle rows the rows between. After the power-on the run reads seven bursts,
+each after 100 us of sleep in the middle of which the charges arrive. Burst k carries nine
+charges from 0.8 to 1.2 of target k in steps of 0.05 on rows 0 to 8, and the same nine on rows
+55 to 63, each run rising in the order of reading. Each pixel read was last reset by the burst or
+the power-on before, a frame earlier. The near rows are the 10th to 18th rows after the wake, so
+they run on the held bias until the hold switches close at row 16, where a 64-row burst reaches
+them on refreshed bias.
+
+Comparator k is judged on burst k only, at each end by the same rule as ``threshold1``.
+``worst_error_pct`` is the largest error against the target at either end, and a threshold that
+its run does not cross counts as 100%. Such a threshold gets no line of its own and a note on
+standard error. A run that fails, or one that does not give exactly 126 codes after the first
+judged wake, makes the bench exit with an error.
 
 model
 -----
@@ -445,7 +457,7 @@ Measurement scripts
        ``sleep_current_ua``
    * - ``lynrow.staircase``
      - its own ``codes.txt`` (``valid``, ``q1`` to ``q7``)
-     - ``t1_e`` to ``t7_e``, ``worst_error_pct``
+     - ``t1_far_e`` to ``t7_far_e``, ``t1_near_e`` to ``t7_near_e``, ``worst_error_pct``
    * - ``lynrow.column_post``
      - ``codes.txt``, ``analog.txt``, ``column_power_uw`` in ``run.log`` and
        ``build/leakage/encoder_power.txt``

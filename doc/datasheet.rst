@@ -206,12 +206,12 @@ the row is not judged.
      - 0
      - 0
      - ``decode_mismatch``, extracted core
-   * - Worst threshold error against target
+   * - Worst threshold error against target, rows 0 to 8 and 55 to 63
      - 15%
-     - 2.53%
-     - 7.47% (T1 at 723.3 e-, T7 at 20,155 e-)
-     - 7.53% (T1 at 622.3 e-)
-     - ``thresholds``, extracted core
+     - 7.53% (T7 at 17,341 e- on rows 55 to 63)
+     - 100% (T7 above 22,505 e- on rows 0 to 8)
+     - 12.54% (T1 at 588.6 e- on rows 55 to 63)
+     - ``thresholds``, extracted core, single ``signoff sim`` runs on the circuits of 39ec0e6
    * - Lowest threshold, mismatch sigma, 30 fixed-seed samples
      - 120 e-
      - 42.9 e-
@@ -292,7 +292,8 @@ the row is not judged.
      - ``flow``, routed logic
 
 With the same runs, the 30 samples of T1 spread from 579.8 to 740.1 e- with a mean of 667.5 e-,
-and every threshold reads within 7.5% of its target at every corner. On the mismatch samples the
+while T7 on the far rows of the column reads above 22,505 e- (+20%) at ss_cold, outside the 15%
+of the specification (``signoff/pending``). On the mismatch samples the
 T1 comparator's worst margin at its inputs is 11.05 mV at ss_cold and 3.42 mV at ff_hot. The read
 noise leaves out the latch noise of the comparators, and ngspice has no periodic noise analysis,
 so the figure is an estimate. The encoder's switching power is counted at its tt figure. The
@@ -492,8 +493,8 @@ are recorded in the design notes.
   which include it, and the model carries it as its amplify residue.
 - Column headroom. The column step at 1.15 T7 at ss_cold is 0.204 V against 0.217 V, because the
   resistive column load, chosen for the settling of both samples, leaves the follower a pixel
-  gain of 0.779 there. The taps are centred for the gain the column has, T7 reads 20,155 e-
-  (+7.5%) at ss_cold, and every row decodes there.
+  gain of 0.779 there. T7 reads 20,155 e- (+7.5%) at ss_cold on rows 55 to 63 and above
+  22,505 e- (+20%) on rows 0 to 8, and every row of the ``column`` staircase decodes there.
 
 ``signoff/pending`` also lists the stability row of the drawn core, which is met but whose bench
 loads have no layout yet, and the figures of the crossing corners outside CI

@@ -18,6 +18,10 @@ CONTROLS = ["CLAMP", "BIN2", "BIN1", "BIN0", "VALID", "BUSY", "HOLD", "PD", "CLK
 ROW_DRIVER_OHM = 2.5e3
 ROW_WIRE_F = 5e-15
 
+# 50 um of column line, met2 at 0.14 um
+COLUMN_WIRE_OHM = 45
+COLUMN_WIRE_F = 9e-15
+
 
 def wrap(words, first, width=96):
     lines = []
@@ -97,8 +101,8 @@ def column_netlist():
     text.append("xpixel VDD VSS RST VRD SEL PIX COLA pixel")
     text.append("")
     text.append("* 50 um of column wire, met2 at 0.14 um")
-    text.append("rwire COLA COLB 45")
-    text.append("cwire COLA VSS 9f")
+    text.append(f"rwire COLA COLB {COLUMN_WIRE_OHM:g}")
+    text.append(f"cwire COLA VSS {COLUMN_WIRE_F * 1e15:g}f")
     text.append(".ends")
     text.append("")
     text.append(wrap(column_ports(), ".subckt column"))
@@ -144,10 +148,28 @@ cout OUT VSS 20f
 .ends"""
 
 
-def logic_instance(vvp=None):
+# The thresholds bench reads nine rows at each end of the column in a burst of 18: the logic's
+# rows 0 to 8 drive rows 0 to 8 at the far end, its rows 9 to 17 drive rows 55 to 63 beside the
+# amplifier, and its idle rows 18 to 63 the rows between.
+END_ROWS = 9
+ENDS_BURST_ROWS = 2 * END_ROWS
+
+
+def ends_row(logic_row):
+    """Column row driven by a row of the logic built for the thresholds bench."""
+    if not 0 <= logic_row < ROWS:
+        raise ValueError(f"the logic has rows 0 to {ROWS - 1}, not {logic_row}")
+    if logic_row < END_ROWS:
+        return logic_row
+    if logic_row < ENDS_BURST_ROWS:
+        return ROWS - ENDS_BURST_ROWS + logic_row
+    return logic_row - END_ROWS
+
+
+def logic_instance(vvp=None, row_of=lambda row: row):
+    rows = [row_of(index) for index in range(ROWS)]
     nodes = (["vdd", "0", "clk", "rstn", "wake"] + [f"q{k}" for k in range(1, 8)]
-             + [f"sel{index}" for index in range(ROWS)] + [f"rst{index}" for index in range(ROWS)]
-             + [f"vrd{index}" for index in range(ROWS)]
+             + [f"sel{row}" for row in rows] + [f"rst{row}" for row in rows] + [f"vrd{row}" for row in rows]
              + ["rst", "vrd", "az", "cin", "trk", "clkc", "pd", "hold", "busy", "valid", "bin0", "bin1", "bin2",
                 "clamp"])
     words = nodes + ["logic"]
@@ -224,8 +246,8 @@ def slice_netlist(name="column_slice", read_rows=1, group=SLICE_GROUP):
     text.append("* wire of the idle rows, 50 um each as in the row subcircuit")
     for index in range(read_rows, ROWS):
         following = "COL" if index == ROWS - 1 else f"col{index + 1}"
-        text.append(f"rwire{index} col{index} {following} 45")
-        text.append(f"cwire{index} col{index} VSS 9f")
+        text.append(f"rwire{index} col{index} {following} {COLUMN_WIRE_OHM:g}")
+        text.append(f"cwire{index} col{index} VSS {COLUMN_WIRE_F * 1e15:g}f")
     text.append("")
     text.append(f"* idle rows {read_rows} to {ROWS - 1} in groups of {group}: the select devices on their")
     text.append("* grounded row lines; the drain on VDD keeps each off, as its follower does in the column")
@@ -248,6 +270,8 @@ def outputs():
         "benches/include/logic_burst.spice": HEADER + logic_instance() + "\n",
         "benches/include/logic_short.spice": HEADER + "* logic built with a short burst, see mk/rtl.mk\n"
         + logic_instance("lynrow_logic_short.vvp") + "\n",
+        "benches/include/logic_ends.spice": HEADER + "* logic built with a burst of 18 rows, see mk/rtl.mk; its rows 9 to 17\n"
+        + "* drive rows 55 to 63 of the column\n" + logic_instance("lynrow_logic_ends.vvp", ends_row) + "\n",
         "benches/include/column_slice.spice": slice_netlist(),
         "benches/include/decode_slice.spice": slice_netlist("decode_slice", DECODE_ROWS, DECODE_GROUP),
     }

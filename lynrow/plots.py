@@ -159,33 +159,42 @@ class Thresholds:
 
 
 def corner_errors(folder, vdd):
-    """Error of t1 to t7 against target in percent at one corner. A threshold that the fine
-    staircase does not cross is +inf when every row reads it low and -inf when every row reads it high."""
+    """Error of t1 to t7 against target in percent at one corner, for each end of the column. A
+    threshold that its fine staircase does not cross is +inf when every row reads it low and -inf
+    when every row reads it high."""
     log = folder / "command.log"
     figures = read_log(log)
-    errors = []
-    for k, target in enumerate(THRESHOLDS_E, start=1):
-        errors.append(100 * (figure_of(figures, f"t{k}_e", log) / target - 1) if f"t{k}_e" in figures else None)
-    missed = [index for index, error in enumerate(errors) if error is None]
+    errors = {}
+    missed = []
+    for end in staircase.ENDS:
+        errors[end] = []
+        for k, target in enumerate(THRESHOLDS_E, start=1):
+            name = f"t{k}_{end}_e"
+            if name in figures:
+                errors[end].append(100 * (figure_of(figures, name, log) / target - 1))
+            else:
+                errors[end].append(None)
+                missed.append((end, k - 1))
     if not missed:
         return errors
 
     text = log.read_text()
-    for index in missed:
-        if f"t{index + 1} not crossed" not in text:
-            raise PlotError(f"{log}: neither t{index + 1}_e nor a note that t{index + 1} was not crossed")
+    for end, index in missed:
+        if f"t{index + 1} at the {end} end not crossed" not in text:
+            raise PlotError(f"{log}: neither t{index + 1}_{end}_e nor a note that it was not crossed")
     try:
-        rows = staircase.burst_decisions(folder / "codes.txt", vdd, staircase.WAKE_US * 1e-6)
+        decided = staircase.burst_decisions(folder / "codes.txt", vdd, staircase.WAKES_US[0] * 1e-6)
     except readout.ReadoutError as error:
         raise PlotError(str(error)) from error
-    for index in missed:
-        decided = [rows[row][index] for row in staircase.groups()[index]]
-        if not any(decided):
-            errors[index] = math.inf
-        elif all(decided):
-            errors[index] = -math.inf
+    for end, index in missed:
+        first = 0 if end == "far" else staircase.FINE_ROWS
+        run = [decided[index][row][index] for row in range(first, first + staircase.FINE_ROWS)]
+        if not any(run):
+            errors[end][index] = math.inf
+        elif all(run):
+            errors[end][index] = -math.inf
         else:
-            raise PlotError(f"{folder}: q{index + 1} falls along its staircase and never rises")
+            raise PlotError(f"{folder}: q{index + 1} falls along its staircase at the {end} end and never rises")
     return errors
 
 
@@ -195,7 +204,7 @@ def read_thresholds(results, values, rows, corners):
     for corner in CORNERS:
         folder = results / "spec" / "thresholds" / corner
         errors[corner] = corner_errors(folder, corners[corner]["vdd"])
-        worst = max(min(abs(error), 100.0) for error in errors[corner])
+        worst = max(min(abs(error), 100.0) for end in staircase.ENDS for error in errors[corner][end])
         check_figure(worst, value_of(values, "threshold_error", corner), 0.05,
                      f"the worst threshold error at {corner}")
         folders.append(folder)
@@ -319,23 +328,29 @@ def plot_thresholds(data, path):
                  label=f"specification, within {data.band_pct:g}%")
     axis.axhline(edge, color="0.5", linestyle=":", linewidth=0.8)
     axis.axhline(-edge, color="0.5", linestyle=":", linewidth=0.8)
-    for offset, corner in zip((-0.2, 0.0, 0.2), CORNERS):
+    offsets = {("tt", "far"): -0.3, ("ss_cold", "far"): -0.2, ("ff_hot", "far"): -0.1,
+               ("tt", "near"): 0.1, ("ss_cold", "near"): 0.2, ("ff_hot", "near"): 0.3}
+    for corner in CORNERS:
         marker, color = styles[corner]
-        positions = np.arange(1, len(THRESHOLDS_E) + 1) + offset
-        errors = np.array(data.errors_pct[corner])
-        inside = np.isfinite(errors)
-        axis.plot(positions[inside], errors[inside], marker, color=color, label=corner)
-        for position, error in zip(positions[~inside], errors[~inside]):
-            axis.plot(position, np.sign(error) * outside, "^" if error > 0 else "v", color=color,
-                      markerfacecolor="none")
+        for end in staircase.ENDS:
+            positions = np.arange(1, len(THRESHOLDS_E) + 1) + offsets[corner, end]
+            errors = np.array(data.errors_pct[corner][end])
+            inside = np.isfinite(errors)
+            face = color if end == "far" else "none"
+            axis.plot(positions[inside], errors[inside], marker, color=color, markerfacecolor=face,
+                      label=f"{corner}, {end} rows")
+            for position, error in zip(positions[~inside], errors[~inside]):
+                axis.plot(position, np.sign(error) * outside, "^" if error > 0 else "v", color=color,
+                          markerfacecolor="none")
     axis.set_xticks(range(1, len(THRESHOLDS_E) + 1),
                     [f"T{k}\n{target:,} e-" for k, target in enumerate(THRESHOLDS_E, start=1)], fontsize=8)
-    axis.set_ylim(-outside - 7, outside + 7)
+    axis.set_ylim(-outside - 9, outside + 7)
     axis.set_ylabel("Error against target (%)")
-    axis.set_title("Threshold error at the three corners")
-    axis.legend(fontsize=7, loc="lower left", ncol=4)
-    note = (f"Dotted lines: ends of the fine staircase (0.8 to 1.2 of each target). "
-            f"Hollow arrows: not crossed on it, drawn at {outside:g}% on the side where it lies.")
+    axis.set_title("Threshold error at the three corners, both ends of the column")
+    axis.legend(fontsize=6, loc="lower left", ncol=4)
+    note = (f"Filled: rows 0 to 8 at the far end of the column; hollow: rows 55 to 63 beside the amplifier. "
+            f"Dotted lines: ends of the fine staircase (0.8 to 1.2 of each target). "
+            f"Arrows: not crossed on it, drawn at {outside:g}% on the side where it lies.")
     return save(figure, path, data.source, note)
 
 

@@ -1,8 +1,9 @@
-"""Thresholds of the whole column from one judged burst of fine charge staircases.
+"""Thresholds of the whole column at both of its ends, from fine charge staircases.
 
-The run powers the column on (its silent burst resets every pixel), sleeps 100 us while the
-charges arrive, and reads one burst: nine rows from 0.8 to 1.2 of each target, thresholds in
-order, then a row of zero charge.
+The logic is built with bursts of 18 rows, nine at the far end of the column wire and nine beside
+the amplifier. The run powers the column on (its silent burst resets the rows it reads), then
+reads seven bursts, each after 100 us of sleep in which the charges arrive. Burst k carries the
+same nine rows from 0.8 to 1.2 of target k at each end, rising in the order of reading.
 """
 
 import argparse
@@ -14,29 +15,42 @@ import sys
 
 from lynrow import readout, stimulus, timing
 from lynrow.design import CLOCK_NS, THRESHOLDS_E
+from lynrow.netlist import END_ROWS, ENDS_BURST_ROWS, ends_row
 
 ROWS = stimulus.ROWS
 COMPARATORS = 7
-FINE_ROWS = 9
+FINE_ROWS = END_ROWS
 FINE_LOW = 0.8
 FINE_HIGH = 1.2
-INJECT_US = stimulus.POWER_ON_US + 50.0
-WAKE_US = round(stimulus.POWER_ON_US + stimulus.SLEEP_US + 0.05, 3)
-STOP_US = WAKE_US + (timing.code_edges(ROWS)[-1] + 2) * CLOCK_NS * 1e-3
+ENDS = ("far", "near")
+POWER_ON_US = stimulus.RSTN_US + (len(timing.power_on(ENDS_BURST_ROWS)) // 2 + 1) * CLOCK_NS * 1e-3
+BURST_US = len(timing.burst(ENDS_BURST_ROWS)) // 2 * CLOCK_NS * 1e-3
+WAKES_US = stimulus.wake_schedule(POWER_ON_US, BURST_US, COMPARATORS)
+INJECTS_US = [wake - stimulus.SLEEP_US / 2 for wake in WAKES_US]
+STOP_US = WAKES_US[-1] + (timing.code_edges(ENDS_BURST_ROWS)[-1] + 2) * CLOCK_NS * 1e-3
 
 
-def fine_charges(targets=THRESHOLDS_E):
-    """Nine evenly spaced rows from 0.8 to 1.2 of each target, padded with zero charge."""
+def fine_run(target):
+    """Nine evenly spaced charges from 0.8 to 1.2 of a target."""
     step = (FINE_HIGH - FINE_LOW) / (FINE_ROWS - 1)
-    charges = []
+    return [target * (FINE_LOW + step * index) for index in range(FINE_ROWS)]
+
+
+def burst_charges(targets=THRESHOLDS_E):
+    """Charge of every column row in each burst, zero on the rows the burst does not read."""
+    bursts = []
     for target in targets:
-        charges += [target * (FINE_LOW + step * index) for index in range(FINE_ROWS)]
-    return charges + [0.0] * (ROWS - len(charges))
+        charges = [0.0] * ROWS
+        for index, charge in enumerate(fine_run(target) * 2):
+            charges[ends_row(index)] = charge
+        bursts.append(charges)
+    return bursts
 
 
-def groups():
-    """Rows of each comparator's staircase."""
-    return [range(k * FINE_ROWS, (k + 1) * FINE_ROWS) for k in range(COMPARATORS)]
+def read_rows(end):
+    """Column rows of one end, in the order of reading."""
+    first = 0 if end == "far" else FINE_ROWS
+    return [ends_row(index) for index in range(first, first + FINE_ROWS)]
 
 
 def transition(charges, decisions):
@@ -74,26 +88,35 @@ def decisions_at_strobes(time, vectors, vdd, strobes, before=1e-9):
     return rows
 
 
-def burst_decisions(path, vdd, wake_s):
-    """Comparator decisions of the 64 rows read after the wake, taken where valid rises."""
+def burst_decisions(path, vdd, first_wake_s):
+    """Comparator decisions of every row read after the first judged wake, taken where valid
+    rises, as one list of 18 rows a burst."""
     names = ["valid"] + [f"q{k}" for k in range(1, COMPARATORS + 1)]
     time, vectors = readout.load_wrdata(path, names)
     strobes = readout.rising_edges(time, vectors["valid"], vdd / 2)
-    early = strobes[strobes < wake_s]
+    early = strobes[strobes < first_wake_s]
     if len(early):
-        raise readout.ReadoutError(f"{path}: {len(early)} codes before the judged wake")
-    if len(strobes) != ROWS:
-        raise readout.ReadoutError(f"{path}: {len(strobes)} rows read after the judged wake, expected {ROWS}")
-    return decisions_at_strobes(time, vectors, vdd, strobes)
+        raise readout.ReadoutError(f"{path}: {len(early)} codes before the first judged wake")
+    expected = COMPARATORS * ENDS_BURST_ROWS
+    if len(strobes) != expected:
+        raise readout.ReadoutError(f"{path}: {len(strobes)} rows read after the first judged wake, "
+                                   f"expected {expected}")
+    rows = decisions_at_strobes(time, vectors, vdd, strobes)
+    return [rows[start:start + ENDS_BURST_ROWS] for start in range(0, expected, ENDS_BURST_ROWS)]
 
 
-def thresholds_from_rows(charges, rows, row_groups):
-    """row_groups: for each comparator, the rows that carry its rising run."""
-    found = []
-    for k, rows_of_k in enumerate(row_groups):
-        picked = [charges[index] for index in rows_of_k]
-        decided = [rows[index][k] for index in rows_of_k]
-        found.append(transition(picked, decided))
+def thresholds_at_ends(bursts, decided):
+    """Threshold k at each end from burst k: {"far": [t1..t7], "near": [...]}, None where a run
+    does not cross. decided holds the decisions of each burst in the order of reading."""
+    if len(bursts) != COMPARATORS or len(decided) != COMPARATORS:
+        raise ValueError(f"one burst a threshold, {COMPARATORS} in all")
+    found = {end: [] for end in ENDS}
+    for k, (charges, rows) in enumerate(zip(bursts, decided)):
+        for end in ENDS:
+            first = 0 if end == "far" else FINE_ROWS
+            order = range(first, first + FINE_ROWS)
+            found[end].append(transition([charges[ends_row(index)] for index in order],
+                                         [rows[index][k] for index in order]))
     return found
 
 
@@ -112,7 +135,7 @@ def inline(path, root):
 def deck(root, header, netlist, stimulus_file):
     saves = " ".join(["v(valid)"] + [f"v(q{k})" for k in range(1, COMPARATORS + 1)])
     bench = "\n".join(inline(pathlib.Path(root) / f"benches/include/{name}.spice", root)
-                      for name in ("column_bench", "logic_burst"))
+                      for name in ("column_bench", "logic_ends"))
     return f"""lynrow threshold staircase
 .include {header}
 .include {netlist}
@@ -137,10 +160,10 @@ set ngbehavior=hsa
 """
 
 
-def run_staircase(folder, charges, root, header, netlist, minutes=30):
+def run_staircase(folder, charges, root, header, netlist, minutes=60):
     folder.mkdir(parents=True, exist_ok=True)
     stimulus_file = folder / "stimulus.spice"
-    stimulus_file.write_text(stimulus.stimulus_text([charges], [INJECT_US], [WAKE_US]))
+    stimulus_file.write_text(stimulus.stimulus_text(charges, INJECTS_US, WAKES_US))
     (folder / "run.sp").write_text(deck(root, header, netlist, stimulus_file))
     (folder / ".spiceinit").write_text(SPICEINIT)
     environment = dict(os.environ, ROOT=str(root))
@@ -152,16 +175,17 @@ def run_staircase(folder, charges, root, header, netlist, minutes=30):
     return folder / "codes.txt"
 
 
-def report(charges, rows):
-    """Print each threshold and the worst error; returns the worst error."""
-    found = thresholds_from_rows(charges, rows, groups())
-    for k, value in enumerate(found, start=1):
-        if value is None:
-            print(f"thresholds: t{k} not crossed between {FINE_LOW} and {FINE_HIGH} of its target, counted as 100%",
-                  file=sys.stderr)
-        else:
-            print(f"t{k}_e = {value:.1f}")
-    worst = worst_error_pct(found)
+def report(bursts, decided):
+    """Print each threshold at each end and the worst error of both; returns the worst error."""
+    found = thresholds_at_ends(bursts, decided)
+    for end in ENDS:
+        for k, value in enumerate(found[end], start=1):
+            if value is None:
+                print(f"thresholds: t{k} at the {end} end not crossed between {FINE_LOW} and {FINE_HIGH} "
+                      "of its target, counted as 100%", file=sys.stderr)
+            else:
+                print(f"t{k}_{end}_e = {value:.1f}")
+    worst = max(worst_error_pct(found[end]) for end in ENDS)
     print(f"worst_error_pct = {worst:.2f}")
     return worst
 
@@ -174,14 +198,14 @@ def main():
     header = os.environ["SIGNOFF_HEADER"]
     netlist = os.environ["SIGNOFF_NETLIST"]
     vdd = float(os.environ["SIGNOFF_VDD"])
-    charges = fine_charges()
+    bursts = burst_charges()
     try:
-        codes = run_staircase(pathlib.Path(args.dir), charges, root, header, netlist)
-        rows = burst_decisions(codes, vdd, WAKE_US * 1e-6)
+        codes = run_staircase(pathlib.Path(args.dir), bursts, root, header, netlist)
+        decided = burst_decisions(codes, vdd, WAKES_US[0] * 1e-6)
     except (RuntimeError, subprocess.TimeoutExpired, readout.ReadoutError) as error:
         print(f"thresholds: {error}", file=sys.stderr)
         return 1
-    report(charges, rows)
+    report(bursts, decided)
     return 0
 
 

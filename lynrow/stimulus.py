@@ -290,11 +290,12 @@ def threshold1_column_stimulus():
                          [THRESHOLD1_COLUMN_FIRST_WAKE_US, THRESHOLD1_COLUMN_WAKE_US])
 
 
-def wake_schedule(power_on_us=SHORT_POWER_ON_US, burst_us=SHORT_BURST_US):
-    """Wake times of the four cases, each after 100 us of sleep behind a burst (one row by default)."""
+def wake_schedule(power_on_us=SHORT_POWER_ON_US, burst_us=SHORT_BURST_US, count=len(WAKE_CASES)):
+    """Wake times, each after 100 us of sleep behind a burst (of one row by default), one for each
+    of the four cases unless a count is given."""
     first = power_on_us + SLEEP_US + 0.05
     spacing = burst_us + CLOCK_NS * 1e-3 + SLEEP_US + 0.02
-    return [round(first + index * spacing, 3) for index in range(len(WAKE_CASES))]
+    return [round(first + index * spacing, 3) for index in range(count)]
 
 
 def column_wake_schedule():

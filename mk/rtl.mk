@@ -5,7 +5,7 @@ RTL_BUILD := build/rtl
 
 .PHONY: rtl cosim-smoke
 
-rtl: $(RTL_BUILD)/lynrow_logic.vvp $(RTL_BUILD)/lynrow_logic_short.vvp
+rtl: $(RTL_BUILD)/lynrow_logic.vvp $(RTL_BUILD)/lynrow_logic_short.vvp $(RTL_BUILD)/lynrow_logic_ends.vvp
 
 # d_cosim loads the split-port root, lynrow_logic_cosim
 $(RTL_BUILD)/lynrow_logic.vvp: $(RTL_SOURCES)
@@ -16,6 +16,11 @@ $(RTL_BUILD)/lynrow_logic.vvp: $(RTL_SOURCES)
 $(RTL_BUILD)/lynrow_logic_short.vvp: $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	iverilog -g2012 -Wall -DLYNROW_COSIM -s lynrow_logic_cosim -DLYNROW_ROWS=1 -o $@ $(RTL_SOURCES)
+
+# a burst of 18 rows, for the thresholds bench at both ends of the column
+$(RTL_BUILD)/lynrow_logic_ends.vvp: $(RTL_SOURCES)
+	@mkdir -p $(@D)
+	iverilog -g2012 -Wall -DLYNROW_COSIM -s lynrow_logic_cosim -DLYNROW_ROWS=18 -o $@ $(RTL_SOURCES)
 
 # The project's includes are pasted in with $ROOT expanded, as signoff does for its decks.
 # ngspice hangs when Icarus cannot open the .vvp file, hence the time limit.

@@ -12,24 +12,31 @@ def write_table(path, columns):
     np.savetxt(path, np.column_stack(data))
 
 
-def burst_table(path, crossing_rows, vdd=1.8, wake_us=staircase.WAKE_US, extra_early=False, step=1e-9):
-    """valid and q1..q7 of a thresholds burst in which comparator k reads high from row
-    crossing_rows[k] of its group on, or never where that is None."""
-    time = np.arange(0, (wake_us + 17.0) * 1e-6, step)
-    valid = np.zeros_like(time)
-    q = np.zeros((7, len(time)))
-    start = wake_us * 1e-6 + 390e-9
-    strobes = [start + row * 250e-9 for row in range(stimulus.ROWS)]
+def burst_table(path, crossing_rows, vdd=1.8, extra_early=False, near_rows=None):
+    """valid and q1..q7 of the thresholds bench's seven bursts. In burst k comparator k reads high
+    from row crossing_rows[k] of the far end's run on (near_rows[k] of the near end's, the same
+    unless given), or never where that is None; the comparators below it read high and those
+    above it low."""
+    near_rows = crossing_rows if near_rows is None else near_rows
+    wakes = staircase.WAKES_US
+    rows = []
+    for k, wake_us in enumerate(wakes):
+        start = wake_us * 1e-6 + 390e-9
+        for row in range(staircase.ENDS_BURST_ROWS):
+            run, crossings = (row, crossing_rows) if row < staircase.FINE_ROWS else (row - staircase.FINE_ROWS, near_rows)
+            levels = [j < k for j in range(7)]
+            levels[k] = crossings[k] is not None and run >= crossings[k]
+            rows.append((start + row * 250e-9, levels))
     if extra_early:
-        strobes.insert(0, wake_us * 1e-6 - 1e-6)
-    charges = staircase.fine_charges()
-    for strobe, charge in zip(strobes, charges[:len(strobes)] if not extra_early else [0.0] + charges):
-        valid[(time >= strobe) & (time < strobe + 15e-9)] = vdd
+        rows.insert(0, (wakes[0] * 1e-6 - 1e-6, [False] * 7))
+    valid = []
+    q = [[] for _ in range(7)]
+    for strobe, levels in rows:
+        valid += [(strobe, vdd), (strobe + 15e-9, 0.0)]
         for k in range(7):
-            crossing = crossing_rows[k]
-            level = crossing is not None and charge >= charges[staircase.groups()[k][crossing]]
-            q[k, (time >= strobe - 120e-9) & (time < strobe + 130e-9)] = vdd * level
-    write_table(path, [time, valid, *q])
+            if levels[k]:
+                q[k] += [(strobe - 120e-9, vdd), (strobe + 130e-9, 0.0)]
+    step_table(path, (wakes[-1] + 6.0) * 1e-6, [valid, *q])
 
 
 def step_table(path, stop, vectors, edge=0.1e-9):

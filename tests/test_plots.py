@@ -16,7 +16,8 @@ LIMITS = ROOT / "signoff" / "lynrow.limits.toml"
 WAKE_DELAYS_NS = (385.0, 401.0, 390.0, 388.0)
 PLOTS = ("out_against_charge.png", "thresholds_corners.png", "t1_mismatch.png", "wake_first_row.png")
 
-# t1 of the ss_cold case lies above its fine staircase, and every other comparator crosses in its middle
+# t1 of the ss_cold case lies above its fine staircase at the far end, and every other run crosses
+# in its middle
 SS_COLD_CROSSINGS = [None, 4, 4, 4, 4, 4, 4]
 
 
@@ -25,7 +26,7 @@ def written(tmp_path_factory):
     """The self-made run with the tables that the benches would write."""
     folder = tmp_path_factory.mktemp("plots") / "results"
     shutil.copytree(CASE, folder)
-    burst_table(folder / "spec/thresholds/ss_cold/codes.txt", SS_COLD_CROSSINGS, vdd=1.62, step=5e-9)
+    burst_table(folder / "spec/thresholds/ss_cold/codes.txt", SS_COLD_CROSSINGS, vdd=1.62, near_rows=[4] * 7)
     wake_codes_table(folder / "spec/wake/tt/codes.txt", WAKE_DELAYS_NS, [0, 1, 6, 7])
     return folder
 
@@ -86,10 +87,12 @@ def test_a_row_must_be_there_once():
 
 def test_thresholds_known_answer(results):
     data = plots.read_thresholds(results, *inputs(results))
-    assert data.errors_pct["tt"][0] == pytest.approx(100 * (756.9 / 673 - 1))
-    assert data.errors_pct["ff_hot"][6] == pytest.approx(100 * (16590.9 / 18754 - 1))
-    assert data.errors_pct["ff_hot"][6] < -11.5
-    assert data.errors_pct["ss_cold"][0] == math.inf
+    assert data.errors_pct["tt"]["far"][0] == pytest.approx(100 * (756.9 / 673 - 1))
+    assert data.errors_pct["tt"]["near"][0] == pytest.approx(100 * (720.0 / 673 - 1))
+    assert data.errors_pct["ff_hot"]["far"][6] == pytest.approx(100 * (16590.9 / 18754 - 1))
+    assert data.errors_pct["ff_hot"]["near"][6] == pytest.approx(100 * (16000.0 / 18754 - 1))
+    assert data.errors_pct["ss_cold"]["far"][0] == math.inf
+    assert all(math.isfinite(error) for error in data.errors_pct["ss_cold"]["near"])
     assert data.band_pct == 15.0
     assert "thresholds bench at tt, ss_cold and ff_hot" in data.source
     assert "cds_amp extracted, other blocks schematic" in data.source
@@ -98,10 +101,17 @@ def test_thresholds_known_answer(results):
 @pytest.mark.parametrize("crossing, side", [(None, math.inf), (0, -math.inf)])
 def test_threshold_off_the_staircase_keeps_its_side(results, crossing, side):
     burst_table(results / "spec/thresholds/ss_cold/codes.txt", [crossing] + SS_COLD_CROSSINGS[1:], vdd=1.62,
-                step=5e-9)
+                near_rows=[4] * 7)
     errors = plots.corner_errors(results / "spec/thresholds/ss_cold", 1.62)
-    assert errors[0] == side
-    assert all(math.isfinite(error) for error in errors[1:])
+    assert errors["far"][0] == side
+    assert all(math.isfinite(error) for error in errors["far"][1:] + errors["near"])
+
+
+def test_worst_threshold_error_must_match_the_values(results):
+    log = results / "spec/thresholds/ff_hot/command.log"
+    log.write_text(log.read_text().replace("t7_near_e = 16000.0", "t7_near_e = 15000.0"))
+    with pytest.raises(plots.PlotError, match="worst threshold error at ff_hot"):
+        plots.read_thresholds(results, *inputs(results))
 
 
 def test_threshold_off_the_staircase_needs_the_codes(results):
@@ -111,9 +121,10 @@ def test_threshold_off_the_staircase_needs_the_codes(results):
 
 
 @pytest.mark.parametrize("garble, message", [
-    (lambda text: text.replace("t4_e = 3410.9\n", ""), "neither t4_e nor a note"),
-    (lambda text: text.replace("t4_e = 3410.9", "t4_e = 3410.9 e-"), "unreadable figure line"),
-    (lambda text: text.replace("t4_e = 3410.9", "t4_e = nan"), "t4_e = nan"),
+    (lambda text: text.replace("t4_far_e = 3410.9\n", ""), "neither t4_far_e nor a note"),
+    (lambda text: text.replace("t4_far_e = 3410.9", "t4_far_e = 3410.9 e-"), "unreadable figure line"),
+    (lambda text: text.replace("t4_far_e = 3410.9", "t4_far_e = nan"), "t4_far_e = nan"),
+    (lambda text: text.replace("t2_near_e = 1210.0\n", ""), "neither t2_near_e nor a note"),
 ])
 def test_garbled_thresholds_fail(results, garble, message):
     log = results / "spec/thresholds/tt/command.log"

@@ -32,7 +32,7 @@ source. `make pytest` runs the quick tests alone.
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | Staircase decoded to its bins | 0 wrong | 0 of 64 | 0 of 64 | 0 of 64 | `column` | met |
-| Worst threshold error | 15% | 2.5% | 7.5% (T1 at 723.3 e-, T7 at 20,155 e-) | 7.5% (T1 at 622.3 e-) | `thresholds` | met |
+| Worst threshold error, rows 0 to 8 and 55 to 63 | 15% | 7.5% (T7 at 17,341 e- on rows 55 to 63) | 100% (T7 above 22,505 e- on rows 0 to 8) | 12.5% (T1 at 588.6 e- on rows 55 to 63) | `thresholds`, single `signoff sim` runs on the circuits of 39ec0e6 | missed |
 | Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- (goal 50 e-) | 42.9 e- (579.8 to 740.1 e-) | | | `threshold1` | met |
 | Zero, 0.75 and 1.25 of T1 and T2 decoded after a frame, 10 fixed-seed mismatch samples | 0 wrong on every sample | | 0 (worst T1 margin 11.05 mV) | 0 (worst T1 margin 3.42 mV) | `decode_mismatch` | met |
 | Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 31.3 e- | 26.8 e- | 34.6 e- | `noise` | met |
@@ -146,7 +146,7 @@ for single `signoff sim` runs come from the faster build and are about a third o
 | `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 43 to 51 s |
 | `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 53 to 88 s a sample, 29.5 min for the 30 |
 | `decode_mismatch` | slice of four pixels: power-on of a four-row build, then twice 100 us of sleep and a four-row burst, 208.7 us | 34 to 42 s a sample, 12.4 min for the 20 |
-| `thresholds` | power-on, 100 us of sleep and one burst, 137.6 us | 7.7 to 10.4 min |
+| `thresholds` | power-on of an 18-row build, then seven sleeps of 100 us, each followed by an 18-row burst, 743.0 us | not yet timed in CI; 11.0 to 14.7 min in single `signoff sim` runs in a design session |
 | `column` | power-on, a frame and a burst, 127 us | 7.8 to 8.8 min |
 | `model` | seven block runs (the row run on the column slice, 18 rows at row timing and 18 stretched, 25.6 us), then the slice with 49 rows | 4.0 min at tt |
 | `logic` | Icarus, 55,755 checks | 1 s |
