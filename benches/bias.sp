@@ -57,7 +57,7 @@ vpixsrc pixsrc 0 {vdd - 0.6}
 rpix pixsrc pix 1e12
 cdiode pix 0 10.44f
 xpix vdd 0 0 vdd vdd pix col pixel
-ccol col 0 0.6p
+ccol col 0 0.64p
 xload out 0 sky130_fd_pr__cap_mim_m3_1 w=14 l=14
 
 .control

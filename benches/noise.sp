@@ -20,9 +20,9 @@ cdiode pix 0 {cdiode}
 xpixel vdd 0 0 vdd vdd pix colfar pixel
 
 * column wire, 3.2 mm lumped as a pi
-cwirea colfar 0 0.3p
-rwire colfar col 2k
-cwireb col 0 0.3p
+cwirea colfar 0 0.32p
+rwire colfar col 400
+cwireb col 0 0.32p
 
 * controls held for the auto-zero phase: az and cin closed, powered, hold closed
 vaz az 0 {vdd}

@@ -13,9 +13,9 @@ xbias vdd 0 iref 0 vbn vbp vcn vcp bias
 xamp vdd 0 col out vref vdd 0 0 vdd flush vbn vbp vcn vcp cds_amp
 xamp2 vdd 0 col2 out2 vref vdd 0 0 vdd 0 vbn vbp vcn vcp cds_amp
 xamp3 vdd 0 colg outg vref vdd 0 0 vdd 0 vbn vbp vcn vcp cds_amp
-ccol col 0 0.6p
-ccol2 col2 0 0.6p
-ccolg colg 0 0.6p
+ccol col 0 0.64p
+ccol2 col2 0 0.64p
+ccolg colg 0 0.64p
 
 * flushed and soft reset at row timing through the row line's resistance
 * the same reset again after the dark frame, and after a frame with twice T7, for the image lag

@@ -48,22 +48,22 @@ rpix pixsrc pix 1e12
 cdiode pix 0 10.44f
 ipix 0 pix pulse(0 50n 920n 1n 1n 58n 1)
 xpix vdd 0 0 vdd vdd pix far pixel
-rw1 far w1 250
-cw1 w1 0 75f
-rw2 w1 w2 250
-cw2 w2 0 75f
-rw3 w2 w3 250
-cw3 w3 0 75f
-rw4 w3 w4 250
-cw4 w4 0 75f
-rw5 w4 w5 250
-cw5 w5 0 75f
-rw6 w5 w6 250
-cw6 w6 0 75f
-rw7 w6 w7 250
-cw7 w7 0 75f
-rw8 w7 col 250
-cw8 col 0 75f
+rw1 far w1 50
+cw1 w1 0 80f
+rw2 w1 w2 50
+cw2 w2 0 80f
+rw3 w2 w3 50
+cw3 w3 0 80f
+rw4 w3 w4 50
+cw4 w4 0 80f
+rw5 w4 w5 50
+cw5 w5 0 80f
+rw6 w5 w6 50
+cw6 w6 0 80f
+rw7 w6 w7 50
+cw7 w7 0 80f
+rw8 w7 col 50
+cw8 col 0 80f
 
 xbias vdd 0 iref pd vbn vbp vcn vcp bias
 xa vdd 0 col out vref az cin pd hold 0 vbn vbp vcn vcp cds_amp

@@ -18,9 +18,9 @@ CONTROLS = ["CLAMP", "BIN2", "BIN1", "BIN0", "VALID", "BUSY", "HOLD", "PD", "CLK
 ROW_DRIVER_OHM = 2.5e3
 ROW_WIRE_F = 5e-15
 
-# 50 um of column line, met2 at 0.14 um
-COLUMN_WIRE_OHM = 45
-COLUMN_WIRE_F = 9e-15
+# 50 um of column line, met2 at 1 um: 0.125 ohm/sq, and 0.75 fF more plate than a minimum line
+COLUMN_WIRE_OHM = 6.25
+COLUMN_WIRE_F = 10e-15
 
 
 def wrap(words, first, width=96):
@@ -100,7 +100,7 @@ def column_netlist():
     text.append("")
     text.append("xpixel VDD VSS RST VRD SEL PIX COLA pixel")
     text.append("")
-    text.append("* 50 um of column wire, met2 at 0.14 um")
+    text.append("* 50 um of column wire, met2 at 1 um")
     text.append(f"rwire COLA COLB {COLUMN_WIRE_OHM:g}")
     text.append(f"cwire COLA VSS {COLUMN_WIRE_F * 1e15:g}f")
     text.append(".ends")
