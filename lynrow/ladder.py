@@ -22,14 +22,18 @@ FOOTER_OHM = 300.0
 # terms (model bench block runs on the extracted core, commit cd3ce59).
 MODEL_STEPS_V = (21.286e-3, 35.385e-3, 60.559e-3, 103.286e-3, 176.893e-3, 305.526e-3, 517.831e-3)
 
-# Thresholds read with the model's steps, as shares of their targets: two staircases interleaved
-# at 1.25% from 0.9 to 1.11 of each target, and T7 at tt and ff_hot from 0.78 to 0.98, on the
-# thresholds bench's netlists of the signoff run of commit 907fed4 (design notes). The model puts
-# T4 to T7 3 to 5% higher than the whole column reads them.
+# Thresholds read with the model's steps, as shares of their targets, on the far rows (0 to 8)
+# and the near rows (55 to 63) of the thresholds bench with the column line at 1 um: nine rows
+# 1.25% apart across each threshold, signoff sim runs of the working tree over commit aabc299
+# (design notes). None is a threshold below the lowest row read (ss_cold near T1: below 1.008,
+# so under its far reading and not an extreme).
 READ_WITH_MODEL_STEPS = {
-    "tt": (0.994, 0.969, 0.969, 0.944, 0.931, 0.919, 0.892),
-    "ss_cold": (1.044, 1.031, 1.019, 1.006, 0.981, 0.981, 0.981),
-    "ff_hot": (0.931, 0.944, 0.956, 0.956, 0.944, 0.931, 0.892),
+    "tt far": (0.9444, 0.9302, 0.9302, 0.9184, 0.9143, 0.9085, 0.8930),
+    "tt near": (0.9444, 0.9302, 0.9188, 0.9184, 0.9027, 0.9085, 0.8822),
+    "ss_cold far": (1.0149, 0.9928, 0.9805, 0.9800, 0.9735, 0.9673, 0.9876),
+    "ss_cold near": (None, 0.9928, 0.9805, 0.9681, 0.9612, 0.9673, 0.9750),
+    "ff_hot far": (0.8906, 0.9073, 0.9188, 0.9297, 0.9260, 0.9201, 0.8957),
+    "ff_hot near": (0.8798, 0.9073, 0.9188, 0.9184, 0.9143, 0.9085, 0.8843),
 }
 
 
@@ -64,7 +68,7 @@ def read_scales(readings=READ_WITH_MODEL_STEPS):
     target, a threshold moving in proportion to its step."""
     scales = []
     for k in range(len(THRESHOLDS_E)):
-        values = [corner[k] for corner in readings.values()]
+        values = [corner[k] for corner in readings.values() if corner[k] is not None]
         scales.append(2.0 / (max(values) + min(values)))
     return scales
 

@@ -2,14 +2,14 @@
 .subckt ladder VDD VREF VSS PD T1 T2 T3 T4 T5 T6 T7
 
 * segments, w=1 res_high_po, lengths from python3 -m lynrow.ladder
-xr0 VREF T1 VSS sky130_fd_pr__res_high_po w=1 l=5.46
-xr1 T1 T2 VSS sky130_fd_pr__res_high_po w=1 l=3.22
-xr2 T2 T3 VSS sky130_fd_pr__res_high_po w=1 l=6.67
-xr3 T3 T4 VSS sky130_fd_pr__res_high_po w=1 l=12.54
-xr4 T4 T5 VSS sky130_fd_pr__res_high_po w=1 l=23.15
-xr5 T5 T6 VSS sky130_fd_pr__res_high_po w=1 l=40.81
-xr6 T6 T7 VSS sky130_fd_pr__res_high_po w=1 l=69.94
-xr7 T7 FOOT VSS sky130_fd_pr__res_high_po w=1 l=166.07
+xr0 VREF T1 VSS sky130_fd_pr__res_high_po w=1 l=5.74
+xr1 T1 T2 VSS sky130_fd_pr__res_high_po w=1 l=3.37
+xr2 T2 T3 VSS sky130_fd_pr__res_high_po w=1 l=6.99
+xr3 T3 T4 VSS sky130_fd_pr__res_high_po w=1 l=12.68
+xr4 T4 T5 VSS sky130_fd_pr__res_high_po w=1 l=23.35
+xr5 T5 T6 VSS sky130_fd_pr__res_high_po w=1 l=41.00
+xr6 T6 T7 VSS sky130_fd_pr__res_high_po w=1 l=68.96
+xr7 T7 FOOT VSS sky130_fd_pr__res_high_po w=1 l=165.78
 
 * footer, about 300 ohm on, counted in the bottom segment
 xfooter FOOT ON VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -64,3 +64,11 @@ def test_read_scales_balance_the_extreme_readings_in_either_order():
         assert scales[3] == pytest.approx(2 / 1.8)
         moved = [value * scales[3] for value in (1.0, 0.80)]
         assert max(moved) - 1 == pytest.approx(1 - min(moved))
+
+
+def test_read_scales_leave_out_a_threshold_not_crossed():
+    rest = (1.0,) * 6
+    readings = {"tt": (1.0,) + rest, "ss_cold": (None,) + rest, "ff_hot": (0.80,) + rest}
+    assert ladder.read_scales(readings)[0] == pytest.approx(2 / 1.8)
+    readings["ss_cold"] = (1.20,) + rest
+    assert ladder.read_scales(readings)[0] == pytest.approx(2 / 2.0)
