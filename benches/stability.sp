@@ -44,6 +44,9 @@ vtrk trk 0 {vdd}
 * a selected pixel at the far end of 3.2 mm of column wire; at 920 ns a 3 fC step lifts its
 * node by about 0.25 V, which takes OUT to the bottom of its swing
 vpixsrc pixsrc 0 {vdd - 0.6}
+* held only through 1e12 ohm, the pixel node can settle near ground in ngspice's transient op
+* when its dc steps fail, which turns the follower off; start the op at the source's level
+.nodeset v(pix)={vdd - 0.6}
 rpix pixsrc pix 1e12
 cdiode pix 0 10.44f
 ipix 0 pix pulse(0 50n 920n 1n 1n 58n 1)
