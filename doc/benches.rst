@@ -81,7 +81,7 @@ The slice (``column_slice`` in ``benches/include/column_slice.spice``) contains 
      - the ``row`` subcircuit of ``spice/column.spice`` in row 0, at the far end of the
        column: the pixel, its three row lines (2.5 kohm and 5 fF each) and 50 um of wire
    * - idle rows
-     - 63 sections of column wire (45 ohm, 9 fF), and the pixel's select device in groups of
+     - 63 sections of column wire (6.25 ohm, 10 fF), and the pixel's select device in groups of
        nine (``m=9``) on the middle row of each group, gate on a grounded row line, drain on
        VDD
    * - column body
@@ -118,8 +118,8 @@ The slice leaves out the following, each for the reason given.
 - The followers and reset devices of the idle rows. A deselected pixel reaches the column only
   through its select device, whose source junction, gate overlap and off current are kept.
   The drain on VDD keeps each device off, as the follower does in the column.
-- The positions of the idle rows, which are lumped nine at a time. The whole wire is 2.9 kohm
-  and 0.58 pF, and its time constant is a few nanoseconds against six cycles (94 ns) of
+- The positions of the idle rows, which are lumped nine at a time. The whole wire is 400 ohm
+  and 0.64 pF, and its time constant is a few nanoseconds against six cycles (94 ns) of
   auto-zero.
 - Other pixels in the rows before. Each row starts with the column and the Cs plate clamped to
   ground. In the slice the row before reads the same pixel with a charge one step lower, as

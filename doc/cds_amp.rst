@@ -262,11 +262,13 @@ extracted core falls to 62.3 deg at tt and 55.5 deg at ff_hot, which fails the
 ``ota_stability`` row (``signoff run signoff/cds_amp.toml`` on commit 93eb409).
 
 The figures of the stability bench on the extracted core come from ``signoff sim
-signoff/lynrow.toml stability --corner C`` on commit 93eb409, and ``signoff run
-signoff/cds_amp.toml`` gives the same phase margins. The column sink raises the current of the
+signoff/lynrow.toml stability --corner C`` on commit a813b14, whose bench wire is 400 ohm and
+whose operating point starts the pixel node at its source, and ``signoff run
+signoff/cds_amp.toml`` runs the same bench. The column sink raises the current of the
 follower and so stiffens the column that Cs sees through the input switch in the auto-zero
-phase. Against the resistor alone (the same runs on commit a55264c) the auto-zero crossover falls by 0.6 to 1.2 MHz and the
-phase margin rises by 0.7 to 1.9 deg.
+phase. Against the resistor alone (the same runs on commits a55264c and 93eb409, with the 2 kohm
+bench wire of then) the auto-zero crossover fell by 0.6 to 1.2 MHz and the phase margin rose by
+0.7 to 1.9 deg.
 
 .. list-table::
    :header-rows: 1
@@ -276,25 +278,25 @@ phase margin rises by 0.7 to 1.9 deg.
      - ss_cold
      - ff_hot
    * - ``phase_margin_deg``
-     - 76.8
-     - 78.2
-     - 73.6
+     - 75.4
+     - 76.1
+     - 72.7
    * - ``pm_az_deg``
-     - 76.8
-     - 78.2
-     - 73.6
+     - 75.4
+     - 76.1
+     - 72.7
    * - ``pm_amp_deg``
-     - 101.8
-     - 103.7
-     - 99.9
+     - 98.6
+     - 100.1
+     - 96.5
    * - ``ugf_mhz``
-     - 18.0
-     - 19.5
-     - 17.1
+     - 21.3
+     - 23.3
+     - 20.2
    * - ``ugf_az_mhz``
-     - 38.5
-     - 38.7
-     - 38.1
+     - 42.2
+     - 42.8
+     - 41.4
    * - ``offset_mv``
      - -0.33
      - -0.43
@@ -373,7 +375,9 @@ Measured figures
 
 The figures come from the extracted core at the three corners (tt at 1.8 V and 27 C, ss_cold at
 1.62 V and -40 C, ff_hot at 1.98 V and 85 C), from ``signoff sim signoff/lynrow.toml BENCH
---corner C`` on commit 93eb409. The stability figures are given under Layout.
+--corner C``: the ``cds_amp`` rows on the circuits of commit a0c845d, whose bench wire is 400 ohm,
+and the ``bias`` rows on commit 93eb409, which the same runs on a0c845d repeat. The stability
+figures are given under Layout.
 
 .. list-table::
    :header-rows: 1
@@ -386,13 +390,13 @@ The figures come from the extracted core at the three corners (tt at 1.8 V and 2
    * - ``gain``
      - ``cds_amp``
      - 2.950
-     - 2.940
+     - 2.941
      - 2.947
    * - ``az_residue_mv``
      - ``cds_amp``
-     - -1.38
-     - -1.02
-     - -1.72
+     - -1.41
+     - -1.05
+     - -1.79
    * - ``ota_current_ua``
      - ``cds_amp``
      - 56.8
@@ -400,14 +404,14 @@ The figures come from the extracted core at the three corners (tt at 1.8 V and 2
      - 59.5
    * - ``sink_current_ua``
      - ``cds_amp``
-     - 15.5
-     - 7.97
-     - 24.6
+     - 16.0
+     - 8.22
+     - 25.4
    * - ``col_step_v``
      - ``cds_amp``
-     - 0.184
-     - 0.165
-     - 0.183
+     - 0.190
+     - 0.172
+     - 0.190
    * - ``total_current_ua``
      - ``bias``
      - 6.01
@@ -439,9 +443,9 @@ The figures come from the extracted core at the three corners (tt at 1.8 V and 2
      - 0.0
      - 305.1
 
-Against the resistor alone (the same runs on commit a55264c) the sink raises ``gain`` at ss_cold
-from 2.911 to 2.940 and ``col_step_v`` from 0.142 to 0.165 V, and moves ``az_residue_mv`` up by
-0.06 to 0.09 mV. The bias figures move by less than 2% (``settle_loaded_ns`` by 22 to 47 ns).
+Against the resistor alone (the same runs on commit a55264c, with the 2 kohm bench wire of
+then) the sink raised ``gain`` at ss_cold from 2.911 to 2.940 and ``col_step_v`` from 0.142 to
+0.165 V, and moved ``az_residue_mv`` up by 0.06 to 0.09 mV. The bias figures move by less than 2% (``settle_loaded_ns`` by 22 to 47 ns).
 
 The settling of the CDS output over the whole row is measured by the ``settling`` bench
 (``benches/settling.sp``, written by ``python3 -m lynrow.settling``). It runs the column slice of
@@ -536,8 +540,8 @@ Benches
 
 Each bench runs at one corner with ``signoff sim signoff/lynrow.toml BENCH --corner tt``.
 
-``benches/cds_amp.sp`` drives two pixels at the far end of 3.2 mm of column wire (2 kOhm and
-0.6 pF in eight sections) and loads ``OUT`` with the seven comparators and the ladder of the
+``benches/cds_amp.sp`` drives two pixels at the far end of 3.2 mm of column wire (400 ohm and
+0.64 pF in eight sections) and loads ``OUT`` with the seven comparators and the ladder of the
 column. All controls come from kit buffers at row timing. In the first row the pixel is not
 reset, so the column holds still and ``OUT`` minus ``VREF`` at the end of the row is the
 auto-zero residue, corrected for any drift of the column. The second pixel collects a charge that

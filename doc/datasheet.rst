@@ -59,6 +59,10 @@ Ports
 
 The analog column (``column`` in ``spice/column.spice``) has these ports. The row lines are
 driven from the matrix's row drivers through the output resistance of a kit ``inv_1``.
+The column line is part of ``column``: 50 um a row of met2 at 1 um, 6.25 ohm and 10 fF, with
+row 0 at the far end from the amplifier. The matrix must draw it at least that wide. A minimum
+line (45 ohm a row) drops more at the reset level than at the signal level and puts T7 on the
+far rows above +20% at ss_cold (design notes).
 
 .. list-table::
    :header-rows: 1
@@ -175,8 +179,8 @@ Operating range
 Results
 -------
 
-The figures come from ``signoff run`` of ``signoff/lynrow.toml`` and ``signoff/cds_amp.toml`` on
-commit ba062c5, with the amplifier core drawn and
+The figures come from ``signoff run`` of ``signoff/lynrow.toml`` and ``signoff/cds_amp.toml`` in
+the clean-clone CI run of commit a813b14, with the amplifier core drawn and
 extracted (capacitance only) and the other blocks as schematics. The row of the model compares
 the model with the transistors, the logic rows run the RTL in Icarus, and the flow rows come from
 the routed layout of the logic. Corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, -40 C,
@@ -209,30 +213,30 @@ the row is not judged.
    * - Worst threshold error against target, rows 0 to 8 and 55 to 63
      - 15%
      - 7.53% (T7 at 17,341 e- on rows 55 to 63)
-     - 100% (T7 above 22,505 e- on rows 0 to 8)
-     - 12.54% (T1 at 588.6 e- on rows 55 to 63)
-     - ``thresholds``, extracted core, single ``signoff sim`` runs on the circuits of 39ec0e6
+     - 7.47% (T7 at 20,155 e- on both ends)
+     - 7.53% (T1 at 622.3 e- on both ends)
+     - ``thresholds``, extracted core
    * - Lowest threshold, mismatch sigma, 30 fixed-seed samples
      - 120 e-
-     - 42.9 e-
+     - 39.9 e-
      - \-
      - \-
      - ``threshold1``, extracted core
    * - Read noise, estimate from .noise and sampled kT/C (35 e- stretch)
      - 50 e-
-     - 31.3 e-
-     - 26.8 e-
-     - 34.6 e-
+     - 30.2 e-
+     - 25.8 e-
+     - 33.4 e-
      - ``noise``, extracted core
    * - First correct row after 100 us of sleep (500 ns stretch)
      - 1000 ns
-     - 390.6 ns
+     - 390.7 ns
      - 390.6 ns
      - 390.7 ns
      - ``wake``, extracted core
    * - Active power per column in a burst
      - 260 uW
-     - 231.4 uW
+     - 232.6 uW
      - \-
      - \-
      - ``column``, extracted core, with 37.3 uW of the encoder's switching estimated from the kit's Liberty
@@ -244,15 +248,15 @@ the row is not judged.
      - ``wake``, extracted core, with 0.328 uA of the encoder's leakage from the kit's ff Liberty at 100 C
    * - OTA phase margin, worse of the two CDS phases
      - 60 deg
-     - 74.8 deg
-     - 75.9 deg
-     - 72.0 deg
+     - 75.4 deg
+     - 76.1 deg
+     - 72.7 deg
      - ``stability``, extracted core
    * - Dark pedestal of the pixel node over a 100 us frame
      - 60 e-
-     - 3.7 e-
-     - -1.8 e-
-     - 57.1 e-
+     - 3.8 e-
+     - -1.3 e-
+     - 56.1 e-
      - ``pixel``, schematic pixel with the extracted core as its load
    * - Droop of the held bias gates over 100 us of sleep
      - 2 mV
@@ -262,9 +266,9 @@ the row is not judged.
      - ``bias``, extracted core
    * - CDS output before the track switches open against the same charge settled
      - 0.5 mV
-     - 3.80 mV
-     - 7.33 mV
-     - 1.81 mV
+     - 1.49 mV
+     - 5.29 mV
+     - 0.66 mV
      - ``settling``, extracted core
    * - Column step at 1.15 T7 from the reset level
      - 0.217 V
@@ -274,7 +278,7 @@ the row is not judged.
      - ``pixel``, schematic pixel with the extracted core as its load
    * - Model against transistors, worst code transition
      - 40 e-
-     - 30 e-
+     - 10.1 e-
      - \-
      - \-
      - ``model``, model against the extracted core
@@ -291,13 +295,13 @@ the row is not judged.
      - \-
      - ``flow``, routed logic
 
-With the same runs, the 30 samples of T1 spread from 579.8 to 740.1 e- with a mean of 667.5 e-,
-while T7 on the far rows of the column reads above 22,505 e- (+20%) at ss_cold, outside the 15%
-of the specification (``signoff/pending``). On the mismatch samples the
-T1 comparator's worst margin at its inputs is 11.05 mV at ss_cold and 3.42 mV at ff_hot. The read
+With the same runs, the 30 samples of T1 spread from 579.8 to 740.1 e- with a mean of 664.3 e-,
+and every threshold reads within 7.53% of its target on rows 0 to 8 and 55 to 63 at every
+corner. On the mismatch samples the T1 comparator's worst margin at its inputs is 11.52 mV at
+ss_cold and 5.67 mV at ff_hot. The read
 noise leaves out the latch noise of the comparators, and ngspice has no periodic noise analysis,
 so the figure is an estimate. The encoder's switching power is counted at its tt figure. The
-``column`` bench of the same run, whose power is judged at tt alone, gave 184.3 and 288.7 uW at
+``column`` bench of the same run, whose power is judged at tt alone, gave 184.8 and 291.0 uW at
 ss_cold and ff_hot with that figure included.
 
 Curves
@@ -372,23 +376,23 @@ At tt in the same run the model's parameters and transitions were as follows.
    * - Parameter
      - Value at tt
    * - Reset level in a row
-     - 1.206 V
+     - 1.250 V
    * - Node share with the row selected, at the reset level, and at read
-     - 1.65 fF, 0.71 fF
+     - 1.64 fF, 0.12 fF
    * - Follower gain at the reset level
-     - 0.803
+     - 0.805
    * - Leakage at the node
-     - 6.0 fA
+     - 3.6 fA
    * - CDS gain, loop error
-     - 2.952, 1.62%
+     - 2.952, 1.61%
    * - Auto-zero residue
      - -1.30 mV
    * - Amplify residue at the decision, zero charge to 1.25 T7
-     - -0.08 to +4.78 mV
+     - +0.08 to +2.36 mV
    * - Comparator offsets, T1 to T7
-     - -0.03, -0.03, +0.41, +0.39, +0.33, +0.18, +0.46 mV (T1 and T2 through their preamplifiers)
+     - -0.03, -0.03, +0.43, +0.45, +0.47, +0.51, +0.79 mV (T1 and T2 through their preamplifiers)
    * - Comparator noise, read noise
-     - 0.34 mV, 31.3 e-
+     - 0.34 mV, 30.2 e-
    * - Amplifier current after 100 us of sleep
      - 1.009 of its value before
 
@@ -404,24 +408,24 @@ At tt in the same run the model's parameters and transitions were as follows.
      - T6
      - T7
    * - Model
-     - 687.5
-     - 1,172.7
-     - 2,024.2
-     - 3,541.5
-     - 6,240.5
-     - 10,922.4
-     - 18,888.6
+     - 685.2
+     - 1,160.8
+     - 1,999.1
+     - 3,451.6
+     - 6,025.4
+     - 10,470.3
+     - 17,913.0
    * - Transistors (slice)
-     - 677.4
-     - 1,162.7
-     - 1,994.2
-     - 3,551.5
-     - 6,250.4
-     - 10,932.4
-     - 18,918.6
+     - 675.1
+     - 1,150.8
+     - 2,009.1
+     - 3,461.6
+     - 6,035.3
+     - 10,480.3
+     - 17,903.0
 
 The transistor transitions are read in steps of 20 e-, so each lies within 10 e- of the value
-given, and the worst difference of 30 e- (T3 and T7) lies between 20 and 40 e-. The slice reads its rows
+given, and each difference of about 10 e- lies between 0 and 20 e-. The slice reads its rows
 within a few microseconds of a short sleep with no frame, so the model is evaluated with one row
 of leakage, and neither the pedestal of a frame nor the droop over a sleep enters the comparison.
 
@@ -443,38 +447,38 @@ With the parameters of the same run at tt and 100,000 hits from seed 1, the hist
      - Ideal thresholds
    * - 0
      - 0 to 673
-     - 65.48%
+     - 65.44%
      - 64.73%
    * - 1
      - 673 to 1,172
-     - 19.32%
+     - 19.18%
      - 20.18%
    * - 2
      - 1,172 to 2,040
-     - 8.17%
+     - 8.27%
      - 8.16%
    * - 3
      - 2,040 to 3,553
-     - 3.63%
+     - 3.64%
      - 3.54%
    * - 4
      - 3,553 to 6,186
-     - 1.60%
+     - 1.62%
      - 1.57%
    * - 5
      - 6,186 to 10,771
-     - 0.82%
+     - 0.85%
      - 0.83%
    * - 6
      - 10,771 to 18,754
-     - 0.41%
+     - 0.42%
      - 0.42%
    * - 7
      - above 18,754
-     - 0.56%
+     - 0.59%
      - 0.56%
 
-T1 at 687.5 e- in the model, 2% above its target, moves about 0.8% of the hits from bin 1 to bin 0.
+T1 at 685.2 e- in the model, 1.8% above its target, moves about 0.7% of the hits from bin 1 to bin 0.
 
 .. image:: spectrum.png
    :alt: Bins of a Landau charge spectrum, model at tt
@@ -486,15 +490,16 @@ These rows miss in the run named under Results and stand in ``signoff/pending``.
 are recorded in the design notes.
 
 - CDS settling. Read in back-to-back rows at the sequencer's timing on the held bias, the CDS
-  output before the track switches open differs from the same charge settled by up to 3.80, 7.33
-  and 1.81 mV at tt, ss_cold and ff_hot, worst at 1.25 T7 after twice T7, against 0.5 mV. Zero
-  charge and 1.25 T1 read within 0.68 mV. What is left at 1.25 T7 is mostly the amplifier's own
-  settling of its 0.56 to 0.69 V step. The taps are centred on the thresholds read at row timing,
+  output before the track switches open differs from the same charge settled by up to 1.49, 5.29
+  and 0.66 mV at tt, ss_cold and ff_hot, worst at 1.25 T7, against 0.5 mV. Zero charge and
+  1.25 T1 read within 0.21 mV. What is left at 1.25 T7 is mostly the amplifier's own settling of
+  its 0.61 to 0.72 V step. The taps are centred on the thresholds read at row timing,
   which include it, and the model carries it as its amplify residue.
 - Column headroom. The column step at 1.15 T7 at ss_cold is 0.204 V against 0.217 V, because the
   resistive column load, chosen for the settling of both samples, leaves the follower a pixel
-  gain of 0.779 there. T7 reads 20,155 e- (+7.5%) at ss_cold on rows 55 to 63 and above
-  22,505 e- (+20%) on rows 0 to 8, and every row of the ``column`` staircase decodes there.
+  gain of 0.779 there. The taps are centred on the compressed step, so T7 reads 20,155 e-
+  (+7.5%) at ss_cold on rows 0 to 8 and 55 to 63, and every row of the ``column`` staircase
+  decodes there.
 
 ``signoff/pending`` also lists the stability row of the drawn core, which is met but whose bench
 loads have no layout yet, and the figures of the crossing corners outside CI

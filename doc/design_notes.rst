@@ -804,16 +804,19 @@ to 0.98 for T7, run with ``lynrow.staircase`` on the netlists of that signoff ru
 bench run outside the repository), read the shares of the targets kept in
 ``READ_WITH_MODEL_STEPS``. The second attempt moved each step so that the highest and the lowest
 of its three readings lie equally far from the target (``read_scales``). The ``thresholds``
-bench then read every threshold within 7.5% of its target at every corner, 2.53%, 7.47% and
-7.53% at tt, ss_cold and ff_hot (``signoff run`` of commit ba062c5, extracted core).
+bench then read every threshold on rows 54 to 62 within 7.5% of its target at every corner,
+2.53%, 7.47% and 7.53% at tt, ss_cold and ff_hot (``signoff run`` of commit ba062c5, extracted
+core). It did not read the far rows, where T7 missed at ss_cold (Thresholds on the far rows of
+the column).
 
 The table gives the model's terms with the committed taps, written by ``make terms`` on commit
 ba062c5 (model, parameters from block runs on the extracted core). The model's own spread over
 the corners is the spread that the taps cannot remove. At T1 it is the pedestal at ff_hot
 (-55 e-), the auto-zero residue (-27 to -61 e-) and the gain (+53 to +89 e-). At ss_cold the model
-puts T7 at 22,979 e- against the 20,155 e- that the transistors read, because it overstates the
-compression of the follower and the amplify residue of a large step there, so the taps of T6
-and T7 follow the readings rather than the model.
+puts T7 at 22,979 e- against the 20,155 e- that the transistors read beside the amplifier,
+because it overstates the compression of the follower and the amplify residue of a large step
+there (and its slice reads the far row: Thresholds on the far rows of the column), so the taps of
+T6 and T7 follow the readings rather than the model.
 
 .. list-table::
    :header-rows: 1
@@ -1027,3 +1030,55 @@ so it judged the row as not measured and the run failed. The droop is printed in
 corner, so the ``bias`` bench now lists ``droop_mv`` under ``as_printed``, as ``wake`` does for
 its sleep current, and the next ``make crossings`` (commit 7018747) ran ``bias`` at both crossings.
 
+Thresholds on the far rows of the column
+----------------------------------------
+
+The ``thresholds`` bench read its rows next to the amplifier only, and the ``column`` staircase
+places each charge 25% from a threshold, so neither showed where a threshold sits on the far
+rows. With the bench reading rows 0 to 8 as well as 55 to 63 after each sleep (commit aabc299),
+single ``signoff sim`` runs on the circuits of commit 39ec0e6 with the extracted core read T7
+above 22,505 e- (over +20%, not crossed) on rows 0 to 8 at ss_cold, against 20,155 e- on
+rows 55 to 63. The worst errors were 7.53% at tt and 12.54% at ff_hot (T1 at 588.6 e- near,
+656 e- far).
+
+The column line was a minimum-width met2 line, 45 ohm and 9 fF a row, 2.9 kohm in all, with
+row 0 at the far end. The follower's current runs along it to the 43 kohm load, whose current
+follows the column level, so the line drops about 11 mV more at the reset level than at the
+signal level, and a far row loses about 6% of its column step. At ss_cold OUT is already
+compressed near T7 by the column headroom (``signoff/pending``), so the lost step moved T7 by
+about 10 points. The model's slice reads row 0, at the far end, so its parameters carried the
+drop: at tt its reset level in a row, found from the column's reset level beside the amplifier,
+was 1.206 V, and its share at read 0.71 fF (``signoff run`` of commit ba062c5), against 1.250 V
+and 0.12 fF with the wide line (clean-clone CI run of commit a0c845d). The model had also put
+T7 at 22,979 e- at ss_cold, near the far rows' reading, while the near rows read 20,155 e-
+(Thresholds centred from the model's terms).
+
+Two repairs were run at ss_cold on the same bench. Moving the 43 kohm load to the far end of
+the column (schematic core) read far T7 at 20,155 e- and near T7 at 19,217 e-, worst 7.47%: it
+turns the error round rather than removing it. A 1 um met2 line, 6.25 ohm and 10 fF a row
+(400 ohm in all), read every threshold alike on both ends, worst 7.47% (extracted core). The
+wide line is kept, and the lumped wire of the short benches follows it (400 ohm and 0.64 pF).
+
+The taps were then read again with the wide line, nine rows 1.25% apart across each threshold
+on both ends at each corner (``READ_WITH_MODEL_STEPS`` in ``lynrow.ladder``), and re-centred
+with ``read_scales``; the readings put every threshold within 7.2% of its target. The
+``thresholds`` bench with them reads worst 7.53%, 7.47% and 7.53% at tt, ss_cold and ff_hot on
+both ends, T7 at 20,155 e- at ss_cold on rows 0 to 8 and 55 to 63 (single ``signoff sim``
+runs on the circuits of commit a0c845d, extracted core). Its charges lie 5% apart, so it reads
+an error to the nearest half step.
+
+Operating point of the stability bench at ss_cold
+-------------------------------------------------
+
+With the 1 um column line, the ``stability`` bench at ss_cold (clean-clone CI run of commit
+a0c845d) failed its dc gmin and source steps and took ngspice's transient operating point. The
+pixel node of the bench is held only through 1e12 ohm from its source, and in that operating
+point it settled at 0.06 V, so the follower was off and the column at ground. The 3 fC step
+then never reached OUT (``out_low_v`` 1.100 V), and ``pm_az_deg`` read 71.4 deg from that
+state, against 75.9 deg with the minimum line. signoff passed the row, with a note that the
+operating point came from the transient fallback.
+
+A ``.nodeset`` now starts the operating point with the pixel node at its source. True gmin
+stepping then converges, and single ``signoff sim`` runs on commit a813b14 read 75.4, 76.1 and
+72.7 deg at tt, ss_cold and ff_hot, with ``out_low_v`` 0.525, 0.531 and 0.534 V; tt and ff_hot
+read as before.

@@ -320,6 +320,11 @@ are from the schematic at the corner named, in the runs listed under `Runs`_.
      - Not built in this change: the request latch and its logic bench cases belong to the
        logic's next change.
      - None yet; the logic bench runs as before (``logic_failures`` 0).
+   * - 33
+     - ss_cold, rows 0 to 8. The 2.9 kohm column line cuts their step; T7 reads above +20%.
+     - serious
+     - A 1 um met2 column line; taps read again.
+     - ``threshold_error``, both ends: 7.47% at ss_cold (``signoff sim``, a0c845d).
 
 Runs
 ----

@@ -20,48 +20,49 @@ through sleep, so the first row after a wake is biased before the bias mirror ha
 
 ## Results
 
-The figures below come from `signoff run` of `signoff/lynrow.toml` and `signoff/cds_amp.toml` on
-commit ba062c5, with the `cds_amp` core drawn and extracted (capacitance only, Magic's extraction
-with its fingers merged and its capacitors sorted) and the other blocks as schematics. The pixel
-gain comes from the same run's `pixel` bench and the amplifier's gain from single runs of
-`signoff sim signoff/lynrow.toml cds_amp --corner C` on commit 0104bd0, whose circuits are those of
-ba062c5. What misses is listed with its
-figure in `signoff/pending`, and the datasheet (`doc/datasheet.rst`) gives every row with its
-source. `make pytest` runs the quick tests alone.
+The figures below come from `signoff run` of `signoff/lynrow.toml` and `signoff/cds_amp.toml` in
+the clean-clone CI run of commit a813b14, with the `cds_amp` core drawn and extracted (capacitance
+only, Magic's extraction with its fingers merged and its capacitors sorted) and the other blocks
+as schematics. The pixel gain comes from the same run's `pixel` bench and the amplifier's gain
+from single runs of `signoff sim signoff/lynrow.toml cds_amp --corner C` on commit a0c845d, whose
+circuits are those of a813b14. What misses is listed with its figure in `signoff/pending`, and the datasheet
+(`doc/datasheet.rst`) gives every row with its source. `make pytest` runs the quick tests alone.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench | Status |
 |---|---|---|---|---|---|---|
 | Staircase decoded to its bins | 0 wrong | 0 of 64 | 0 of 64 | 0 of 64 | `column` | met |
-| Worst threshold error, rows 0 to 8 and 55 to 63 | 15% | 7.5% (T7 at 17,341 e- on rows 55 to 63) | 100% (T7 above 22,505 e- on rows 0 to 8) | 12.5% (T1 at 588.6 e- on rows 55 to 63) | `thresholds`, single `signoff sim` runs on the circuits of 39ec0e6 | missed |
-| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- (goal 50 e-) | 42.9 e- (579.8 to 740.1 e-) | | | `threshold1` | met |
-| Zero, 0.75 and 1.25 of T1 and T2 decoded after a frame, 10 fixed-seed mismatch samples | 0 wrong on every sample | | 0 (worst T1 margin 11.05 mV) | 0 (worst T1 margin 3.42 mV) | `decode_mismatch` | met |
-| Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 31.3 e- | 26.8 e- | 34.6 e- | `noise` | met |
-| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 390.6 ns, all four cases | 390.6 ns | 390.7 ns | `wake` | met |
-| Active power per column, with the encoder's switching | 260 uW | 231.4 uW | | | `column` | met |
+| Worst threshold error, rows 0 to 8 and 55 to 63 | 15% | 7.53% (T7 at 17,341 e- on rows 55 to 63) | 7.47% (T7 at 20,155 e- on both ends) | 7.53% (T1 at 622.3 e- on both ends) | `thresholds` | met |
+| Lowest threshold, mismatch sigma over 30 fixed-seed samples | 120 e- (goal 50 e-) | 39.9 e- (579.8 to 740.1 e-) | | | `threshold1` | met |
+| Zero, 0.75 and 1.25 of T1 and T2 decoded after a frame, 10 fixed-seed mismatch samples | 0 wrong on every sample | | 0 (worst T1 margin 11.52 mV) | 0 (worst T1 margin 5.67 mV) | `decode_mismatch` | met |
+| Read noise, estimate from .noise and sampled kT/C | 50 e- (35 e- stretch) | 30.2 e- | 25.8 e- | 33.4 e- | `noise` | met |
+| First correct row after 100 us of sleep | 1000 ns (500 ns stretch) | 390.7 ns, all four cases within 0.1 ns | 390.6 ns | 390.7 ns | `wake` | met |
+| Active power per column, with the encoder's switching | 260 uW | 232.6 uW | | | `column` | met |
 | Sleep current, every supply and reference and the encoder's leakage | 2 uA at ff_hot | | | 1.888 uA | `wake` | met |
-| OTA phase margin, worse of both phases | 60 deg | 74.8 deg | 75.9 deg | 72.0 deg | `stability` | met |
-| Model against transistors, worst code transition | 40 e- | 30 e- | | | `model` | met |
+| OTA phase margin, worse of both phases | 60 deg | 75.4 deg | 76.1 deg | 72.7 deg | `stability` | met |
+| Model against transistors, worst code transition | 40 e- | 10.1 e- | | | `model` | met |
 | Logic bench failures, unknown outputs after reset | 0, 0 | 0, 0 | | | `logic` | met |
 | Setup and hold slack at the slow and fast corners with a 5% derate, routing violations | 0 ns, 0 ns, 0 | 0.33 ns, 0.18 ns, 0 | | | `flow` | met |
-| Dark pedestal of the pixel node over a 100 us frame | 60 e- | 3.7 e- | -1.8 e- | 57.1 e- | `pixel` | met |
+| Dark pedestal of the pixel node over a 100 us frame | 60 e- | 3.8 e- | -1.3 e- | 56.1 e- | `pixel` | met |
 | Droop of the held bias gates over 100 us of sleep | 2 mV at ff_hot | | | 0.785 mV | `bias` | met |
-| CDS output settling before the track switches open, worst of zero, 1.25 T1, 1.25 T7, each after zero and after twice T7 | 0.5 mV | 3.80 mV | 7.33 mV | 1.81 mV | `settling` | missed |
+| CDS output settling before the track switches open, worst of zero, 1.25 T1, 1.25 T7, each after zero and after twice T7 | 0.5 mV | 1.49 mV | 5.29 mV | 0.66 mV | `settling` | missed |
 | Column step at 1.15 T7 | 0.217 V at ss_cold | | 0.204 V | | `pixel` | missed |
-| Gain of the CDS amplifier | 3 | 2.950 | 2.940 | 2.947 | `cds_amp` | |
+| Gain of the CDS amplifier | 3 | 2.950 | 2.941 | 2.947 | `cds_amp` | |
 | Pixel gain over 0 to T2 | | 0.805 | 0.779 | 0.772 | `pixel` | |
 
 The pixel's reset device is enclosed, its one-contact inner drain on the node, so the dark
-pedestal of a frame at ff_hot is 57 e- rather than 184 e-. The column load of `cds_amp` is a
+pedestal of a frame at ff_hot is 56 e- rather than 184 e-. The column load of `cds_amp` is a
 43 kohm resistor with a sink of four bias-diode units (about 4 uA) beside it, which settles both
 samples of the CDS and keeps the pixel gain within 0.772 to 0.805 over the corners. The T1 and T2
 comparators sit behind auto-zeroed preamplifiers (`doc/preamp.rst`), which store their own
-offset in every row and divide the comparator's by about 3.9, so T1's mismatch sigma is 42.9 e-
+offset in every row and divide the comparator's by about 3.9, so T1's mismatch sigma is 39.9 e-
 against 89.6 e- without them. The taps of the ladder are centred over the corners from the
-column model's terms and then moved by the thresholds the transistors read (`doc/design_notes.rst`).
-The settling row misses at 1.25 T7, where the amplifier still slews its 0.56 to 0.69 V step at
+column model's terms and then moved by the thresholds the transistors read at both ends of the
+column, whose line is met2 at 1 um (400 ohm over the 64 rows) so that the far rows read their
+thresholds as the near rows do (`doc/design_notes.rst`).
+The settling row misses at 1.25 T7, where the amplifier still slews its 0.61 to 0.72 V step at
 the read, and the column step misses at ss_cold, where the resistive load leaves the follower a
 lower gain; every row decodes at every corner. The encoder's switching power (37.3 uW, from the
-kit's tt Liberty) is added to the column's own 194.1 uW, and its leakage at ff and 100 C
+kit's tt Liberty) is added to the column's own 195.3 uW, and its leakage at ff and 100 C
 (0.328 uA) to the sleep current. The read-noise estimate leaves out the latch noise of the
 comparators. The crossings of the specification's ranges are recorded in `doc/crossings.rst`
 (`make crossings`).
@@ -123,42 +124,46 @@ generators are committed with their outputs, and tests check that they agree.
 
 ## CPU time
 
-`.ci/run` was timed with `/usr/bin/time -v` on a fresh clone of commit 8ba83c2 (`git clone`, an
-empty `HOME` and an otherwise empty environment, `CI=true`) on the 8 cores of this machine: exit 0,
-34.1 minutes of wall time, 127.8 CPU minutes (7,594 s user and 72 s system), within the budget of
-150. Both configurations ended SIGNOFF OPEN with only pending items open, and `values.csv` equals
-that of the `signoff run` named under Results. `make test` runs at most four simulations at a time
+`.ci/run` was timed with `/usr/bin/time -v` on a fresh clone of commit a813b14 (`git clone`, an
+empty `HOME` and an otherwise empty environment, `CI=true`) on the 8 cores of this machine: exit
+0, 105.3 minutes of wall time, 395.0 CPU minutes (23,557 s user and 143 s system), over the
+budget of 150. Both configurations ended SIGNOFF OPEN with only pending items open, and its
+`values.csv` gives the figures under Results. `make test` runs at most four simulations at a time
 (`SIGNOFF_JOBS`), because more slow each other down. The table gives each bench's simulated span
 and the wall time of each of its runs in that CI run, from the files of its run folders. Every
 run is a single ngspice thread, so its CPU time is at most its wall time.
 
-The `ngspice` on this machine's path runs a faster build of ngspice 45 in design sessions and the
-stock build in CI, and gives the same figures with both. Times quoted elsewhere in the documents
-for single `signoff sim` runs come from the faster build and are about a third of those in CI.
+The machine of that run ran every bench 2.6 to 3.6 times slower than the CI run of commit 8ba83c2
+(127.8 CPU minutes), `flow` and `logic` too, which run no ngspice. The 1 um column line itself
+costs about 9%: `wake` at tt took 163.5 s of CPU on commit 39ec0e6 and 178.4 s on a0c845d, run
+side by side in a design session while a CI run loaded the machine. The `ngspice` on this
+machine's path gives the same figures in design sessions and in CI.
 
 | Bench | Simulated | Wall time of a run in CI |
 |---|---|---|
-| `pixel` | 100.9 us, .op and .ac | 2 to 3 s |
-| `noise` | .noise, two outputs | 2 to 5 s |
-| `stability` | .ac and 1.62 us | 8 to 10 s |
-| `bias` | 115.1 us, at ff_hot only | 2 s |
-| `settling` | slice: power-on of a one-row build, 1.9 us of sleep, 11 rows at the sequencer's timing and 4 rows with two 2 us phases, 27.4 us | 5.0 to 5.5 min |
-| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 43 to 51 s |
-| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 53 to 88 s a sample, 29.5 min for the 30 |
-| `decode_mismatch` | slice of four pixels: power-on of a four-row build, then twice 100 us of sleep and a four-row burst, 208.7 us | 34 to 42 s a sample, 12.4 min for the 20 |
-| `thresholds` | power-on of an 18-row build, then seven sleeps of 100 us, each followed by an 18-row burst, 743.0 us | not yet timed in CI; 11.0 to 14.7 min in single `signoff sim` runs in a design session |
-| `column` | power-on, a frame and a burst, 127 us | 7.8 to 8.8 min |
-| `model` | seven block runs (the row run on the column slice, 18 rows at row timing and 18 stretched, 25.6 us), then the slice with 49 rows | 4.0 min at tt |
-| `logic` | Icarus, 55,755 checks | 1 s |
-| `flow` | the kit's OpenROAD flow on the logic, synthesis to the final report | 2.2 min |
-| faults of `signoff/lynrow.toml` | the pixel fault on `pixel`, the encoder fault on `logic`, and the ladder and preamplifier faults on `wake`, each at three corners | 151 s |
-| pytest | 373 tests | 38 s |
-| `signoff/cds_amp.toml` | DRC, LVS, extraction, the stability row and two planted faults | about 80 s |
+| `pixel` | 100.9 us, .op and .ac | 6 to 7 s |
+| `noise` | .noise, two outputs | 3 to 12 s |
+| `stability` | .ac and 1.62 us | 22 to 25 s |
+| `bias` | 115.1 us, at ff_hot only | 4 s |
+| `settling` | slice: power-on of a one-row build, 1.9 us of sleep, 11 rows at the sequencer's timing and 4 rows with two 2 us phases, 27.4 us | 15.4 to 16.2 min |
+| `wake` | power-on of a one-row build, then four sleeps of 100 us, each followed by a one-row burst, 407.6 us | 162 to 172 s |
+| `threshold1` | slice: power-on of a one-row build, 1.9 us of sleep and 22 rows, 13.1 us | 114 to 187 s a sample, 75.7 min for the 30 |
+| `decode_mismatch` | slice of four pixels: power-on of a four-row build, then twice 100 us of sleep and a four-row burst, 208.7 us | 83 to 120 s a sample, 35.4 min for the 20 |
+| `thresholds` | power-on of an 18-row build, then seven sleeps of 100 us, each followed by an 18-row burst, 743.0 us | 32.4 to 34.8 min |
+| `column` | power-on, a frame and a burst, 127 us | 28.8 to 30.9 min |
+| `model` | seven block runs (the row run on the column slice, 18 rows at row timing and 18 stretched, 25.6 us), then the slice with 49 rows | 12.0 min at tt |
+| `logic` | Icarus, 55,755 checks | 3 s |
+| `flow` | the kit's OpenROAD flow on the logic, synthesis to the final report | 6.4 min |
+| faults of `signoff/lynrow.toml` | the pixel fault on `pixel`, the encoder fault on `logic`, and the ladder and preamplifier faults on `wake`, each at three corners | 430 s |
+| pytest | 381 tests | 75 s |
+| `signoff/cds_amp.toml` | DRC, LVS, extraction, the stability row and two planted faults | about 110 s |
 
-The longest single run is a `thresholds` run of 10.4 minutes, under the 20 minutes of the budget. On a
-machine of 2 cores the same CPU time takes about an hour, inside the 120 minutes of CI. A burst
-of 64 rows costs about 20,000 time points on the whole column, and `thresholds` and `column` run
-two of them, counting the silent burst of the power-on. `settling` reads its references with a
+The longest single run is a `thresholds` run of 34.8 minutes, over the 20 minutes of the budget on
+this machine, and the CPU total would take about 3.3 hours on a machine of 2 cores, over the 120
+minutes of CI. On the machine of the 8ba83c2 run, before `thresholds` read both ends of the
+column, the whole took 127.8 CPU minutes with a longest run of 10.4 minutes. A burst
+of 64 rows costs about 20,000 time points on the whole column. `column` runs two of them,
+counting the silent burst of the power-on, and `thresholds` eight bursts of 18 rows. `settling` reads its references with a
 relative tolerance of 1e-5 and a charge tolerance below the latch nodes, which makes it the
 costliest short bench. Outside CI, `make decode-mismatch` runs 30 samples at each of two corners
 and `make terms` the model's block runs at three. The full forms run from
